@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+CARGO ?= cargo
+WAIRN := target/release/wairn
+
+vpath %.toml cells tests/cases/mos
+CELLS := $(basename $(notdir $(wildcard cells/*.toml tests/cases/mos/*.toml)))
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+.PHONY: all check unit signoff clean
+.DELETE_ON_ERROR:
+
+all: $(VIEWS)
+
+$(WAIRN): $(SOURCES)
+	$(CARGO) build --release --locked
+	touch $@
+
+build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
+	$(WAIRN) build --out build $<
+
+check: unit signoff
+
+unit:
+	$(CARGO) test --release --locked
+
+# Each run's output and its duration in seconds are kept in build/logs for .ci/run.
+signoff: $(CONFIGS:%=build/logs/%.signoff)
+
+build/logs/%.signoff: signoff/%.toml all FORCE
+	@mkdir -p build/logs
+	@start=$$(date +%s); \
+	signoff run $< 2>&1 | tee build/logs/$*.out; \
+	echo $$(( $$(date +%s) - start )) > build/logs/$*.seconds
+
+FORCE:
+
+clean:
+	rm -rf build

@@ -1,0 +1,458 @@
+use std::fmt::Write as _;
+
+use chrono::NaiveDate;
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+use crate::geom::{nm_to_um_string, Rect};
+use crate::sky130::{Layer, LABEL_DATATYPE, PIN_DATATYPE};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    /// The net a conducting shape belongs to, where the generator knows it.
+    pub net: Option<String>,
+}
+
+/// A labelled port: a pin rectangle and its label on a routing layer.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// One transistor of the cell's netlist.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Transistor {
+    pub model: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub transistors: Vec<Transistor>,
+    /// The file the cell was read from, named in the netlist's first line.
+    pub source: String,
+}
+
+impl Cell {
+    pub fn new(name: &str, ports: &[&str]) -> Cell {
+        Cell {
+            name: name.to_string(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ..Cell::default()
+        }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push(Shape { layer, rect, net: None });
+    }
+
+    pub fn add_net(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.shapes.push(Shape {
+            layer,
+            rect,
+            net: Some(net.to_string()),
+        });
+    }
+
+    pub fn add_pin(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.pins.push(Pin {
+            name: name.to_string(),
+            layer,
+            rect,
+        });
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        let mut rects = self
+            .shapes
+            .iter()
+            .map(|s| s.rect)
+            .chain(self.pins.iter().map(|p| p.rect));
+        let first = rects.next()?;
+        Some(rects.fold(first, |acc, r| acc.union(&r)))
+    }
+
+    /// Moves every shape so that the bounding box starts at the origin.
+    pub fn move_to_origin(&mut self) {
+        if let Some(b) = self.bbox() {
+            for shape in &mut self.shapes {
+                shape.rect = shape.rect.translate(-b.x0, -b.y0);
+            }
+            for pin in &mut self.pins {
+                pin.rect = pin.rect.translate(-b.x0, -b.y0);
+            }
+        }
+    }
+
+    /// Shapes off the grid or of no area, and ports with no pin.
+    pub fn problems(&self) -> Vec<String> {
+        let mut found = Vec::new();
+        for shape in &self.shapes {
+            if shape.rect.is_empty() {
+                found.push(format!("{:?} shape {:?} has no area", shape.layer, shape.rect));
+            }
+            if !shape.rect.on_grid() {
+                found.push(format!("{:?} shape {:?} is off the grid", shape.layer, shape.rect));
+            }
+        }
+        for pin in &self.pins {
+            if !pin.rect.on_grid() || pin.rect.is_empty() {
+                found.push(format!("pin {} {:?} is off the grid or empty", pin.name, pin.rect));
+            }
+            if !pin.layer.is_metal() {
+                found.push(format!("pin {} is on {:?}, not on metal", pin.name, pin.layer));
+            }
+        }
+        for port in &self.ports {
+            if !self.pins.iter().any(|p| &p.name == port) {
+                found.push(format!("port {port} has no labelled pin"));
+            }
+        }
+        found
+    }
+
+    pub fn to_gds(&self) -> GdsLibrary {
+        let epoch = NaiveDate::from_ymd_opt(2000, 1, 1)
+            .and_then(|d| d.and_hms_opt(0, 0, 0))
+            .expect("fixed date");
+        let dates = GdsDateTimes {
+            modified: epoch,
+            accessed: epoch,
+        };
+        let mut top = GdsStruct::new(&self.name);
+        top.dates = dates.clone();
+        let mut shapes: Vec<&Shape> = self.shapes.iter().collect();
+        shapes.sort_by_key(|s| (s.layer, s.rect));
+        for shape in shapes {
+            let (layer, datatype) = shape.layer.gds();
+            top.elems.push(boundary(layer, datatype, &shape.rect));
+        }
+        for pin in &self.pins {
+            let (layer, _) = pin.layer.gds();
+            top.elems.push(boundary(layer, PIN_DATATYPE, &pin.rect));
+            let centre = pin.rect.centre();
+            top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.name.clone(),
+                layer,
+                texttype: LABEL_DATATYPE,
+                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
+                presentation: None,
+                path_type: None,
+                width: None,
+                strans: None,
+                elflags: None,
+                plex: None,
+                properties: Vec::new(),
+            }));
+        }
+        let mut library = GdsLibrary::new(&self.name);
+        library.dates = dates;
+        library.units = GdsUnits::new(1e-3, 1e-9);
+        library.structs.push(top);
+        library
+    }
+
+    /// The abstract: every routing shape of a port's net as that pin's geometry,
+    /// every other routing shape as an obstruction.
+    pub fn to_lef(&self) -> LefLibrary {
+        let bbox = self.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+        let mut cell = LefMacro::new(&self.name);
+        cell.class = Some(LefMacroClass::Block { tp: None });
+        cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+        cell.size = Some((decimal(bbox.width()), decimal(bbox.height())));
+        cell.foreign = Some(lef21::LefForeign {
+            cell_name: self.name.clone(),
+            pt: Some(LefPoint::new(decimal(0), decimal(0))),
+            orient: Default::default(),
+        });
+
+        for port in &self.ports {
+            let mut layers = Vec::new();
+            for layer in Layer::ALL.iter().filter(|l| l.lef_name().is_some()) {
+                let mut rects: Vec<Rect> = self
+                    .shapes
+                    .iter()
+                    .filter(|s| s.layer == *layer && s.net.as_deref() == Some(port))
+                    .map(|s| s.rect)
+                    .collect();
+                rects.extend(
+                    self.pins
+                        .iter()
+                        .filter(|p| p.layer == *layer && &p.name == port)
+                        .map(|p| p.rect),
+                );
+                if *layer == Layer::Li1 || rects.is_empty() {
+                    continue;
+                }
+                rects.sort();
+                rects.dedup();
+                layers.push(lef_layer(layer, &rects, bbox.x0, bbox.y0));
+            }
+            let mut pin = LefPin::default();
+            pin.name = port.clone();
+            pin.direction = Some(LefPinDirection::Inout);
+            pin.use_ = Some(LefPinUse::Analog);
+            pin.ports = vec![LefPort { class: None, layers }];
+            cell.pins.push(pin);
+        }
+
+        for layer in Layer::ALL.iter().filter(|l| l.lef_name().is_some()) {
+            let mut rects: Vec<Rect> = self
+                .shapes
+                .iter()
+                .filter(|s| {
+                    s.layer == *layer
+                        && (*layer == Layer::Li1
+                            || !s.net.as_ref().is_some_and(|n| self.ports.contains(n)))
+                })
+                .map(|s| s.rect)
+                .collect();
+            if rects.is_empty() {
+                continue;
+            }
+            rects.sort();
+            rects.dedup();
+            cell.obs.push(lef_layer(layer, &rects, bbox.x0, bbox.y0));
+        }
+
+        let mut library = LefLibrary::new();
+        library.version = Some(LefDecimal::new(58, 1));
+        library.units = Some(lef21::LefUnits {
+            database_microns: Some(
+                lef21::LefDbuPerMicron::try_new(LefDecimal::from(1000)).expect("1000 is allowed"),
+            ),
+            ..Default::default()
+        });
+        library.macros.push(cell);
+        library
+    }
+
+    /// LEF text. lef21 0.2.0 writes `MACRO name ;`, which is not LEF and which its own
+    /// reader refuses, so the semicolon is dropped from that line.
+    pub fn lef_text(&self) -> Result<String, String> {
+        let text = self.to_lef().to_string().map_err(|e| format!("{e:?}"))?;
+        let wrong = format!("MACRO {} ; ", self.name);
+        let fixed: Vec<String> = text
+            .lines()
+            .map(|line| {
+                if line.trim_end() == wrong.trim_end() {
+                    format!("MACRO {}", self.name)
+                } else {
+                    line.to_string()
+                }
+            })
+            .collect();
+        Ok(fixed.join("\n") + "\n")
+    }
+
+    pub fn to_spice(&self) -> String {
+        let mut text = String::new();
+        let _ = writeln!(
+            text,
+            "* {} written by wairn build from {}",
+            self.name, self.source
+        );
+        let _ = writeln!(text, ".subckt {} {}", self.name, self.ports.join(" "));
+        for (index, t) in self.transistors.iter().enumerate() {
+            let _ = writeln!(
+                text,
+                "X{index} {} {} {} {} {} w={} l={}",
+                t.drain,
+                t.gate,
+                t.source,
+                t.body,
+                t.model,
+                nm_to_um_string(t.w_nm),
+                nm_to_um_string(t.l_nm)
+            );
+        }
+        let _ = writeln!(text, ".ends {}", self.name);
+        text
+    }
+}
+
+/// Nanometres as a LEF decimal in micrometres.
+pub fn decimal(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
+    let corners = [
+        (r.x0, r.y0),
+        (r.x1, r.y0),
+        (r.x1, r.y1),
+        (r.x0, r.y1),
+        (r.x0, r.y0),
+    ];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy: corners
+            .iter()
+            .map(|(x, y)| GdsPoint::new(*x as i32, *y as i32))
+            .collect(),
+        elflags: None,
+        plex: None,
+        properties: Vec::new(),
+    })
+}
+
+fn lef_layer(layer: &Layer, rects: &[Rect], x0: i64, y0: i64) -> LefLayerGeometries {
+    let mut geometries = LefLayerGeometries::default();
+    geometries.layer_name = layer.lef_name().unwrap_or_default().to_string();
+    geometries.geometries = rects
+        .iter()
+        .map(|r| {
+            LefGeometry::Shape(LefShape::Rect(
+                LefPoint::new(decimal(r.x0 - x0), decimal(r.y0 - y0)),
+                LefPoint::new(decimal(r.x1 - x0), decimal(r.y1 - y0)),
+            ))
+        })
+        .collect();
+    geometries
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeSet;
+
+    fn sample() -> Cell {
+        let mut cell = Cell::new("sample", &["a", "b"]);
+        cell.add_net(Layer::Met1, Rect::new(0, 0, 400, 230), "a");
+        cell.add_net(Layer::Met2, Rect::new(100, 500, 420, 760), "b");
+        cell.add_net(Layer::Li1, Rect::new(0, 300, 170, 700), "a");
+        cell.add(Layer::Diff, Rect::new(-50, 250, 600, 900));
+        cell.add_pin("a", Layer::Met1, Rect::new(0, 0, 400, 230));
+        cell.add_pin("b", Layer::Met2, Rect::new(100, 500, 420, 760));
+        cell.transistors.push(Transistor {
+            model: "sky130_fd_pr__nfet_01v8_lvt".to_string(),
+            drain: "a".to_string(),
+            gate: "b".to_string(),
+            source: "a".to_string(),
+            body: "b".to_string(),
+            w_nm: 420,
+            l_nm: 350,
+        });
+        cell.move_to_origin();
+        cell
+    }
+
+    fn scratch(name: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("wairn-cell-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn origin_moves_to_bbox_corner() {
+        let cell = sample();
+        assert_eq!(cell.bbox(), Some(Rect::new(0, 0, 650, 900)));
+        assert!(cell.problems().is_empty());
+    }
+
+    #[test]
+    fn problems_name_off_grid_shapes_and_unpinned_ports() {
+        let mut cell = sample();
+        cell.add(Layer::Poly, Rect::new(0, 0, 151, 200));
+        cell.ports.push("c".to_string());
+        let problems = cell.problems();
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems[0].contains("off the grid"));
+        assert!(problems[1].contains("port c"));
+    }
+
+    #[test]
+    fn gds_read_back_holds_the_shapes() {
+        let cell = sample();
+        let path = scratch("gds").join("sample.gds");
+        cell.to_gds().save(&path).unwrap();
+        let library = GdsLibrary::load(&path).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        assert_eq!(library.structs[0].name, "sample");
+        assert_eq!(library.units.db_unit(), 1e-9);
+        let mut read = BTreeSet::new();
+        let mut labels = BTreeSet::new();
+        for element in &library.structs[0].elems {
+            match element {
+                GdsElement::GdsBoundary(b) => {
+                    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                    let r = Rect::new(
+                        *xs.iter().min().unwrap(),
+                        *ys.iter().min().unwrap(),
+                        *xs.iter().max().unwrap(),
+                        *ys.iter().max().unwrap(),
+                    );
+                    read.insert((b.layer, b.datatype, r));
+                }
+                GdsElement::GdsTextElem(t) => {
+                    labels.insert((t.string.clone(), t.layer, t.texttype));
+                }
+                _ => panic!("unexpected element {element:?}"),
+            }
+        }
+        let mut written = BTreeSet::new();
+        for shape in &cell.shapes {
+            let (layer, datatype) = shape.layer.gds();
+            written.insert((layer, datatype, shape.rect));
+        }
+        for pin in &cell.pins {
+            written.insert((pin.layer.gds().0, PIN_DATATYPE, pin.rect));
+        }
+        assert_eq!(read, written);
+        let expected: BTreeSet<_> = [("a".to_string(), 68, 5), ("b".to_string(), 69, 5)].into();
+        assert_eq!(labels, expected);
+    }
+
+    #[test]
+    fn lef_read_back_holds_the_pins() {
+        let cell = sample();
+        let path = scratch("lef").join("sample.lef");
+        std::fs::write(&path, cell.lef_text().unwrap()).unwrap();
+        let library = LefLibrary::open(&path).unwrap();
+        let lef = &library.macros[0];
+        assert_eq!(lef.name, "sample");
+        assert_eq!(lef.size, Some((decimal(650), decimal(900))));
+        let names: Vec<&str> = lef.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, vec!["a", "b"]);
+        let b = &lef.pins[1].ports[0].layers[0];
+        assert_eq!(b.layer_name, "met2");
+        assert_eq!(
+            b.geometries,
+            vec![LefGeometry::Shape(LefShape::Rect(
+                LefPoint::new(decimal(150), decimal(500)),
+                LefPoint::new(decimal(470), decimal(760)),
+            ))]
+        );
+        let obstruction: Vec<&str> = lef.obs.iter().map(|o| o.layer_name.as_str()).collect();
+        assert_eq!(obstruction, vec!["li1"]);
+    }
+
+    #[test]
+    fn spice_lists_every_transistor() {
+        let text = sample().to_spice();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[1], ".subckt sample a b");
+        assert_eq!(lines[2], "X0 a b a b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35");
+        assert_eq!(lines[3], ".ends sample");
+    }
+}

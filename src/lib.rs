@@ -1,0 +1,6 @@
+pub mod build;
+pub mod cell;
+pub mod geom;
+pub mod params;
+pub mod prim;
+pub mod sky130;

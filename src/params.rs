@@ -1,0 +1,241 @@
+use std::fmt;
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use crate::cell::Cell;
+use crate::geom::um_to_nm;
+use crate::prim::mos::MosArray;
+use crate::sky130::Device;
+
+/// A bad parameter file: the file, the field and what is wrong with it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Error {
+    pub file: String,
+    pub field: String,
+    pub message: String,
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}: {}", self.file, self.field, self.message)
+    }
+}
+
+impl std::error::Error for Error {}
+
+/// The MOS finger array as written in a parameter file, lengths in micrometres.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosFile {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub fingers: i64,
+    pub dummies: i64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellFile {
+    pub mos: Option<MosFile>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Primitive {
+    Mos(MosArray),
+}
+
+/// A checked cell: its name, the file it came from and its primitive.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CellSpec {
+    pub name: String,
+    pub file: String,
+    pub primitive: Primitive,
+}
+
+impl CellSpec {
+    pub fn draw(&self) -> Cell {
+        let mut cell = match &self.primitive {
+            Primitive::Mos(array) => array.draw(&self.name),
+        };
+        cell.source = self.file.clone();
+        cell
+    }
+}
+
+pub fn read_cell(path: &Path) -> Result<CellSpec, Error> {
+    let file = path.display().to_string();
+    let error = |field: &str, message: String| Error {
+        file: file.clone(),
+        field: field.to_string(),
+        message,
+    };
+    let name = path
+        .file_stem()
+        .and_then(|s| s.to_str())
+        .unwrap_or_default()
+        .to_string();
+    if !valid_name(&name) {
+        return Err(error(
+            "name",
+            format!("cell name `{name}` (the file's name) must be lower-case letters, digits and _, starting with a letter"),
+        ));
+    }
+    let text = std::fs::read_to_string(path).map_err(|e| error("file", format!("cannot read: {e}")))?;
+    parse_cell(&name, &file, &text)
+}
+
+pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error> {
+    let error = |field: &str, message: String| Error {
+        file: file.to_string(),
+        field: field.to_string(),
+        message,
+    };
+    let parsed: CellFile = toml::from_str(text).map_err(|e| {
+        let mut field = e
+            .span()
+            .map(|span| field_at(text, span.start))
+            .unwrap_or_else(|| "file".to_string());
+        if let Some(rest) = e.message().strip_prefix("missing field `") {
+            let key = rest.split('`').next().unwrap_or_default();
+            field = format!("{field}.{key}");
+        }
+        let line = e
+            .span()
+            .map(|span| text[..span.start.min(text.len())].matches('\n').count() + 1)
+            .unwrap_or(0);
+        error(&field, format!("line {line}: {}", e.message()))
+    })?;
+    let Some(mos) = parsed.mos else {
+        return Err(error("mos", "no primitive table; expected [mos]".to_string()));
+    };
+    let device = Device::from_model(&mos.device).ok_or_else(|| {
+        let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
+        error(
+            "mos.device",
+            format!("unknown device `{}`; expected one of {}", mos.device, known.join(", ")),
+        )
+    })?;
+    let length = |field: &str, value: f64| {
+        um_to_nm(value)
+            .ok_or_else(|| error(field, format!("{value} um is not on the 5 nm grid")))
+    };
+    let count = |field: &str, value: i64| {
+        u32::try_from(value).map_err(|_| error(field, format!("{value} is not a count")))
+    };
+    let array = MosArray {
+        device,
+        w: length("mos.w", mos.w)?,
+        l: length("mos.l", mos.l)?,
+        fingers: count("mos.fingers", mos.fingers)?,
+        dummies: count("mos.dummies", mos.dummies)?,
+    };
+    array
+        .check()
+        .map_err(|e| error(&format!("mos.{}", e.field), e.message))?;
+    Ok(CellSpec {
+        name: name.to_string(),
+        file: file.to_string(),
+        primitive: Primitive::Mos(array),
+    })
+}
+
+fn valid_name(name: &str) -> bool {
+    let mut chars = name.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_lowercase())
+        && chars.all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_')
+}
+
+/// The key written on the line holding a byte offset, or the line itself.
+fn field_at(text: &str, offset: usize) -> String {
+    let offset = offset.min(text.len());
+    let start = text[..offset].rfind('\n').map(|i| i + 1).unwrap_or(0);
+    let end = text[offset..].find('\n').map(|i| offset + i).unwrap_or(text.len());
+    let line = text[start..end].trim();
+    if line.starts_with('[') && line.ends_with(']') {
+        return line.trim_matches(|c| c == '[' || c == ']').trim().to_string();
+    }
+    let table = text[..start]
+        .lines()
+        .rev()
+        .map(str::trim)
+        .find(|l| l.starts_with('[') && l.ends_with(']'))
+        .map(|l| l.trim_matches(|c| c == '[' || c == ']').trim().to_string());
+    match line.split_once('=') {
+        Some((key, _)) => {
+            let key = key.trim();
+            match table {
+                Some(t) => format!("{t}.{key}"),
+                None => key.to_string(),
+            }
+        }
+        None => format!("`{line}`"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = "[mos]\ndevice = \"sky130_fd_pr__nfet_01v8_lvt\"\nw = 0.42\nl = 0.35\nfingers = 2\ndummies = 1\n";
+
+    fn parse(text: &str) -> Result<CellSpec, Error> {
+        parse_cell("t", "tests/cases/t.toml", text)
+    }
+
+    fn field(text: &str) -> String {
+        let e = parse(text).unwrap_err();
+        assert_eq!(e.file, "tests/cases/t.toml");
+        e.field
+    }
+
+    #[test]
+    fn good_file_reads() {
+        let spec = parse(GOOD).unwrap();
+        let Primitive::Mos(array) = spec.primitive;
+        assert_eq!(array.w, 420);
+        assert_eq!(array.l, 350);
+        assert_eq!(array.fingers, 2);
+    }
+
+    #[test]
+    fn unknown_kit_names_the_device() {
+        let text = GOOD.replace("sky130_fd_pr__nfet_01v8_lvt", "nokit__nfet_01v8_lvt");
+        assert_eq!(field(&text), "mos.device");
+    }
+
+    #[test]
+    fn zero_fingers_names_the_field() {
+        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = 0")), "mos.fingers");
+        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = -1")), "mos.fingers");
+    }
+
+    #[test]
+    fn width_and_length_floors() {
+        assert!(parse(&GOOD.replace("w = 0.42", "w = 0.42")).is_ok());
+        assert_eq!(field(&GOOD.replace("w = 0.42", "w = 0.415")), "mos.w");
+        assert!(parse(&GOOD.replace("l = 0.35", "l = 0.35")).is_ok());
+        assert_eq!(field(&GOOD.replace("l = 0.35", "l = 0.345")), "mos.l");
+        assert_eq!(field(&GOOD.replace("l = 0.35", "l = 0.3501")), "mos.l");
+    }
+
+    #[test]
+    fn garbled_files_name_the_field() {
+        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = \"two\"")), "mos.fingers");
+        assert_eq!(field(&GOOD.replace("fingers = 2", "fingrs = 2")), "mos.fingrs");
+        let e = parse(&GOOD.replace("dummies = 1", "dummys = 1")).unwrap_err();
+        assert!(e.message.starts_with("line 6: unknown field"), "{}", e.message);
+        assert_eq!(field(&GOOD.replace("w = 0.42\n", "")), "mos.w");
+        assert_eq!(field("[mos\ndevice = 1\n"), "`[mos`");
+        assert_eq!(field(""), "mos");
+    }
+
+    #[test]
+    fn bad_file_names() {
+        let e = read_cell(Path::new("tests/cases/Bad-Name.toml")).unwrap_err();
+        assert_eq!(e.field, "name");
+        let e = read_cell(Path::new("tests/cases/no_such_file.toml")).unwrap_err();
+        assert_eq!(e.field, "file");
+    }
+}

@@ -1,0 +1,446 @@
+use crate::cell::{Cell, Transistor};
+use crate::geom::{snap_down, Rect};
+use crate::sky130::rule::*;
+use crate::sky130::{Device, Layer, Polarity};
+
+/// Most gates the array draws in one row, dummies aside.
+pub const FINGERS_MAX: u32 = 64;
+/// Most dummy fingers at each end of the row.
+pub const DUMMIES_MAX: u32 = 4;
+
+/// A row of fingers sharing source and drain strips, with dummies at both ends.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MosArray {
+    pub device: Device,
+    /// Width of one finger in nanometres.
+    pub w: i64,
+    /// Gate length in nanometres.
+    pub l: i64,
+    pub fingers: u32,
+    /// Dummy fingers at each end.
+    pub dummies: u32,
+}
+
+/// Which rule of the parameter check failed, and why.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ParameterError {
+    pub field: &'static str,
+    pub message: String,
+}
+
+impl MosArray {
+    pub fn check(&self) -> Result<(), ParameterError> {
+        let device = self.device;
+        let fail = |field, message: String| Err(ParameterError { field, message });
+        if self.w < device.w_min() {
+            return fail(
+                "w",
+                format!(
+                    "{} um is narrower than {} um, the smallest finger with a model",
+                    um(self.w),
+                    um(device.w_min())
+                ),
+            );
+        }
+        if self.w > device.w_max() {
+            return fail(
+                "w",
+                format!("{} um is wider than the model's {} um", um(self.w), um(device.w_max())),
+            );
+        }
+        if self.l < device.l_min() {
+            return fail(
+                "l",
+                format!(
+                    "{} um is shorter than {} um, the shortest gate allowed for {}",
+                    um(self.l),
+                    um(device.l_min()),
+                    device.model()
+                ),
+            );
+        }
+        if self.l > device.l_max() {
+            return fail(
+                "l",
+                format!("{} um is longer than the model's {} um", um(self.l), um(device.l_max())),
+            );
+        }
+        if self.fingers == 0 {
+            return fail("fingers", "zero fingers; the array needs at least one".to_string());
+        }
+        if self.fingers > FINGERS_MAX {
+            return fail(
+                "fingers",
+                format!("{} fingers is more than the {FINGERS_MAX} one row holds", self.fingers),
+            );
+        }
+        if self.dummies > DUMMIES_MAX {
+            return fail(
+                "dummies",
+                format!(
+                    "{} dummies at each end is more than the {DUMMIES_MAX} allowed",
+                    self.dummies
+                ),
+            );
+        }
+        Ok(())
+    }
+
+    /// Draws the array. Diffusion runs along x, gates along y, with the gate strap
+    /// above the row, the source bus and the dummy ties below it and the body tap at
+    /// the bottom. Drains are joined on met2.
+    pub fn draw(&self, name: &str) -> Cell {
+        let mut cell = Cell::new(name, &["d", "g", "s", "b"]);
+        let w = self.w;
+        let l = self.l;
+        let dummies = self.dummies as i64;
+        let gates = self.fingers as i64 + 2 * dummies;
+        let strip = LICON + 2 * LICON_GATE_SPACE;
+        let pitch = l + strip;
+        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
+        let gate_x = |i: i64| end + i * pitch;
+        let strip_x = |j: i64| end + j * pitch - strip / 2;
+        let contact_space = match self.device.polarity() {
+            Polarity::N => POLY_LICON_DIFF_SPACE,
+            Polarity::P => POLY_LICON_PDIFF_SPACE,
+        };
+        let first_active = dummies;
+        let last_active = gates - dummies;
+        let net_of = |j: i64| {
+            let j = j.clamp(first_active, last_active);
+            if (j - first_active) % 2 == 0 {
+                "s"
+            } else {
+                "d"
+            }
+        };
+
+        let diff = Rect::new(0, 0, 2 * end + gates * pitch - strip, w);
+        cell.add(Layer::Diff, diff);
+        let (implant, tap_implant) = match self.device.polarity() {
+            Polarity::N => (Layer::Nsdm, Layer::Psdm),
+            Polarity::P => (Layer::Psdm, Layer::Nsdm),
+        };
+        cell.add(implant, diff.grow(IMPLANT_ENCLOSURE));
+        for marker in self.device.markers() {
+            cell.add(*marker, diff.grow(LVTN_ENCLOSURE));
+        }
+
+        // source and drain strips
+        let licon_rows = cut_row(DIFF_LICON_END, w - DIFF_LICON_END, LICON, LICON_SPACE);
+        let licon_bottom = licon_rows[0];
+        let licon_top = licon_rows[licon_rows.len() - 1] + LICON;
+        let mcon_rows = cut_row(licon_bottom, licon_top, MCON, MCON_SPACE);
+        let mcon_bottom = mcon_rows[0];
+        let mcon_top = mcon_rows[mcon_rows.len() - 1] + MCON;
+        let via = Rect::new(0, snap_down(w / 2) - VIA / 2, VIA, snap_down(w / 2) + VIA / 2);
+        let drain_met1_bottom = (mcon_bottom - MET1_MCON_END).min(via.y0 - 2 * MET_VIA_ENCLOSURE);
+        let drain_met1_top = (mcon_top + MET1_MCON_END).max(via.y1 + 2 * MET_VIA_ENCLOSURE);
+        let source_bus = Rect::new(
+            0,
+            drain_met1_bottom.min(0) - MET1_SPACE - 2 * MET1_MCON_ENCLOSURE - MCON,
+            0,
+            drain_met1_bottom.min(0) - MET1_SPACE,
+        );
+
+        let tie_licon = (-contact_space - LICON, -contact_space);
+        let li_top = licon_top + LI_LICON_END;
+        let li_bottom = (licon_bottom - LI_LICON_END).min(li_top - min_length(LI_AREA, LI_WIDTH));
+        for j in 0..=gates {
+            let x = strip_x(j);
+            let net = net_of(j);
+            for y in &licon_rows {
+                cell.add_net(Layer::Licon, Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON), net);
+            }
+            let tied = dummies > 0 && (j <= first_active || j >= last_active);
+            let bottom = if tied { tie_licon.0 } else { li_bottom };
+            cell.add_net(Layer::Li1, Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, li_top), net);
+            if j < first_active || j > last_active {
+                continue;
+            }
+            for y in &mcon_rows {
+                cell.add_net(Layer::Mcon, Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON), net);
+            }
+            let half = VIA / 2 + MET_VIA_ENCLOSURE;
+            if net == "d" {
+                cell.add_net(Layer::Met1, Rect::new(x - half, drain_met1_bottom, x + half, drain_met1_top), net);
+                let cut = Rect::new(x - VIA / 2, via.y0, x + VIA / 2, via.y1);
+                cell.add_net(Layer::Via, cut, net);
+            } else {
+                let top = mcon_top + MET1_MCON_END;
+                cell.add_net(Layer::Met1, Rect::new(x - half, source_bus.y0, x + half, top), net);
+            }
+        }
+        let drains: Vec<i64> = (first_active..=last_active).filter(|j| net_of(*j) == "d").map(strip_x).collect();
+        let sources: Vec<i64> = (first_active..=last_active).filter(|j| net_of(*j) == "s").map(strip_x).collect();
+        let half = VIA / 2 + MET_VIA_ENCLOSURE;
+        let drain_bus = Rect::new(
+            drains[0] - VIA / 2 - MET_VIA_END,
+            via.y0 - MET_VIA_ENCLOSURE,
+            drains[drains.len() - 1] + VIA / 2 + MET_VIA_END,
+            via.y1 + MET_VIA_ENCLOSURE,
+        );
+        cell.add_net(Layer::Met2, drain_bus, "d");
+        cell.add_pin("d", Layer::Met2, drain_bus);
+        let source_bus = Rect::new(
+            sources[0] - half,
+            source_bus.y0,
+            sources[sources.len() - 1] + half,
+            source_bus.y1,
+        );
+        cell.add_net(Layer::Met1, source_bus, "s");
+        cell.add_pin("s", Layer::Met1, source_bus);
+
+        // gates and their strap
+        let strap = Rect::new(
+            gate_x(first_active),
+            w + contact_space - POLY_LICON_ENCLOSURE,
+            gate_x(last_active - 1) + l,
+            w + contact_space + LICON + POLY_LICON_ENCLOSURE,
+        );
+        cell.add_net(Layer::Poly, strap, "g");
+        let strap_cut = (w + contact_space, w + contact_space + LICON);
+        let mut gate_cuts = Vec::new();
+        for i in first_active..last_active {
+            let x = gate_x(i);
+            cell.add_net(Layer::Poly, Rect::new(x, -POLY_PAST_DIFF, x + l, strap.y1), "g");
+            let centre = x + snap_down(l / 2);
+            let cut = Rect::new(centre - LICON / 2, strap_cut.0, centre + LICON / 2, strap_cut.1);
+            cell.add_net(Layer::Licon, cut, "g");
+            cell.add_net(Layer::Mcon, cut, "g");
+            gate_cuts.push(cut);
+        }
+        let cuts = gate_cuts[0].union(&gate_cuts[gate_cuts.len() - 1]);
+        cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
+        let gate_li = widen(cuts.grow_xy(LI_LICON_END, 0), min_length(LI_AREA, LI_WIDTH));
+        cell.add_net(Layer::Li1, gate_li, "g");
+        let gate_bar = widen(
+            cuts.grow_xy(MET1_MCON_END, MET1_MCON_ENCLOSURE),
+            min_length(MET1_AREA, MCON + 2 * MET1_MCON_ENCLOSURE),
+        );
+        cell.add_net(Layer::Met1, gate_bar, "g");
+        cell.add_pin("g", Layer::Met1, gate_bar);
+
+        // end dummies, each tied on gate, source and drain to the strip it shares
+        let tie_poly_bottom = tie_licon.0 - POLY_LICON_ENCLOSURE;
+        for (first, last) in [(0, first_active), (last_active, gates)] {
+            if first == last {
+                continue;
+            }
+            let net = net_of(first);
+            let mut tie_cuts = Vec::new();
+            for i in first..last {
+                let x = gate_x(i);
+                cell.add_net(Layer::Poly, Rect::new(x, tie_poly_bottom, x + l, w + POLY_PAST_DIFF), net);
+                let centre = x + snap_down(l / 2);
+                let cut = Rect::new(centre - LICON / 2, tie_licon.0, centre + LICON / 2, tie_licon.1);
+                cell.add_net(Layer::Licon, cut, net);
+                tie_cuts.push(cut);
+            }
+            let cuts = tie_cuts[0].union(&tie_cuts[tie_cuts.len() - 1]);
+            cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
+            let bar = Rect::new(
+                strip_x(first) - LI_WIDTH / 2,
+                tie_licon.0,
+                strip_x(last) + LI_WIDTH / 2,
+                tie_licon.1,
+            );
+            cell.add_net(Layer::Li1, bar, net);
+        }
+
+        // body tap
+        let tap_top = source_bus.y0.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE;
+        let tap_height = LICON + 2 * LI_LICON_END;
+        let tap = Rect::new(diff.x0, tap_top - tap_height, diff.x1, tap_top);
+        cell.add_net(Layer::Tap, tap, "b");
+        cell.add(tap_implant, tap.grow(IMPLANT_ENCLOSURE));
+        let tap_cut_y = (tap.y0 + LI_LICON_END, tap.y0 + LI_LICON_END + LICON);
+        let tap_cuts = cut_row(tap.x0 + TAP_LICON_END, tap.x1 - TAP_LICON_END, LICON, LICON_SPACE);
+        for x in &tap_cuts {
+            cell.add_net(Layer::Licon, Rect::new(*x, tap_cut_y.0, x + LICON, tap_cut_y.1), "b");
+        }
+        let tap_li = Rect::new(
+            tap_cuts[0] - LI_LICON_END,
+            tap_cut_y.0,
+            tap_cuts[tap_cuts.len() - 1] + LICON + LI_LICON_END,
+            tap_cut_y.1,
+        );
+        cell.add_net(Layer::Li1, tap_li, "b");
+        let tap_mcons = cut_row(tap_li.x0, tap_li.x1, MCON, MCON_SPACE);
+        for x in &tap_mcons {
+            cell.add_net(Layer::Mcon, Rect::new(*x, tap_cut_y.0, x + MCON, tap_cut_y.1), "b");
+        }
+        let tap_met1 = Rect::new(
+            tap_mcons[0] - MET1_MCON_END,
+            tap_cut_y.0 - MET1_MCON_ENCLOSURE,
+            tap_mcons[tap_mcons.len() - 1] + MCON + MET1_MCON_END,
+            tap_cut_y.1 + MET1_MCON_ENCLOSURE,
+        );
+        cell.add_net(Layer::Met1, tap_met1, "b");
+        cell.add_pin("b", Layer::Met1, tap_met1);
+
+        if self.device.polarity() == Polarity::P {
+            let well = diff.union(&tap).union(&strap).grow(NWELL_ENCLOSURE);
+            cell.add_net(Layer::Nwell, well, "b");
+        }
+
+        for i in first_active..last_active {
+            let (left, right) = (net_of(i), net_of(i + 1));
+            let (drain, source) = if left == "d" { (left, right) } else { (right, left) };
+            cell.transistors.push(Transistor {
+                model: self.device.model().to_string(),
+                drain: drain.to_string(),
+                gate: "g".to_string(),
+                source: source.to_string(),
+                body: "b".to_string(),
+                w_nm: w,
+                l_nm: l,
+            });
+        }
+
+        cell.move_to_origin();
+        cell
+    }
+}
+
+/// Start positions of as many cuts as fit between two bounds, centred on the grid.
+fn cut_row(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
+    let length = high - low;
+    let count = ((length + space) / (size + space)).max(1);
+    let span = count * size + (count - 1) * space;
+    let start = low + snap_down((length - span) / 2);
+    (0..count).map(|i| start + i * (size + space)).collect()
+}
+
+/// Length on the grid that gives a strip of this width at least this area.
+fn min_length(area: i64, width: i64) -> i64 {
+    let length = (area + width - 1) / width;
+    (length + 9) / 10 * 10
+}
+
+/// Widens a rectangle about its centre in x to at least this length.
+fn widen(r: Rect, length: i64) -> Rect {
+    if r.width() >= length {
+        return r;
+    }
+    let extra = snap_down((length - r.width() + 9) / 2) + 5;
+    r.grow_xy(extra, 0)
+}
+
+fn um(nm: i64) -> String {
+    crate::geom::nm_to_um_string(nm)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn array(fingers: u32, dummies: u32) -> MosArray {
+        MosArray {
+            device: Device::Nfet01v8Lvt,
+            w: 420,
+            l: 350,
+            fingers,
+            dummies,
+        }
+    }
+
+    #[test]
+    fn cuts_are_centred_and_spaced() {
+        assert_eq!(cut_row(60, 360, 170, 170), vec![125]);
+        let cuts = cut_row(60, 1940, 170, 170);
+        assert_eq!(cuts.len(), 6);
+        assert_eq!(cuts[1] - cuts[0], 340);
+        assert!(cuts[0] >= 60 && cuts[5] + 170 <= 1940);
+    }
+
+    #[test]
+    fn every_shape_on_grid_and_every_port_pinned() {
+        for device in Device::ALL {
+            for fingers in 1..=8 {
+                for w in [420, 2000, 1005] {
+                    for l in [350, 355, 1000] {
+                        let params = MosArray { device, w, l, fingers, dummies: 1 };
+                        let cell = params.draw("t");
+                        assert_eq!(cell.problems(), Vec::<String>::new(), "{params:?}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn schematic_holds_one_device_per_finger() {
+        for fingers in 1..=8 {
+            let cell = array(fingers, 1).draw("t");
+            assert_eq!(cell.transistors.len(), fingers as usize);
+            assert!(cell.transistors.iter().all(|t| t.drain == "d" && t.source == "s"));
+        }
+    }
+
+    #[test]
+    fn odd_row_ends_on_a_drain_and_its_dummy_follows_it() {
+        let cell = array(1, 1).draw("t");
+        let ties: Vec<&str> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Poly && s.net.as_deref() != Some("g"))
+            .map(|s| s.net.as_deref().unwrap())
+            .collect();
+        assert_eq!(ties, vec!["s", "d"]);
+        let even = array(2, 1).draw("t");
+        let ties: Vec<&str> = even
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Poly && s.net.as_deref() != Some("g"))
+            .map(|s| s.net.as_deref().unwrap())
+            .collect();
+        assert_eq!(ties, vec!["s", "s"]);
+    }
+
+    #[test]
+    fn gate_pitch_is_length_plus_strip() {
+        let cell = array(3, 0).draw("t");
+        let mut gates: Vec<i64> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Poly && s.rect.width() == 350)
+            .map(|s| s.rect.x0)
+            .collect();
+        gates.sort();
+        assert_eq!(gates.len(), 3);
+        assert_eq!(gates[1] - gates[0], 630);
+        assert_eq!(gates[2] - gates[1], 630);
+    }
+
+    #[test]
+    fn parameter_limits_each_side() {
+        assert!(array(1, 1).check().is_ok());
+        assert_eq!(array(0, 1).check().unwrap_err().field, "fingers");
+        assert!(array(FINGERS_MAX, 1).check().is_ok());
+        assert_eq!(array(FINGERS_MAX + 1, 1).check().unwrap_err().field, "fingers");
+        assert!(array(2, DUMMIES_MAX).check().is_ok());
+        assert_eq!(array(2, DUMMIES_MAX + 1).check().unwrap_err().field, "dummies");
+        assert!(array(2, 0).check().is_ok());
+
+        let mut p = array(2, 1);
+        p.w = 420;
+        assert!(p.check().is_ok());
+        p.w = 415;
+        assert_eq!(p.check().unwrap_err().field, "w");
+        p.w = 100_000;
+        assert!(p.check().is_ok());
+        p.w = 100_005;
+        assert_eq!(p.check().unwrap_err().field, "w");
+
+        let mut p = array(2, 1);
+        p.l = 350;
+        assert!(p.check().is_ok());
+        p.l = 345;
+        assert_eq!(p.check().unwrap_err().field, "l");
+        p.l = 100_000;
+        assert!(p.check().is_ok());
+        p.l = 100_005;
+        assert_eq!(p.check().unwrap_err().field, "l");
+    }
+}

@@ -1,0 +1,107 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("wairn-bad-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn build(file: &Path, out: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_wairn"))
+        .args(["build", "--out"])
+        .arg(out)
+        .arg(file)
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn views(out: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for kind in ["gds", "spice", "lef"] {
+        if let Ok(entries) = std::fs::read_dir(out.join(kind)) {
+            found.extend(entries.map(|e| e.unwrap().path()));
+        }
+    }
+    found
+}
+
+fn refused(case: &str, field: &str) {
+    let out = scratch(case);
+    let file = Path::new("tests/cases/bad").join(format!("{case}.toml"));
+    let (ok, message) = build(&file, &out);
+    assert!(!ok, "{case} was built");
+    assert!(message.contains(&format!("{}: {field}:", file.display())), "{case}: {message}");
+    assert_eq!(views(&out), Vec::<PathBuf>::new(), "{case} left views");
+}
+
+#[test]
+fn garbled_file() {
+    refused("garbled", "mos.w");
+}
+
+#[test]
+fn unknown_field() {
+    refused("unknown_field", "mos.fingres");
+}
+
+#[test]
+fn unknown_kit() {
+    refused("nokit", "mos.device");
+}
+
+#[test]
+fn zero_fingers() {
+    refused("zero_fingers", "mos.fingers");
+}
+
+#[test]
+fn width_under_the_model() {
+    refused("narrow", "mos.w");
+}
+
+#[test]
+fn length_under_the_floor() {
+    refused("short", "mos.l");
+}
+
+#[test]
+fn width_off_the_grid() {
+    refused("off_grid", "mos.w");
+}
+
+#[test]
+fn missing_file() {
+    refused("no_such_cell", "file");
+}
+
+#[test]
+fn good_cell_builds_all_three_views() {
+    let out = scratch("good");
+    let (ok, message) = build(Path::new("tests/cases/mos/mos_plvt_w0p42_f3.toml"), &out);
+    assert!(ok, "{message}");
+    assert_eq!(views(&out).len(), 3);
+    let gds = gds21::GdsLibrary::load(out.join("gds/mos_plvt_w0p42_f3.gds")).unwrap();
+    assert_eq!(gds.structs[0].name, "mos_plvt_w0p42_f3");
+    let lef = lef21::LefLibrary::open(out.join("lef/mos_plvt_w0p42_f3.lef")).unwrap();
+    let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, vec!["d", "g", "s", "b"]);
+}
+
+#[test]
+fn bad_rebuild_removes_the_old_views() {
+    let out = scratch("stale");
+    let cells = out.join("cells");
+    std::fs::create_dir_all(&cells).unwrap();
+    let file = cells.join("mos_nlvt_w0p42_f1.toml");
+    std::fs::copy("tests/cases/mos/mos_nlvt_w0p42_f1.toml", &file).unwrap();
+    let (ok, message) = build(&file, &out);
+    assert!(ok, "{message}");
+    assert_eq!(views(&out).len(), 3);
+    std::fs::copy("tests/cases/bad/garbled.toml", &file).unwrap();
+    let (ok, _) = build(&file, &out);
+    assert!(!ok);
+    assert_eq!(views(&out), Vec::<PathBuf>::new());
+}

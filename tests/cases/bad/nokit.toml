@@ -1,0 +1,6 @@
+[mos]
+device = "nokit__nfet_01v8_lvt"
+w = 0.42
+l = 0.35
+fingers = 2
+dummies = 1

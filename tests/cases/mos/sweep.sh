@@ -1,0 +1,20 @@
+#!/bin/sh
+set -eu
+cd "$(dirname "$0")"
+for device in nfet_01v8_lvt pfet_01v8_lvt; do
+  short=$(echo "$device" | cut -c1)lvt
+  for width in 0.42 2.00; do
+    tag=$(echo "$width" | tr . p)
+    for fingers in 1 2 3 4 5 6 7 8; do
+      cat > "mos_${short}_w${tag}_f${fingers}.toml" <<CELL
+# written by tests/cases/mos/sweep.sh
+[mos]
+device = "sky130_fd_pr__${device}"
+w = ${width}
+l = 0.35
+fingers = ${fingers}
+dummies = 1
+CELL
+    done
+  done
+done
