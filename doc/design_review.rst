@@ -1,0 +1,79 @@
+Design review
+=============
+
+This table follows each finding of the design review of the wairn plan, and the cases of the second review of the plan, to the part of the project that answers it. A finding whose part is not built yet names the part and the test or run that will cover it, and its part stays in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - An array with an odd finger count ends on a drain strip. A dummy tied to the rail there is an extra, unshorted device, or shorts the drain to the rail, and LVS fails. Pair rows end on the tail and fail the same way.
+     - high
+     - Each end dummy of the finger array takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The schematic has no dummies. Pairs and mirrors will follow the same rule.
+     - LVS of the 32 finger arrays (1 to 8 fingers) in ``signoff run signoff/primitives.toml``, and the unit test ``odd_row_ends_on_a_drain_and_its_dummy_follows_it``. Pairs and mirrors: LVS of their sweeps in the same run (not built).
+   * - R2
+     - With one finger per device per row, a second row that is the mirrored image with A and B exchanged repeats the first, so the A and B centroids are a gate pitch apart and a clean pair looks like the planted ABAB fault.
+     - high
+     - The second row will be the plain 180 degree rotation of the first, each finger keeping its device.
+     - The common-centroid pair and the centroid checker (not built): checker unit tests at one and three fingers per device per row and on a checkerboard, and the checker on every swept pair in CI.
+   * - R3
+     - A floating class-AB control with two PMOS source-gate voltages and a saturation voltage in series needs more than the supply at sf_1v14 and ss_1v14. A native device in an LVT translinear loop moves the quiescent current by over 30% between sf and fs.
+     - high, release 0.3
+     - The output stage will use at most one gate-source voltage and one saturation voltage in series on each side, never mixes native and LVT devices in one loop, and is budgeted by hand at sf_1v14 and ss_1v14 before layout.
+     - The class-AB amplifier (not built): its hand budget table and an op run of its schematic at sf_1v14 and ss_1v14.
+   * - R4
+     - A failing unit test, or a sign-off run that is killed before its verdict, lands because CI only looked for the words FAIL or ERROR.
+     - medium
+     - ``.ci/run`` runs under errexit and pipefail, runs each configuration whole through ``make check`` and fails on any non-zero exit. ``.ci/verdicts`` then fails unless every configuration's output ends in SIGNOFF PASS or SIGNOFF OPEN and has a duration.
+     - ``.ci/run`` as committed, and ``tests/ci_verdicts.rs`` (FAIL, ERROR and PARTIAL verdicts, a cut-off or empty output, a verdict followed by another line, a missing duration, a failed run first and last).
+   * - R5
+     - The hot crossing was not defined, and at fs, 1.14 V and high temperature the 1 MHz noise and the gain of the low-noise OTA come close to their rows.
+     - medium
+     - The crossings are those of the plan. The sizing code will budget the 1 MHz row and the gain at the hot crossing.
+     - ``make crossings`` and ``doc/crossings.md`` (not built).
+   * - R6
+     - The mirror pole of the low-noise OTA sits below three times its unity-gain frequency, so a sizing code that demands that spacing finds no load that also meets gain and offset.
+     - medium
+     - The OTA's own unity-gain frequency will be judged by simulation. The three-times rule will apply to the loop that the OTA works in.
+     - The ac bench of ``ota_ln`` at every corner, and the sizing code's predicted unity-gain frequency against the simulated one at tt_1v20 (not built).
+   * - R7
+     - The tail headroom was budgeted at ss, but the tail node is lowest at fs, where the tail current and gm1 fall.
+     - medium
+     - The headroom, gm1 and 1 MHz budgets will be taken at fs_1v14.
+     - The op bench's tail node and tail current at every corner, against the sizing code's fs_1v14 budget (not built).
+   * - R8
+     - The CI time table left out the class-AB amplifier, the primitives' benches and the mismatch runs.
+     - medium
+     - ``.ci/run`` prints each sign-off run's duration, and the configurations run as concurrent make jobs. The first landing of each configuration records its time in the CI report.
+     - ``.ci/verdicts`` and ``doc/ci.rst`` (the primitives configuration is recorded there).
+   * - R9
+     - The ring-edge and ABAB fault patches change Rust source, but signoff's copy keeps the clean GDS and the binary on PATH, so the faults are never caught.
+     - medium
+     - Each generator fault will have ``build = "make"``, run the copy's own ``target/release/wairn check`` by a relative path and name the rule that must fire in ``says``.
+     - The faults check of ``signoff run signoff/primitives.toml``, once the ring and centroid checkers and their faults are built.
+   * - R10
+     - The centroid trace stopped at met1, so gates labelled on met2 were reported untraced.
+     - medium
+     - The checker will trace through every metal and via up to met4.
+     - A checker unit test with ``ga`` and ``gb`` on met2 (not built).
+   * - R11
+     - Three figures of the plan were wrong, and the 14.49 nV/rtHz check fails when Boltzmann's constant is rounded.
+     - low
+     - The figures are corrected in the plan. The hand-formula tests will write the constants in full and name the temperature. The eighth-area fault will divide W and L each by the square root of 8.
+     - The hand-formula unit tests and the eighth-area fault run (not built). The fault is expected to survive the 1 kHz row and will stay in ``signoff/pending`` with its figure.
+   * - S1
+     - The reference OTA of release 0.1 is drawn by ``make`` but held by no sign-off configuration, and ``wairn reference`` simulates only the generated netlist. A layout that shorts node x to out, or leaves the PMOS well tie open, would ship with every run passing.
+     - high, release 0.1
+     - ``ota_ref`` will be a cell of ``signoff/primitives.toml``, held to DRC, LVS, extraction and LEF, and ``wairn reference`` will also simulate its extracted netlist at 1.8 V and print those figures beside the schematic's.
+     - The ``ota_ref`` row of ``signoff/pending``, which states the rule, until the block and ``wairn reference`` are built.
+   * - S2
+     - The quiescent-current row is a bare maximum of 30% on an undefined deviation. A signed figure, or the whole supply current, can pass while the output transistors' current falls by a factor of three.
+     - medium, release 0.3
+     - ``op.iq_spread_pct`` will be 100 |Iq / Iq_tt - 1|, with Iq the quiescent drain current of the output transistors with no load current and Iq_tt the same current at tt_1v20, taken from the same extracted netlist.
+     - The ``opamp_ab`` row of ``signoff/pending``, which states the definition, until the amplifier and its op bench are built.
