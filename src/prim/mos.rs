@@ -221,7 +221,7 @@ impl MosArray {
         cell.add_net(Layer::Met1, gate_bar, "g");
         cell.add_pin("g", Layer::Met1, gate_bar);
 
-        // end dummies, each tied on gate, source and drain to the strip it shares
+        // end dummies
         let tie_poly_bottom = tie_licon.0 - POLY_LICON_ENCLOSURE;
         for (first, last) in [(0, first_active), (last_active, gates)] {
             if first == last {
