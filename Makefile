@@ -31,6 +31,7 @@ signoff: $(CONFIGS:%=build/logs/%.signoff)
 
 build/logs/%.signoff: signoff/%.toml all FORCE
 	@mkdir -p build/logs
+	@rm -f build/logs/$*.seconds
 	@start=$$(date +%s); \
 	signoff run $< 2>&1 | tee build/logs/$*.out; \
 	echo $$(( $$(date +%s) - start )) > build/logs/$*.seconds

@@ -32,16 +32,6 @@ impl Rect {
         }
     }
 
-    /// A rectangle of the given size centred on a point.
-    pub fn centred(centre: Point, width: i64, height: i64) -> Rect {
-        Rect::new(
-            centre.x - width / 2,
-            centre.y - height / 2,
-            centre.x - width / 2 + width,
-            centre.y - height / 2 + height,
-        )
-    }
-
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
@@ -103,10 +93,6 @@ impl Rect {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
 
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
-    }
-
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1]
             .iter()
@@ -145,10 +131,6 @@ impl Transform {
             orientation,
             offset: Point::new(dx, dy),
         }
-    }
-
-    pub fn translate(dx: i64, dy: i64) -> Transform {
-        Transform::new(Orientation::R0, dx, dy)
     }
 
     pub fn apply(&self, p: Point) -> Point {
