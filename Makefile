@@ -3,8 +3,8 @@ SHELL := /bin/bash
 CARGO ?= cargo
 WAIRN := target/release/wairn
 
-vpath %.toml cells tests/cases/mos
-CELLS := $(basename $(notdir $(wildcard cells/*.toml tests/cases/mos/*.toml)))
+vpath %.toml cells tests/cases/mos tests/cases/ring
+CELLS := $(basename $(notdir $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml)))
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')

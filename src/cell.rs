@@ -80,6 +80,19 @@ impl Cell {
         });
     }
 
+    /// Copies another cell's shapes and transistors, moved by an offset. Its pins are
+    /// left to the caller, which decides the ports of the whole.
+    pub fn place(&mut self, other: &Cell, dx: i64, dy: i64) {
+        for shape in &other.shapes {
+            self.shapes.push(Shape {
+                layer: shape.layer,
+                rect: shape.rect.translate(dx, dy),
+                net: shape.net.clone(),
+            });
+        }
+        self.transistors.extend(other.transistors.iter().cloned());
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         let mut rects = self
             .shapes

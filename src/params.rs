@@ -5,7 +5,8 @@ use serde::{Deserialize, Serialize};
 
 use crate::cell::Cell;
 use crate::geom::um_to_nm;
-use crate::prim::mos::MosArray;
+use crate::prim::mos::{MosArray, ParameterError};
+use crate::prim::ring::{draw_ringed, GuardRing, RingKind};
 use crate::sky130::Device;
 
 /// A bad parameter file: the file, the field and what is wrong with it.
@@ -35,15 +36,29 @@ pub struct MosFile {
     pub dummies: i64,
 }
 
+/// The guard ring as written in a parameter file, lengths in micrometres.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RingFile {
+    pub kind: String,
+    pub inner_width: f64,
+    pub inner_height: f64,
+    pub width: f64,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellFile {
     pub mos: Option<MosFile>,
+    pub ring: Option<RingFile>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Primitive {
     Mos(MosArray),
+    Ring(GuardRing),
+    /// An array placed inside a ring, drawn as one cell.
+    RingedMos(MosArray, GuardRing),
 }
 
 /// A checked cell: its name, the file it came from and its primitive.
@@ -58,6 +73,8 @@ impl CellSpec {
     pub fn draw(&self) -> Cell {
         let mut cell = match &self.primitive {
             Primitive::Mos(array) => array.draw(&self.name),
+            Primitive::Ring(ring) => ring.draw(&self.name),
+            Primitive::RingedMos(array, ring) => draw_ringed(array, ring, &self.name),
         };
         cell.source = self.file.clone();
         cell
@@ -107,16 +124,6 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             .unwrap_or(0);
         error(&field, format!("line {line}: {}", e.message()))
     })?;
-    let Some(mos) = parsed.mos else {
-        return Err(error("mos", "no primitive table; expected [mos]".to_string()));
-    };
-    let device = Device::from_model(&mos.device).ok_or_else(|| {
-        let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
-        error(
-            "mos.device",
-            format!("unknown device `{}`; expected one of {}", mos.device, known.join(", ")),
-        )
-    })?;
     let length = |field: &str, value: f64| {
         um_to_nm(value)
             .ok_or_else(|| error(field, format!("{value} um is not on the 5 nm grid")))
@@ -124,20 +131,64 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
     let count = |field: &str, value: i64| {
         u32::try_from(value).map_err(|_| error(field, format!("{value} is not a count")))
     };
-    let array = MosArray {
-        device,
-        w: length("mos.w", mos.w)?,
-        l: length("mos.l", mos.l)?,
-        fingers: count("mos.fingers", mos.fingers)?,
-        dummies: count("mos.dummies", mos.dummies)?,
+    let rule = |table: &str, e: ParameterError| error(&format!("{table}.{}", e.field), e.message);
+
+    let array = match &parsed.mos {
+        Some(mos) => {
+            let device = Device::from_model(&mos.device).ok_or_else(|| {
+                let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
+                error(
+                    "mos.device",
+                    format!("unknown device `{}`; expected one of {}", mos.device, known.join(", ")),
+                )
+            })?;
+            let array = MosArray {
+                device,
+                w: length("mos.w", mos.w)?,
+                l: length("mos.l", mos.l)?,
+                fingers: count("mos.fingers", mos.fingers)?,
+                dummies: count("mos.dummies", mos.dummies)?,
+            };
+            array.check().map_err(|e| rule("mos", e))?;
+            Some(array)
+        }
+        None => None,
     };
-    array
-        .check()
-        .map_err(|e| error(&format!("mos.{}", e.field), e.message))?;
+    let ring = match &parsed.ring {
+        Some(ring) => {
+            let kind = RingKind::from_name(&ring.kind).ok_or_else(|| {
+                let known: Vec<&str> = RingKind::ALL.iter().map(|k| k.name()).collect();
+                error(
+                    "ring.kind",
+                    format!("unknown ring kind `{}`; expected one of {}", ring.kind, known.join(", ")),
+                )
+            })?;
+            let ring = GuardRing {
+                kind,
+                inner_width: length("ring.inner_width", ring.inner_width)?,
+                inner_height: length("ring.inner_height", ring.inner_height)?,
+                width: length("ring.width", ring.width)?,
+            };
+            ring.check().map_err(|e| rule("ring", e))?;
+            Some(ring)
+        }
+        None => None,
+    };
+    let primitive = match (array, ring) {
+        (Some(array), None) => Primitive::Mos(array),
+        (None, Some(ring)) => Primitive::Ring(ring),
+        (Some(array), Some(ring)) => {
+            ring.check_holds(&array).map_err(|e| rule("ring", e))?;
+            Primitive::RingedMos(array, ring)
+        }
+        (None, None) => {
+            return Err(error("mos", "no primitive table; expected [mos], [ring] or both".to_string()))
+        }
+    };
     Ok(CellSpec {
         name: name.to_string(),
         file: file.to_string(),
-        primitive: Primitive::Mos(array),
+        primitive,
     })
 }
 
@@ -193,7 +244,9 @@ mod tests {
     #[test]
     fn good_file_reads() {
         let spec = parse(GOOD).unwrap();
-        let Primitive::Mos(array) = spec.primitive;
+        let Primitive::Mos(array) = spec.primitive else {
+            panic!("{:?}", spec.primitive)
+        };
         assert_eq!(array.w, 420);
         assert_eq!(array.l, 350);
         assert_eq!(array.fingers, 2);

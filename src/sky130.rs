@@ -149,6 +149,8 @@ pub mod rule {
     pub const IMPLANT_WIDTH: i64 = 380;
     pub const NWELL_ENCLOSURE: i64 = 180;
     pub const NWELL_WIDTH: i64 = 840;
+    /// diff/tap.10: n-well around an n+ tap.
+    pub const NWELL_TAP_ENCLOSURE: i64 = 180;
     pub const LVTN_ENCLOSURE: i64 = 180;
 }
 

@@ -105,3 +105,33 @@ fn bad_rebuild_removes_the_old_views() {
     assert!(!ok);
     assert_eq!(views(&out), Vec::<PathBuf>::new());
 }
+
+#[test]
+fn unknown_ring_kind() {
+    refused("ring_kind", "ring.kind");
+}
+
+#[test]
+fn ring_narrower_than_the_well_allows() {
+    refused("ring_narrow", "ring.width");
+}
+
+#[test]
+fn inner_box_under_the_floor() {
+    refused("ring_small", "ring.inner_width");
+}
+
+#[test]
+fn garbled_ring() {
+    refused("ring_garbled", "ring.inner_height");
+}
+
+#[test]
+fn pmos_in_a_ptap_ring() {
+    refused("ring_wrong_device", "ring.kind");
+}
+
+#[test]
+fn inner_box_too_small_for_its_array() {
+    refused("ring_tight", "ring.inner_width");
+}

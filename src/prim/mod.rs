@@ -1,1 +1,2 @@
 pub mod mos;
+pub mod ring;

@@ -304,7 +304,7 @@ impl MosArray {
 }
 
 /// Start positions of as many cuts as fit between two bounds, centred on the grid.
-fn cut_row(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
+pub(crate) fn cut_row(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
     let length = high - low;
     let count = ((length + space) / (size + space)).max(1);
     let span = count * size + (count - 1) * space;

@@ -1,0 +1,12 @@
+[mos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w = 2.0
+l = 0.35
+fingers = 4
+dummies = 1
+
+[ring]
+kind = "ptap"
+inner_width = 6.0
+inner_height = 5.5
+width = 0.5

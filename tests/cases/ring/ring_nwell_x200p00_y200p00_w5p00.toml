@@ -1,0 +1,6 @@
+# written by tests/cases/ring/sweep.sh
+[ring]
+kind = "nwell"
+inner_width = 200.0
+inner_height = 200.0
+width = 5.0

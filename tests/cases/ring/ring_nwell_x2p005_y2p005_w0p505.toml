@@ -1,0 +1,6 @@
+# written by tests/cases/ring/sweep.sh
+[ring]
+kind = "nwell"
+inner_width = 2.005
+inner_height = 2.005
+width = 0.505

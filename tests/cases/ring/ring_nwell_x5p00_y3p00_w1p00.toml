@@ -1,0 +1,6 @@
+# written by tests/cases/ring/sweep.sh
+[ring]
+kind = "nwell"
+inner_width = 5.0
+inner_height = 3.0
+width = 1.0
