@@ -9,7 +9,7 @@ VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all check unit signoff clean
+.PHONY: all check unit signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -37,6 +37,11 @@ build/logs/%.signoff: signoff/%.toml all FORCE
 	echo $$(( $$(date +%s) - start )) > build/logs/$*.seconds
 
 FORCE:
+
+BENCH_CASES ?= tests/cases/mos
+
+bench: $(WAIRN)
+	WAIRN=$(WAIRN) bench/run.sh $(BENCH_CASES) build/bench
 
 clean:
 	rm -rf build

@@ -62,3 +62,11 @@ The array is one diffusion row along x with the gates along y. Source and drain 
 | `b` | met1 | body tap |
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
+
+## Benchmark
+
+`make bench` builds every cell file in `tests/cases/mos/` with wairn in one process, draws the same finger arrays (GDS only) with Magic's own sky130 device generator in one Magic process, and prints both times and their ratio. It gates nothing, and neither `make check` nor CI runs it. `BENCH_CASES` names another folder of cell files, and `bench/test.sh` runs the benchmark's failure cases. Its output is kept in `build/bench/`.
+
+```
+make bench
+```
