@@ -21,6 +21,7 @@ pub enum Layer {
     Lvtn,
     Hvi,
     Lvid,
+    Hvntm,
 }
 
 /// GDS datatype of a pin shape on a routing layer.
@@ -29,7 +30,7 @@ pub const PIN_DATATYPE: i16 = 16;
 pub const LABEL_DATATYPE: i16 = 5;
 
 impl Layer {
-    pub const ALL: [Layer; 21] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -51,6 +52,7 @@ impl Layer {
         Layer::Lvtn,
         Layer::Hvi,
         Layer::Lvid,
+        Layer::Hvntm,
     ];
 
     /// GDS layer and datatype of the drawn shape, as in Magic's sky130A tables.
@@ -77,6 +79,7 @@ impl Layer {
             Layer::Lvtn => (125, 44),
             Layer::Hvi => (75, 20),
             Layer::Lvid => (81, 60),
+            Layer::Hvntm => (125, 20),
         }
     }
 
@@ -150,6 +153,15 @@ pub mod rule {
     pub const NWELL_ENCLOSURE: i64 = 180;
     pub const NWELL_WIDTH: i64 = 840;
     pub const LVTN_ENCLOSURE: i64 = 180;
+
+    // thick oxide
+    pub const HVI_ENCLOSURE: i64 = 185;
+    /// Magic writes hvntm around every thick-oxide n diffusion but ignores it on input,
+    /// and neither deck asks for it, so it is drawn to match Magic's own output.
+    pub const HVNTM_ENCLOSURE: i64 = 185;
+    pub const LVID_ENCLOSURE: i64 = 100;
+    /// diff/tap.15b: n diffusion in hvi to a p tap in hvi.
+    pub const MV_NDIFF_PTAP_SPACE: i64 = 370;
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -158,20 +170,30 @@ pub enum Polarity {
     P,
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Oxide {
+    /// 1.8 V gate oxide
+    Thin,
+    /// 3.3 V gate oxide under hvi
+    Thick,
+}
+
 /// The transistors that the primitives draw.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Device {
     Nfet01v8Lvt,
     Pfet01v8Lvt,
+    Nfet03v3Nvt,
 }
 
 impl Device {
-    pub const ALL: [Device; 2] = [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt];
+    pub const ALL: [Device; 3] = [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet03v3Nvt];
 
     pub fn model(&self) -> &'static str {
         match self {
             Device::Nfet01v8Lvt => "sky130_fd_pr__nfet_01v8_lvt",
             Device::Pfet01v8Lvt => "sky130_fd_pr__pfet_01v8_lvt",
+            Device::Nfet03v3Nvt => "sky130_fd_pr__nfet_03v3_nvt",
         }
     }
 
@@ -181,8 +203,15 @@ impl Device {
 
     pub fn polarity(&self) -> Polarity {
         match self {
-            Device::Nfet01v8Lvt => Polarity::N,
+            Device::Nfet01v8Lvt | Device::Nfet03v3Nvt => Polarity::N,
             Device::Pfet01v8Lvt => Polarity::P,
+        }
+    }
+
+    pub fn oxide(&self) -> Oxide {
+        match self {
+            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => Oxide::Thin,
+            Device::Nfet03v3Nvt => Oxide::Thick,
         }
     }
 
@@ -196,21 +225,50 @@ impl Device {
         100_000
     }
 
-    /// Shortest gate the specification allows, in nanometres. The nfet model bins
-    /// reach 0.15 um, the floor is the specification's.
+    /// Shortest gate allowed, in nanometres. The nfet_01v8_lvt bins reach 0.15 um,
+    /// the 0.35 um floor is the specification's.
     pub fn l_min(&self) -> i64 {
-        350
-    }
-
-    /// Longest gate in the model bins, in nanometres.
-    pub fn l_max(&self) -> i64 {
-        100_000
-    }
-
-    /// Marker layers drawn over the diffusion besides the implant.
-    pub fn markers(&self) -> &'static [Layer] {
         match self {
-            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => &[Layer::Lvtn],
+            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => 350,
+            Device::Nfet03v3Nvt => 500,
+        }
+    }
+
+    /// Longest gate allowed, in nanometres. The native device's bins in the kit's
+    /// continuous models end at 0.908 um.
+    pub fn l_max(&self) -> i64 {
+        match self {
+            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => 100_000,
+            Device::Nfet03v3Nvt => 900,
+        }
+    }
+
+    /// Marker layers drawn over the diffusion besides the implant, each with its
+    /// enclosure of the diffusion.
+    pub fn markers(&self) -> &'static [(Layer, i64)] {
+        match self {
+            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => &[(Layer::Lvtn, rule::LVTN_ENCLOSURE)],
+            Device::Nfet03v3Nvt => &[
+                (Layer::Lvtn, rule::LVTN_ENCLOSURE),
+                (Layer::Lvid, rule::LVID_ENCLOSURE),
+                (Layer::Hvntm, rule::HVNTM_ENCLOSURE),
+            ],
+        }
+    }
+
+    /// Enclosure of every diffusion and tap of the cell by hvi, where the oxide is thick.
+    pub fn hvi_enclosure(&self) -> Option<i64> {
+        match self.oxide() {
+            Oxide::Thin => None,
+            Oxide::Thick => Some(rule::HVI_ENCLOSURE),
+        }
+    }
+
+    /// Least space from the device's diffusion to its body tap.
+    pub fn diff_tap_space(&self) -> i64 {
+        match self.oxide() {
+            Oxide::Thin => rule::DIFFTAP_SPACE,
+            Oxide::Thick => rule::MV_NDIFF_PTAP_SPACE,
         }
     }
 }
@@ -238,5 +296,12 @@ mod tests {
         );
         assert_eq!(Device::from_model("nokit__nfet"), None);
         assert_eq!(Device::Nfet01v8Lvt.polarity(), Polarity::N);
+        assert_eq!(
+            Device::from_model("sky130_fd_pr__nfet_03v3_nvt"),
+            Some(Device::Nfet03v3Nvt)
+        );
+        assert_eq!(Device::Nfet03v3Nvt.polarity(), Polarity::N);
+        assert_eq!(Device::Nfet03v3Nvt.oxide(), Oxide::Thick);
+        assert_eq!(Device::Pfet01v8Lvt.hvi_enclosure(), None);
     }
 }

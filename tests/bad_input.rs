@@ -68,6 +68,16 @@ fn length_under_the_floor() {
 }
 
 #[test]
+fn native_length_over_the_ceiling() {
+    refused("long_native", "mos.l");
+}
+
+#[test]
+fn native_length_under_the_floor() {
+    refused("short_native", "mos.l");
+}
+
+#[test]
 fn width_off_the_grid() {
     refused("off_grid", "mos.w");
 }

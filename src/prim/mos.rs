@@ -62,7 +62,12 @@ impl MosArray {
         if self.l > device.l_max() {
             return fail(
                 "l",
-                format!("{} um is longer than the model's {} um", um(self.l), um(device.l_max())),
+                format!(
+                    "{} um is longer than {} um, the longest gate allowed for {}",
+                    um(self.l),
+                    um(device.l_max()),
+                    device.model()
+                ),
             );
         }
         if self.fingers == 0 {
@@ -122,8 +127,8 @@ impl MosArray {
             Polarity::P => (Layer::Psdm, Layer::Nsdm),
         };
         cell.add(implant, diff.grow(IMPLANT_ENCLOSURE));
-        for marker in self.device.markers() {
-            cell.add(*marker, diff.grow(LVTN_ENCLOSURE));
+        for (marker, enclosure) in self.device.markers() {
+            cell.add(*marker, diff.grow(*enclosure));
         }
 
         // source and drain strips
@@ -249,7 +254,8 @@ impl MosArray {
         }
 
         // body tap
-        let tap_top = source_bus.y0.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE;
+        let tap_top = (source_bus.y0.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE)
+            .min(diff.y0 - self.device.diff_tap_space());
         let tap_height = LICON + 2 * LI_LICON_END;
         let tap = Rect::new(diff.x0, tap_top - tap_height, diff.x1, tap_top);
         cell.add_net(Layer::Tap, tap, "b");
@@ -278,6 +284,11 @@ impl MosArray {
         );
         cell.add_net(Layer::Met1, tap_met1, "b");
         cell.add_pin("b", Layer::Met1, tap_met1);
+
+        // hvi covers the tap as well, so it is one thick-oxide tap and no thin tap meets the hvi edge
+        if let Some(enclosure) = self.device.hvi_enclosure() {
+            cell.add(Layer::Hvi, diff.union(&tap).grow(enclosure));
+        }
 
         if self.device.polarity() == Polarity::P {
             let well = diff.union(&tap).union(&strap).grow(NWELL_ENCLOSURE);
@@ -359,7 +370,7 @@ mod tests {
         for device in Device::ALL {
             for fingers in 1..=8 {
                 for w in [420, 2000, 1005] {
-                    for l in [350, 355, 1000] {
+                    for l in [device.l_min(), device.l_min() + 5, device.l_max().min(1000)] {
                         let params = MosArray { device, w, l, fingers, dummies: 1 };
                         let cell = params.draw("t");
                         assert_eq!(cell.problems(), Vec::<String>::new(), "{params:?}");
@@ -442,5 +453,55 @@ mod tests {
         assert!(p.check().is_ok());
         p.l = 100_005;
         assert_eq!(p.check().unwrap_err().field, "l");
+    }
+
+    fn native(l: i64) -> MosArray {
+        MosArray {
+            device: Device::Nfet03v3Nvt,
+            w: 420,
+            l,
+            fingers: 2,
+            dummies: 1,
+        }
+    }
+
+    #[test]
+    fn native_length_limits_each_side() {
+        assert!(native(500).check().is_ok());
+        assert_eq!(native(495).check().unwrap_err().field, "l");
+        assert!(native(900).check().is_ok());
+        let e = native(905).check().unwrap_err();
+        assert_eq!(e.field, "l");
+        assert!(e.message.contains("0.9 um"), "{}", e.message);
+    }
+
+    #[test]
+    fn native_width_limits_each_side() {
+        let mut p = native(500);
+        p.w = 415;
+        assert_eq!(p.check().unwrap_err().field, "w");
+        p.w = 100_000;
+        assert!(p.check().is_ok());
+        p.w = 100_005;
+        assert_eq!(p.check().unwrap_err().field, "w");
+    }
+
+    #[test]
+    fn native_carries_thick_oxide_over_diffusion_and_tap() {
+        let cell = native(500).draw("t");
+        let find = |layer: Layer| -> Vec<Rect> {
+            cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+        };
+        let diff = find(Layer::Diff)[0];
+        let tap = find(Layer::Tap)[0];
+        let hvi = find(Layer::Hvi);
+        assert_eq!(hvi, vec![diff.union(&tap).grow(HVI_ENCLOSURE)]);
+        for (layer, enclosure) in Device::Nfet03v3Nvt.markers() {
+            assert_eq!(find(*layer), vec![diff.grow(*enclosure)], "{layer:?}");
+        }
+        assert!(diff.y0 - tap.y1 >= MV_NDIFF_PTAP_SPACE);
+
+        let thin = array(2, 1).draw("t");
+        assert!(!thin.shapes.iter().any(|s| matches!(s.layer, Layer::Hvi | Layer::Lvid | Layer::Hvntm)));
     }
 }

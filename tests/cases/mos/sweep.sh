@@ -1,8 +1,10 @@
 #!/bin/sh
 set -eu
 cd "$(dirname "$0")"
-for device in nfet_01v8_lvt pfet_01v8_lvt; do
-  short=$(echo "$device" | cut -c1)lvt
+for entry in nfet_01v8_lvt:nlvt:0.35 pfet_01v8_lvt:plvt:0.35 nfet_03v3_nvt:nnvt:0.5; do
+  device=${entry%%:*}
+  short=$(echo "$entry" | cut -d: -f2)
+  length=${entry##*:}
   for width in 0.42 2.00; do
     tag=$(echo "$width" | tr . p)
     for fingers in 1 2 3 4 5 6 7 8; do
@@ -11,7 +13,7 @@ for device in nfet_01v8_lvt pfet_01v8_lvt; do
 [mos]
 device = "sky130_fd_pr__${device}"
 w = ${width}
-l = 0.35
+l = ${length}
 fingers = ${fingers}
 dummies = 1
 CELL

@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices, W of 0.42 um and 2 um, 1 to 8 fingers, L of 0.35 um) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
+A cell is one TOML file whose file name is the cell name. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
 
 ```
 [mos]
@@ -42,9 +42,9 @@ dummies = 1
 
 | field | meaning | allowed |
 |---|---|---|
-| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`, and the native `sky130_fd_pr__nfet_03v3_nvt` with an L of 0.5 to 0.9 |
 | `w` | width of one finger, um | 0.42 to 100, on the 5 nm grid |
-| `l` | gate length, um | 0.35 to 100, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 100 for the LVT devices, on the 5 nm grid |
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
 
@@ -60,5 +60,7 @@ The array is one diffusion row along x with the gates along y. Source and drain 
 | `g` | met1 | gates |
 | `s` | met1 | sources |
 | `b` | met1 | body tap |
+
+The native device has a thick (3.3 V) gate oxide. Its diffusion carries nsdm, lvtn, lvid and hvntm, and one hvi shape covers both the diffusion and the tap row, so the tap is a thick-oxide tap at least 0.37 um from the diffusion. Its sizes are those of the kit's continuous models (`libs.tech/combined`), which bin it from 0.5 to 0.908 um in L and from 0.42 to 101 um in W. The older models under `libs.tech/ngspice` hold it at nine single sizes only, and ngspice finds no model there for most of the sweep (W of 2 um among them).
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
