@@ -1,5 +1,6 @@
 pub mod build;
 pub mod cell;
+pub mod check;
 pub mod geom;
 pub mod params;
 pub mod prim;
