@@ -4,12 +4,13 @@ CARGO ?= cargo
 WAIRN := target/release/wairn
 
 vpath %.toml cells tests/cases/mos tests/cases/ring
-CELLS := $(basename $(notdir $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml)))
+CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml)
+CELLS := $(basename $(notdir $(CELL_FILES)))
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all check unit signoff bench clean
+.PHONY: all check unit check-geometry signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -21,10 +22,13 @@ $(WAIRN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 	$(WAIRN) build --out build $<
 
-check: unit signoff
+check: unit check-geometry signoff
 
 unit:
 	$(CARGO) test --release --locked
+
+check-geometry: all
+	$(WAIRN) check --gds build/gds $(CELL_FILES)
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

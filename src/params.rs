@@ -4,6 +4,7 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::cell::Cell;
+use crate::check::ExpectedRing;
 use crate::geom::um_to_nm;
 use crate::prim::mos::{MosArray, ParameterError};
 use crate::prim::ring::{draw_ringed, GuardRing, RingKind};
@@ -78,6 +79,23 @@ impl CellSpec {
         };
         cell.source = self.file.clone();
         cell
+    }
+
+    /// The rings the parameters place, and what each must hold.
+    pub fn rings(&self) -> Vec<ExpectedRing> {
+        let expected = |ring: &GuardRing, tie: &str, gates_inside: usize| ExpectedRing {
+            tie: tie.to_string(),
+            inner_width: ring.inner_width,
+            inner_height: ring.inner_height,
+            gates_inside,
+        };
+        match &self.primitive {
+            Primitive::Mos(_) => Vec::new(),
+            Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
+            Primitive::RingedMos(array, ring) => {
+                vec![expected(ring, "b", (array.fingers + 2 * array.dummies) as usize)]
+            }
+        }
     }
 }
 

@@ -150,6 +150,7 @@ pub mod rule {
     pub const MET2_AREA: i64 = 67_600;
     pub const IMPLANT_ENCLOSURE: i64 = 125;
     pub const IMPLANT_WIDTH: i64 = 380;
+    pub const IMPLANT_SPACE: i64 = 380;
     pub const NWELL_ENCLOSURE: i64 = 180;
     pub const NWELL_WIDTH: i64 = 840;
     /// diff/tap.10: n-well around an n+ tap.

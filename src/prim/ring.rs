@@ -10,8 +10,9 @@ pub const INNER_MAX: i64 = 200_000;
 /// Narrowest and widest tap annulus, in nanometres.
 pub const WIDTH_MIN: i64 = 500;
 pub const WIDTH_MAX: i64 = 5_000;
-/// Clearance from everything an array draws to the inner edge of the tap.
-pub const ARRAY_CLEARANCE: i64 = 500;
+/// Clearance from everything an array draws to the inner edge of the tap, so that
+/// the ring's implant and the array's body tap implant are spaced apart.
+pub const ARRAY_CLEARANCE: i64 = IMPLANT_SPACE + IMPLANT_ENCLOSURE;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {

@@ -29,24 +29,34 @@ for kind in ptap nwell; do
   ring "$kind" 2.005 2.005 0.505
 done
 
-# one finger array in each kind of ring
-for pair in ptap:nfet_01v8_lvt nwell:pfet_01v8_lvt; do
-  kind=${pair%%:*}
-  device=${pair#*:}
-  short=$(echo "$device" | cut -c1)lvt
-  cat > "ring_${kind}_${short}_w2p00_f4.toml" <<CELL
+# arrays in rings, the last three in the least inner box that wairn build accepts
+for entry in \
+    ptap:nfet_01v8_lvt:nlvt:0.35:6.0:5.5: \
+    nwell:pfet_01v8_lvt:plvt:0.35:6.0:5.5: \
+    ptap:nfet_03v3_nvt:nnvt:0.5:7.0:5.5: \
+    ptap:nfet_01v8_lvt:nlvt:0.35:5.44:4.67:_least \
+    nwell:pfet_01v8_lvt:plvt:0.35:5.44:4.945:_least \
+    ptap:nfet_03v3_nvt:nnvt:0.5:6.35:4.73:_least; do
+  kind=$(echo "$entry" | cut -d: -f1)
+  device=$(echo "$entry" | cut -d: -f2)
+  short=$(echo "$entry" | cut -d: -f3)
+  length=$(echo "$entry" | cut -d: -f4)
+  width=$(echo "$entry" | cut -d: -f5)
+  height=$(echo "$entry" | cut -d: -f6)
+  suffix=$(echo "$entry" | cut -d: -f7)
+  cat > "ring_${kind}_${short}_w2p00_f4${suffix}.toml" <<CELL
 # written by tests/cases/ring/sweep.sh
 [mos]
 device = "sky130_fd_pr__${device}"
 w = 2.0
-l = 0.35
+l = ${length}
 fingers = 4
 dummies = 1
 
 [ring]
 kind = "${kind}"
-inner_width = 6.0
-inner_height = 5.5
+inner_width = ${width}
+inner_height = ${height}
 width = 0.5
 CELL
 done

@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the first primitive, the MOS finger array.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the ring checker.
 
 ## Setting up and running
 
@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
 
 ```
 [mos]
@@ -48,6 +48,22 @@ dummies = 1
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
 
+The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and one array in each kind of ring) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
+
+```
+[ring]
+kind = "ptap"
+inner_width = 5.0
+inner_height = 3.0
+width = 0.5
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `kind` | `ptap` (p+ tap in the substrate) or `nwell` (n+ tap in an n-well annulus) | `ptap`, `nwell` |
+| `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
+| `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
+
 A file that fails to parse, or a field outside its range, stops `wairn build` with a message giving the file and the field (for example `tests/cases/bad/narrow.toml: mos.w: 0.415 um is narrower than 0.42 um, the smallest finger with a model`), and the cell's views are removed from `build/`.
 
 ## The MOS finger array
@@ -64,6 +80,25 @@ The array is one diffusion row along x with the gates along y. Source and drain 
 The native device has a thick (3.3 V) gate oxide. Its diffusion carries nsdm, lvtn, lvid and hvntm, and one hvi shape covers both the diffusion and the tap row, so the tap is a thick-oxide tap at least 0.37 um from the diffusion. Its sizes are those of the kit's continuous models (`libs.tech/combined`), which bin it from 0.5 to 0.908 um in L and from 0.42 to 101 um in W. The older models under `libs.tech/ngspice` hold it at nine single sizes only, and ngspice finds no model there for most of the sweep (W of 2 um among them).
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
+
+## The guard ring
+
+The ring is a closed tap annulus around its inner box, drawn as four strips. The bottom and top strips span the full width and the left and right strips lie between them. Licon runs along every strip, and li1 and met1 cover the annulus with mcon along it. A `ptap` ring is p+ tap in the substrate. An `nwell` ring is n+ tap in an n-well annulus that overlaps the tap by 0.18 um on each side, so a ring narrower than 0.5 um would leave the well under its 0.84 um width. The ring's one port is `tie`, labelled on the met1 of the bottom strip. Its schematic is an empty subcircuit with that port. signoff's LVS fails every cell whose schematic holds no device, so the bare rings stand in `signoff/pending` under a `tool:` row, and the checker's `tie` rule stands in for their LVS. The rings drawn around arrays pass LVS.
+
+A file with both tables draws the array centred in the ring as one cell, with the ports `d`, `g`, `s` and `b`. A `ptap` ring holds NMOS arrays and an `nwell` ring holds PMOS arrays. Around a PMOS array the n-well fills the ring, so the array's own well merges with it. Everything the array draws, implants and wells included, must clear the tap's inner edge by 0.505 um, which keeps the ring's implant 0.38 um from the array's, and a smaller inner box is refused with the size the array needs. The array keeps its own body tap row, which a 1 um met1 strap joins to the bottom of the ring, and `b` is labelled on the ring.
+
+## The geometry checker
+
+`wairn check [--gds DIR] FILE...` reads each cell's built GDS (`build/gds/NAME.gds` by default) and proves its rings from the layout alone. A folder argument stands for every cell file in it. The parameters only tell how many rings the cell must hold, the label each must reach, its inner box and how many gates (poly over diffusion, dummies included) must lie inside. For each ring it prints a `pass` or `fail` line naming the cell, the ring's tie and the rule, and it exits non-zero on any failure, an unreadable file or a missing layout.
+
+| rule | a ring passes when |
+|---|---|
+| `closed` | its merged tap is one piece with exactly one hole, and the layout holds as many rings as the parameters place |
+| `licon` | each of its four sides holds at least one licon lying wholly on tap |
+| `tie` | its tap reaches the label of its tie through licon, li1, mcon and the metals and vias up to met4, and no other port's label |
+| `inside` | its hole holds the inner box, and exactly the gates that the parameters place inside it lie wholly in the hole |
+
+Shapes on one layer join where they overlap or share an edge, not where they meet at a corner. `make check-geometry` runs the checker on every cell file.
 
 ## Benchmark
 
