@@ -16,7 +16,7 @@ This table follows each finding of the design review of the wairn plan, and the 
      - An array with an odd finger count ends on a drain strip. A dummy tied to the rail there is an extra, unshorted device, or shorts the drain to the rail, and LVS fails. Pair rows end on the tail and fail the same way.
      - high
      - Each end dummy of the finger array takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The schematic has no dummies. Pairs and mirrors will follow the same rule.
-     - LVS of the 32 finger arrays (1 to 8 fingers) in ``signoff run signoff/primitives.toml``, and the unit test ``odd_row_ends_on_a_drain_and_its_dummy_follows_it``. Pairs and mirrors: LVS of their sweeps in the same run (not built).
+     - LVS of the 48 finger arrays (1 to 8 fingers of each of the three devices) in ``signoff run signoff/primitives.toml``, and the unit test ``odd_row_ends_on_a_drain_and_its_dummy_follows_it``. Pairs and mirrors: LVS of their sweeps in the same run (not built).
    * - R2
      - With one finger per device per row, a second row that is the mirrored image with A and B exchanged repeats the first, so the A and B centroids are a gate pitch apart and a clean pair looks like the planted ABAB fault.
      - high
@@ -55,13 +55,13 @@ This table follows each finding of the design review of the wairn plan, and the 
    * - R9
      - The ring-edge and ABAB fault patches change Rust source, but signoff's copy keeps the clean GDS and the binary on PATH, so the faults are never caught.
      - medium
-     - Each generator fault will have ``build = "make"``, run the copy's own ``target/release/wairn check`` by a relative path and name the rule that must fire in ``says``.
-     - The faults check of ``signoff run signoff/primitives.toml``, once the ring and centroid checkers and their faults are built.
+     - Each generator fault has ``build = "make"``, runs the copy's own ``target/release/wairn check`` by a relative path and names the rule that must fire in ``says``.
+     - The ``ring_edge_deleted`` fault of ``signoff/primitives.toml`` (the patch ``tests/faults/ring_edge_deleted.patch``, which drops the right side of every ring), caught in the faults check of ``signoff run signoff/primitives.toml`` by ``says = "fail ring_ptap_x2p00_y2p00_w0p50: ring tie: closed"``. The ABAB fault of the centroid checker is not built.
    * - R10
      - The centroid trace stopped at met1, so gates labelled on met2 were reported untraced.
      - medium
-     - The checker will trace through every metal and via up to met4.
-     - A checker unit test with ``ga`` and ``gb`` on met2 (not built).
+     - The checker traces through licon, li1, mcon and every metal and via up to met4. The ring half is built, and the centroid half will use the same trace.
+     - The ring checker's unit tests ``tie_label_on_met2_passes``, ``tie_reached_only_through_met3_passes`` and ``tie_label_on_met4_passes`` in ``src/check/ring.rs``, the last two also with the met3 bridge or the via3 taken away, which must then fail. A centroid test with ``ga`` and ``gb`` on met2 is not built.
    * - R11
      - Three figures of the plan were wrong, and the 14.49 nV/rtHz check fails when Boltzmann's constant is rounded.
      - low

@@ -1363,7 +1363,10 @@ mod tests {
             inner_height: HEIGHT + 3000,
             gates_inside: 2,
         };
-        let report = run(&cell, "nested", &[expected(2).remove(0), outer]);
+        let inner = expected(2).remove(0);
+        let report = run(&cell, "nested", &[inner.clone(), outer.clone()]);
+        assert_pass(&report, 8);
+        let report = run(&cell, "nested_reversed", &[outer, inner]);
         assert_pass(&report, 8);
     }
 

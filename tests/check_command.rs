@@ -1,0 +1,79 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("wairn-check-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn wairn(args: &[&str]) -> (i32, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_wairn")).args(args).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
+    (output.status.code().unwrap_or(-1), text)
+}
+
+fn built(out: &Path, cells: &[&str]) {
+    for cell in cells {
+        let (code, text) = wairn(&["build", "--out", out.to_str().unwrap(), cell]);
+        assert_eq!(code, 0, "{text}");
+    }
+}
+
+const RING: &str = "tests/cases/ring/ring_ptap_x5p00_y3p00_w0p50.toml";
+const RINGED: &str = "tests/cases/ring/ring_nwell_plvt_w2p00_f4.toml";
+const ARRAY: &str = "tests/cases/mos/mos_nlvt_w0p42_f3.toml";
+
+#[test]
+fn built_rings_and_arrays_pass() {
+    let out = scratch("pass");
+    built(&out, &[RING, RINGED, ARRAY]);
+    let gds = out.join("gds");
+    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING, RINGED, ARRAY]);
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("wairn check: 3 cells, 2 rings, 0 failed"), "{text}");
+    for rule in ["closed", "licon", "tie", "inside"] {
+        assert!(text.contains(&format!("pass ring_nwell_plvt_w2p00_f4: ring b: {rule}: ")), "{text}");
+    }
+}
+
+#[test]
+fn missing_layout_fails() {
+    let out = scratch("missing");
+    let gds = out.join("gds");
+    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "), "{text}");
+}
+
+#[test]
+fn layout_of_another_cell_fails() {
+    let out = scratch("swapped");
+    built(&out, &[ARRAY]);
+    let gds = out.join("gds");
+    std::fs::copy(gds.join("mos_nlvt_w0p42_f3.gds"), gds.join("ring_ptap_x5p00_y3p00_w0p50.gds")).unwrap();
+    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "), "{text}");
+}
+
+#[test]
+fn garbled_cell_file_fails() {
+    let out = scratch("garbled");
+    let gds = out.join("gds");
+    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), "tests/cases/bad/ring_garbled.toml"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("fail tests/cases/bad/ring_garbled.toml: ring.inner_height: "), "{text}");
+}
+
+#[test]
+fn empty_folder_and_no_files_are_usage_errors() {
+    let out = scratch("empty");
+    let (code, text) = wairn(&["check", out.to_str().unwrap()]);
+    assert_eq!(code, 2, "{text}");
+    assert!(text.contains("holds no cell file"), "{text}");
+    let (code, _) = wairn(&["check"]);
+    assert_eq!(code, 2);
+}
