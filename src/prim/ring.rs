@@ -162,18 +162,20 @@ impl GuardRing {
         // contacts along every side
         let [bottom, top, left, right] = strips;
         let (w, h, r) = (self.inner_width, self.inner_height, self.width);
-        let along_x = (-r + TAP_LICON_END, w + r - TAP_LICON_END);
-        let along_y = (LICON_SPACE - RING_CUT_INSET, h - LICON_SPACE + RING_CUT_INSET);
-        cuts_in(cell, Layer::Licon, bottom, along_x, true, LICON, LICON_SPACE, net);
-        cuts_in(cell, Layer::Licon, top, along_x, true, LICON, LICON_SPACE, net);
-        cuts_in(cell, Layer::Licon, left, along_y, false, LICON, LICON_SPACE, net);
-        cuts_in(cell, Layer::Licon, right, along_y, false, LICON, LICON_SPACE, net);
-        let along_x = (-r + MET1_MCON_END, w + r - MET1_MCON_END);
-        let along_y = (MCON_SPACE - RING_CUT_INSET, h - MCON_SPACE + RING_CUT_INSET);
-        cuts_in(cell, Layer::Mcon, bottom, along_x, true, MCON, MCON_SPACE, net);
-        cuts_in(cell, Layer::Mcon, top, along_x, true, MCON, MCON_SPACE, net);
-        cuts_in(cell, Layer::Mcon, left, along_y, false, MCON, MCON_SPACE, net);
-        cuts_in(cell, Layer::Mcon, right, along_y, false, MCON, MCON_SPACE, net);
+        let cuts = [
+            (Layer::Licon, LICON, LICON_SPACE, TAP_LICON_END),
+            (Layer::Mcon, MCON, MCON_SPACE, MET1_MCON_END),
+        ];
+        for (layer, size, space, end) in cuts {
+            let along_x = (-r + end, w + r - end);
+            let along_y = (space - RING_CUT_INSET, h - space + RING_CUT_INSET);
+            for strip in [bottom, top] {
+                cuts_in(cell, layer, strip, along_x, true, size, space, net);
+            }
+            for strip in [left, right] {
+                cuts_in(cell, layer, strip, along_y, false, size, space, net);
+            }
+        }
         bottom
     }
 
