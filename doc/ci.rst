@@ -14,9 +14,20 @@ The first landing of each configuration records its time here. The figures come 
    * - Item
      - 8 cores
      - 2 cores
-   * - ``signoff run signoff/primitives.toml``, 32 finger arrays (DRC, LVS, extraction, LEF)
+   * - ``signoff run signoff/primitives.toml``, 32 finger arrays (DRC, LVS, extraction, LEF), first landing
      - 6 s
      - 13 s
-   * - the whole of ``.ci/run``, cargo build from source included
+   * - the same run with 70 cells (48 finger arrays, 16 guard rings and 6 arrays in rings) and the ``ring_edge_deleted`` fault, which rebuilds the project in signoff's copy
+     - 24 s
+     - 37 s
+   * - ``wairn check`` on the 70 cells, timed on its own after a build
+     - 0.2 s
+     - 0.1 s
+   * - the whole of ``.ci/run``, cargo build from source included, 32 cells
      - 20 s
      - 57 s
+   * - the whole of ``.ci/run``, cargo build from source included, 70 cells
+     - 42 s
+     - 82 s
+
+The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
