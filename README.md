@@ -48,7 +48,7 @@ dummies = 1
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
 
-The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and one array in each kind of ring) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
+The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
 
 ```
 [ring]
