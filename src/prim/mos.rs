@@ -434,15 +434,17 @@ mod tests {
         assert_eq!(array(2, DUMMIES_MAX + 1).check().unwrap_err().field, "dummies");
         assert!(array(2, 0).check().is_ok());
 
-        let mut p = array(2, 1);
-        p.w = 420;
-        assert!(p.check().is_ok());
-        p.w = 415;
-        assert_eq!(p.check().unwrap_err().field, "w");
-        p.w = 100_000;
-        assert!(p.check().is_ok());
-        p.w = 100_005;
-        assert_eq!(p.check().unwrap_err().field, "w");
+        for device in Device::ALL {
+            let mut p = MosArray { device, l: device.l_min(), ..array(2, 1) };
+            p.w = 420;
+            assert!(p.check().is_ok());
+            p.w = 415;
+            assert_eq!(p.check().unwrap_err().field, "w");
+            p.w = 100_000;
+            assert!(p.check().is_ok());
+            p.w = 100_005;
+            assert_eq!(p.check().unwrap_err().field, "w");
+        }
 
         let mut p = array(2, 1);
         p.l = 350;
@@ -473,17 +475,6 @@ mod tests {
         let e = native(905).check().unwrap_err();
         assert_eq!(e.field, "l");
         assert!(e.message.contains("0.9 um"), "{}", e.message);
-    }
-
-    #[test]
-    fn native_width_limits_each_side() {
-        let mut p = native(500);
-        p.w = 415;
-        assert_eq!(p.check().unwrap_err().field, "w");
-        p.w = 100_000;
-        assert!(p.check().is_ok());
-        p.w = 100_005;
-        assert_eq!(p.check().unwrap_err().field, "w");
     }
 
     #[test]
