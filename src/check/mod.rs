@@ -149,16 +149,14 @@ pub fn meeting_pairs(a: &[Rect], b: Option<&[Rect]>, mut visit: impl FnMut(usize
         if within {
             own.retain(|&k| own_rects[k].x1 >= x);
             for &k in own.iter() {
-                let other = &own_rects[k];
-                if other.y0 <= rect.y1 && rect.y0 <= other.y1 {
+                if rect.touches(&own_rects[k]) {
                     visit(k.min(index), k.max(index));
                 }
             }
         } else {
             other.retain(|&k| other_rects[k].x1 >= x);
             for &k in other.iter() {
-                let other = &other_rects[k];
-                if other.y0 <= rect.y1 && rect.y0 <= other.y1 {
+                if rect.touches(&other_rects[k]) {
                     if from_b {
                         visit(k, index);
                     } else {

@@ -6,7 +6,7 @@ use super::{
     describe_label, gates, joined, label_names, meeting_pairs, ExpectedRing, Forest, Gate, Nets,
     Report, RING_CONDUCTORS, RING_CUTS,
 };
-use crate::geom::{nm_to_um_string, Rect};
+use crate::geom::{nm_to_um_string as um, Rect};
 use crate::sky130::Layer;
 
 /// Grid lines of a coordinate-compressed plane.
@@ -286,10 +286,6 @@ fn pieces(layout: &Layout, nets: &Nets) -> Vec<Piece> {
         });
     }
     found
-}
-
-fn um(nm: i64) -> String {
-    nm_to_um_string(nm)
 }
 
 fn at(r: &Rect) -> String {

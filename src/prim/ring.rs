@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::geom::{snap_down, Rect};
+use crate::geom::{nm_to_um_string as um, snap_down, Rect};
 use crate::prim::mos::{cut_row, MosArray, ParameterError};
 use crate::sky130::rule::*;
 use crate::sky130::{Layer, Polarity};
@@ -259,10 +259,6 @@ fn annulus(outer: Rect, inner: Rect) -> [Rect; 4] {
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
-}
-
-fn um(nm: i64) -> String {
-    crate::geom::nm_to_um_string(nm)
 }
 
 #[cfg(test)]
