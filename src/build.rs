@@ -65,8 +65,11 @@ fn write_views(cell: &Cell, out: &Path) -> Result<(), String> {
     cell.to_gds()
         .save(temporary(gds))
         .map_err(|e| format!("{}: {e:?}", gds.display()))?;
-    fs::write(temporary(spice), cell.to_spice()).map_err(|e| format!("{}: {e}", spice.display()))?;
-    let text = cell.lef_text().map_err(|e| format!("{}: {e}", lef.display()))?;
+    fs::write(temporary(spice), cell.to_spice())
+        .map_err(|e| format!("{}: {e}", spice.display()))?;
+    let text = cell
+        .lef_text()
+        .map_err(|e| format!("{}: {e}", lef.display()))?;
     fs::write(temporary(lef), text).map_err(|e| format!("{}: {e}", lef.display()))?;
     for path in &paths {
         fs::rename(temporary(path), path).map_err(|e| format!("{}: {e}", path.display()))?;

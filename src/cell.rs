@@ -61,7 +61,11 @@ impl Cell {
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
-        self.shapes.push(Shape { layer, rect, net: None });
+        self.shapes.push(Shape {
+            layer,
+            rect,
+            net: None,
+        });
     }
 
     pub fn add_net(&mut self, layer: Layer, rect: Rect, net: &str) {
@@ -120,18 +124,30 @@ impl Cell {
         let mut found = Vec::new();
         for shape in &self.shapes {
             if shape.rect.is_empty() {
-                found.push(format!("{:?} shape {:?} has no area", shape.layer, shape.rect));
+                found.push(format!(
+                    "{:?} shape {:?} has no area",
+                    shape.layer, shape.rect
+                ));
             }
             if !shape.rect.on_grid() {
-                found.push(format!("{:?} shape {:?} is off the grid", shape.layer, shape.rect));
+                found.push(format!(
+                    "{:?} shape {:?} is off the grid",
+                    shape.layer, shape.rect
+                ));
             }
         }
         for pin in &self.pins {
             if !pin.rect.on_grid() || pin.rect.is_empty() {
-                found.push(format!("pin {} {:?} is off the grid or empty", pin.name, pin.rect));
+                found.push(format!(
+                    "pin {} {:?} is off the grid or empty",
+                    pin.name, pin.rect
+                ));
             }
             if !pin.layer.is_metal() {
-                found.push(format!("pin {} is on {:?}, not on metal", pin.name, pin.layer));
+                found.push(format!(
+                    "pin {} is on {:?}, not on metal",
+                    pin.name, pin.layer
+                ));
             }
         }
         for port in &self.ports {
@@ -223,7 +239,10 @@ impl Cell {
             pin.name = port.clone();
             pin.direction = Some(LefPinDirection::Inout);
             pin.use_ = Some(LefPinUse::Analog);
-            pin.ports = vec![LefPort { class: None, layers }];
+            pin.ports = vec![LefPort {
+                class: None,
+                layers,
+            }];
             cell.pins.push(pin);
         }
 
@@ -465,7 +484,10 @@ mod tests {
         let text = sample().to_spice();
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[1], ".subckt sample a b");
-        assert_eq!(lines[2], "X0 a b a b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35");
+        assert_eq!(
+            lines[2],
+            "X0 a b a b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35"
+        );
         assert_eq!(lines[3], ".ends sample");
     }
 }

@@ -189,7 +189,15 @@ mod tests {
     #[test]
     fn rect_orders_corners() {
         let r = Rect::new(10, 20, -5, 0);
-        assert_eq!(r, Rect { x0: -5, y0: 0, x1: 10, y1: 20 });
+        assert_eq!(
+            r,
+            Rect {
+                x0: -5,
+                y0: 0,
+                x1: 10,
+                y1: 20
+            }
+        );
         assert_eq!(r.width(), 15);
         assert_eq!(r.height(), 20);
         assert_eq!(r.area(), 300);

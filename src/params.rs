@@ -4,9 +4,11 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::cell::Cell;
-use crate::check::ExpectedRing;
+use crate::check::{ExpectedPair, ExpectedRing};
 use crate::geom::um_to_nm;
+use crate::prim::mirror::Mirror;
 use crate::prim::mos::{MosArray, ParameterError};
+use crate::prim::pair::PairArray;
 use crate::prim::ring::{draw_ringed, GuardRing, RingKind};
 use crate::sky130::Device;
 
@@ -47,11 +49,37 @@ pub struct RingFile {
     pub width: f64,
 }
 
+/// The common-centroid pair as written in a parameter file, lengths in micrometres.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairFile {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub fingers: i64,
+    pub dummies: i64,
+}
+
+/// The ratioed mirror as written in a parameter file, lengths in micrometres and
+/// the ratio as input and output unit counts.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorFile {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub ratio: [i64; 2],
+    pub fingers: i64,
+    pub dummies: i64,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellFile {
     pub mos: Option<MosFile>,
     pub ring: Option<RingFile>,
+    pub pair: Option<PairFile>,
+    pub mirror: Option<MirrorFile>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -60,6 +88,8 @@ pub enum Primitive {
     Ring(GuardRing),
     /// An array placed inside a ring, drawn as one cell.
     RingedMos(MosArray, GuardRing),
+    Pair(PairArray),
+    Mirror(Mirror),
 }
 
 /// A checked cell: its name, the file it came from and its primitive.
@@ -76,6 +106,8 @@ impl CellSpec {
             Primitive::Mos(array) => array.draw(&self.name),
             Primitive::Ring(ring) => ring.draw(&self.name),
             Primitive::RingedMos(array, ring) => draw_ringed(array, ring, &self.name),
+            Primitive::Pair(pair) => pair.draw(&self.name),
+            Primitive::Mirror(mirror) => mirror.draw(&self.name),
         };
         cell.source = self.file.clone();
         cell
@@ -90,11 +122,28 @@ impl CellSpec {
             gates_inside,
         };
         match &self.primitive {
-            Primitive::Mos(_) => Vec::new(),
+            Primitive::Mos(_) | Primitive::Pair(_) | Primitive::Mirror(_) => Vec::new(),
             Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
             Primitive::RingedMos(array, ring) => {
-                vec![expected(ring, "b", (array.fingers + 2 * array.dummies) as usize)]
+                vec![expected(
+                    ring,
+                    "b",
+                    (array.fingers + 2 * array.dummies) as usize,
+                )]
             }
+        }
+    }
+
+    /// The common-centroid pairs the parameters place, and their gate counts.
+    pub fn pairs(&self) -> Vec<ExpectedPair> {
+        match &self.primitive {
+            Primitive::Pair(pair) => vec![ExpectedPair {
+                a: "ga".to_string(),
+                b: "gb".to_string(),
+                gates_each: 2 * pair.fingers as usize,
+                dummies: 4 * pair.dummies as usize,
+            }],
+            _ => Vec::new(),
         }
     }
 }
@@ -117,7 +166,8 @@ pub fn read_cell(path: &Path) -> Result<CellSpec, Error> {
             format!("cell name `{name}` (the file's name) must be lower-case letters, digits and _, starting with a letter"),
         ));
     }
-    let text = std::fs::read_to_string(path).map_err(|e| error("file", format!("cannot read: {e}")))?;
+    let text =
+        std::fs::read_to_string(path).map_err(|e| error("file", format!("cannot read: {e}")))?;
     parse_cell(&name, &file, &text)
 }
 
@@ -143,23 +193,74 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         error(&field, format!("line {line}: {}", e.message()))
     })?;
     let length = |field: &str, value: f64| {
-        um_to_nm(value)
-            .ok_or_else(|| error(field, format!("{value} um is not on the 5 nm grid")))
+        um_to_nm(value).ok_or_else(|| error(field, format!("{value} um is not on the 5 nm grid")))
     };
     let count = |field: &str, value: i64| {
         u32::try_from(value).map_err(|_| error(field, format!("{value} is not a count")))
     };
     let rule = |table: &str, e: ParameterError| error(&format!("{table}.{}", e.field), e.message);
 
+    let device = |field: &str, name: &str| {
+        Device::from_model(name).ok_or_else(|| {
+            let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
+            error(
+                field,
+                format!(
+                    "unknown device `{name}`; expected one of {}",
+                    known.join(", ")
+                ),
+            )
+        })
+    };
+
+    if let Some(pair) = &parsed.pair {
+        if parsed.mos.is_some() || parsed.ring.is_some() || parsed.mirror.is_some() {
+            return Err(error(
+                "pair",
+                "a [pair] table stands alone in its cell file".to_string(),
+            ));
+        }
+        let pair = PairArray {
+            device: device("pair.device", &pair.device)?,
+            w: length("pair.w", pair.w)?,
+            l: length("pair.l", pair.l)?,
+            fingers: count("pair.fingers", pair.fingers)?,
+            dummies: count("pair.dummies", pair.dummies)?,
+        };
+        pair.check().map_err(|e| rule("pair", e))?;
+        return Ok(CellSpec {
+            name: name.to_string(),
+            file: file.to_string(),
+            primitive: Primitive::Pair(pair),
+        });
+    }
+    if let Some(mirror) = &parsed.mirror {
+        if parsed.mos.is_some() || parsed.ring.is_some() {
+            return Err(error(
+                "mirror",
+                "a [mirror] table stands alone in its cell file".to_string(),
+            ));
+        }
+        let mirror = Mirror {
+            device: device("mirror.device", &mirror.device)?,
+            w: length("mirror.w", mirror.w)?,
+            l: length("mirror.l", mirror.l)?,
+            input: count("mirror.ratio", mirror.ratio[0])?,
+            output: count("mirror.ratio", mirror.ratio[1])?,
+            fingers: count("mirror.fingers", mirror.fingers)?,
+            dummies: count("mirror.dummies", mirror.dummies)?,
+        };
+        mirror.check().map_err(|e| rule("mirror", e))?;
+        return Ok(CellSpec {
+            name: name.to_string(),
+            file: file.to_string(),
+            primitive: Primitive::Mirror(mirror),
+        });
+    }
+
     let array = match &parsed.mos {
         Some(mos) => {
-            let device = Device::from_model(&mos.device).ok_or_else(|| {
-                let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
-                error(
-                    "mos.device",
-                    format!("unknown device `{}`; expected one of {}", mos.device, known.join(", ")),
-                )
-            })?;
+            let device = device("mos.device", &mos.device)?;
             let array = MosArray {
                 device,
                 w: length("mos.w", mos.w)?,
@@ -178,7 +279,11 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
                 let known: Vec<&str> = RingKind::ALL.iter().map(|k| k.name()).collect();
                 error(
                     "ring.kind",
-                    format!("unknown ring kind `{}`; expected one of {}", ring.kind, known.join(", ")),
+                    format!(
+                        "unknown ring kind `{}`; expected one of {}",
+                        ring.kind,
+                        known.join(", ")
+                    ),
                 )
             })?;
             let ring = GuardRing {
@@ -200,7 +305,10 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             Primitive::RingedMos(array, ring)
         }
         (None, None) => {
-            return Err(error("mos", "no primitive table; expected [mos], [ring] or both".to_string()))
+            return Err(error(
+                "mos",
+                "no primitive table; expected [mos], [ring], both, [pair] or [mirror]".to_string(),
+            ))
         }
     };
     Ok(CellSpec {
@@ -220,10 +328,16 @@ fn valid_name(name: &str) -> bool {
 fn field_at(text: &str, offset: usize) -> String {
     let offset = offset.min(text.len());
     let start = text[..offset].rfind('\n').map(|i| i + 1).unwrap_or(0);
-    let end = text[offset..].find('\n').map(|i| offset + i).unwrap_or(text.len());
+    let end = text[offset..]
+        .find('\n')
+        .map(|i| offset + i)
+        .unwrap_or(text.len());
     let line = text[start..end].trim();
     if line.starts_with('[') && line.ends_with(']') {
-        return line.trim_matches(|c| c == '[' || c == ']').trim().to_string();
+        return line
+            .trim_matches(|c| c == '[' || c == ']')
+            .trim()
+            .to_string();
     }
     let table = text[..start]
         .lines()
@@ -278,8 +392,14 @@ mod tests {
 
     #[test]
     fn zero_fingers_names_the_field() {
-        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = 0")), "mos.fingers");
-        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = -1")), "mos.fingers");
+        assert_eq!(
+            field(&GOOD.replace("fingers = 2", "fingers = 0")),
+            "mos.fingers"
+        );
+        assert_eq!(
+            field(&GOOD.replace("fingers = 2", "fingers = -1")),
+            "mos.fingers"
+        );
     }
 
     #[test]
@@ -293,13 +413,62 @@ mod tests {
 
     #[test]
     fn garbled_files_name_the_field() {
-        assert_eq!(field(&GOOD.replace("fingers = 2", "fingers = \"two\"")), "mos.fingers");
-        assert_eq!(field(&GOOD.replace("fingers = 2", "fingrs = 2")), "mos.fingrs");
+        assert_eq!(
+            field(&GOOD.replace("fingers = 2", "fingers = \"two\"")),
+            "mos.fingers"
+        );
+        assert_eq!(
+            field(&GOOD.replace("fingers = 2", "fingrs = 2")),
+            "mos.fingrs"
+        );
         let e = parse(&GOOD.replace("dummies = 1", "dummys = 1")).unwrap_err();
-        assert!(e.message.starts_with("line 6: unknown field"), "{}", e.message);
+        assert!(
+            e.message.starts_with("line 6: unknown field"),
+            "{}",
+            e.message
+        );
         assert_eq!(field(&GOOD.replace("w = 0.42\n", "")), "mos.w");
         assert_eq!(field("[mos\ndevice = 1\n"), "`[mos`");
         assert_eq!(field(""), "mos");
+    }
+
+    const PAIR: &str = "[pair]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nw = 2.0\nl = 0.35\nfingers = 3\ndummies = 1\n";
+    const MIRROR: &str = "[mirror]\ndevice = \"sky130_fd_pr__nfet_01v8_lvt\"\nw = 0.42\nl = 0.35\nratio = [1, 4]\nfingers = 2\ndummies = 1\n";
+
+    #[test]
+    fn pair_and_mirror_files_read() {
+        let Primitive::Pair(pair) = parse(PAIR).unwrap().primitive else {
+            panic!()
+        };
+        assert_eq!((pair.w, pair.fingers, pair.dummies), (2000, 3, 1));
+        assert_eq!(parse(PAIR).unwrap().pairs()[0].gates_each, 6);
+        let Primitive::Mirror(mirror) = parse(MIRROR).unwrap().primitive else {
+            panic!()
+        };
+        assert_eq!((mirror.input, mirror.output, mirror.fingers), (1, 4, 2));
+        assert!(parse(MIRROR).unwrap().pairs().is_empty());
+    }
+
+    #[test]
+    fn bad_pair_and_mirror_files_name_the_field() {
+        assert_eq!(
+            field(&PAIR.replace("fingers = 3", "fingers = 9")),
+            "pair.fingers"
+        );
+        assert_eq!(
+            field(&PAIR.replace("pfet_01v8_lvt", "nfet_03v3_nvt")),
+            "pair.device"
+        );
+        assert_eq!(
+            field(&PAIR.replace("pfet_01v8_lvt", "nokit")),
+            "pair.device"
+        );
+        assert_eq!(field(&format!("{PAIR}{GOOD}")), "pair");
+        assert_eq!(field(&MIRROR.replace("[1, 4]", "[1, 9]")), "mirror.ratio");
+        assert_eq!(field(&MIRROR.replace("[1, 4]", "[1]")), "mirror.ratio");
+        assert_eq!(field(&MIRROR.replace("[1, 4]", "\"1:4\"")), "mirror.ratio");
+        assert_eq!(field(&MIRROR.replace("w = 0.42", "w = 10.005")), "mirror.w");
+        assert_eq!(field(&format!("{MIRROR}{GOOD}")), "mirror");
     }
 
     #[test]

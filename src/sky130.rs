@@ -84,7 +84,10 @@ impl Layer {
     }
 
     pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
-        Layer::ALL.iter().copied().find(|l| l.gds() == (layer, datatype))
+        Layer::ALL
+            .iter()
+            .copied()
+            .find(|l| l.gds() == (layer, datatype))
     }
 
     /// Name in the technology LEF, for the layers that a LEF abstract shows.
@@ -190,7 +193,11 @@ pub enum Device {
 }
 
 impl Device {
-    pub const ALL: [Device; 3] = [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet03v3Nvt];
+    pub const ALL: [Device; 3] = [
+        Device::Nfet01v8Lvt,
+        Device::Pfet01v8Lvt,
+        Device::Nfet03v3Nvt,
+    ];
 
     pub fn model(&self) -> &'static str {
         match self {

@@ -15,7 +15,10 @@ fn build(file: &Path, out: &Path) -> (bool, String) {
         .arg(file)
         .output()
         .unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stderr).to_string(),
+    )
 }
 
 fn views(out: &Path) -> Vec<PathBuf> {
@@ -33,7 +36,10 @@ fn refused(case: &str, field: &str) {
     let file = Path::new("tests/cases/bad").join(format!("{case}.toml"));
     let (ok, message) = build(&file, &out);
     assert!(!ok, "{case} was built");
-    assert!(message.contains(&format!("{}: {field}:", file.display())), "{case}: {message}");
+    assert!(
+        message.contains(&format!("{}: {field}:", file.display())),
+        "{case}: {message}"
+    );
     assert_eq!(views(&out), Vec::<PathBuf>::new(), "{case} left views");
 }
 

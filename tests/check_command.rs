@@ -9,7 +9,10 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn wairn(args: &[&str]) -> (i32, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_wairn")).args(args).output().unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_wairn"))
+        .args(args)
+        .output()
+        .unwrap();
     let text = String::from_utf8_lossy(&output.stdout).to_string()
         + &String::from_utf8_lossy(&output.stderr);
     (output.status.code().unwrap_or(-1), text)
@@ -33,9 +36,15 @@ fn built_rings_and_arrays_pass() {
     let gds = out.join("gds");
     let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING, RINGED, ARRAY]);
     assert_eq!(code, 0, "{text}");
-    assert!(text.contains("wairn check: 3 cells, 2 rings, 0 failed"), "{text}");
+    assert!(
+        text.contains("wairn check: 3 cells, 2 rings, 0 failed"),
+        "{text}"
+    );
     for rule in ["closed", "licon", "tie", "inside"] {
-        assert!(text.contains(&format!("pass ring_nwell_plvt_w2p00_f4: ring b: {rule}: ")), "{text}");
+        assert!(
+            text.contains(&format!("pass ring_nwell_plvt_w2p00_f4: ring b: {rule}: ")),
+            "{text}"
+        );
     }
 }
 
@@ -45,7 +54,10 @@ fn missing_layout_fails() {
     let gds = out.join("gds");
     let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING]);
     assert_eq!(code, 1, "{text}");
-    assert!(text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "), "{text}");
+    assert!(
+        text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "),
+        "{text}"
+    );
 }
 
 #[test]
@@ -53,19 +65,34 @@ fn layout_of_another_cell_fails() {
     let out = scratch("swapped");
     built(&out, &[ARRAY]);
     let gds = out.join("gds");
-    std::fs::copy(gds.join("mos_nlvt_w0p42_f3.gds"), gds.join("ring_ptap_x5p00_y3p00_w0p50.gds")).unwrap();
+    std::fs::copy(
+        gds.join("mos_nlvt_w0p42_f3.gds"),
+        gds.join("ring_ptap_x5p00_y3p00_w0p50.gds"),
+    )
+    .unwrap();
     let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), RING]);
     assert_eq!(code, 1, "{text}");
-    assert!(text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "), "{text}");
+    assert!(
+        text.contains("fail ring_ptap_x5p00_y3p00_w0p50: gds: "),
+        "{text}"
+    );
 }
 
 #[test]
 fn garbled_cell_file_fails() {
     let out = scratch("garbled");
     let gds = out.join("gds");
-    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), "tests/cases/bad/ring_garbled.toml"]);
+    let (code, text) = wairn(&[
+        "check",
+        "--gds",
+        gds.to_str().unwrap(),
+        "tests/cases/bad/ring_garbled.toml",
+    ]);
     assert_eq!(code, 1, "{text}");
-    assert!(text.contains("fail tests/cases/bad/ring_garbled.toml: ring.inner_height: "), "{text}");
+    assert!(
+        text.contains("fail tests/cases/bad/ring_garbled.toml: ring.inner_height: "),
+        "{text}"
+    );
 }
 
 #[test]

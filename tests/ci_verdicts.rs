@@ -2,7 +2,8 @@ use std::fs;
 use std::path::PathBuf;
 use std::process::Command;
 
-const PASS: &str = "PASS  lvs          32 of 32 items passed, 2 s\nSIGNOFF PASS primitives: 6 passed\n";
+const PASS: &str =
+    "PASS  lvs          32 of 32 items passed, 2 s\nSIGNOFF PASS primitives: 6 passed\n";
 const OPEN: &str = "OPEN  spec         1 of 3 items passed, 0 s\nSIGNOFF OPEN primitives (not signed off): 5 passed; open: spec\n";
 
 /// A run of one sign-off configuration: its name, its output and its duration file.
@@ -13,7 +14,11 @@ struct Run {
 }
 
 fn run(name: &'static str, out: &'static str) -> Run {
-    Run { name, out: Some(out), seconds: Some("6\n") }
+    Run {
+        name,
+        out: Some(out),
+        seconds: Some("6\n"),
+    }
 }
 
 fn verdicts(case: &str, runs: &[Run]) -> (bool, String) {
@@ -23,7 +28,11 @@ fn verdicts(case: &str, runs: &[Run]) -> (bool, String) {
     let logs = folder.join("logs");
     fs::create_dir_all(&configs).unwrap();
     fs::create_dir_all(&logs).unwrap();
-    fs::write(configs.join("primitives.limits.toml"), "kind = \"analog\"\n").unwrap();
+    fs::write(
+        configs.join("primitives.limits.toml"),
+        "kind = \"analog\"\n",
+    )
+    .unwrap();
     for run in runs {
         fs::write(configs.join(format!("{}.toml", run.name)), "").unwrap();
         if let Some(out) = run.out {
@@ -34,8 +43,14 @@ fn verdicts(case: &str, runs: &[Run]) -> (bool, String) {
         }
     }
     let script = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(".ci/verdicts");
-    let output = Command::new("bash").arg(script).arg(&configs).arg(&logs).output().unwrap();
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let output = Command::new("bash")
+        .arg(script)
+        .arg(&configs)
+        .arg(&logs)
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string()
+        + &String::from_utf8_lossy(&output.stderr);
     (output.status.success(), text)
 }
 
@@ -43,7 +58,10 @@ fn verdicts(case: &str, runs: &[Run]) -> (bool, String) {
 fn pass_and_open_runs_are_accepted_with_their_durations() {
     let (ok, text) = verdicts("accepted", &[run("primitives", PASS), run("ota_ln", OPEN)]);
     assert!(ok, "{text}");
-    assert!(text.contains("ci: primitives took 6 s: SIGNOFF PASS"), "{text}");
+    assert!(
+        text.contains("ci: primitives took 6 s: SIGNOFF PASS"),
+        "{text}"
+    );
     assert!(text.contains("ci: ota_ln took 6 s: SIGNOFF OPEN"), "{text}");
 }
 
@@ -65,18 +83,42 @@ fn other_verdicts_fail() {
 
 #[test]
 fn missing_output_or_duration_fails() {
-    let (ok, _) = verdicts("no_output", &[Run { name: "primitives", out: None, seconds: Some("6\n") }]);
+    let (ok, _) = verdicts(
+        "no_output",
+        &[Run {
+            name: "primitives",
+            out: None,
+            seconds: Some("6\n"),
+        }],
+    );
     assert!(!ok);
-    let (ok, _) = verdicts("no_seconds", &[Run { name: "primitives", out: Some(PASS), seconds: None }]);
+    let (ok, _) = verdicts(
+        "no_seconds",
+        &[Run {
+            name: "primitives",
+            out: Some(PASS),
+            seconds: None,
+        }],
+    );
     assert!(!ok);
-    let (ok, _) = verdicts("garbled_seconds", &[Run { name: "primitives", out: Some(PASS), seconds: Some("six\n") }]);
+    let (ok, _) = verdicts(
+        "garbled_seconds",
+        &[Run {
+            name: "primitives",
+            out: Some(PASS),
+            seconds: Some("six\n"),
+        }],
+    );
     assert!(!ok);
 }
 
 #[test]
 fn one_failed_run_fails_in_either_order() {
     let bad = "SIGNOFF FAIL x: lvs\n";
-    let (ok, text) = verdicts("failed_first", &[run("a_first", bad), run("b_second", PASS)]);
+    let (ok, text) = verdicts(
+        "failed_first",
+        &[run("a_first", bad), run("b_second", PASS)],
+    );
     assert!(!ok, "{text}");
     let (ok, text) = verdicts("failed_last", &[run("a_first", PASS), run("b_second", bad)]);
     assert!(!ok, "{text}");

@@ -111,7 +111,11 @@ fn check(args: &[String]) -> ExitCode {
         };
         let expected = spec.rings();
         rings += expected.len();
-        let report = check_rings(&gds.join(format!("{}.gds", spec.name)), &spec.name, &expected);
+        let report = check_rings(
+            &gds.join(format!("{}.gds", spec.name)),
+            &spec.name,
+            &expected,
+        );
         for line in &report.passed {
             println!("pass {line}");
         }

@@ -23,6 +23,19 @@ pub struct ExpectedRing {
     pub gates_inside: usize,
 }
 
+/// One common-centroid pair the cell's parameters place.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ExpectedPair {
+    /// The label that every gate of device A reaches, `ga`.
+    pub a: String,
+    /// The label that every gate of device B reaches, `gb`.
+    pub b: String,
+    /// Gates of each device, over both rows.
+    pub gates_each: usize,
+    /// Dummy gates, over both rows.
+    pub dummies: usize,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Report {
     pub passed: Vec<String>,

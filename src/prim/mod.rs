@@ -1,2 +1,4 @@
+pub mod mirror;
 pub mod mos;
+pub mod pair;
 pub mod ring;

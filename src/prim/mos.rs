@@ -45,7 +45,11 @@ impl MosArray {
         if self.w > device.w_max() {
             return fail(
                 "w",
-                format!("{} um is wider than the model's {} um", um(self.w), um(device.w_max())),
+                format!(
+                    "{} um is wider than the model's {} um",
+                    um(self.w),
+                    um(device.w_max())
+                ),
             );
         }
         if self.l < device.l_min() {
@@ -71,12 +75,18 @@ impl MosArray {
             );
         }
         if self.fingers == 0 {
-            return fail("fingers", "zero fingers; the array needs at least one".to_string());
+            return fail(
+                "fingers",
+                "zero fingers; the array needs at least one".to_string(),
+            );
         }
         if self.fingers > FINGERS_MAX {
             return fail(
                 "fingers",
-                format!("{} fingers is more than the {FINGERS_MAX} one row holds", self.fingers),
+                format!(
+                    "{} fingers is more than the {FINGERS_MAX} one row holds",
+                    self.fingers
+                ),
             );
         }
         if self.dummies > DUMMIES_MAX {
@@ -138,7 +148,12 @@ impl MosArray {
         let mcon_rows = cut_row(licon_bottom, licon_top, MCON, MCON_SPACE);
         let mcon_bottom = mcon_rows[0];
         let mcon_top = mcon_rows[mcon_rows.len() - 1] + MCON;
-        let via = Rect::new(0, snap_down(w / 2) - VIA / 2, VIA, snap_down(w / 2) + VIA / 2);
+        let via = Rect::new(
+            0,
+            snap_down(w / 2) - VIA / 2,
+            VIA,
+            snap_down(w / 2) + VIA / 2,
+        );
         let drain_met1_bottom = (mcon_bottom - MET1_MCON_END).min(via.y0 - 2 * MET_VIA_ENCLOSURE);
         let drain_met1_top = (mcon_top + MET1_MCON_END).max(via.y1 + 2 * MET_VIA_ENCLOSURE);
         let source_bus = Rect::new(
@@ -155,29 +170,55 @@ impl MosArray {
             let x = strip_x(j);
             let net = net_of(j);
             for y in &licon_rows {
-                cell.add_net(Layer::Licon, Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON), net);
+                cell.add_net(
+                    Layer::Licon,
+                    Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON),
+                    net,
+                );
             }
             let tied = dummies > 0 && (j <= first_active || j >= last_active);
             let bottom = if tied { tie_licon.0 } else { li_bottom };
-            cell.add_net(Layer::Li1, Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, li_top), net);
+            cell.add_net(
+                Layer::Li1,
+                Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, li_top),
+                net,
+            );
             if j < first_active || j > last_active {
                 continue;
             }
             for y in &mcon_rows {
-                cell.add_net(Layer::Mcon, Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON), net);
+                cell.add_net(
+                    Layer::Mcon,
+                    Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON),
+                    net,
+                );
             }
             let half = VIA / 2 + MET_VIA_ENCLOSURE;
             if net == "d" {
-                cell.add_net(Layer::Met1, Rect::new(x - half, drain_met1_bottom, x + half, drain_met1_top), net);
+                cell.add_net(
+                    Layer::Met1,
+                    Rect::new(x - half, drain_met1_bottom, x + half, drain_met1_top),
+                    net,
+                );
                 let cut = Rect::new(x - VIA / 2, via.y0, x + VIA / 2, via.y1);
                 cell.add_net(Layer::Via, cut, net);
             } else {
                 let top = mcon_top + MET1_MCON_END;
-                cell.add_net(Layer::Met1, Rect::new(x - half, source_bus.y0, x + half, top), net);
+                cell.add_net(
+                    Layer::Met1,
+                    Rect::new(x - half, source_bus.y0, x + half, top),
+                    net,
+                );
             }
         }
-        let drains: Vec<i64> = (first_active..=last_active).filter(|j| net_of(*j) == "d").map(strip_x).collect();
-        let sources: Vec<i64> = (first_active..=last_active).filter(|j| net_of(*j) == "s").map(strip_x).collect();
+        let drains: Vec<i64> = (first_active..=last_active)
+            .filter(|j| net_of(*j) == "d")
+            .map(strip_x)
+            .collect();
+        let sources: Vec<i64> = (first_active..=last_active)
+            .filter(|j| net_of(*j) == "s")
+            .map(strip_x)
+            .collect();
         let half = VIA / 2 + MET_VIA_ENCLOSURE;
         let drain_bus = Rect::new(
             drains[0] - VIA / 2 - MET_VIA_END,
@@ -208,9 +249,18 @@ impl MosArray {
         let mut gate_cuts = Vec::new();
         for i in first_active..last_active {
             let x = gate_x(i);
-            cell.add_net(Layer::Poly, Rect::new(x, -POLY_PAST_DIFF, x + l, strap.y1), "g");
+            cell.add_net(
+                Layer::Poly,
+                Rect::new(x, -POLY_PAST_DIFF, x + l, strap.y1),
+                "g",
+            );
             let centre = x + snap_down(l / 2);
-            let cut = Rect::new(centre - LICON / 2, strap_cut.0, centre + LICON / 2, strap_cut.1);
+            let cut = Rect::new(
+                centre - LICON / 2,
+                strap_cut.0,
+                centre + LICON / 2,
+                strap_cut.1,
+            );
             cell.add_net(Layer::Licon, cut, "g");
             cell.add_net(Layer::Mcon, cut, "g");
             gate_cuts.push(cut);
@@ -236,9 +286,18 @@ impl MosArray {
             let mut tie_cuts = Vec::new();
             for i in first..last {
                 let x = gate_x(i);
-                cell.add_net(Layer::Poly, Rect::new(x, tie_poly_bottom, x + l, w + POLY_PAST_DIFF), net);
+                cell.add_net(
+                    Layer::Poly,
+                    Rect::new(x, tie_poly_bottom, x + l, w + POLY_PAST_DIFF),
+                    net,
+                );
                 let centre = x + snap_down(l / 2);
-                let cut = Rect::new(centre - LICON / 2, tie_licon.0, centre + LICON / 2, tie_licon.1);
+                let cut = Rect::new(
+                    centre - LICON / 2,
+                    tie_licon.0,
+                    centre + LICON / 2,
+                    tie_licon.1,
+                );
                 cell.add_net(Layer::Licon, cut, net);
                 tie_cuts.push(cut);
             }
@@ -261,9 +320,18 @@ impl MosArray {
         cell.add_net(Layer::Tap, tap, "b");
         cell.add(tap_implant, tap.grow(IMPLANT_ENCLOSURE));
         let tap_cut_y = (tap.y0 + LI_LICON_END, tap.y0 + LI_LICON_END + LICON);
-        let tap_cuts = cut_row(tap.x0 + TAP_LICON_END, tap.x1 - TAP_LICON_END, LICON, LICON_SPACE);
+        let tap_cuts = cut_row(
+            tap.x0 + TAP_LICON_END,
+            tap.x1 - TAP_LICON_END,
+            LICON,
+            LICON_SPACE,
+        );
         for x in &tap_cuts {
-            cell.add_net(Layer::Licon, Rect::new(*x, tap_cut_y.0, x + LICON, tap_cut_y.1), "b");
+            cell.add_net(
+                Layer::Licon,
+                Rect::new(*x, tap_cut_y.0, x + LICON, tap_cut_y.1),
+                "b",
+            );
         }
         let tap_li = Rect::new(
             tap_cuts[0] - LI_LICON_END,
@@ -274,7 +342,11 @@ impl MosArray {
         cell.add_net(Layer::Li1, tap_li, "b");
         let tap_mcons = cut_row(tap_li.x0, tap_li.x1, MCON, MCON_SPACE);
         for x in &tap_mcons {
-            cell.add_net(Layer::Mcon, Rect::new(*x, tap_cut_y.0, x + MCON, tap_cut_y.1), "b");
+            cell.add_net(
+                Layer::Mcon,
+                Rect::new(*x, tap_cut_y.0, x + MCON, tap_cut_y.1),
+                "b",
+            );
         }
         let tap_met1 = Rect::new(
             tap_mcons[0] - MET1_MCON_END,
@@ -297,7 +369,11 @@ impl MosArray {
 
         for i in first_active..last_active {
             let (left, right) = (net_of(i), net_of(i + 1));
-            let (drain, source) = if left == "d" { (left, right) } else { (right, left) };
+            let (drain, source) = if left == "d" {
+                (left, right)
+            } else {
+                (right, left)
+            };
             cell.transistors.push(Transistor {
                 model: self.device.model().to_string(),
                 drain: drain.to_string(),
@@ -371,7 +447,13 @@ mod tests {
             for fingers in 1..=8 {
                 for w in [420, 2000, 1005] {
                     for l in [device.l_min(), device.l_min() + 5, device.l_max().min(1000)] {
-                        let params = MosArray { device, w, l, fingers, dummies: 1 };
+                        let params = MosArray {
+                            device,
+                            w,
+                            l,
+                            fingers,
+                            dummies: 1,
+                        };
                         let cell = params.draw("t");
                         assert_eq!(cell.problems(), Vec::<String>::new(), "{params:?}");
                     }
@@ -385,7 +467,10 @@ mod tests {
         for fingers in 1..=8 {
             let cell = array(fingers, 1).draw("t");
             assert_eq!(cell.transistors.len(), fingers as usize);
-            assert!(cell.transistors.iter().all(|t| t.drain == "d" && t.source == "s"));
+            assert!(cell
+                .transistors
+                .iter()
+                .all(|t| t.drain == "d" && t.source == "s"));
         }
     }
 
@@ -429,13 +514,23 @@ mod tests {
         assert!(array(1, 1).check().is_ok());
         assert_eq!(array(0, 1).check().unwrap_err().field, "fingers");
         assert!(array(FINGERS_MAX, 1).check().is_ok());
-        assert_eq!(array(FINGERS_MAX + 1, 1).check().unwrap_err().field, "fingers");
+        assert_eq!(
+            array(FINGERS_MAX + 1, 1).check().unwrap_err().field,
+            "fingers"
+        );
         assert!(array(2, DUMMIES_MAX).check().is_ok());
-        assert_eq!(array(2, DUMMIES_MAX + 1).check().unwrap_err().field, "dummies");
+        assert_eq!(
+            array(2, DUMMIES_MAX + 1).check().unwrap_err().field,
+            "dummies"
+        );
         assert!(array(2, 0).check().is_ok());
 
         for device in Device::ALL {
-            let mut p = MosArray { device, l: device.l_min(), ..array(2, 1) };
+            let mut p = MosArray {
+                device,
+                l: device.l_min(),
+                ..array(2, 1)
+            };
             p.w = 420;
             assert!(p.check().is_ok());
             p.w = 415;
@@ -481,7 +576,11 @@ mod tests {
     fn native_carries_thick_oxide_over_diffusion_and_tap() {
         let cell = native(500).draw("t");
         let find = |layer: Layer| -> Vec<Rect> {
-            cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+            cell.shapes
+                .iter()
+                .filter(|s| s.layer == layer)
+                .map(|s| s.rect)
+                .collect()
         };
         let diff = find(Layer::Diff)[0];
         let tap = find(Layer::Tap)[0];
@@ -493,6 +592,9 @@ mod tests {
         assert!(diff.y0 - tap.y1 >= MV_NDIFF_PTAP_SPACE);
 
         let thin = array(2, 1).draw("t");
-        assert!(!thin.shapes.iter().any(|s| matches!(s.layer, Layer::Hvi | Layer::Lvid | Layer::Hvntm)));
+        assert!(!thin
+            .shapes
+            .iter()
+            .any(|s| matches!(s.layer, Layer::Hvi | Layer::Lvid | Layer::Hvntm)));
     }
 }

@@ -60,19 +60,50 @@ pub struct GuardRing {
 impl GuardRing {
     pub fn check(&self) -> Result<(), ParameterError> {
         let fail = |field, message: String| Err(ParameterError { field, message });
-        for (field, value) in [("inner_width", self.inner_width), ("inner_height", self.inner_height)] {
+        for (field, value) in [
+            ("inner_width", self.inner_width),
+            ("inner_height", self.inner_height),
+        ] {
             if value < INNER_MIN {
-                return fail(field, format!("{} um is less than the smallest inner box side of {} um", um(value), um(INNER_MIN)));
+                return fail(
+                    field,
+                    format!(
+                        "{} um is less than the smallest inner box side of {} um",
+                        um(value),
+                        um(INNER_MIN)
+                    ),
+                );
             }
             if value > INNER_MAX {
-                return fail(field, format!("{} um is more than the largest inner box side of {} um", um(value), um(INNER_MAX)));
+                return fail(
+                    field,
+                    format!(
+                        "{} um is more than the largest inner box side of {} um",
+                        um(value),
+                        um(INNER_MAX)
+                    ),
+                );
             }
         }
         if self.width < WIDTH_MIN {
-            return fail("width", format!("{} um is narrower than the {} um ring that an n-well annulus needs", um(self.width), um(WIDTH_MIN)));
+            return fail(
+                "width",
+                format!(
+                    "{} um is narrower than the {} um ring that an n-well annulus needs",
+                    um(self.width),
+                    um(WIDTH_MIN)
+                ),
+            );
         }
         if self.width > WIDTH_MAX {
-            return fail("width", format!("{} um is wider than the widest ring of {} um", um(self.width), um(WIDTH_MAX)));
+            return fail(
+                "width",
+                format!(
+                    "{} um is wider than the widest ring of {} um",
+                    um(self.width),
+                    um(WIDTH_MAX)
+                ),
+            );
         }
         Ok(())
     }
@@ -129,7 +160,12 @@ impl GuardRing {
 
     /// The outer edge of the tap annulus.
     pub fn outer(&self) -> Rect {
-        Rect::new(-self.width, -self.width, self.inner_width + self.width, self.inner_height + self.width)
+        Rect::new(
+            -self.width,
+            -self.width,
+            self.inner_width + self.width,
+            self.inner_height + self.width,
+        )
     }
 
     /// Adds the ring's shapes to a cell with its inner box at the origin, every
@@ -146,7 +182,10 @@ impl GuardRing {
             RingKind::Ptap => (Layer::Psdm, None),
             RingKind::Nwell => (Layer::Nsdm, Some(NWELL_TAP_ENCLOSURE)),
         };
-        for band in annulus(self.outer().grow(IMPLANT_ENCLOSURE), self.inner().grow(-IMPLANT_ENCLOSURE)) {
+        for band in annulus(
+            self.outer().grow(IMPLANT_ENCLOSURE),
+            self.inner().grow(-IMPLANT_ENCLOSURE),
+        ) {
             cell.add(implant, band);
         }
         if let Some(enclosure) = well {
@@ -218,7 +257,11 @@ pub fn draw_ringed(array: &MosArray, ring: &GuardRing, name: &str) -> Cell {
         .expect("the array labels its body");
     let half = snap_down(body.width().min(BODY_STRAP_WIDTH) / 2);
     let centre = snap_down(body.centre().x);
-    cell.add_net(Layer::Met1, Rect::new(centre - half, label.y1, centre + half, body.y1), "b");
+    cell.add_net(
+        Layer::Met1,
+        Rect::new(centre - half, label.y1, centre + half, body.y1),
+        "b",
+    );
     cell.add_pin("b", Layer::Met1, label);
 
     cell.move_to_origin();
@@ -235,9 +278,27 @@ const RING_CUT_INSET: i64 = 60;
 /// Fills a strip with cuts: rows across its width, inset by RING_CUT_INSET from
 /// each edge, and cuts along its length between the given bounds.
 #[allow(clippy::too_many_arguments)]
-fn cuts_in(cell: &mut Cell, layer: Layer, strip: Rect, along: (i64, i64), horizontal: bool, size: i64, space: i64, net: &str) {
-    let across = if horizontal { (strip.y0, strip.y1) } else { (strip.x0, strip.x1) };
-    let rows = cut_row(across.0 + RING_CUT_INSET, across.1 - RING_CUT_INSET, size, space);
+fn cuts_in(
+    cell: &mut Cell,
+    layer: Layer,
+    strip: Rect,
+    along: (i64, i64),
+    horizontal: bool,
+    size: i64,
+    space: i64,
+    net: &str,
+) {
+    let across = if horizontal {
+        (strip.y0, strip.y1)
+    } else {
+        (strip.x0, strip.x1)
+    };
+    let rows = cut_row(
+        across.0 + RING_CUT_INSET,
+        across.1 - RING_CUT_INSET,
+        size,
+        space,
+    );
     let columns = cut_row(along.0, along.1, size, space);
     for a in &rows {
         for b in &columns {
@@ -267,15 +328,30 @@ mod tests {
     use crate::sky130::Device;
 
     fn ring(kind: RingKind, inner_width: i64, inner_height: i64, width: i64) -> GuardRing {
-        GuardRing { kind, inner_width, inner_height, width }
+        GuardRing {
+            kind,
+            inner_width,
+            inner_height,
+            width,
+        }
     }
 
     fn array(device: Device) -> MosArray {
-        MosArray { device, w: 2000, l: 350, fingers: 4, dummies: 1 }
+        MosArray {
+            device,
+            w: 2000,
+            l: 350,
+            fingers: 4,
+            dummies: 1,
+        }
     }
 
     fn on(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+        cell.shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
     }
 
     #[test]
@@ -311,17 +387,26 @@ mod tests {
         let tap = on(&cell, Layer::Tap);
         let licons = on(&cell, Layer::Licon);
         for strip in &tap {
-            let inside = licons.iter().filter(|c| c.intersection(strip) == Some(**c)).count();
+            let inside = licons
+                .iter()
+                .filter(|c| c.intersection(strip) == Some(**c))
+                .count();
             assert!(inside >= 2, "{strip:?} holds {inside} licons");
         }
-        assert!(licons.iter().all(|c| tap.iter().any(|t| t.intersection(c) == Some(*c))));
+        assert!(licons
+            .iter()
+            .all(|c| tap.iter().any(|t| t.intersection(c) == Some(*c))));
     }
 
     #[test]
     fn nwell_is_an_annulus_alone_and_solid_around_pmos() {
         let alone = ring(RingKind::Nwell, 5_000, 5_000, 500).draw("t");
         assert_eq!(on(&alone, Layer::Nwell).len(), 4);
-        assert!(on(&ring(RingKind::Ptap, 5_000, 5_000, 500).draw("t"), Layer::Nwell).is_empty());
+        assert!(on(
+            &ring(RingKind::Ptap, 5_000, 5_000, 500).draw("t"),
+            Layer::Nwell
+        )
+        .is_empty());
 
         let params = ring(RingKind::Nwell, 6_000, 5_500, 500);
         let cell = draw_ringed(&array(Device::Pfet01v8Lvt), &params, "t");
@@ -348,14 +433,34 @@ mod tests {
     fn parameter_limits_each_side() {
         let good = ring(RingKind::Ptap, INNER_MIN, INNER_MAX, WIDTH_MIN);
         assert!(good.check().is_ok());
-        assert!(ring(RingKind::Ptap, INNER_MAX, INNER_MIN, WIDTH_MAX).check().is_ok());
+        assert!(ring(RingKind::Ptap, INNER_MAX, INNER_MIN, WIDTH_MAX)
+            .check()
+            .is_ok());
         let field = |r: GuardRing| r.check().unwrap_err().field;
-        assert_eq!(field(ring(RingKind::Ptap, INNER_MIN - 5, 5_000, 500)), "inner_width");
-        assert_eq!(field(ring(RingKind::Ptap, 5_000, INNER_MIN - 5, 500)), "inner_height");
-        assert_eq!(field(ring(RingKind::Ptap, INNER_MAX + 5, 5_000, 500)), "inner_width");
-        assert_eq!(field(ring(RingKind::Ptap, 5_000, INNER_MAX + 5, 500)), "inner_height");
-        assert_eq!(field(ring(RingKind::Nwell, 5_000, 5_000, WIDTH_MIN - 5)), "width");
-        assert_eq!(field(ring(RingKind::Nwell, 5_000, 5_000, WIDTH_MAX + 5)), "width");
+        assert_eq!(
+            field(ring(RingKind::Ptap, INNER_MIN - 5, 5_000, 500)),
+            "inner_width"
+        );
+        assert_eq!(
+            field(ring(RingKind::Ptap, 5_000, INNER_MIN - 5, 500)),
+            "inner_height"
+        );
+        assert_eq!(
+            field(ring(RingKind::Ptap, INNER_MAX + 5, 5_000, 500)),
+            "inner_width"
+        );
+        assert_eq!(
+            field(ring(RingKind::Ptap, 5_000, INNER_MAX + 5, 500)),
+            "inner_height"
+        );
+        assert_eq!(
+            field(ring(RingKind::Nwell, 5_000, 5_000, WIDTH_MIN - 5)),
+            "width"
+        );
+        assert_eq!(
+            field(ring(RingKind::Nwell, 5_000, 5_000, WIDTH_MAX + 5)),
+            "width"
+        );
     }
 
     #[test]
@@ -364,15 +469,25 @@ mod tests {
         let size = nmos.draw("t").bbox().unwrap();
         let width = size.width() + 2 * ARRAY_CLEARANCE;
         let height = size.height() + 2 * ARRAY_CLEARANCE;
-        assert!(ring(RingKind::Ptap, width, height, 500).check_holds(&nmos).is_ok());
-        let e = ring(RingKind::Ptap, width - 5, height, 500).check_holds(&nmos).unwrap_err();
+        assert!(ring(RingKind::Ptap, width, height, 500)
+            .check_holds(&nmos)
+            .is_ok());
+        let e = ring(RingKind::Ptap, width - 5, height, 500)
+            .check_holds(&nmos)
+            .unwrap_err();
         assert_eq!(e.field, "inner_width");
-        let e = ring(RingKind::Ptap, width, height - 5, 500).check_holds(&nmos).unwrap_err();
+        let e = ring(RingKind::Ptap, width, height - 5, 500)
+            .check_holds(&nmos)
+            .unwrap_err();
         assert_eq!(e.field, "inner_height");
-        let e = ring(RingKind::Nwell, 20_000, 20_000, 500).check_holds(&nmos).unwrap_err();
+        let e = ring(RingKind::Nwell, 20_000, 20_000, 500)
+            .check_holds(&nmos)
+            .unwrap_err();
         assert_eq!(e.field, "kind");
         let pmos = array(Device::Pfet01v8Lvt);
-        let e = ring(RingKind::Ptap, 20_000, 20_000, 500).check_holds(&pmos).unwrap_err();
+        let e = ring(RingKind::Ptap, 20_000, 20_000, 500)
+            .check_holds(&pmos)
+            .unwrap_err();
         assert_eq!(e.field, "kind");
     }
 }
