@@ -122,7 +122,11 @@ impl CellSpec {
             gates_inside,
         };
         match &self.primitive {
-            Primitive::Mos(_) | Primitive::Pair(_) | Primitive::Mirror(_) => Vec::new(),
+            Primitive::Mos(_) | Primitive::Mirror(_) => Vec::new(),
+            Primitive::Pair(pair) => {
+                let gates = 2 * (2 * pair.fingers + 2 * pair.dummies) as usize;
+                vec![expected(&pair.ring(), "b", gates)]
+            }
             Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
             Primitive::RingedMos(array, ring) => {
                 vec![expected(

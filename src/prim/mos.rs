@@ -400,13 +400,13 @@ pub(crate) fn cut_row(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
 }
 
 /// Length on the grid that gives a strip of this width at least this area.
-fn min_length(area: i64, width: i64) -> i64 {
+pub(crate) fn min_length(area: i64, width: i64) -> i64 {
     let length = (area + width - 1) / width;
     (length + 9) / 10 * 10
 }
 
 /// Widens a rectangle about its centre in x to at least this length.
-fn widen(r: Rect, length: i64) -> Rect {
+pub(crate) fn widen(r: Rect, length: i64) -> Rect {
     if r.width() >= length {
         return r;
     }

@@ -1,6 +1,9 @@
-use crate::cell::Cell;
-use crate::prim::mos::ParameterError;
-use crate::sky130::Device;
+use crate::cell::{Cell, Transistor};
+use crate::geom::{snap_down, Rect};
+use crate::prim::mos::{cut_row, min_length, ParameterError};
+use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
+use crate::sky130::rule::*;
+use crate::sky130::{Device, Layer, Polarity};
 
 /// Most fingers of each device in one row.
 pub const FINGERS_MAX: u32 = 8;
@@ -45,9 +48,463 @@ impl PairArray {
         )
     }
 
-    pub fn draw(&self, name: &str) -> Cell {
-        Cell::new(name, &["da", "db", "ga", "gb", "s", "b"])
+    /// Devices of the first row's active fingers, left to right. An even count runs
+    /// in twos from the tail (AABB), an odd one from A's drain to B's (A BB AA B).
+    pub fn first_row(&self) -> Vec<Side> {
+        let fingers = self.fingers as usize;
+        let mut row = Vec::with_capacity(2 * fingers);
+        let pairs = |row: &mut Vec<Side>, count: usize, first: Side| {
+            for p in 0..count {
+                let side = if p % 2 == 0 { first } else { first.other() };
+                row.extend([side, side]);
+            }
+        };
+        if fingers % 2 == 0 {
+            pairs(&mut row, fingers, Side::A);
+        } else {
+            row.push(Side::A);
+            pairs(&mut row, fingers - 1, Side::B);
+            row.push(Side::B);
+        }
+        row
     }
+
+    /// The guard ring around both rows, which ties the body.
+    pub fn ring(&self) -> GuardRing {
+        let core = self.draw_core("size").bbox().expect("a pair draws shapes");
+        GuardRing {
+            kind: match self.device.polarity() {
+                Polarity::N => RingKind::Ptap,
+                Polarity::P => RingKind::Nwell,
+            },
+            inner_width: core.width() + 2 * ARRAY_CLEARANCE,
+            inner_height: core.height() + 2 * ARRAY_CLEARANCE,
+            width: WIDTH_MIN,
+        }
+    }
+
+    /// Draws both rows inside their guard ring.
+    pub fn draw(&self, name: &str) -> Cell {
+        let core = self.draw_core(name);
+        let size = core.bbox().expect("a pair draws shapes");
+        let ring = self.ring();
+        let mut cell = Cell::new(name, &PORTS);
+        let tie = ring.draw_into(&mut cell, "b", ring.kind == RingKind::Nwell);
+        let (dx, dy) = (ARRAY_CLEARANCE - size.x0, ARRAY_CLEARANCE - size.y0);
+        cell.place(&core, dx, dy);
+        for pin in &core.pins {
+            cell.add_pin(&pin.name, pin.layer, pin.rect.translate(dx, dy));
+        }
+        cell.add_pin("b", Layer::Met1, tie);
+        cell.move_to_origin();
+        cell
+    }
+
+    /// Both rows and their wiring, without the ring. The middle line between the
+    /// rows is y = 0 and the second row is the first turned about (width / 2, 0).
+    fn draw_core(&self, name: &str) -> Cell {
+        let mut first = Cell::new(name, &[]);
+        let frame = self.draw_row(&mut first);
+        let turn = |r: &Rect| Rect::new(frame.width - r.x1, -r.y1, frame.width - r.x0, -r.y0);
+
+        let mut cell = Cell::new(name, &PORTS);
+        for shape in &first.shapes {
+            let net = shape.net.as_deref();
+            let rect = shape.rect.translate(0, -frame.middle);
+            match net {
+                Some(net) => {
+                    cell.add_net(shape.layer, rect, net);
+                    cell.add_net(shape.layer, turn(&rect), net);
+                }
+                None => {
+                    cell.add(shape.layer, rect);
+                    cell.add(shape.layer, turn(&rect));
+                }
+            }
+        }
+        cell.transistors.extend(first.transistors.iter().cloned());
+        cell.transistors.extend(first.transistors.iter().cloned());
+        let lift = |y: i64| y - frame.middle;
+
+        // gate b joined between the rows
+        let (low, high) = frame.inner_mcons;
+        let reach = Rect::new(low, lift(frame.inner_cut.0), high, lift(frame.inner_cut.1));
+        let gate_b = reach
+            .union(&turn(&reach))
+            .grow_xy(MET1_MCON_END, MET1_MCON_ENCLOSURE);
+        cell.add_net(Layer::Met1, gate_b, "gb");
+        cell.add_pin("gb", Layer::Met1, gate_b);
+        let npc = Rect::new(
+            frame.inner_cuts.0,
+            lift(frame.inner_cut.0),
+            frame.inner_cuts.1,
+            lift(frame.inner_cut.1),
+        );
+        cell.add(Layer::Npc, npc.union(&turn(&npc)).grow(NPC_LICON_ENCLOSURE));
+
+        // end straps
+        let left = frame.band_met1.0 - MET1_SPACE;
+        let right = frame.band_met1.1 + MET1_SPACE;
+        let column = |k: i64| {
+            (
+                Rect::new(
+                    left - (k + 1) * STRAP - k * MET1_SPACE,
+                    0,
+                    left - k * (STRAP + MET1_SPACE),
+                    0,
+                ),
+                Rect::new(
+                    right + k * (STRAP + MET1_SPACE),
+                    0,
+                    right + (k + 1) * STRAP + k * MET1_SPACE,
+                    0,
+                ),
+            )
+        };
+        let track = |net: &str| {
+            frame
+                .tracks
+                .iter()
+                .find(|t| t.0 == net)
+                .expect("every bus has a track")
+                .1
+        };
+        let span = |r: Rect, top: i64| Rect::new(r.x0, -top, r.x1, top);
+        let (s_left, s_right) = column(0);
+        let (da_left, db_right) = column(1);
+        let (ga_left, ga_right) = column(2);
+        let bus_reach = |net: &str| lift(track(net)) + VIA / 2 + MET_VIA_END;
+        let straps = [
+            (span(s_left, bus_reach("s")), "s"),
+            (span(s_right, bus_reach("s")), "s"),
+            (span(da_left, bus_reach("da")), "da"),
+            (span(db_right, bus_reach("db")), "db"),
+        ];
+        for (strap, net) in straps {
+            cell.add_net(Layer::Met1, strap, net);
+            let x = snap_down(strap.centre().x);
+            for y in [lift(track(net)), -lift(track(net))] {
+                cell.add_net(
+                    Layer::Via,
+                    Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
+                    net,
+                );
+            }
+        }
+        let gate_a_top = lift(frame.outer_cut.1) + MET1_MCON_ENCLOSURE;
+        let gate_a_bottom = lift(frame.outer_cut.0) - MET1_MCON_ENCLOSURE;
+        for strap in [ga_left, ga_right] {
+            cell.add_net(Layer::Met1, span(strap, gate_a_top), "ga");
+        }
+        let gate_a = Rect::new(ga_left.x0, gate_a_bottom, ga_right.x1, gate_a_top);
+        cell.add_net(Layer::Met1, gate_a, "ga");
+        cell.add_net(Layer::Met1, turn(&gate_a), "ga");
+        cell.add_pin("ga", Layer::Met1, gate_a);
+
+        // buses across both rows
+        for (net, y) in &frame.tracks {
+            let bus = Rect::new(
+                da_left.x0,
+                lift(*y) - BUS / 2,
+                db_right.x1,
+                lift(*y) + BUS / 2,
+            );
+            cell.add_net(Layer::Met2, bus, net);
+            cell.add_net(Layer::Met2, turn(&bus), net);
+            cell.add_pin(net, Layer::Met2, bus);
+        }
+        cell
+    }
+
+    /// Draws the first row with the diffusion from y = 0 to w: A's gate contacts
+    /// above it, B's below, towards the second row.
+    fn draw_row(&self, cell: &mut Cell) -> RowFrame {
+        let (w, l) = (self.w, self.l);
+        let dummies = self.dummies as i64;
+        let row = self.first_row();
+        let active = row.len() as i64;
+        let gates = active + 2 * dummies;
+        let strip = LICON + 2 * LICON_GATE_SPACE;
+        let pitch = l + strip;
+        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
+        let gate_x = |i: i64| end + i * pitch;
+        let strip_x = |j: i64| end + j * pitch - strip / 2;
+        let contact_space = match self.device.polarity() {
+            Polarity::N => POLY_LICON_DIFF_SPACE,
+            Polarity::P => POLY_LICON_PDIFF_SPACE,
+        };
+        let tail_even = self.fingers % 2 == 0;
+        let net_of = |j: i64| -> &'static str {
+            let m = (j - dummies).clamp(0, active);
+            if (m % 2 == 0) == tail_even {
+                return "s";
+            }
+            let finger = if m < active { m } else { m - 1 };
+            row[finger as usize].drain()
+        };
+        let side_of = |i: i64| -> Option<Side> {
+            (i >= dummies && i < dummies + active).then(|| row[(i - dummies) as usize])
+        };
+
+        let width = 2 * end + gates * pitch - strip;
+        let diff = Rect::new(0, 0, width, w);
+        cell.add(Layer::Diff, diff);
+        let implant = match self.device.polarity() {
+            Polarity::N => Layer::Nsdm,
+            Polarity::P => Layer::Psdm,
+        };
+        cell.add(implant, diff.grow(IMPLANT_ENCLOSURE));
+        for (marker, enclosure) in self.device.markers() {
+            cell.add(*marker, diff.grow(*enclosure));
+        }
+
+        // levels, from the diffusion outwards
+        let licon_rows = cut_row(DIFF_LICON_END, w - DIFF_LICON_END, LICON, LICON_SPACE);
+        let licon_bottom = licon_rows[0];
+        let licon_top = licon_rows[licon_rows.len() - 1] + LICON;
+        let mcon_rows = cut_row(licon_bottom, licon_top, MCON, MCON_SPACE);
+        let mcon_bottom = mcon_rows[0];
+        let mcon_top = mcon_rows[mcon_rows.len() - 1] + MCON;
+        let centre = snap_down(w / 2);
+        let tracks = [
+            ("db", centre - TRACK),
+            ("s", centre),
+            ("da", centre + TRACK),
+        ];
+        let via_reach = VIA / 2 + MET_VIA_END;
+        let band = (
+            (mcon_bottom - MET1_MCON_END).min(tracks[0].1 - via_reach),
+            (mcon_top + MET1_MCON_END).max(tracks[2].1 + via_reach),
+        );
+        let li_top = licon_top + LI_LICON_END;
+        let li_bottom = (licon_bottom - LI_LICON_END).min(li_top - min_length(LI_AREA, LI_WIDTH));
+        let outer_low = (w + contact_space)
+            .max(band.1 + MET1_SPACE + MET1_MCON_ENCLOSURE)
+            .max(li_top + LI_SPACE);
+        let outer_cut = (outer_low, outer_low + LICON);
+        let inner_high = (-contact_space)
+            .min(band.0 - MET1_SPACE - MET1_MCON_ENCLOSURE)
+            .min(li_bottom - LI_SPACE);
+        let inner_cut = (inner_high - LICON, inner_high);
+        let middle = inner_cut.0 - POLY_LICON_END - POLY_SPACE / 2;
+        let middle = middle - middle.rem_euclid(GRID_STEP);
+
+        // the end dummies tie on the side away from their neighbour's gate contact
+        let tie_side = |neighbour: Side| match neighbour {
+            Side::A => inner_cut,
+            Side::B => outer_cut,
+        };
+        let left_tie = tie_side(row[0]);
+        let right_tie = tie_side(row[row.len() - 1]);
+        let tie_of = |j: i64| {
+            if dummies == 0 {
+                None
+            } else if j <= dummies {
+                Some(left_tie)
+            } else if j >= dummies + active {
+                Some(right_tie)
+            } else {
+                None
+            }
+        };
+
+        // source and drain strips
+        let half = BUS / 2;
+        for j in 0..=gates {
+            let x = strip_x(j);
+            let net = net_of(j);
+            for y in &licon_rows {
+                cell.add_net(
+                    Layer::Licon,
+                    Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON),
+                    net,
+                );
+            }
+            let (bottom, top) = match tie_of(j) {
+                Some(cut) => (li_bottom.min(cut.0), li_top.max(cut.1)),
+                None => (li_bottom, li_top),
+            };
+            cell.add_net(
+                Layer::Li1,
+                Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, top),
+                net,
+            );
+            if j < dummies || j > dummies + active {
+                continue;
+            }
+            for y in &mcon_rows {
+                cell.add_net(
+                    Layer::Mcon,
+                    Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON),
+                    net,
+                );
+            }
+            cell.add_net(
+                Layer::Met1,
+                Rect::new(x - half, band.0, x + half, band.1),
+                net,
+            );
+            let y = tracks
+                .iter()
+                .find(|t| t.0 == net)
+                .expect("every strip net has a track")
+                .1;
+            cell.add_net(
+                Layer::Via,
+                Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
+                net,
+            );
+        }
+
+        // gates, contacted above for A and below for B
+        let mut inner_cuts: Vec<Rect> = Vec::new();
+        let mut outer_cuts: Vec<Rect> = Vec::new();
+        let mut mcons = [Vec::new(), Vec::new()];
+        for i in 0..gates {
+            let x = gate_x(i);
+            let cut_x = x + snap_down(l / 2) - LICON / 2;
+            let (net, cut) = match side_of(i) {
+                Some(side) => (
+                    side.gate(),
+                    match side {
+                        Side::A => outer_cut,
+                        Side::B => inner_cut,
+                    },
+                ),
+                None => {
+                    let j = if i < dummies { i } else { i + 1 };
+                    (net_of(j), tie_of(j).expect("a dummy has a tie"))
+                }
+            };
+            let poly = if cut == outer_cut {
+                Rect::new(x, -POLY_PAST_DIFF, x + l, cut.1 + POLY_LICON_END)
+            } else {
+                Rect::new(x, cut.0 - POLY_LICON_END, x + l, w + POLY_PAST_DIFF)
+            };
+            cell.add_net(Layer::Poly, poly, net);
+            let licon = Rect::new(cut_x, cut.0, cut_x + LICON, cut.1);
+            cell.add_net(Layer::Licon, licon, net);
+            if cut == outer_cut {
+                outer_cuts.push(licon);
+            } else {
+                inner_cuts.push(licon);
+            }
+            if let Some(side) = side_of(i) {
+                cell.add_net(Layer::Mcon, licon, net);
+                mcons[side as usize].push(licon);
+            }
+        }
+        for (side, cuts) in [(Side::A, &mcons[0]), (Side::B, &mcons[1])] {
+            let span = cuts[0].union(&cuts[cuts.len() - 1]);
+            cell.add_net(Layer::Li1, span.grow_xy(LI_LICON_END, 0), side.gate());
+        }
+        for j in [0, dummies + active] {
+            if dummies == 0 {
+                break;
+            }
+            let cut = tie_of(j).expect("the row has dummies");
+            let (first, last) = if j == 0 { (0, dummies) } else { (j, gates) };
+            let bar = Rect::new(
+                strip_x(first) - LI_WIDTH / 2,
+                cut.0,
+                strip_x(last) + LI_WIDTH / 2,
+                cut.1,
+            );
+            cell.add_net(Layer::Li1, bar, net_of(j));
+        }
+        let extent = |cuts: &[Rect]| {
+            let all = cuts.iter().skip(1).fold(cuts[0], |a, c| a.union(c));
+            (all.x0, all.x1)
+        };
+        let outer = extent(&outer_cuts);
+        cell.add(
+            Layer::Npc,
+            Rect::new(outer.0, outer_cut.0, outer.1, outer_cut.1).grow(NPC_LICON_ENCLOSURE),
+        );
+
+        for i in dummies..dummies + active {
+            let side = row[(i - dummies) as usize];
+            let (left, right) = (net_of(i), net_of(i + 1));
+            let source = if left == "s" { left } else { right };
+            cell.transistors.push(Transistor {
+                model: self.device.model().to_string(),
+                drain: side.drain().to_string(),
+                gate: side.gate().to_string(),
+                source: source.to_string(),
+                body: "b".to_string(),
+                w_nm: w,
+                l_nm: l,
+            });
+        }
+
+        let b_mcons = extent(&mcons[1]);
+        RowFrame {
+            width,
+            middle,
+            tracks,
+            inner_cut,
+            outer_cut,
+            inner_cuts: extent(&inner_cuts),
+            inner_mcons: b_mcons,
+            band_met1: (strip_x(dummies) - half, strip_x(dummies + active) + half),
+        }
+    }
+}
+
+const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "b"];
+/// Width of the vertical met1 straps that join the rows at each end.
+const STRAP: i64 = 400;
+/// Height of a met2 bus, which holds one via.
+const BUS: i64 = VIA + 2 * MET_VIA_ENCLOSURE;
+/// Pitch of the met2 buses over a row.
+const TRACK: i64 = BUS + MET2_SPACE;
+const GRID_STEP: i64 = crate::geom::GRID;
+
+/// The two devices of the pair.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    A = 0,
+    B = 1,
+}
+
+impl Side {
+    fn other(&self) -> Side {
+        match self {
+            Side::A => Side::B,
+            Side::B => Side::A,
+        }
+    }
+
+    pub fn drain(&self) -> &'static str {
+        match self {
+            Side::A => "da",
+            Side::B => "db",
+        }
+    }
+
+    pub fn gate(&self) -> &'static str {
+        match self {
+            Side::A => "ga",
+            Side::B => "gb",
+        }
+    }
+}
+
+/// Where the first row's parts lie, in its own frame (diffusion from y = 0 to w).
+struct RowFrame {
+    width: i64,
+    /// The middle line between the rows.
+    middle: i64,
+    /// Centre of each met2 bus, by net.
+    tracks: [(&'static str, i64); 3],
+    /// Bottom and top of the gate contacts above the row (A) and below it (B).
+    outer_cut: (i64, i64),
+    inner_cut: (i64, i64),
+    /// Left and right of every contact below the row, and of B's gate contacts.
+    inner_cuts: (i64, i64),
+    inner_mcons: (i64, i64),
+    /// Left and right of the strips' met1.
+    band_met1: (i64, i64),
 }
 
 /// The device, width and length rules that the pair and the mirror share.
@@ -135,6 +592,7 @@ fn um(nm: i64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
 
     fn pair(fingers: u32, dummies: u32) -> PairArray {
         PairArray {
@@ -144,6 +602,111 @@ mod tests {
             fingers,
             dummies,
         }
+    }
+
+    fn letters(row: &[Side]) -> String {
+        row.iter()
+            .map(|s| if *s == Side::A { 'A' } else { 'B' })
+            .collect()
+    }
+
+    #[test]
+    fn rows_run_in_twos_and_never_abba() {
+        let rows: Vec<String> = (1..=4).map(|f| letters(&pair(f, 1).first_row())).collect();
+        assert_eq!(rows, ["AB", "AABB", "ABBAAB", "AABBAABB"]);
+        for f in 1..=FINGERS_MAX {
+            let row = pair(f, 1).first_row();
+            assert_eq!(row.iter().filter(|s| **s == Side::A).count(), f as usize);
+            assert_ne!(row[0], row[row.len() - 1], "{}", letters(&row));
+        }
+    }
+
+    /// Gates of the drawn cell by their gate net, as (x centre * 2, y centre * 2, area).
+    fn gates_by_net(cell: &Cell) -> BTreeMap<String, Vec<(i64, i64, i64)>> {
+        let diffs: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Diff)
+            .map(|s| s.rect)
+            .collect();
+        let mut found: BTreeMap<String, Vec<(i64, i64, i64)>> = BTreeMap::new();
+        for poly in cell.shapes.iter().filter(|s| s.layer == Layer::Poly) {
+            for diff in &diffs {
+                if let Some(gate) = poly.rect.intersection(diff) {
+                    let entry = found.entry(poly.net.clone().unwrap()).or_default();
+                    entry.push((gate.x0 + gate.x1, gate.y0 + gate.y1, gate.area()));
+                }
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn centroids_coincide_and_dummies_balance() {
+        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
+            for f in 1..=FINGERS_MAX {
+                for dummies in [0, 1, 3] {
+                    let p = PairArray {
+                        device,
+                        w: 2000,
+                        l: 500,
+                        fingers: f,
+                        dummies,
+                    };
+                    let gates = gates_by_net(&p.draw("t"));
+                    let centroid = |net: &str| {
+                        let list = &gates[net];
+                        let area: i64 = list.iter().map(|g| g.2).sum();
+                        let x: i64 = list.iter().map(|g| g.0 * g.2).sum();
+                        let y: i64 = list.iter().map(|g| g.1 * g.2).sum();
+                        (x as f64 / area as f64, y as f64 / area as f64, list.len())
+                    };
+                    let (a, b) = (centroid("ga"), centroid("gb"));
+                    assert_eq!(a, b, "{p:?}");
+                    assert_eq!(a.2, 2 * f as usize);
+                    let on = |net: &str| gates.get(net).map_or(0, |g| g.len());
+                    assert_eq!(on("da"), on("db"), "{p:?}");
+                    let expected = if f % 2 == 1 { 2 * dummies as usize } else { 0 };
+                    assert_eq!(on("da"), expected, "{p:?}");
+                    assert_eq!(on("da") + on("db") + on("s"), 4 * dummies as usize);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_shape_on_grid_and_every_port_pinned() {
+        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
+            for f in 1..=FINGERS_MAX {
+                for (w, l) in [(420, 350), (425, 355), (2000, 350), (W_MAX, L_MAX)] {
+                    for dummies in [0, 1, DUMMIES_MAX] {
+                        let p = PairArray {
+                            device,
+                            w,
+                            l,
+                            fingers: f,
+                            dummies,
+                        };
+                        let cell = p.draw("t");
+                        assert_eq!(cell.problems(), Vec::<String>::new(), "{p:?}");
+                        assert_eq!(cell.transistors.len(), 4 * f as usize);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn schematic_keeps_each_device_on_its_nets() {
+        let cell = pair(3, 1).draw("t");
+        for t in &cell.transistors {
+            let expected = if t.gate == "ga" { "da" } else { "db" };
+            assert_eq!((t.drain.as_str(), t.source.as_str()), (expected, "s"));
+        }
+        assert_eq!(
+            cell.transistors.iter().filter(|t| t.gate == "ga").count(),
+            6
+        );
     }
 
     #[test]

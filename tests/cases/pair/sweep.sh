@@ -1,0 +1,27 @@
+#!/bin/sh
+set -eu
+cd "$(dirname "$0")"
+write() {
+  cat > "$1.toml" <<CELL
+# written by tests/cases/pair/sweep.sh
+[pair]
+device = "sky130_fd_pr__$2"
+w = $3
+l = $4
+fingers = $5
+dummies = $6
+CELL
+}
+for entry in nfet_01v8_lvt:nlvt pfet_01v8_lvt:plvt; do
+  device=${entry%%:*}
+  short=${entry##*:}
+  for width in 0.42 2.00; do
+    tag=$(echo "$width" | tr . p)
+    for fingers in 1 2 3 4 5 6 7 8; do
+      write "pair_${short}_w${tag}_f${fingers}" "$device" "$width" 0.35 "$fingers" 1
+    done
+  done
+  write "pair_${short}_least" "$device" 0.42 0.35 1 0
+  write "pair_${short}_most" "$device" 10.0 4.0 8 4
+  write "pair_${short}_w0p425_l0p355_f3" "$device" 0.425 0.355 3 1
+done
