@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the ring checker.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror and the geometry checker.
 
 ## Setting up and running
 
@@ -64,6 +64,25 @@ width = 0.5
 | `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
 | `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
 
+The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`. A `[pair]` table stands alone in its file.
+
+```
+[pair]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 2.0
+l = 0.35
+fingers = 3
+dummies = 1
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
+| `fingers` | fingers of each device in each row | 1 to 8 |
+| `dummies` | dummy fingers at each end of each row | 0 to 4 |
+
 A file that fails to parse, or a field outside its range, stops `wairn build` with a message giving the file and the field (for example `tests/cases/bad/narrow.toml: mos.w: 0.415 um is narrower than 0.42 um, the smallest finger with a model`), and the cell's views are removed from `build/`.
 
 ## The MOS finger array
@@ -86,6 +105,20 @@ Each end dummy takes the net of the strip it shares on its gate, source and drai
 The ring is a closed tap annulus around its inner box, drawn as four strips. The bottom and top strips span the full width and the left and right strips lie between them. Licon runs along every strip, and li1 and met1 cover the annulus with mcon along it. A `ptap` ring is p+ tap in the substrate. An `nwell` ring is n+ tap in an n-well annulus that overlaps the tap by 0.18 um on each side, so a ring narrower than 0.5 um would leave the well under its 0.84 um width. The ring's one port is `tie`, labelled on the met1 of the bottom strip. Its schematic is an empty subcircuit with that port. signoff's LVS fails every cell whose schematic holds no device, so the bare rings stand in `signoff/pending` under a `tool:` row, and the checker's `tie` rule stands in for their LVS. The rings drawn around arrays pass LVS.
 
 A file with both tables draws the array centred in the ring as one cell, with the ports `d`, `g`, `s` and `b`. A `ptap` ring holds NMOS arrays and an `nwell` ring holds PMOS arrays. Around a PMOS array the n-well fills the ring, so the array's own well merges with it. Everything the array draws, implants and wells included, must clear the tap's inner edge by 0.505 um, which keeps the ring's implant 0.38 um from the array's, and a smaller inner box is refused with the size the array needs. The array keeps its own body tap row, which a 1 um met1 strap joins to the bottom of the ring, and `b` is labelled on the ring.
+
+## The common-centroid pair
+
+The pair is two diffusion rows inside one guard ring. The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device, so the A and B gate centroids coincide for any finger count. Strips alternate between the tail `s` and a drain, so the two fingers beside a drain strip belong to one device. With an even count of fingers per device a row runs in twos from tail to tail (AABB, AABBAABB). With an odd count it runs from A's drain to B's (AB, ABBAAB), and the second row from B's drain to A's. Each end dummy takes the net of the strip it shares, so each drain carries the same number of dummies (none at an even count, and twice the dummies per end at an odd count) and LVS drops them all.
+
+A's gates are contacted on the outer side of each row and B's on the side facing the other row. The drains and the tail are joined on three met2 buses over each row, which run the full width of the cell, and met1 straps at both ends join the buses of the two rows and the two `ga` bars. The ring is a `ptap` ring around the NMOS pair and an `nwell` ring filled with n-well around the PMOS pair, 0.5 um wide and 0.505 um clear of everything inside.
+
+| port | layer | net |
+|---|---|---|
+| `da`, `db` | met2 | drains of A and B |
+| `ga` | met1 | gates of A, along the outer side of each row |
+| `gb` | met1 | gates of B, between the rows |
+| `s` | met2 | the tail |
+| `b` | met1 | body, on the ring |
 
 ## The geometry checker
 
