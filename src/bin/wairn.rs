@@ -2,12 +2,13 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use wairn::build::build_file;
-use wairn::check::check_rings;
+use wairn::check::check_cell;
 use wairn::params::read_cell;
 
 const USAGE: &str = "usage:
   wairn build [--out DIR] FILE...   write build/gds, build/spice and build/lef for each cell file
-  wairn check [--gds DIR] FILE...   prove each ring of the built GDS closed, contacted and tied;
+  wairn check [--gds DIR] FILE...   prove each ring of the built GDS closed, contacted and tied,
+                                    and each common-centroid pair traced and centred;
                                     a folder stands for every cell file in it
   wairn help                        this text";
 
@@ -99,7 +100,7 @@ fn check(args: &[String]) -> ExitCode {
         return ExitCode::from(2);
     }
 
-    let (mut rings, mut failed) = (0, 0);
+    let (mut rings, mut pairs, mut failed) = (0, 0, 0);
     for file in &files {
         let spec = match read_cell(file) {
             Ok(spec) => spec,
@@ -109,12 +110,14 @@ fn check(args: &[String]) -> ExitCode {
                 continue;
             }
         };
-        let expected = spec.rings();
-        rings += expected.len();
-        let report = check_rings(
+        let (placed_rings, placed_pairs) = (spec.rings(), spec.pairs());
+        rings += placed_rings.len();
+        pairs += placed_pairs.len();
+        let report = check_cell(
             &gds.join(format!("{}.gds", spec.name)),
             &spec.name,
-            &expected,
+            &placed_rings,
+            &placed_pairs,
         );
         for line in &report.passed {
             println!("pass {line}");
@@ -125,7 +128,7 @@ fn check(args: &[String]) -> ExitCode {
         failed += report.failed.len();
     }
     println!(
-        "wairn check: {} cells, {rings} rings, {failed} failed",
+        "wairn check: {} cells, {rings} rings, {pairs} pairs, {failed} failed",
         files.len()
     );
     if failed > 0 {

@@ -5,6 +5,7 @@ use std::path::Path;
 use crate::geom::Rect;
 use crate::sky130::Layer;
 
+mod centroid;
 pub mod gds;
 mod ring;
 
@@ -45,9 +46,38 @@ pub struct Report {
 /// Reads `gds` (top structure named `cell`) and checks each expected ring. A read
 /// error, a missing file or a missing top structure is a failed line, never a pass.
 pub fn check_rings(gds: &Path, cell: &str, expected: &[ExpectedRing]) -> Report {
+    guarded(gds, cell, |layout| ring::check(cell, layout, expected))
+}
+
+/// Reads `gds` and checks each expected common-centroid pair, failing as
+/// `check_rings` does on a file that cannot be read.
+pub fn check_pairs(gds: &Path, cell: &str, expected: &[ExpectedPair]) -> Report {
+    guarded(gds, cell, |layout| centroid::check(cell, layout, expected))
+}
+
+/// Both halves on one reading of the file, so that a bad file fails once. The
+/// pair half runs only for a cell that places pairs.
+pub fn check_cell(
+    gds: &Path,
+    cell: &str,
+    rings: &[ExpectedRing],
+    pairs: &[ExpectedPair],
+) -> Report {
+    guarded(gds, cell, |layout| {
+        let mut report = ring::check(cell, layout, rings);
+        if !pairs.is_empty() {
+            let more = centroid::check(cell, layout, pairs);
+            report.passed.extend(more.passed);
+            report.failed.extend(more.failed);
+        }
+        report
+    })
+}
+
+fn guarded(gds: &Path, cell: &str, rules: impl FnOnce(&Layout) -> Report) -> Report {
     // a panic in the reader or the checker must still come out as a failure
     let outcome = catch_unwind(AssertUnwindSafe(|| match gds::read(gds, cell) {
-        Ok(layout) => ring::check(cell, &layout, expected),
+        Ok(layout) => rules(&layout),
         Err(error) => Report {
             passed: Vec::new(),
             failed: vec![format!("{cell}: gds: {error}")],
@@ -196,6 +226,10 @@ impl Nets {
         let mut start = BTreeMap::new();
         let mut size = 0;
         for layer in conductors.iter().chain(cuts.iter().map(|c| &c.0)) {
+            // a cut may be listed once for each conductor below it
+            if start.contains_key(layer) {
+                continue;
+            }
             start.insert(*layer, size);
             size += layout.on(*layer).len();
         }

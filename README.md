@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the ring checker.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the geometry checker of rings and common-centroid pairs.
 
 ## Setting up and running
 
@@ -89,7 +89,7 @@ A file with both tables draws the array centred in the ring as one cell, with th
 
 ## The geometry checker
 
-`wairn check [--gds DIR] FILE...` reads each cell's built GDS (`build/gds/NAME.gds` by default) and proves its rings from the layout alone. A folder argument stands for every cell file in it. The parameters only tell how many rings the cell must hold, the label each must reach, its inner box and how many gates (poly over diffusion, dummies included) must lie inside. For each ring it prints a `pass` or `fail` line naming the cell, the ring's tie and the rule, and it exits non-zero on any failure, an unreadable file or a missing layout.
+`wairn check [--gds DIR] FILE...` reads each cell's built GDS (`build/gds/NAME.gds` by default) and proves its rings and its common-centroid pairs from the layout alone. A folder argument stands for every cell file in it. The parameters only tell how many rings the cell must hold, the label each must reach, its inner box and how many gates (poly over diffusion, dummies included) must lie inside, and for each pair the labels of its two devices and how many gates and dummies it places. For each ring and each pair it prints a `pass` or `fail` line naming the cell, the ring's tie or the pair's labels, and the rule (for example `pass NAME: pair ga gb: centroid: ...`). It exits non-zero on any failure, an unreadable file or a missing layout. The last line counts the cells, the rings and pairs they place, and the failed lines (`wairn check: N cells, R rings, P pairs, F failed`).
 
 | rule | a ring passes when |
 |---|---|
@@ -97,6 +97,17 @@ A file with both tables draws the array centred in the ring as one cell, with th
 | `licon` | each of its four sides holds at least one licon lying wholly on tap |
 | `tie` | its tap reaches the label of its tie through licon, li1, mcon and the metals and vias up to met4, and no other port's label |
 | `inside` | its hole holds the inner box, and exactly the gates that the parameters place inside it lie wholly in the hole |
+
+A pair's gates are traced from their poly through licon, li1, mcon and the metals and vias up to met4, to the labels `ga` (device A) and `gb` (device B). The poly cuts the diffusion, so the source and drain of a gate are the diffusion pieces on either side of it. A gate that reaches neither label is a dummy, and is left out of the centroids, only when its gate, source and drain are one net.
+
+| rule | a pair passes when |
+|---|---|
+| `traced` | every gate reaches `ga` or `gb`, or is a shorted dummy |
+| `both` | no gate reaches both labels |
+| `count` | both labels are ports of the cell, and the gates that reach each label alone and the shorted dummies are exactly as many as the parameters place |
+| `centroid` | the area-weighted centroids of the A gates and of the B gates lie less than 5 nm apart in x and in y, so one grid step apart fails |
+
+The `centroid` line gives both centroids and their offsets in nm. A cell that places more than one pair also gets a `pairs: centroid` line with the worst offset. Pairs are told apart by their labels only, so two pairs placed with the same labels fail `count`, and a gate that reaches no label is counted with the nearest pair.
 
 Shapes on one layer join where they overlap or share an edge, not where they meet at a corner. `make check-geometry` runs the checker on every cell file.
 
