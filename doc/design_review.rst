@@ -15,13 +15,13 @@ This table follows each finding of the design review of the wairn plan, and the 
    * - R1
      - An array with an odd finger count ends on a drain strip. A dummy tied to the rail there is an extra, unshorted device, or shorts the drain to the rail, and LVS fails. Pair rows end on the tail and fail the same way.
      - high
-     - Each end dummy of the finger array takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The schematic has no dummies. Pairs and mirrors will follow the same rule.
-     - LVS of the 48 finger arrays (1 to 8 fingers of each of the three devices) in ``signoff run signoff/primitives.toml``, and the unit test ``odd_row_ends_on_a_drain_and_its_dummy_follows_it``. Pairs and mirrors: LVS of their sweeps in the same run (not built).
+     - Each end dummy of the finger array, the pair and the mirror takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The schematics have no dummies.
+     - LVS of the 48 finger arrays, the 38 pairs (1 to 8 fingers of each device in each row, odd and even) and the mirror sweep in ``signoff run signoff/primitives.toml``, and the unit tests ``odd_row_ends_on_a_drain_and_its_dummy_follows_it`` (finger array) and ``centroids_coincide_and_dummies_balance`` (pair).
    * - R2
      - With one finger per device per row, a second row that is the mirrored image with A and B exchanged repeats the first, so the A and B centroids are a gate pitch apart and a clean pair looks like the planted ABAB fault.
      - high
-     - The second row will be the plain 180 degree rotation of the first, each finger keeping its device.
-     - The common-centroid pair and the centroid checker (not built): checker unit tests at one and three fingers per device per row and on a checkerboard, and the checker on every swept pair in CI.
+     - The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device (AB over BA, AABB over BBAA).
+     - The checker's unit tests ``one_finger_per_device_per_row_passes``, ``three_fingers_per_device_per_row_pass`` and ``checkerboard_passes_and_two_abab_rows_fail`` in ``src/check/centroid.rs``, the pair's unit test ``centroids_coincide_and_dummies_balance``, and ``make check-geometry``, which runs the checker on all 38 swept pairs in CI.
    * - R3
      - A floating class-AB control with two PMOS source-gate voltages and a saturation voltage in series needs more than the supply at sf_1v14 and ss_1v14. A native device in an LVT translinear loop moves the quiescent current by over 30% between sf and fs.
      - high, release 0.3
@@ -56,12 +56,12 @@ This table follows each finding of the design review of the wairn plan, and the 
      - The ring-edge and ABAB fault patches change Rust source, but signoff's copy keeps the clean GDS and the binary on PATH, so the faults are never caught.
      - medium
      - Each generator fault has ``build = "make"``, runs the copy's own ``target/release/wairn check`` by a relative path and names the rule that must fire in ``says``.
-     - The ``ring_edge_deleted`` fault of ``signoff/primitives.toml`` (the patch ``tests/faults/ring_edge_deleted.patch``, which drops the right side of every ring), caught in the faults check of ``signoff run signoff/primitives.toml`` by ``says = "fail ring_ptap_x2p00_y2p00_w0p50: ring tie: closed"``. The ABAB fault of the centroid checker is not built.
+     - The ``ring_edge_deleted`` fault of ``signoff/primitives.toml`` (the patch ``tests/faults/ring_edge_deleted.patch``, which drops the right side of every ring), caught in the faults check of ``signoff run signoff/primitives.toml`` by ``says = "fail ring_ptap_x2p00_y2p00_w0p50: ring tie: closed"``, and the ``pair_rows_abab`` fault (``tests/faults/pair_rows_abab.patch``, which orders both rows ABAB), caught by ``says = "fail pair_nlvt_w0p42_f1: pair ga gb: centroid"``.
    * - R10
      - The centroid trace stopped at met1, so gates labelled on met2 were reported untraced.
      - medium
-     - The checker traces through licon, li1, mcon and every metal and via up to met4. The ring half is built, and the centroid half will use the same trace.
-     - The ring checker's unit tests ``tie_label_on_met2_passes``, ``tie_reached_only_through_met3_passes`` and ``tie_label_on_met4_passes`` in ``src/check/ring.rs``, the last two also with the met3 bridge or the via3 taken away, which must then fail. A centroid test with ``ga`` and ``gb`` on met2 is not built.
+     - The checker traces through licon, li1, mcon and every metal and via up to met4. Both halves of the checker use the same trace.
+     - The ring checker's unit tests ``tie_label_on_met2_passes``, ``tie_reached_only_through_met3_passes`` and ``tie_label_on_met4_passes`` in ``src/check/ring.rs``, the last two also with the met3 bridge or the via3 taken away, which must then fail, and the centroid checker's unit tests ``labels_on_met2_pass`` and ``gates_reached_only_through_met3_and_met4_pass`` in ``src/check/centroid.rs``.
    * - R11
      - Three figures of the plan were wrong, and the 14.49 nV/rtHz check fails when Boltzmann's constant is rounded.
      - low
