@@ -169,32 +169,41 @@ impl PairArray {
                 .expect("every bus has a track")
                 .1
         };
-        let span = |r: Rect, top: i64| Rect::new(r.x0, -top, r.x1, top);
+        let via = |x: i64, y: i64| Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
+        // The second row puts each drain on the bus that the other drain takes over the
+        // first, so that da and db each run once beside ga and once beside gb.
+        let first_bus = |net: &str| lift(track(net));
+        let second_bus = |net: &str| -lift(track(Side::swap(net)));
+        for (x, net) in &frame.strips {
+            cell.add_net(Layer::Via, via(*x, first_bus(net)), net);
+            cell.add_net(Layer::Via, via(frame.width - x, second_bus(net)), net);
+        }
+
+        let span = |r: Rect, low: i64, high: i64| Rect::new(r.x0, low, r.x1, high);
         let (s_left, s_right) = column(0);
         let (da_left, db_right) = column(1);
         let (ga_left, ga_right) = column(2);
-        let bus_reach = |net: &str| lift(track(net)) + VIA / 2 + MET_VIA_END;
-        let straps = [
-            (span(s_left, bus_reach("s")), "s"),
-            (span(s_right, bus_reach("s")), "s"),
-            (span(da_left, bus_reach("da")), "da"),
-            (span(db_right, bus_reach("db")), "db"),
-        ];
-        for (strap, net) in straps {
-            cell.add_net(Layer::Met1, strap, net);
-            let x = snap_down(strap.centre().x);
-            for y in [lift(track(net)), -lift(track(net))] {
-                cell.add_net(
-                    Layer::Via,
-                    Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
-                    net,
-                );
-            }
+        let via_reach = VIA / 2 + MET_VIA_END;
+        for (column, net) in [
+            (s_left, "s"),
+            (s_right, "s"),
+            (da_left, "da"),
+            (db_right, "db"),
+        ] {
+            let (low, high) = (second_bus(net), first_bus(net));
+            cell.add_net(
+                Layer::Met1,
+                span(column, low - via_reach, high + via_reach),
+                net,
+            );
+            let x = snap_down(column.centre().x);
+            cell.add_net(Layer::Via, via(x, low), net);
+            cell.add_net(Layer::Via, via(x, high), net);
         }
         let gate_a_top = lift(frame.outer_cut.1) + MET1_MCON_ENCLOSURE;
         let gate_a_bottom = lift(frame.outer_cut.0) - MET1_MCON_ENCLOSURE;
         for strap in [ga_left, ga_right] {
-            cell.add_net(Layer::Met1, span(strap, gate_a_top), "ga");
+            cell.add_net(Layer::Met1, span(strap, -gate_a_top, gate_a_top), "ga");
         }
         let gate_a = Rect::new(ga_left.x0, gate_a_bottom, ga_right.x1, gate_a_top);
         cell.add_net(Layer::Met1, gate_a, "ga");
@@ -202,16 +211,11 @@ impl PairArray {
         cell.add_pin("ga", Layer::Met1, gate_a);
 
         // buses across both rows
-        for (net, y) in &frame.tracks {
-            let bus = Rect::new(
-                da_left.x0,
-                lift(*y) - BUS / 2,
-                db_right.x1,
-                lift(*y) + BUS / 2,
-            );
-            cell.add_net(Layer::Met2, bus, net);
-            cell.add_net(Layer::Met2, turn(&bus), net);
-            cell.add_pin(net, Layer::Met2, bus);
+        for (net, _) in &frame.tracks {
+            let bus = |y: i64| Rect::new(da_left.x0, y - BUS / 2, db_right.x1, y + BUS / 2);
+            cell.add_net(Layer::Met2, bus(first_bus(net)), net);
+            cell.add_net(Layer::Met2, bus(second_bus(net)), net);
+            cell.add_pin(net, Layer::Met2, bus(first_bus(net)));
         }
         cell
     }
@@ -310,6 +314,7 @@ impl PairArray {
 
         // source and drain strips
         let half = BUS / 2;
+        let mut strips = Vec::new();
         for j in 0..=gates {
             let x = strip_x(j);
             let net = net_of(j);
@@ -344,16 +349,7 @@ impl PairArray {
                 Rect::new(x - half, band.0, x + half, band.1),
                 net,
             );
-            let y = tracks
-                .iter()
-                .find(|t| t.0 == net)
-                .expect("every strip net has a track")
-                .1;
-            cell.add_net(
-                Layer::Via,
-                Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
-                net,
-            );
+            strips.push((x, net));
         }
 
         // gates, contacted above for A and below for B
@@ -442,6 +438,7 @@ impl PairArray {
             width,
             middle,
             tracks,
+            strips,
             inner_cut,
             outer_cut,
             inner_cuts: extent(&inner_cuts),
@@ -482,6 +479,15 @@ impl Side {
         }
     }
 
+    /// The other drain's net, and the tail's own.
+    fn swap(net: &str) -> &str {
+        match net {
+            "da" => "db",
+            "db" => "da",
+            other => other,
+        }
+    }
+
     pub fn gate(&self) -> &'static str {
         match self {
             Side::A => "ga",
@@ -495,8 +501,10 @@ struct RowFrame {
     width: i64,
     /// The middle line between the rows.
     middle: i64,
-    /// Centre of each met2 bus, by net.
+    /// Centre of each met2 bus over the first row, by net.
     tracks: [(&'static str, i64); 3],
+    /// Centre and net of each strip that carries met1.
+    strips: Vec<(i64, &'static str)>,
     /// Bottom and top of the gate contacts above the row (A) and below it (B).
     outer_cut: (i64, i64),
     inner_cut: (i64, i64),
