@@ -3,8 +3,8 @@ SHELL := /bin/bash
 CARGO ?= cargo
 WAIRN := target/release/wairn
 
-vpath %.toml cells tests/cases/mos tests/cases/ring
-CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml)
+vpath %.toml cells tests/cases/mos tests/cases/ring tests/cases/mirror
+CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml tests/cases/mirror/*.toml)
 CELLS := $(basename $(notdir $(CELL_FILES)))
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))

@@ -151,3 +151,56 @@ fn pmos_in_a_ptap_ring() {
 fn inner_box_too_small_for_its_array() {
     refused("ring_tight", "ring.inner_width");
 }
+
+#[test]
+fn mirror_just_past_each_limit() {
+    for (case, field) in [
+        ("mirror_native", "mirror.device"),
+        ("mirror_nokit", "mirror.device"),
+        ("mirror_narrow", "mirror.w"),
+        ("mirror_wide", "mirror.w"),
+        ("mirror_short", "mirror.l"),
+        ("mirror_long", "mirror.l"),
+        ("mirror_off_grid", "mirror.l"),
+        ("mirror_no_input", "mirror.ratio"),
+        ("mirror_input_over", "mirror.ratio"),
+        ("mirror_no_output", "mirror.ratio"),
+        ("mirror_output_over", "mirror.ratio"),
+        ("mirror_zero_fingers", "mirror.fingers"),
+        ("mirror_many_fingers", "mirror.fingers"),
+        ("mirror_many_dummies", "mirror.dummies"),
+        ("mirror_negative_dummies", "mirror.dummies"),
+    ] {
+        refused(case, field);
+    }
+}
+
+#[test]
+fn mirror_garbled_or_missing() {
+    refused("mirror_garbled", "mirror.ratio");
+    refused("mirror_missing_ratio", "mirror.ratio");
+    refused("mirror_with_mos", "mirror");
+}
+
+#[test]
+fn good_mirror_builds_all_three_views() {
+    let out = scratch("good_mirror");
+    let name = "mirror_plvt_w0p42_r1x4_f3";
+    let (ok, message) = build(
+        &Path::new("tests/cases/mirror").join(format!("{name}.toml")),
+        &out,
+    );
+    assert!(ok, "{message}");
+    assert_eq!(views(&out).len(), 3);
+    let lef = lef21::LefLibrary::open(out.join(format!("lef/{name}.lef"))).unwrap();
+    let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, vec!["in", "out", "s", "b"]);
+    let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+    assert!(
+        spice.contains(&format!(".subckt {name} in out s b\n")),
+        "{spice}"
+    );
+    assert_eq!(spice.matches(" in in s b ").count(), 3, "{spice}");
+    assert_eq!(spice.matches(" out in s b ").count(), 12, "{spice}");
+    assert!(!spice.contains("m="), "{spice}");
+}

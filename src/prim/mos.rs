@@ -106,19 +106,9 @@ impl MosArray {
     /// the bottom. Drains are joined on met2.
     pub fn draw(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name, &["d", "g", "s", "b"]);
-        let w = self.w;
-        let l = self.l;
+        let row = Row::new(self.device, self.w, self.l);
         let dummies = self.dummies as i64;
         let gates = self.fingers as i64 + 2 * dummies;
-        let strip = LICON + 2 * LICON_GATE_SPACE;
-        let pitch = l + strip;
-        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
-        let gate_x = |i: i64| end + i * pitch;
-        let strip_x = |j: i64| end + j * pitch - strip / 2;
-        let contact_space = match self.device.polarity() {
-            Polarity::N => POLY_LICON_DIFF_SPACE,
-            Polarity::P => POLY_LICON_PDIFF_SPACE,
-        };
         let first_active = dummies;
         let last_active = gates - dummies;
         let net_of = |j: i64| {
@@ -130,129 +120,273 @@ impl MosArray {
             }
         };
 
-        let diff = Rect::new(0, 0, 2 * end + gates * pitch - strip, w);
+        let diff = row.diffusion(0, gates);
         cell.add(Layer::Diff, diff);
-        let (implant, tap_implant) = match self.device.polarity() {
-            Polarity::N => (Layer::Nsdm, Layer::Psdm),
-            Polarity::P => (Layer::Psdm, Layer::Nsdm),
-        };
-        cell.add(implant, diff.grow(IMPLANT_ENCLOSURE));
-        for (marker, enclosure) in self.device.markers() {
-            cell.add(*marker, diff.grow(*enclosure));
-        }
+        row.implants(&mut cell, diff);
 
         // source and drain strips
+        for j in 0..=gates {
+            let x = row.strip_x(0, j);
+            let net = net_of(j);
+            let tied = dummies > 0 && (j <= first_active || j >= last_active);
+            row.strip_contacts(&mut cell, x, net, tied);
+            if j < first_active || j > last_active {
+                continue;
+            }
+            row.strip_mcons(&mut cell, x, net);
+            if net == "d" {
+                cell.add_net(Layer::Met1, row.drain_met1(x), net);
+                cell.add_net(Layer::Via, row.via(x), net);
+            } else {
+                cell.add_net(Layer::Met1, row.source_met1(x), net);
+            }
+        }
+        let drains: Vec<i64> = (first_active..=last_active)
+            .filter(|j| net_of(*j) == "d")
+            .map(|j| row.strip_x(0, j))
+            .collect();
+        let sources: Vec<i64> = (first_active..=last_active)
+            .filter(|j| net_of(*j) == "s")
+            .map(|j| row.strip_x(0, j))
+            .collect();
+        let drain_bus = row.drain_bus(drains[0], drains[drains.len() - 1]);
+        cell.add_net(Layer::Met2, drain_bus, "d");
+        cell.add_pin("d", Layer::Met2, drain_bus);
+        let source_bus = row.source_bus(sources[0], sources[sources.len() - 1]);
+        cell.add_net(Layer::Met1, source_bus, "s");
+        cell.add_pin("s", Layer::Met1, source_bus);
+
+        // gates and their strap
+        let active: Vec<i64> = (first_active..last_active)
+            .map(|i| row.gate_x(0, i))
+            .collect();
+        let (strap, cuts) = row.gates(&mut cell, &active, "g");
+        let gate_bar = row.gate_bar(cuts);
+        cell.add_net(Layer::Met1, gate_bar, "g");
+        cell.add_pin("g", Layer::Met1, gate_bar);
+
+        // end dummies
+        for (first, last) in [(0, first_active), (last_active, gates)] {
+            if first == last {
+                continue;
+            }
+            let xs: Vec<i64> = (first..last).map(|i| row.gate_x(0, i)).collect();
+            row.dummies(
+                &mut cell,
+                &xs,
+                (row.strip_x(0, first), row.strip_x(0, last)),
+                net_of(first),
+            );
+        }
+
+        let tap = row.body_tap(&mut cell, diff.x0, diff.x1, source_bus.y0);
+        row.wells(&mut cell, diff, tap, strap);
+
+        for i in first_active..last_active {
+            let (left, right) = (net_of(i), net_of(i + 1));
+            let (drain, source) = if left == "d" {
+                (left, right)
+            } else {
+                (right, left)
+            };
+            cell.transistors.push(Transistor {
+                model: self.device.model().to_string(),
+                drain: drain.to_string(),
+                gate: "g".to_string(),
+                source: source.to_string(),
+                body: "b".to_string(),
+                w_nm: self.w,
+                l_nm: self.l,
+            });
+        }
+
+        cell.move_to_origin();
+        cell
+    }
+}
+
+/// Positions shared by every row of one device, W and L: strips and gates along x
+/// from the left edge of a diffusion, and the heights of the contacts, the buses,
+/// the gate strap, the dummy ties and the body tap.
+pub(crate) struct Row {
+    device: Device,
+    w: i64,
+    l: i64,
+    strip: i64,
+    pub pitch: i64,
+    end: i64,
+    contact_space: i64,
+    licon_rows: Vec<i64>,
+    mcon_rows: Vec<i64>,
+    mcon_top: i64,
+    via: (i64, i64),
+    drain_met1: (i64, i64),
+    source_bus: (i64, i64),
+    tie_licon: (i64, i64),
+    li: (i64, i64),
+}
+
+impl Row {
+    pub fn new(device: Device, w: i64, l: i64) -> Row {
+        let strip = LICON + 2 * LICON_GATE_SPACE;
+        let contact_space = match device.polarity() {
+            Polarity::N => POLY_LICON_DIFF_SPACE,
+            Polarity::P => POLY_LICON_PDIFF_SPACE,
+        };
         let licon_rows = cut_row(DIFF_LICON_END, w - DIFF_LICON_END, LICON, LICON_SPACE);
         let licon_bottom = licon_rows[0];
         let licon_top = licon_rows[licon_rows.len() - 1] + LICON;
         let mcon_rows = cut_row(licon_bottom, licon_top, MCON, MCON_SPACE);
         let mcon_bottom = mcon_rows[0];
         let mcon_top = mcon_rows[mcon_rows.len() - 1] + MCON;
-        let via = Rect::new(
-            0,
-            snap_down(w / 2) - VIA / 2,
-            VIA,
-            snap_down(w / 2) + VIA / 2,
-        );
-        let drain_met1_bottom = (mcon_bottom - MET1_MCON_END).min(via.y0 - 2 * MET_VIA_ENCLOSURE);
-        let drain_met1_top = (mcon_top + MET1_MCON_END).max(via.y1 + 2 * MET_VIA_ENCLOSURE);
-        let source_bus = Rect::new(
-            0,
+        let via = (snap_down(w / 2) - VIA / 2, snap_down(w / 2) + VIA / 2);
+        let drain_met1_bottom = (mcon_bottom - MET1_MCON_END).min(via.0 - 2 * MET_VIA_ENCLOSURE);
+        let drain_met1_top = (mcon_top + MET1_MCON_END).max(via.1 + 2 * MET_VIA_ENCLOSURE);
+        let source_bus = (
             drain_met1_bottom.min(0) - MET1_SPACE - 2 * MET1_MCON_ENCLOSURE - MCON,
-            0,
             drain_met1_bottom.min(0) - MET1_SPACE,
         );
-
-        let tie_licon = (-contact_space - LICON, -contact_space);
         let li_top = licon_top + LI_LICON_END;
         let li_bottom = (licon_bottom - LI_LICON_END).min(li_top - min_length(LI_AREA, LI_WIDTH));
-        for j in 0..=gates {
-            let x = strip_x(j);
-            let net = net_of(j);
-            for y in &licon_rows {
-                cell.add_net(
-                    Layer::Licon,
-                    Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON),
-                    net,
-                );
-            }
-            let tied = dummies > 0 && (j <= first_active || j >= last_active);
-            let bottom = if tied { tie_licon.0 } else { li_bottom };
+        Row {
+            device,
+            w,
+            l,
+            strip,
+            pitch: l + strip,
+            end: LICON_GATE_SPACE + LICON + DIFF_LICON_END,
+            contact_space,
+            licon_rows,
+            mcon_rows,
+            mcon_top,
+            via,
+            drain_met1: (drain_met1_bottom, drain_met1_top),
+            source_bus,
+            tie_licon: (-contact_space - LICON, -contact_space),
+            li: (li_bottom, li_top),
+        }
+    }
+
+    /// Left edge of gate `i` of a diffusion whose left edge is at `x0`.
+    pub fn gate_x(&self, x0: i64, i: i64) -> i64 {
+        x0 + self.end + i * self.pitch
+    }
+
+    /// Centre of strip `j`, the strip left of gate `j`.
+    pub fn strip_x(&self, x0: i64, j: i64) -> i64 {
+        x0 + self.end + j * self.pitch - self.strip / 2
+    }
+
+    /// A diffusion of this many gates from `x0`.
+    pub fn diffusion(&self, x0: i64, gates: i64) -> Rect {
+        Rect::new(
+            x0,
+            0,
+            x0 + 2 * self.end + gates * self.pitch - self.strip,
+            self.w,
+        )
+    }
+
+    /// The implant and the device's markers over every diffusion of the row.
+    pub fn implants(&self, cell: &mut Cell, extent: Rect) {
+        let implant = match self.device.polarity() {
+            Polarity::N => Layer::Nsdm,
+            Polarity::P => Layer::Psdm,
+        };
+        cell.add(implant, extent.grow(IMPLANT_ENCLOSURE));
+        for (marker, enclosure) in self.device.markers() {
+            cell.add(*marker, extent.grow(*enclosure));
+        }
+    }
+
+    /// The licon column of a strip and its li1, which reaches down to the dummy ties
+    /// where the strip is tied.
+    pub fn strip_contacts(&self, cell: &mut Cell, x: i64, net: &str, tied: bool) {
+        for y in &self.licon_rows {
             cell.add_net(
-                Layer::Li1,
-                Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, li_top),
+                Layer::Licon,
+                Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON),
                 net,
             );
-            if j < first_active || j > last_active {
-                continue;
-            }
-            for y in &mcon_rows {
-                cell.add_net(
-                    Layer::Mcon,
-                    Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON),
-                    net,
-                );
-            }
-            let half = VIA / 2 + MET_VIA_ENCLOSURE;
-            if net == "d" {
-                cell.add_net(
-                    Layer::Met1,
-                    Rect::new(x - half, drain_met1_bottom, x + half, drain_met1_top),
-                    net,
-                );
-                let cut = Rect::new(x - VIA / 2, via.y0, x + VIA / 2, via.y1);
-                cell.add_net(Layer::Via, cut, net);
-            } else {
-                let top = mcon_top + MET1_MCON_END;
-                cell.add_net(
-                    Layer::Met1,
-                    Rect::new(x - half, source_bus.y0, x + half, top),
-                    net,
-                );
-            }
         }
-        let drains: Vec<i64> = (first_active..=last_active)
-            .filter(|j| net_of(*j) == "d")
-            .map(strip_x)
-            .collect();
-        let sources: Vec<i64> = (first_active..=last_active)
-            .filter(|j| net_of(*j) == "s")
-            .map(strip_x)
-            .collect();
-        let half = VIA / 2 + MET_VIA_ENCLOSURE;
-        let drain_bus = Rect::new(
-            drains[0] - VIA / 2 - MET_VIA_END,
-            via.y0 - MET_VIA_ENCLOSURE,
-            drains[drains.len() - 1] + VIA / 2 + MET_VIA_END,
-            via.y1 + MET_VIA_ENCLOSURE,
+        let bottom = if tied { self.tie_licon.0 } else { self.li.0 };
+        cell.add_net(
+            Layer::Li1,
+            Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, self.li.1),
+            net,
         );
-        cell.add_net(Layer::Met2, drain_bus, "d");
-        cell.add_pin("d", Layer::Met2, drain_bus);
-        let source_bus = Rect::new(
-            sources[0] - half,
-            source_bus.y0,
-            sources[sources.len() - 1] + half,
-            source_bus.y1,
-        );
-        cell.add_net(Layer::Met1, source_bus, "s");
-        cell.add_pin("s", Layer::Met1, source_bus);
+    }
 
-        // gates and their strap
+    pub fn strip_mcons(&self, cell: &mut Cell, x: i64, net: &str) {
+        for y in &self.mcon_rows {
+            cell.add_net(
+                Layer::Mcon,
+                Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON),
+                net,
+            );
+        }
+    }
+
+    /// Met1 over a drain strip, enclosing its mcons and its via.
+    pub fn drain_met1(&self, x: i64) -> Rect {
+        let half = VIA / 2 + MET_VIA_ENCLOSURE;
+        Rect::new(x - half, self.drain_met1.0, x + half, self.drain_met1.1)
+    }
+
+    /// Met1 from a source strip's mcons down to the source bus.
+    pub fn source_met1(&self, x: i64) -> Rect {
+        let half = VIA / 2 + MET_VIA_ENCLOSURE;
+        Rect::new(
+            x - half,
+            self.source_bus.0,
+            x + half,
+            self.mcon_top + MET1_MCON_END,
+        )
+    }
+
+    pub fn via(&self, x: i64) -> Rect {
+        Rect::new(x - VIA / 2, self.via.0, x + VIA / 2, self.via.1)
+    }
+
+    /// Met2 across the vias of the drain strips from `first` to `last`.
+    pub fn drain_bus(&self, first: i64, last: i64) -> Rect {
+        Rect::new(
+            first - VIA / 2 - MET_VIA_END,
+            self.via.0 - MET_VIA_ENCLOSURE,
+            last + VIA / 2 + MET_VIA_END,
+            self.via.1 + MET_VIA_ENCLOSURE,
+        )
+    }
+
+    /// Met1 below the row across the source strips from `first` to `last`.
+    pub fn source_bus(&self, first: i64, last: i64) -> Rect {
+        let half = VIA / 2 + MET_VIA_ENCLOSURE;
+        Rect::new(
+            first - half,
+            self.source_bus.0,
+            last + half,
+            self.source_bus.1,
+        )
+    }
+
+    /// Gates at these left edges, joined by a poly strap above the row and contacted
+    /// to li1 and met1 there. Returns the strap and the extent of the strap's cuts.
+    pub fn gates(&self, cell: &mut Cell, xs: &[i64], net: &str) -> (Rect, Rect) {
+        let (w, l) = (self.w, self.l);
         let strap = Rect::new(
-            gate_x(first_active),
-            w + contact_space - POLY_LICON_ENCLOSURE,
-            gate_x(last_active - 1) + l,
-            w + contact_space + LICON + POLY_LICON_ENCLOSURE,
+            xs[0],
+            w + self.contact_space - POLY_LICON_ENCLOSURE,
+            xs[xs.len() - 1] + l,
+            w + self.contact_space + LICON + POLY_LICON_ENCLOSURE,
         );
-        cell.add_net(Layer::Poly, strap, "g");
-        let strap_cut = (w + contact_space, w + contact_space + LICON);
+        cell.add_net(Layer::Poly, strap, net);
+        let strap_cut = (w + self.contact_space, w + self.contact_space + LICON);
         let mut gate_cuts = Vec::new();
-        for i in first_active..last_active {
-            let x = gate_x(i);
+        for x in xs {
             cell.add_net(
                 Layer::Poly,
-                Rect::new(x, -POLY_PAST_DIFF, x + l, strap.y1),
-                "g",
+                Rect::new(*x, -POLY_PAST_DIFF, x + l, strap.y1),
+                net,
             );
             let centre = x + snap_down(l / 2);
             let cut = Rect::new(
@@ -261,63 +395,71 @@ impl MosArray {
                 centre + LICON / 2,
                 strap_cut.1,
             );
-            cell.add_net(Layer::Licon, cut, "g");
-            cell.add_net(Layer::Mcon, cut, "g");
+            cell.add_net(Layer::Licon, cut, net);
+            cell.add_net(Layer::Mcon, cut, net);
             gate_cuts.push(cut);
         }
         let cuts = gate_cuts[0].union(&gate_cuts[gate_cuts.len() - 1]);
         cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
         let gate_li = widen(cuts.grow_xy(LI_LICON_END, 0), min_length(LI_AREA, LI_WIDTH));
-        cell.add_net(Layer::Li1, gate_li, "g");
-        let gate_bar = widen(
+        cell.add_net(Layer::Li1, gate_li, net);
+        (strap, cuts)
+    }
+
+    /// Met1 over the strap's cuts, long enough for the met1 area rule.
+    pub fn gate_bar(&self, cuts: Rect) -> Rect {
+        widen(
             cuts.grow_xy(MET1_MCON_END, MET1_MCON_ENCLOSURE),
             min_length(MET1_AREA, MCON + 2 * MET1_MCON_ENCLOSURE),
-        );
-        cell.add_net(Layer::Met1, gate_bar, "g");
-        cell.add_pin("g", Layer::Met1, gate_bar);
+        )
+    }
 
-        // end dummies
-        let tie_poly_bottom = tie_licon.0 - POLY_LICON_ENCLOSURE;
-        for (first, last) in [(0, first_active), (last_active, gates)] {
-            if first == last {
-                continue;
-            }
-            let net = net_of(first);
-            let mut tie_cuts = Vec::new();
-            for i in first..last {
-                let x = gate_x(i);
-                cell.add_net(
-                    Layer::Poly,
-                    Rect::new(x, tie_poly_bottom, x + l, w + POLY_PAST_DIFF),
-                    net,
-                );
-                let centre = x + snap_down(l / 2);
-                let cut = Rect::new(
-                    centre - LICON / 2,
-                    tie_licon.0,
-                    centre + LICON / 2,
-                    tie_licon.1,
-                );
-                cell.add_net(Layer::Licon, cut, net);
-                tie_cuts.push(cut);
-            }
-            let cuts = tie_cuts[0].union(&tie_cuts[tie_cuts.len() - 1]);
-            cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
-            let bar = Rect::new(
-                strip_x(first) - LI_WIDTH / 2,
-                tie_licon.0,
-                strip_x(last) + LI_WIDTH / 2,
-                tie_licon.1,
+    /// Dummy gates at these left edges, each tied below the row through licon to an
+    /// li1 bar that runs between two strip centres.
+    pub fn dummies(&self, cell: &mut Cell, xs: &[i64], strips: (i64, i64), net: &str) {
+        let l = self.l;
+        let tie_poly_bottom = self.tie_licon.0 - POLY_LICON_ENCLOSURE;
+        let mut tie_cuts = Vec::new();
+        for x in xs {
+            cell.add_net(
+                Layer::Poly,
+                Rect::new(*x, tie_poly_bottom, x + l, self.w + POLY_PAST_DIFF),
+                net,
             );
-            cell.add_net(Layer::Li1, bar, net);
+            let centre = x + snap_down(l / 2);
+            let cut = Rect::new(
+                centre - LICON / 2,
+                self.tie_licon.0,
+                centre + LICON / 2,
+                self.tie_licon.1,
+            );
+            cell.add_net(Layer::Licon, cut, net);
+            tie_cuts.push(cut);
         }
+        let cuts = tie_cuts[0].union(&tie_cuts[tie_cuts.len() - 1]);
+        cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
+        let bar = Rect::new(
+            strips.0 - LI_WIDTH / 2,
+            self.tie_licon.0,
+            strips.1 + LI_WIDTH / 2,
+            self.tie_licon.1,
+        );
+        cell.add_net(Layer::Li1, bar, net);
+    }
 
-        // body tap
-        let tap_top = (source_bus.y0.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE)
-            .min(diff.y0 - self.device.diff_tap_space());
+    /// The body tap row from `x0` to `x1` below the source bus and the dummy ties,
+    /// labelled `b` on its met1. Returns the tap.
+    pub fn body_tap(&self, cell: &mut Cell, x0: i64, x1: i64, source_bus_bottom: i64) -> Rect {
+        let tie_poly_bottom = self.tie_licon.0 - POLY_LICON_ENCLOSURE;
+        let tap_top = (source_bus_bottom.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE)
+            .min(-self.device.diff_tap_space());
         let tap_height = LICON + 2 * LI_LICON_END;
-        let tap = Rect::new(diff.x0, tap_top - tap_height, diff.x1, tap_top);
+        let tap = Rect::new(x0, tap_top - tap_height, x1, tap_top);
         cell.add_net(Layer::Tap, tap, "b");
+        let tap_implant = match self.device.polarity() {
+            Polarity::N => Layer::Psdm,
+            Polarity::P => Layer::Nsdm,
+        };
         cell.add(tap_implant, tap.grow(IMPLANT_ENCLOSURE));
         let tap_cut_y = (tap.y0 + LI_LICON_END, tap.y0 + LI_LICON_END + LICON);
         let tap_cuts = cut_row(
@@ -356,7 +498,12 @@ impl MosArray {
         );
         cell.add_net(Layer::Met1, tap_met1, "b");
         cell.add_pin("b", Layer::Met1, tap_met1);
+        tap
+    }
 
+    /// The thick-oxide marker and the PMOS n-well, each over the diffusion, the tap
+    /// and the strap.
+    pub fn wells(&self, cell: &mut Cell, diff: Rect, tap: Rect, strap: Rect) {
         // hvi covers the tap as well, so it is one thick-oxide tap and no thin tap meets the hvi edge
         if let Some(enclosure) = self.device.hvi_enclosure() {
             cell.add(Layer::Hvi, diff.union(&tap).grow(enclosure));
@@ -366,27 +513,6 @@ impl MosArray {
             let well = diff.union(&tap).union(&strap).grow(NWELL_ENCLOSURE);
             cell.add_net(Layer::Nwell, well, "b");
         }
-
-        for i in first_active..last_active {
-            let (left, right) = (net_of(i), net_of(i + 1));
-            let (drain, source) = if left == "d" {
-                (left, right)
-            } else {
-                (right, left)
-            };
-            cell.transistors.push(Transistor {
-                model: self.device.model().to_string(),
-                drain: drain.to_string(),
-                gate: "g".to_string(),
-                source: source.to_string(),
-                body: "b".to_string(),
-                w_nm: w,
-                l_nm: l,
-            });
-        }
-
-        cell.move_to_origin();
-        cell
     }
 }
 

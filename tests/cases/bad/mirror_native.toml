@@ -1,0 +1,7 @@
+[mirror]
+device = "sky130_fd_pr__nfet_03v3_nvt"
+w = 0.42
+l = 0.5
+ratio = [1, 4]
+fingers = 2
+dummies = 1

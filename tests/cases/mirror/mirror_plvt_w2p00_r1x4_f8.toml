@@ -1,0 +1,8 @@
+# written by tests/cases/mirror/sweep.sh
+[mirror]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w = 2.00
+l = 0.35
+ratio = [1, 4]
+fingers = 8
+dummies = 1

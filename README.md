@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the ring checker.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the ratioed mirror, the guard ring and the ring checker.
 
 ## Setting up and running
 
@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring. A `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
 
 ```
 [mos]
@@ -47,6 +47,27 @@ dummies = 1
 | `l` | gate length, um | 0.35 to 100 for the LVT devices, on the 5 nm grid |
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
+
+The mirror sweep (both LVT devices at an L of 0.35 um and W of 0.42 um and 2 um, ratios of 1:1, 1:2 and 1:4 with 1 to 8 fingers a unit and one dummy at each end, and for each device the smallest and the largest mirror accepted and one odd size) is in `tests/cases/mirror/`, written by `tests/cases/mirror/sweep.sh`.
+
+```
+[mirror]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 0.42
+l = 0.35
+ratio = [1, 4]
+fingers = 3
+dummies = 1
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
+| `ratio` | units of the input and of the output | 1 to 4 input units, 1 to 8 output units |
+| `fingers` | fingers in one unit | 1 to 8 |
+| `dummies` | dummy fingers at each end of the row | 0 to 4 |
 
 The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
 
@@ -80,6 +101,21 @@ The array is one diffusion row along x with the gates along y. Source and drain 
 The native device has a thick (3.3 V) gate oxide. Its diffusion carries nsdm, lvtn, lvid and hvntm, and one hvi shape covers both the diffusion and the tap row, so the tap is a thick-oxide tap at least 0.37 um from the diffusion. Its sizes are those of the kit's continuous models (`libs.tech/combined`), which bin it from 0.5 to 0.908 um in L and from 0.42 to 101 um in W. The older models under `libs.tech/ngspice` hold it at nine single sizes only, and ngspice finds no model there for most of the sweep (W of 2 um among them).
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
+
+## The ratioed mirror
+
+The mirror is one diffusion row of equal fingers, drawn like the finger array. The input side has `ratio[0]` times `fingers` fingers and the output side `ratio[1]` times `fingers`. Every gate is on `in`, and the input drains rise on met1 to the gate bar above the row, which makes the input diode connected. The output drains are joined on met2 and the sources on the met1 bus below the row, and the body tap row is that of the finger array.
+
+| port | layer | net |
+|---|---|---|
+| `in` | met1 | gates and input drains |
+| `out` | met2 | output drains |
+| `s` | met1 | sources |
+| `b` | met1 | body tap |
+
+Source and drain strips alternate, so the two fingers beside a drain strip are on one side. The input pairs are spread evenly among the output pairs and mirrored about the row centre, and the two gate centroids coincide when both sides have an even finger count, except at 1:1 with 2 or 6 fingers a unit. A side with an odd count keeps one finger on an end drain strip, the input at the left end and the output at the right, and the centroids are then as close as such a row allows. A single input finger is therefore at the row end, 1, 1.5 and 2.5 gate pitches from the output centroid at 1:1, 1:2 and 1:4.
+
+A row whose two counts are even ends on the source at both ends. With both counts odd it ends on the input drain at the left and the output drain at the right, so the end dummies, which take the net of the strip they share, load the two drains equally. Where one end is a drain and the other the source, the dummies of the drain end are drawn on a diffusion of their own with every terminal on `s`. The schematic holds one transistor per active finger.
 
 ## The guard ring
 
