@@ -141,20 +141,36 @@ fn one_finger_pair(labelled: bool) -> Cell {
 }
 
 #[test]
-fn drawn_pair_passes_and_unlabelled_pair_fails() {
+fn built_pair_passes() {
+    let out = scratch("pair_built");
+    let (code, text) = wairn(&["build", "--out", out.to_str().unwrap(), PAIR]);
+    assert_eq!(code, 0, "{text}");
+    let gds = out.join("gds");
+    let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), PAIR]);
+    assert_eq!(code, 0, "{text}");
+    assert!(
+        text.contains("wairn check: 1 cells, 1 rings, 1 pairs, 0 failed"),
+        "{text}"
+    );
+}
+
+#[test]
+fn drawn_pair_passes_its_centroid_and_unlabelled_pair_fails() {
     let gds = scratch("pair");
     one_finger_pair(true)
         .to_gds()
         .save(gds.join("pair_one_finger.gds"))
         .unwrap();
     let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), PAIR]);
-    assert_eq!(code, 0, "{text}");
+    // the drawn layout holds no guard ring, so only the ring's rules fail
+    assert_eq!(code, 1, "{text}");
     assert!(
         text.contains("pass pair_one_finger: pair ga gb: centroid: ga at (0.675, 1) um"),
         "{text}"
     );
+    assert!(!text.contains("fail pair_one_finger: pair"), "{text}");
     assert!(
-        text.contains("wairn check: 1 cells, 0 rings, 1 pairs, 0 failed"),
+        text.contains("fail pair_one_finger: ring b: closed"),
         "{text}"
     );
 
@@ -177,7 +193,7 @@ fn pair_with_missing_layout_fails() {
     assert_eq!(code, 1, "{text}");
     assert!(text.contains("fail pair_one_finger: gds: "), "{text}");
     assert!(
-        text.contains("wairn check: 1 cells, 0 rings, 1 pairs, 1 failed"),
+        text.contains("wairn check: 1 cells, 1 rings, 1 pairs, 1 failed"),
         "{text}"
     );
 }
