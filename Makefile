@@ -10,7 +10,17 @@ VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all check unit check-geometry signoff bench clean
+# pairs and mirrors among the cells of the primitives run
+BALANCE_CONFIG ?= signoff/primitives.toml
+BALANCE_JOBS ?= $(shell nproc)
+LISTED_CELLS := $(shell sed -n '/^cells *= *\[/{:a;/\]/!{N;ba;};p;}' $(BALANCE_CONFIG) | grep -o '"[^"]*"' | tr -d '"') \
+  $(shell sed -n '/^\[\[cell\]\]/,/^\[/s/^name *= *"\([^"]*\)".*/\1/p' $(BALANCE_CONFIG))
+LISTED_FILES := $(filter $(addprefix %/,$(addsuffix .toml,$(LISTED_CELLS))),$(CELL_FILES))
+UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CELLS))
+BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
+BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
+
+.PHONY: all check unit check-geometry balance signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -22,13 +32,25 @@ $(WAIRN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 	$(WAIRN) build --out build $<
 
-check: unit check-geometry signoff
+check: unit check-geometry balance signoff
 
 unit:
 	$(CARGO) test --release --locked
 
 check-geometry: all
 	$(WAIRN) check --gds build/gds $(CELL_FILES)
+
+# A listed cell without a cell file could be a pair that is never measured.
+balance: all
+ifneq ($(strip $(UNFILED_CELLS)),)
+	@echo "make balance: no cell file in CELL_FILES for $(UNFILED_CELLS), listed in $(BALANCE_CONFIG)" >&2
+	@exit 1
+else ifeq ($(strip $(BALANCE_CELLS)),)
+	@echo "make balance: $(BALANCE_CONFIG) lists no pair or mirror cell, so nothing was measured"
+else
+	signoff extract $(BALANCE_CONFIG) $(BALANCE_CELLS)
+	$(WAIRN) balance --jobs $(BALANCE_JOBS) $(BALANCE_FILES)
+endif
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

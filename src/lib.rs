@@ -1,3 +1,4 @@
+pub mod balance;
 pub mod build;
 pub mod cell;
 pub mod check;
@@ -5,3 +6,4 @@ pub mod geom;
 pub mod params;
 pub mod prim;
 pub mod sky130;
+pub mod spice;

@@ -1,14 +1,18 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_rings;
 use wairn::params::read_cell;
 
 const USAGE: &str = "usage:
   wairn build [--out DIR] FILE...   write build/gds, build/spice and build/lef for each cell file
-  wairn check [--gds DIR] FILE...   prove each ring of the built GDS closed, contacted and tied;
-                                    a folder stands for every cell file in it
+  wairn check [--gds DIR] FILE...   prove each ring of the built GDS closed, contacted and tied
+  wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...
+                                    compare the two drains of each pair and mirror on its
+                                    extracted netlist (build/extracted/NAME.spice)
+  a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
 fn main() -> ExitCode {
@@ -16,6 +20,7 @@ fn main() -> ExitCode {
     match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("check") => check(&args[1..]),
+        Some("balance") => balance(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -78,20 +83,11 @@ fn check(args: &[String]) -> ExitCode {
                     return ExitCode::from(2);
                 }
             }
-        } else if Path::new(arg).is_dir() {
-            match cell_files(Path::new(arg)) {
-                Ok(found) if !found.is_empty() => files.extend(found),
-                Ok(_) => {
-                    eprintln!("wairn check: {arg} holds no cell file");
-                    return ExitCode::from(2);
-                }
-                Err(e) => {
-                    eprintln!("wairn check: {arg}: {e}");
-                    return ExitCode::from(2);
-                }
-            }
         } else {
-            files.push(PathBuf::from(arg));
+            match expand("wairn check", arg) {
+                Ok(found) => files.extend(found),
+                Err(code) => return code,
+            }
         }
     }
     if files.is_empty() {
@@ -132,6 +128,78 @@ fn check(args: &[String]) -> ExitCode {
         ExitCode::FAILURE
     } else {
         ExitCode::SUCCESS
+    }
+}
+
+fn balance(args: &[String]) -> ExitCode {
+    let mut options = Options {
+        extracted: PathBuf::from("build/extracted"),
+        out: PathBuf::from("build/balance"),
+        pending: PathBuf::from("signoff/pending"),
+        jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+    };
+    let mut files = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let option = match arg.as_str() {
+            "--extracted" | "--out" | "--pending" | "--jobs" => arg.as_str(),
+            _ => {
+                match expand("wairn balance", arg) {
+                    Ok(found) => files.extend(found),
+                    Err(code) => return code,
+                }
+                continue;
+            }
+        };
+        let Some(value) = rest.next() else {
+            eprintln!("wairn balance: {option} needs a value");
+            return ExitCode::from(2);
+        };
+        match option {
+            "--extracted" => options.extracted = PathBuf::from(value),
+            "--out" => options.out = PathBuf::from(value),
+            "--pending" => options.pending = PathBuf::from(value),
+            _ => match value.parse::<usize>() {
+                Ok(jobs) if jobs > 0 => options.jobs = jobs,
+                _ => {
+                    eprintln!("wairn balance: --jobs needs a count of 1 or more, not `{value}`");
+                    return ExitCode::from(2);
+                }
+            },
+        }
+    }
+    if files.is_empty() {
+        eprintln!("wairn balance: no cell files given");
+        return ExitCode::from(2);
+    }
+
+    let report = balance::run(&files, &options);
+    for line in &report.lines {
+        println!("{line}");
+    }
+    if report.failed > 0 {
+        ExitCode::FAILURE
+    } else {
+        ExitCode::SUCCESS
+    }
+}
+
+/// A cell file, or every cell file in a folder.
+fn expand(command: &str, arg: &str) -> Result<Vec<PathBuf>, ExitCode> {
+    let path = Path::new(arg);
+    if !path.is_dir() {
+        return Ok(vec![path.to_path_buf()]);
+    }
+    match cell_files(path) {
+        Ok(found) if !found.is_empty() => Ok(found),
+        Ok(_) => {
+            eprintln!("{command}: {arg} holds no cell file");
+            Err(ExitCode::from(2))
+        }
+        Err(e) => {
+            eprintln!("{command}: {arg}: {e}");
+            Err(ExitCode::from(2))
+        }
     }
 }
 

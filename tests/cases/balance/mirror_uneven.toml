@@ -1,0 +1,7 @@
+[mirror]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 0.42
+l = 0.35
+ratio = [1, 1]
+fingers = 1
+dummies = 1

@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring and the ring checker.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the ring checker and the drain-balance measurement.
 
 ## Setting up and running
 
@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,7 +22,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
@@ -99,6 +99,40 @@ A file with both tables draws the array centred in the ring as one cell, with th
 | `inside` | its hole holds the inner box, and exactly the gates that the parameters place inside it lie wholly in the hole |
 
 Shapes on one layer join where they overlap or share an edge, not where they meet at a corner. `make check-geometry` runs the checker on every cell file.
+
+## The drain balance
+
+`wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...` compares the capacitance of the two drains of each common-centroid pair and ratioed mirror on its extracted netlist. A folder argument stands for every cell file in it, and any other primitive is skipped with a `skip` line. For each cell the tool reads `build/extracted/NAME.spice`, which `signoff extract signoff/primitives.toml NAME` writes, and writes a deck into `build/balance/NAME/`, where ngspice runs in batch mode with one thread. The deck holds one instance of the cell for each node that is read. Every port is held by a voltage source, and only the node being read carries an ac source of 1 V. The capacitance of the node is Im(I) / (2 pi f V) of that source at 1 MHz, so it includes the dummies, the junctions and the extracted wiring.
+
+The bias is set on the kit's tt models (`libs.tech/combined/sky130.lib.spice`) at 27 C.
+
+| port | NMOS cell | PMOS cell |
+|---|---|---|
+| `s`, `b` | 0 V | 1.2 V |
+| gates (`ga`, `gb`) | 0.6 V | 0.6 V |
+| drains (`da`, `db`, `in`, `out`) | 0.6 V | 0.6 V |
+
+For a pair the figure is 100 (larger / smaller - 1) of C(da) and C(db). A mirror's `in` also carries every gate, so its raw drain capacitances cannot be compared. Each drain of a mirror is therefore read again on a copy of the netlist without its shorted dummies (the MOS lines whose drain, gate and source are one net). The difference is the drain's dummy load dC, and the figure is 100 |dC(in) - dC(out)| / min(C(in), C(out)). A mirror whose file places dummies but whose netlist holds no shorted device fails.
+
+A figure above 2% is a miss. A miss must be listed in `signoff/pending` (or the file given by `--pending`) as a row `primitives-balance:NAME` whose reason gives the figure, as printed or rounded to one decimal. A row names one cell, and a wildcard is refused. A row for a cell that was not measured gets a `note` line and does not fail, so that a few cells can be measured on their own.
+
+```
+primitives-balance:pair_nlvt_w0p42_f3   2.40% more on da than on db
+```
+
+| line | meaning | exit |
+|---|---|---|
+| `balance NAME: da 1.234 fF, db 1.240 fF, difference 0.49%` | met | 0 |
+| `balance NAME: ..., listed miss in signoff/pending` | a miss, listed with its figure | 0 |
+| `balance NAME: ..., miss: above 2% and not listed ...` | a miss that is not listed | 1 |
+| `balance NAME: ..., met, but signoff/pending still lists ...` | the row must be removed | 1 |
+| `balance NAME: ..., listed miss, but the reason ... does not give F%` | the row gives another figure, or none | 1 |
+| `fail NAME: ...` | the cell could not be measured | 1 |
+| `skip NAME: ...` | not a pair or a mirror | 0 |
+
+A mirror's line gives `in` and `out`, and then the dummy load on each. A cell cannot be measured when its netlist is missing or unreadable, lacks the cell's subcircuit, its `.ends` or either drain port, when ngspice is missing or reports an error, and when a value it prints is not a number or not a positive capacitance. A missing or unreadable pending file also fails. The last line counts the cells and the failures. `--jobs` sets how many ngspice runs go at once, by default one for each core.
+
+`make balance` runs `signoff extract` on every pair and mirror cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair or mirror, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
 
 ## Benchmark
 
