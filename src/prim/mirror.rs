@@ -101,21 +101,12 @@ impl Mirror {
         let fingers = strips.len() as i64 - 1;
         let dummies = self.dummies as i64;
 
-        // An end dummy shares the end strip, unless that strip is a drain and the
-        // other end is the source. Such dummies are drawn on their own diffusion with
-        // every terminal on s, so the two drains carry the same number of dummies.
+        // An end dummy shares the end strip only where that strip is the source. The
+        // dummies of a drain end are drawn on their own diffusion with every terminal
+        // on s, because a dummy tied to in loads it more than one tied to out does.
         let (left_net, right_net) = (strips[0], strips[fingers as usize]);
-        let shares = |end: &str, other: &str| end == "s" || other != "s";
-        let left = if shares(left_net, right_net) {
-            dummies
-        } else {
-            0
-        };
-        let right = if shares(right_net, left_net) {
-            dummies
-        } else {
-            0
-        };
+        let left = if left_net == "s" { dummies } else { 0 };
+        let right = if right_net == "s" { dummies } else { 0 };
         let gates = left + fingers + right;
         let net_of = |j: i64| strips[(j - left).clamp(0, fingers) as usize];
 
