@@ -134,7 +134,7 @@ The mirror is one diffusion row of equal fingers, drawn like the finger array. T
 
 Source and drain strips alternate, so the two fingers beside a drain strip are on one side. The input pairs are spread evenly among the output pairs and mirrored about the row centre, and the two gate centroids coincide when both sides have an even finger count, except at 1:1 with 2 or 6 fingers a unit. A side with an odd count keeps one finger on an end drain strip, the input at the left end and the output at the right, and the centroids are then as close as such a row allows. A single input finger is therefore at the row end, 1, 1.5 and 2.5 gate pitches from the output centroid at 1:1, 1:2 and 1:4.
 
-A row whose two counts are even ends on the source at both ends, and its end dummies share the source strips. A row that ends on a drain (the input drain at the left, the output drain at the right, or both) has the dummies of that end drawn on a diffusion of their own, 0.27 um away, with every terminal on `s`. Sharing the drain strip would balance the dummy count but not the load, because a dummy tied to `in` sits beside the gate wiring: with shared dummies the `make balance` run on the first sweep read 0.72 fF of dummy load on `in` and 0.64 fF on `out` for the 1:1 NMOS mirror of one 0.42 um finger a unit, a difference of 6.5% of the output's capacitance. The schematic holds one transistor per active finger.
+A row whose two counts are even ends on the source at both ends, and its end dummies share the source strips. A row that ends on a drain (the input drain at the left, the output drain at the right, or both) has the dummies of that end drawn on a diffusion of their own, 0.27 um away, with every terminal on `s`. Sharing the drain strip would balance the dummy count but not the load, because a dummy tied to `in` sits beside the gate wiring: `make balance` on an earlier build of the generator, whose dummies shared the drain strips, read 0.72 fF of dummy load on `in` and 0.64 fF on `out` for the 1:1 NMOS mirror of one 0.42 um finger a unit, a difference of 6.5% of the output's capacitance, and 15 of the 102 mirrors missed 2%. The schematic holds one transistor per active finger.
 
 ## The guard ring
 
