@@ -10,7 +10,7 @@ VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all check unit check-geometry signoff bench clean
+.PHONY: all check unit check-geometry test-benches signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -22,13 +22,16 @@ $(WAIRN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 	$(WAIRN) build --out build $<
 
-check: unit check-geometry signoff
+check: unit check-geometry test-benches signoff
 
 unit:
 	$(CARGO) test --release --locked
 
 check-geometry: all
 	$(WAIRN) check --gds build/gds $(CELL_FILES)
+
+test-benches: $(WAIRN)
+	WAIRN=$(WAIRN) benches/test_mirror.sh
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the known answers of the benches (`make test-benches`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,7 +22,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `make test-benches` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
@@ -99,6 +99,40 @@ A file with both tables draws the array centred in the ring as one cell, with th
 | `inside` | its hole holds the inner box, and exactly the gates that the parameters place inside it lie wholly in the hole |
 
 Shapes on one layer join where they overlap or share an edge, not where they meet at a corner. `make check-geometry` runs the checker on every cell file.
+
+## Benches
+
+The benches of `signoff/primitives.toml` are plain ngspice decks in `benches/`. Each is fed from `{vdd}`, runs on one thread and prints `name = value` lines, which signoff judges against the locked limits at every corner.
+
+The mirror bench (`benches/mirror.sp`) holds every cell of `tests/cases/mirror/`. It is written by `benches/mirror_deck.sh` from the cell files, and must be written again after they change (`benches/mirror_deck.sh -o benches/mirror.sp`). A reference current is driven into `in`, from `vdd` for an NMOS mirror and to ground for a PMOS mirror, with `s` and `b` on the rail. A voltage-controlled source holds `out` at the voltage of `in` through a 0 V meter. At the DC operating point the bench prints `iin_CELL` and `iout_CELL` and then `ratio_error_pct`, which is 100 |Iout / (ratio Iin) - 1| with the ratio taken as output units over input units, never as a finger count.
+
+The reference current is the current per unit finger times the input fingers. Each current per finger was found by simulating one diode-connected finger of L 0.35 um on the kit's models at tt and 27 C, and the inversion coefficient follows from its gm/Id and the weak-inversion gm/Id of the same finger at a drain of 0.6 V.
+
+| device | W (um) | current per finger | gm/Id (1/V) | inversion coefficient |
+|---|---|---|---|---|
+| `sky130_fd_pr__nfet_01v8_lvt` | 0.42 | 0.7 uA | 18.2 | 1.0 |
+| `sky130_fd_pr__nfet_01v8_lvt` | 2 | 5 uA | 17.6 | 0.9 |
+| `sky130_fd_pr__pfet_01v8_lvt` | 0.42 | 35 nA | 16.7 | 1.0 |
+| `sky130_fd_pr__pfet_01v8_lvt` | 2 | 0.4 uA | 15.2 | 1.0 |
+
+Other sizes keep the current per square of the nearer of the two widths and scale with W/L, which gave inversion coefficients of 0.8 to 1.7 at the ends of the W and L ranges of the mirror.
+
+`make test-benches` runs `benches/test_mirror.sh`, and `make check` runs it ahead of the sign-off runs. It runs ngspice directly on decks written by the same generator, with the controlled-source stand-ins of `tests/cases/standin/` in place of the cells, and reads the limit from `signoff/primitives.limits.toml`.
+
+| stand-in | ratio | gain | must read | limit |
+|---|---|---|---|---|
+| `standin_n_gain4` | 1:4, 3 fingers a unit | 4 | 0 % within 0.01 | met |
+| `standin_p_gain4` (PMOS) | 1:4 | 4 | 0 % within 0.01 | met |
+| `standin_n_r2x8_gain4` | 2:8 | 4 | 0 % within 0.01 | met |
+| `standin_n_gain4p078` | 1:4 | 4.078 | 1.94 to 1.96 % | met |
+| `standin_n_gain4p1` | 1:4 | 4.1 | 2.475 to 2.525 % | fails |
+| `standin_n_gain3p9` | 1:4 | 3.9 | 2.475 to 2.525 % | fails |
+| `standin_n_gain_minus4` | 1:4 | -4 | 200 % | fails |
+| `standin_n_gain8` | 1:4 | 8 | 100 % | fails |
+
+`benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of one mirror of `tests/cases/mirror/` at tt_1v20 on the kit's models once that folder holds cells. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write.
+
+Identical fingers at equal drain voltages carry exactly the ratio at DC. On a transistor-level schematic of one device a finger the figure read 1e-9 % or less, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring is seen only with `parasitics = "rc"`.
 
 ## Benchmark
 
