@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance signoff bench clean
+.PHONY: all check unit check-geometry balance test-benches signoff bench clean
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -32,7 +32,7 @@ $(WAIRN): $(SOURCES)
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 	$(WAIRN) build --out build $<
 
-check: unit check-geometry balance signoff
+check: unit check-geometry balance test-benches signoff
 
 unit:
 	$(CARGO) test --release --locked
