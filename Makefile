@@ -52,6 +52,9 @@ else
 	$(WAIRN) balance --jobs $(BALANCE_JOBS) $(BALANCE_FILES)
 endif
 
+test-benches: $(WAIRN)
+	WAIRN=$(WAIRN) benches/test_mirror.sh
+
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)
 
