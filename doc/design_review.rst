@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design review of the wairn plan, and the cases of the second review of the plan, to the part of the project that answers it. A finding whose part is not built yet names the part and the test or run that will cover it, and its part stays in ``signoff/pending`` until then.
+This table follows each finding of the design review of the wairn plan, the cases of the second review of the plan and the later findings, to the part of the project that answers it. A finding whose part is not built yet names the part and the test or run that will cover it, and its part stays in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,8 @@ This table follows each finding of the design review of the wairn plan, and the 
      - medium, release 0.3
      - ``op.iq_spread_pct`` will be 100 |Iq / Iq_tt - 1|, with Iq the quiescent drain current of the output transistors with no load current and Iq_tt the same current at tt_1v20, taken from the same extracted netlist.
      - The ``opamp_ab`` row of ``signoff/pending``, which states the definition, until the amplifier and its op bench are built.
+   * - V3
+     - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
+     - medium
+     - Pair rows with an even count per device run in twos from tail to tail (AABB over BBAA), and rows with an odd count end on one drain of each device (AB over BA, ABBAAB over BAABBA). The second row also swaps the two drain buses, so that each drain runs once beside ``ga`` and once beside ``gb``. A mirror's drain ends carry their dummies on a diffusion of their own, tied to the source, because shared dummies loaded ``in`` and ``out`` unequally.
+     - ``make balance``, which reads the capacitance of both drains of every swept pair and mirror by an ac run of its extracted netlist and fails a difference above 2% that ``signoff/pending`` does not list. In the run that this change landed with, the 38 pairs read 0.00% to 0.82% (``pair_plvt_least``) and the 102 mirrors 0.00%. Its tests are in ``tests/balance_command.rs`` (unequal drains in both orders, each side of 2%, a hand value, missing and garbled netlists, the pending rules). The pair's unit test ``centroids_coincide_and_dummies_balance`` counts the dummies on each drain.
