@@ -1,6 +1,6 @@
 use crate::cell::{Cell, Transistor};
 use crate::geom::{snap_down, Rect};
-use crate::prim::mos::{cut_row, min_length, ParameterError};
+use crate::prim::mos::{cut_row, min_length, ParameterError, Row};
 use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
 use crate::sky130::rule::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -228,11 +228,9 @@ impl PairArray {
         let row = self.first_row();
         let active = row.len() as i64;
         let gates = active + 2 * dummies;
-        let strip = LICON + 2 * LICON_GATE_SPACE;
-        let pitch = l + strip;
-        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
-        let gate_x = |i: i64| end + i * pitch;
-        let strip_x = |j: i64| end + j * pitch - strip / 2;
+        let shared = Row::new(self.device, w, l);
+        let gate_x = |i: i64| shared.gate_x(0, i);
+        let strip_x = |j: i64| shared.strip_x(0, j);
         let contact_space = match self.device.polarity() {
             Polarity::N => POLY_LICON_DIFF_SPACE,
             Polarity::P => POLY_LICON_PDIFF_SPACE,
@@ -250,17 +248,10 @@ impl PairArray {
             (i >= dummies && i < dummies + active).then(|| row[(i - dummies) as usize])
         };
 
-        let width = 2 * end + gates * pitch - strip;
-        let diff = Rect::new(0, 0, width, w);
+        let diff = shared.diffusion(0, gates);
+        let width = diff.width();
         cell.add(Layer::Diff, diff);
-        let implant = match self.device.polarity() {
-            Polarity::N => Layer::Nsdm,
-            Polarity::P => Layer::Psdm,
-        };
-        cell.add(implant, diff.grow(IMPLANT_ENCLOSURE));
-        for (marker, enclosure) in self.device.markers() {
-            cell.add(*marker, diff.grow(*enclosure));
-        }
+        shared.implants(cell, diff);
 
         // levels, from the diffusion outwards
         let licon_rows = cut_row(DIFF_LICON_END, w - DIFF_LICON_END, LICON, LICON_SPACE);
@@ -337,13 +328,7 @@ impl PairArray {
             if j < dummies || j > dummies + active {
                 continue;
             }
-            for y in &mcon_rows {
-                cell.add_net(
-                    Layer::Mcon,
-                    Rect::new(x - MCON / 2, *y, x + MCON / 2, y + MCON),
-                    net,
-                );
-            }
+            shared.strip_mcons(cell, x, net);
             cell.add_net(
                 Layer::Met1,
                 Rect::new(x - half, band.0, x + half, band.1),
