@@ -143,8 +143,7 @@ fn one_finger_pair(labelled: bool) -> Cell {
 #[test]
 fn built_pair_passes() {
     let out = scratch("pair_built");
-    let (code, text) = wairn(&["build", "--out", out.to_str().unwrap(), PAIR]);
-    assert_eq!(code, 0, "{text}");
+    built(&out, &[PAIR]);
     let gds = out.join("gds");
     let (code, text) = wairn(&["check", "--gds", gds.to_str().unwrap(), PAIR]);
     assert_eq!(code, 0, "{text}");

@@ -215,15 +215,16 @@ pub(crate) struct Row {
     strip: i64,
     pub pitch: i64,
     end: i64,
-    contact_space: i64,
-    licon_rows: Vec<i64>,
-    mcon_rows: Vec<i64>,
+    pub contact_space: i64,
+    pub licon_rows: Vec<i64>,
+    pub mcon_rows: Vec<i64>,
     mcon_top: i64,
     via: (i64, i64),
     drain_met1: (i64, i64),
     source_bus: (i64, i64),
     tie_licon: (i64, i64),
-    li: (i64, i64),
+    /// Bottom and top of a strip's li1.
+    pub li: (i64, i64),
 }
 
 impl Row {

@@ -1,6 +1,6 @@
 use crate::cell::{Cell, Transistor};
 use crate::geom::{snap_down, Rect};
-use crate::prim::mos::{cut_row, min_length, ParameterError, Row};
+use crate::prim::mos::{ParameterError, Row};
 use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
 use crate::sky130::rule::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -231,10 +231,7 @@ impl PairArray {
         let shared = Row::new(self.device, w, l);
         let gate_x = |i: i64| shared.gate_x(0, i);
         let strip_x = |j: i64| shared.strip_x(0, j);
-        let contact_space = match self.device.polarity() {
-            Polarity::N => POLY_LICON_DIFF_SPACE,
-            Polarity::P => POLY_LICON_PDIFF_SPACE,
-        };
+        let contact_space = shared.contact_space;
         let tail_even = self.fingers % 2 == 0;
         let net_of = |j: i64| -> &'static str {
             let m = (j - dummies).clamp(0, active);
@@ -254,12 +251,9 @@ impl PairArray {
         shared.implants(cell, diff);
 
         // levels, from the diffusion outwards
-        let licon_rows = cut_row(DIFF_LICON_END, w - DIFF_LICON_END, LICON, LICON_SPACE);
-        let licon_bottom = licon_rows[0];
-        let licon_top = licon_rows[licon_rows.len() - 1] + LICON;
-        let mcon_rows = cut_row(licon_bottom, licon_top, MCON, MCON_SPACE);
-        let mcon_bottom = mcon_rows[0];
-        let mcon_top = mcon_rows[mcon_rows.len() - 1] + MCON;
+        let licon_rows = &shared.licon_rows;
+        let mcon_bottom = shared.mcon_rows[0];
+        let mcon_top = shared.mcon_rows[shared.mcon_rows.len() - 1] + MCON;
         let centre = snap_down(w / 2);
         let tracks = [
             ("db", centre - TRACK),
@@ -271,8 +265,7 @@ impl PairArray {
             (mcon_bottom - MET1_MCON_END).min(tracks[0].1 - via_reach),
             (mcon_top + MET1_MCON_END).max(tracks[2].1 + via_reach),
         );
-        let li_top = licon_top + LI_LICON_END;
-        let li_bottom = (licon_bottom - LI_LICON_END).min(li_top - min_length(LI_AREA, LI_WIDTH));
+        let (li_bottom, li_top) = shared.li;
         let outer_low = (w + contact_space)
             .max(band.1 + MET1_SPACE + MET1_MCON_ENCLOSURE)
             .max(li_top + LI_SPACE);
@@ -309,7 +302,7 @@ impl PairArray {
         for j in 0..=gates {
             let x = strip_x(j);
             let net = net_of(j);
-            for y in &licon_rows {
+            for y in licon_rows {
                 cell.add_net(
                     Layer::Licon,
                     Rect::new(x - LICON / 2, *y, x + LICON / 2, y + LICON),
