@@ -121,21 +121,6 @@ The native device has a thick (3.3 V) gate oxide. Its diffusion carries nsdm, lv
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
 
-## The ratioed mirror
-
-The mirror is one diffusion row of equal fingers, drawn like the finger array. The input side has `ratio[0]` times `fingers` fingers and the output side `ratio[1]` times `fingers`. Every gate is on `in`, and the input drains rise on met1 to the gate bar above the row, which makes the input diode connected. The output drains are joined on met2 and the sources on the met1 bus below the row, and the body tap row is that of the finger array.
-
-| port | layer | net |
-|---|---|---|
-| `in` | met1 | gates and input drains |
-| `out` | met2 | output drains |
-| `s` | met1 | sources |
-| `b` | met1 | body tap |
-
-Source and drain strips alternate, so the two fingers beside a drain strip are on one side. The input pairs are spread evenly among the output pairs and mirrored about the row centre, and the two gate centroids coincide when both sides have an even finger count, except at 1:1 with 2 or 6 fingers a unit. A side with an odd count keeps one finger on an end drain strip, the input at the left end and the output at the right, and the centroids are then as close as such a row allows. A single input finger is therefore at the row end, 1, 1.5 and 2.5 gate pitches from the output centroid at 1:1, 1:2 and 1:4.
-
-A row whose two counts are even ends on the source at both ends, and its end dummies share the source strips. A row that ends on a drain (the input drain at the left, the output drain at the right, or both) has the dummies of that end drawn on a diffusion of their own, 0.27 um away, with every terminal on `s`. Sharing the drain strip would balance the dummy count but not the load, because a dummy tied to `in` sits beside the gate wiring: `make balance` on an earlier build of the generator, whose dummies shared the drain strips, read 0.72 fF of dummy load on `in` and 0.64 fF on `out` for the 1:1 NMOS mirror of one 0.42 um finger a unit, a difference of 6.5% of the output's capacitance, and 15 of the 102 mirrors missed 2%. The schematic holds one transistor per active finger.
-
 ## The guard ring
 
 The ring is a closed tap annulus around its inner box, drawn as four strips. The bottom and top strips span the full width and the left and right strips lie between them. Licon runs along every strip, and li1 and met1 cover the annulus with mcon along it. A `ptap` ring is p+ tap in the substrate. An `nwell` ring is n+ tap in an n-well annulus that overlaps the tap by 0.18 um on each side, so a ring narrower than 0.5 um would leave the well under its 0.84 um width. The ring's one port is `tie`, labelled on the met1 of the bottom strip. Its schematic is an empty subcircuit with that port. signoff's LVS fails every cell whose schematic holds no device, so the bare rings stand in `signoff/pending` under a `tool:` row, and the checker's `tie` rule stands in for their LVS. The rings drawn around arrays pass LVS.
@@ -155,6 +140,21 @@ A's gates are contacted on the outer side of each row and B's on the side facing
 | `gb` | met1 | gates of B, between the rows |
 | `s` | met2 | the tail |
 | `b` | met1 | body, on the ring |
+
+## The ratioed mirror
+
+The mirror is one diffusion row of equal fingers, drawn like the finger array. The input side has `ratio[0]` times `fingers` fingers and the output side `ratio[1]` times `fingers`. Every gate is on `in`, and the input drains rise on met1 to the gate bar above the row, which makes the input diode connected. The output drains are joined on met2 and the sources on the met1 bus below the row, and the body tap row is that of the finger array.
+
+| port | layer | net |
+|---|---|---|
+| `in` | met1 | gates and input drains |
+| `out` | met2 | output drains |
+| `s` | met1 | sources |
+| `b` | met1 | body tap |
+
+Source and drain strips alternate, so the two fingers beside a drain strip are on one side. The input pairs are spread evenly among the output pairs and mirrored about the row centre, and the two gate centroids coincide when both sides have an even finger count, except at 1:1 with 2 or 6 fingers a unit. A side with an odd count keeps one finger on an end drain strip, the input at the left end and the output at the right, and the centroids are then as close as such a row allows. A single input finger is therefore at the row end, 1, 1.5 and 2.5 gate pitches from the output centroid at 1:1, 1:2 and 1:4.
+
+A row whose two counts are even ends on the source at both ends, and its end dummies share the source strips. A row that ends on a drain (the input drain at the left, the output drain at the right, or both) has the dummies of that end drawn on a diffusion of their own, 0.27 um away, with every terminal on `s`. Sharing the drain strip would balance the dummy count but not the load, because a dummy tied to `in` sits beside the gate wiring: `make balance` on an earlier build of the generator, whose dummies shared the drain strips, read 0.72 fF of dummy load on `in` and 0.64 fF on `out` for the 1:1 NMOS mirror of one 0.42 um finger a unit, a difference of 6.5% of the output's capacitance, and 15 of the 102 mirrors missed 2%. The schematic holds one transistor per active finger.
 
 ## The geometry checker
 
@@ -244,9 +244,9 @@ Other sizes keep the current per square of the nearer of the two widths and scal
 | `standin_n_gain_minus4` | 1:4 | -4 | 200 % | fails |
 | `standin_n_gain8` | 1:4 | 8 | 100 % | fails |
 
-`benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of one mirror of `tests/cases/mirror/` at tt_1v20 on the kit's models once that folder holds cells. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write.
+`benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of `mirror_nlvt_w0p42_r1x4_f3` at tt_1v20 on the kit's models, where the printed 1.188827e-10 % and the recomputed 1.19027e-10 % agree within that rounding. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write.
 
-Identical fingers at equal drain voltages carry exactly the ratio at DC. On a transistor-level schematic of one device a finger the figure read 1e-9 % or less, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring is seen only with `parasitics = "rc"`.
+Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 102 swept mirrors, the worst `ratio_error_pct` was 2.04e-7 % (at tt_1v20), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26.
 
 ## Benchmark
 
