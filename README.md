@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring. A `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair and a `[mirror]` table for a ratioed mirror. A `[pair]` or `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
 
 ```
 [mos]
@@ -47,6 +47,41 @@ dummies = 1
 | `l` | gate length, um | 0.35 to 100 for the LVT devices, on the 5 nm grid |
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
+
+The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
+
+```
+[ring]
+kind = "ptap"
+inner_width = 5.0
+inner_height = 3.0
+width = 0.5
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `kind` | `ptap` (p+ tap in the substrate) or `nwell` (n+ tap in an n-well annulus) | `ptap`, `nwell` |
+| `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
+| `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
+
+The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`.
+
+```
+[pair]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 2.0
+l = 0.35
+fingers = 3
+dummies = 1
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
+| `fingers` | fingers of each device in each row | 1 to 8 |
+| `dummies` | dummy fingers at each end of each row | 0 to 4 |
 
 The mirror sweep (both LVT devices at an L of 0.35 um and W of 0.42 um and 2 um, ratios of 1:1, 1:2 and 1:4 with 1 to 8 fingers a unit and one dummy at each end, and for each device the smallest and the largest mirror accepted and one odd size) is in `tests/cases/mirror/`, written by `tests/cases/mirror/sweep.sh`.
 
@@ -68,41 +103,6 @@ dummies = 1
 | `ratio` | units of the input and of the output | 1 to 4 input units, 1 to 8 output units |
 | `fingers` | fingers in one unit | 1 to 8 |
 | `dummies` | dummy fingers at each end of the row | 0 to 4 |
-
-The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
-
-```
-[ring]
-kind = "ptap"
-inner_width = 5.0
-inner_height = 3.0
-width = 0.5
-```
-
-| field | meaning | allowed |
-|---|---|---|
-| `kind` | `ptap` (p+ tap in the substrate) or `nwell` (n+ tap in an n-well annulus) | `ptap`, `nwell` |
-| `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
-| `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
-
-The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`. A `[pair]` table stands alone in its file.
-
-```
-[pair]
-device = "sky130_fd_pr__nfet_01v8_lvt"
-w = 2.0
-l = 0.35
-fingers = 3
-dummies = 1
-```
-
-| field | meaning | allowed |
-|---|---|---|
-| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
-| `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
-| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
-| `fingers` | fingers of each device in each row | 1 to 8 |
-| `dummies` | dummy fingers at each end of each row | 0 to 4 |
 
 A file that fails to parse, or a field outside its range, stops `wairn build` with a message giving the file and the field (for example `tests/cases/bad/narrow.toml: mos.w: 0.415 um is narrower than 0.42 um, the smallest finger with a model`), and the cell's views are removed from `build/`.
 
