@@ -152,6 +152,9 @@ impl CellSpec {
     }
 }
 
+/// The devices that the pair and the mirror draw.
+const LVT: [Device; 2] = [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt];
+
 pub fn read_cell(path: &Path) -> Result<CellSpec, Error> {
     let file = path.display().to_string();
     let error = |field: &str, message: String| Error {
@@ -204,9 +207,9 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
     };
     let rule = |table: &str, e: ParameterError| error(&format!("{table}.{}", e.field), e.message);
 
-    let device = |field: &str, name: &str| {
+    let device = |field: &str, name: &str, allowed: &[Device]| {
         Device::from_model(name).ok_or_else(|| {
-            let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
+            let known: Vec<&str> = allowed.iter().map(|d| d.model()).collect();
             error(
                 field,
                 format!(
@@ -225,7 +228,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             ));
         }
         let pair = PairArray {
-            device: device("pair.device", &pair.device)?,
+            device: device("pair.device", &pair.device, &LVT)?,
             w: length("pair.w", pair.w)?,
             l: length("pair.l", pair.l)?,
             fingers: count("pair.fingers", pair.fingers)?,
@@ -246,7 +249,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             ));
         }
         let mirror = Mirror {
-            device: device("mirror.device", &mirror.device)?,
+            device: device("mirror.device", &mirror.device, &LVT)?,
             w: length("mirror.w", mirror.w)?,
             l: length("mirror.l", mirror.l)?,
             input: count("mirror.ratio", mirror.ratio[0])?,
@@ -264,7 +267,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
 
     let array = match &parsed.mos {
         Some(mos) => {
-            let device = device("mos.device", &mos.device)?;
+            let device = device("mos.device", &mos.device, &Device::ALL)?;
             let array = MosArray {
                 device,
                 w: length("mos.w", mos.w)?,
