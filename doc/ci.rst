@@ -29,5 +29,19 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, 70 cells
      - 42 s
      - 82 s
+   * - ``signoff run signoff/primitives.toml`` with 210 cells (the 70 above, 38 pairs and 102 mirrors), the mirror bench at three corners and the ``ring_edge_deleted`` and ``pair_rows_abab`` faults, run alone
+     - 45 s
+     - not run
+   * - the same run inside ``.ci/run``, beside ``make balance`` and the unit tests
+     - 85 s
+     - 175 s
+   * - ``make balance`` on the 38 pairs and 102 mirrors, extraction included, run alone
+     - 90 s
+     - not run
+   * - the whole of ``.ci/run``, cargo build from source included, 210 cells
+     - 130 s
+     - 528 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
+
+The pairs, the mirrors and their benches took the whole of ``.ci/run`` from 42 s to 130 s on 8 cores and from 82 s to 528 s on 2 cores. Most of the rise is ``make balance``, whose 140 ngspice runs each spend about 4.5 s reading the kit's model library, and the balance tests, which run ngspice 12 times. ``make check`` runs them beside the sign-off run, which slows it.
