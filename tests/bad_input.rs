@@ -183,6 +183,32 @@ fn mirror_garbled_or_missing() {
 }
 
 #[test]
+fn pair_just_past_each_limit() {
+    for (case, field) in [
+        ("pair_native", "pair.device"),
+        ("pair_nokit", "pair.device"),
+        ("pair_narrow", "pair.w"),
+        ("pair_wide", "pair.w"),
+        ("pair_short", "pair.l"),
+        ("pair_long", "pair.l"),
+        ("pair_off_grid", "pair.l"),
+        ("pair_zero_fingers", "pair.fingers"),
+        ("pair_many_fingers", "pair.fingers"),
+        ("pair_many_dummies", "pair.dummies"),
+        ("pair_negative_dummies", "pair.dummies"),
+    ] {
+        refused(case, field);
+    }
+}
+
+#[test]
+fn pair_garbled_or_missing() {
+    refused("pair_garbled", "pair.fingers");
+    refused("pair_missing_fingers", "pair.fingers");
+    refused("pair_with_ring", "pair");
+}
+
+#[test]
 fn good_mirror_builds_all_three_views() {
     let out = scratch("good_mirror");
     let name = "mirror_plvt_w0p42_r1x4_f3";

@@ -1,0 +1,6 @@
+[pair]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 0.42
+l = 0.35
+fingers = "two"
+dummies = 1
