@@ -15,7 +15,7 @@ This table follows each finding of the design review of the wairn plan, the case
    * - R1
      - An array with an odd finger count ends on a drain strip. A dummy tied to the rail there is an extra, unshorted device, or shorts the drain to the rail, and LVS fails. Pair rows end on the tail and fail the same way.
      - high
-     - Each end dummy of the finger array, the pair and the mirror takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The schematics have no dummies.
+     - Each end dummy of the finger array and the pair, and each dummy at a source end of the mirror, takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The dummies at a drain end of the mirror lie on a diffusion of their own with every terminal on the source. The schematics have no dummies.
      - LVS of the 48 finger arrays, the 38 pairs (1 to 8 fingers of each device in each row, odd and even) and the mirror sweep in ``signoff run signoff/primitives.toml``, and the unit tests ``odd_row_ends_on_a_drain_and_its_dummy_follows_it`` (finger array) and ``centroids_coincide_and_dummies_balance`` (pair).
    * - R2
      - With one finger per device per row, a second row that is the mirrored image with A and B exchanged repeats the first, so the A and B centroids are a gate pitch apart and a clean pair looks like the planted ABAB fault.
