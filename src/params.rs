@@ -28,7 +28,8 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-/// The MOS finger array as written in a parameter file, lengths in micrometres.
+/// The MOS finger array, or the common-centroid pair, as written in a parameter file,
+/// lengths in micrometres. A pair's `fingers` counts each device in each row.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct MosFile {
@@ -49,17 +50,6 @@ pub struct RingFile {
     pub width: f64,
 }
 
-/// The common-centroid pair as written in a parameter file, lengths in micrometres.
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct PairFile {
-    pub device: String,
-    pub w: f64,
-    pub l: f64,
-    pub fingers: i64,
-    pub dummies: i64,
-}
-
 /// The ratioed mirror as written in a parameter file, lengths in micrometres and
 /// the ratio as input and output unit counts.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -78,7 +68,7 @@ pub struct MirrorFile {
 pub struct CellFile {
     pub mos: Option<MosFile>,
     pub ring: Option<RingFile>,
-    pub pair: Option<PairFile>,
+    pub pair: Option<MosFile>,
     pub mirror: Option<MirrorFile>,
 }
 
