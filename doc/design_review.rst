@@ -77,6 +77,11 @@ This table follows each finding of the design review of the wairn plan, the case
      - medium, release 0.3
      - ``op.iq_spread_pct`` will be 100 |Iq / Iq_tt - 1|, with Iq the quiescent drain current of the output transistors with no load current and Iq_tt the same current at tt_1v20, taken from the same extracted netlist.
      - The ``opamp_ab`` row of ``signoff/pending``, which states the definition, until the amplifier and its op bench are built.
+   * - D1
+     - The finger array accepts W up to 100 um, but with one tap row below it an ``nfet_01v8_lvt`` array of one 100 um finger fails Magic's LU.2 at 4 places and a ``pfet_01v8_lvt`` array of two 100 um fingers with 4 dummies fails LU.3 at 11. Widths up to 14 um passed.
+     - medium
+     - The body tap follows the width. A row beyond the reach of the tap row below it is ringed by its tap, with a second row above the gate strap, and a ring too tall for its two rows to reach gets tap columns that break the row into diffusions. No accepted width is refused.
+     - The range-end cells of the finger-array sweep in ``signoff run signoff/primitives.toml`` (for each device W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L, 64 fingers with 4 dummies, 3 fingers 5 nm above the least W and L, and one cell for each way of drawing the tap), each through DRC, LVS, extraction and LEF. The unit tests ``tap_plan_changes_just_past_each_width``, ``taps_follow_the_width`` and ``every_diffusion_reaches_metal`` in ``src/prim/mos.rs`` hold the plan of the taps. The latch-up rules themselves are judged only by signoff's DRC.
    * - V3
      - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
      - medium

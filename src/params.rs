@@ -111,19 +111,27 @@ impl CellSpec {
             inner_height: ring.inner_height,
             gates_inside,
         };
+        let tap_ring = |array: &MosArray| {
+            array.tap_ring().map(|(inner_width, inner_height)| ExpectedRing {
+                tie: "b".to_string(),
+                inner_width,
+                inner_height,
+                gates_inside: (array.fingers + 2 * array.dummies) as usize,
+            })
+        };
         match &self.primitive {
-            Primitive::Mos(_) | Primitive::Mirror(_) => Vec::new(),
+            Primitive::Mos(array) => tap_ring(array).into_iter().collect(),
+            Primitive::Mirror(_) => Vec::new(),
             Primitive::Pair(pair) => {
                 let gates = 2 * (2 * pair.fingers + 2 * pair.dummies) as usize;
                 vec![expected(&pair.ring(), "b", gates)]
             }
             Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
             Primitive::RingedMos(array, ring) => {
-                vec![expected(
-                    ring,
-                    "b",
-                    (array.fingers + 2 * array.dummies) as usize,
-                )]
+                let gates = (array.fingers + 2 * array.dummies) as usize;
+                let mut rings = vec![expected(ring, "b", gates)];
+                rings.extend(tap_ring(array));
+                rings
             }
         }
     }

@@ -203,7 +203,7 @@ impl Mirror {
             row.dummies(&mut cell, &xs, ends, net_of(first));
         }
 
-        let tap = row.body_tap(&mut cell, extent.x0, extent.x1, source_bus.y0);
+        let tap = row.body_tap(&mut cell, extent.x0, extent.x1);
         row.wells(&mut cell, extent, tap, strap);
 
         for j in 0..fingers as usize {

@@ -8,6 +8,14 @@ pub const FINGERS_MAX: u32 = 64;
 /// Most dummy fingers at each end of the row.
 pub const DUMMIES_MAX: u32 = 4;
 
+/// Farthest the array draws any diffusion from a tap contact. LU.2 and LU.3 allow
+/// 15 um, and the margin covers the steps in which Magic grows the contacts to
+/// measure it.
+pub const TAP_REACH: i64 = 14_500;
+
+/// Width of a tap row or column: one licon and li1's ends around it.
+const TAP_WIDTH: i64 = LICON + 2 * LI_LICON_END;
+
 /// A row of fingers sharing source and drain strips, with dummies at both ends.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MosArray {
@@ -101,9 +109,25 @@ impl MosArray {
         Ok(())
     }
 
+    /// The inner box of the tap ring that a row too wide for one tap row gets: the
+    /// space between the tap columns around its widest diffusion, from the bottom
+    /// tap row to the top one. None where one tap row suffices.
+    pub fn tap_ring(&self) -> Option<(i64, i64)> {
+        let row = Row::new(self.device, self.w, self.l);
+        let plan = row.tap_plan(self.fingers as i64 + 2 * self.dummies as i64);
+        if !plan.ringed {
+            return None;
+        }
+        let widest = plan.segments().iter().map(|(a, b)| b - a).max()?;
+        let width = row.diffusion(0, widest).width() + 2 * self.device.diff_tap_space();
+        Some((width, row.top_tap_bottom() - row.tap_top()))
+    }
+
     /// Draws the array. Diffusion runs along x, gates along y, with the gate strap
     /// above the row, the source bus and the dummy ties below it and the body tap at
-    /// the bottom. Drains are joined on met2.
+    /// the bottom. Drains are joined on met2. A row too wide for the bottom tap to
+    /// reach is ringed by its tap, and a ring too tall for its rows to reach has tap
+    /// columns that break the diffusion into segments.
     pub fn draw(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name, &["d", "g", "s", "b"]);
         let row = Row::new(self.device, self.w, self.l);
@@ -119,36 +143,69 @@ impl MosArray {
                 "d"
             }
         };
+        let is_dummy = |i: i64| i < first_active || i >= last_active;
 
-        let diff = row.diffusion(0, gates);
-        cell.add(Layer::Diff, diff);
-        row.implants(&mut cell, diff);
+        let taps = row.tap_plan(gates);
+        let segments = taps.segments();
+        let space = self.device.diff_tap_space();
+        let mut x0 = 0;
+        let mut diffusions = Vec::new();
+        let mut drains = Vec::new();
+        let mut sources = Vec::new();
+        let mut active = Vec::new();
+        let mut dummy_runs = Vec::new();
+        for &(g0, g1) in &segments {
+            let diff = row.diffusion(x0, g1 - g0);
+            cell.add(Layer::Diff, diff);
+            row.implants(&mut cell, diff);
+            diffusions.push(diff);
 
-        // source and drain strips
-        for j in 0..=gates {
-            let x = row.strip_x(0, j);
-            let net = net_of(j);
-            let tied = dummies > 0 && (j <= first_active || j >= last_active);
-            row.strip_contacts(&mut cell, x, net, tied);
-            if j < first_active || j > last_active {
-                continue;
+            // source and drain strips
+            for j in g0..=g1 {
+                let x = row.strip_x(x0, j - g0);
+                let net = net_of(j);
+                let tied = (j > g0 && is_dummy(j - 1)) || (j < g1 && is_dummy(j));
+                row.strip_contacts(&mut cell, x, net, tied);
+                // dummy strips cut off from the active ones by a tap column reach the buses themselves
+                let boundary = if j < first_active {
+                    first_active
+                } else {
+                    last_active
+                };
+                let dummy_strip = j < first_active || j > last_active;
+                if dummy_strip && g0 <= boundary && boundary <= g1 {
+                    continue;
+                }
+                row.strip_mcons(&mut cell, x, net);
+                if net == "d" {
+                    cell.add_net(Layer::Met1, row.drain_met1(x), net);
+                    cell.add_net(Layer::Via, row.via(x), net);
+                    drains.push(x);
+                } else {
+                    cell.add_net(Layer::Met1, row.source_met1(x), net);
+                    sources.push(x);
+                }
             }
-            row.strip_mcons(&mut cell, x, net);
-            if net == "d" {
-                cell.add_net(Layer::Met1, row.drain_met1(x), net);
-                cell.add_net(Layer::Via, row.via(x), net);
-            } else {
-                cell.add_net(Layer::Met1, row.source_met1(x), net);
+            active.extend(
+                (g0..g1)
+                    .filter(|i| !is_dummy(*i))
+                    .map(|i| row.gate_x(x0, i - g0)),
+            );
+
+            for (first, last) in [(0, first_active), (last_active, gates)] {
+                let (first, last) = (first.max(g0), last.min(g1));
+                if first < last {
+                    let xs: Vec<i64> = (first..last).map(|i| row.gate_x(x0, i - g0)).collect();
+                    let strips = (row.strip_x(x0, first - g0), row.strip_x(x0, last - g0));
+                    dummy_runs.push((xs, strips, net_of(first)));
+                }
             }
+            x0 = diff.x1 + 2 * space + TAP_WIDTH;
         }
-        let drains: Vec<i64> = (first_active..=last_active)
-            .filter(|j| net_of(*j) == "d")
-            .map(|j| row.strip_x(0, j))
-            .collect();
-        let sources: Vec<i64> = (first_active..=last_active)
-            .filter(|j| net_of(*j) == "s")
-            .map(|j| row.strip_x(0, j))
-            .collect();
+        let extent = diffusions
+            .iter()
+            .skip(1)
+            .fold(diffusions[0], |all, diff| all.union(diff));
         let drain_bus = row.drain_bus(drains[0], drains[drains.len() - 1]);
         cell.add_net(Layer::Met2, drain_bus, "d");
         cell.add_pin("d", Layer::Met2, drain_bus);
@@ -157,30 +214,52 @@ impl MosArray {
         cell.add_pin("s", Layer::Met1, source_bus);
 
         // gates and their strap
-        let active: Vec<i64> = (first_active..last_active)
-            .map(|i| row.gate_x(0, i))
-            .collect();
         let (strap, cuts) = row.gates(&mut cell, &active, "g");
         let gate_bar = row.gate_bar(cuts);
         cell.add_net(Layer::Met1, gate_bar, "g");
         cell.add_pin("g", Layer::Met1, gate_bar);
 
         // end dummies
-        for (first, last) in [(0, first_active), (last_active, gates)] {
-            if first == last {
-                continue;
-            }
-            let xs: Vec<i64> = (first..last).map(|i| row.gate_x(0, i)).collect();
-            row.dummies(
-                &mut cell,
-                &xs,
-                (row.strip_x(0, first), row.strip_x(0, last)),
-                net_of(first),
-            );
+        for (xs, strips, net) in &dummy_runs {
+            row.dummies(&mut cell, xs, *strips, net);
         }
 
-        let tap = row.body_tap(&mut cell, diff.x0, diff.x1, source_bus.y0);
-        row.wells(&mut cell, diff, tap, strap);
+        // body tap
+        let (left, right) = if taps.ringed {
+            (extent.x0 - space - TAP_WIDTH, extent.x1 + space + TAP_WIDTH)
+        } else {
+            (extent.x0, extent.x1)
+        };
+        let mut tap = row.body_tap(&mut cell, left, right);
+        if taps.ringed {
+            let top = row.top_tap(&mut cell, left, right);
+            for x in [left, right - TAP_WIDTH] {
+                row.tap_column(
+                    &mut cell,
+                    x,
+                    tap,
+                    top.y0,
+                    top.y0 - TAP_LICON_END,
+                    top.y1 - LI_LICON_END,
+                );
+            }
+            let column_top =
+                (strap.y0 - POLY_TAP_SPACE).min(top.y0 - 2 * IMPLANT_ENCLOSURE - IMPLANT_SPACE);
+            let cut_top = (column_top - TAP_LICON_END).min(cuts.y0 - LI_SPACE - LI_LICON_END);
+            for diff in &diffusions[1..] {
+                let x = diff.x0 - space - TAP_WIDTH;
+                row.tap_column(
+                    &mut cell,
+                    x,
+                    tap,
+                    column_top,
+                    cut_top,
+                    cut_top + LI_LICON_END,
+                );
+            }
+            tap = tap.union(&top);
+        }
+        row.wells(&mut cell, extent, tap, strap);
 
         for i in first_active..last_active {
             let (left, right) = (net_of(i), net_of(i + 1));
@@ -448,58 +527,153 @@ impl Row {
         cell.add_net(Layer::Li1, bar, net);
     }
 
-    /// The body tap row from `x0` to `x1` below the source bus and the dummy ties,
-    /// labelled `b` on its met1. Returns the tap.
-    pub fn body_tap(&self, cell: &mut Cell, x0: i64, x1: i64, source_bus_bottom: i64) -> Rect {
+    /// Top edge of the body tap below the source bus and the dummy ties.
+    fn tap_top(&self) -> i64 {
         let tie_poly_bottom = self.tie_licon.0 - POLY_LICON_ENCLOSURE;
-        let tap_top = (source_bus_bottom.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE)
-            .min(-self.device.diff_tap_space());
-        let tap_height = LICON + 2 * LI_LICON_END;
-        let tap = Rect::new(x0, tap_top - tap_height, x1, tap_top);
+        (self.source_bus.0.min(tie_poly_bottom) - 2 * MET1_SPACE - POLY_TAP_SPACE)
+            .min(-self.device.diff_tap_space())
+    }
+
+    /// Bottom edge of the tap row above the gate strap of a ringed row.
+    fn top_tap_bottom(&self) -> i64 {
+        let cut_top = self.w + self.contact_space + LICON;
+        (cut_top + POLY_LICON_PDIFF_SPACE).max(cut_top + POLY_LICON_ENCLOSURE + POLY_TAP_SPACE)
+    }
+
+    /// Worst distance from a strip of a diffusion of this many gates to the contacts
+    /// of the nearer of the tap columns beside it.
+    fn column_reach(&self, gates: i64) -> i64 {
+        let length = self.diffusion(0, gates).x1;
+        let margin = self.device.diff_tap_space() + LI_LICON_END;
+        (0..=gates)
+            .map(|j| {
+                let low = if j == 0 {
+                    0
+                } else {
+                    self.end + j * self.pitch - self.strip
+                };
+                let high = if j == gates {
+                    length
+                } else {
+                    self.end + j * self.pitch
+                };
+                (high + margin).min(length - low + margin)
+            })
+            .max()
+            .expect("a diffusion has strips")
+    }
+
+    /// Where the body taps of a row of this many gates go, so that no diffusion lies
+    /// farther than TAP_REACH from a tap contact.
+    pub fn tap_plan(&self, gates: i64) -> TapPlan {
+        let bottom_cuts = self.tap_top() - LI_LICON_END;
+        let top_cuts = self.top_tap_bottom() + LI_LICON_END;
+        let ringed = self.w - bottom_cuts > TAP_REACH;
+        let mut segment_gates = gates;
+        if ringed && top_cuts - bottom_cuts > 2 * TAP_REACH {
+            segment_gates = 1;
+            while segment_gates < gates && self.column_reach(segment_gates + 1) <= TAP_REACH {
+                segment_gates += 1;
+            }
+        }
+        TapPlan {
+            ringed,
+            segment_gates,
+            gates,
+        }
+    }
+
+    /// A tap row with its licons and li1. Returns the li1.
+    fn tap_row(&self, cell: &mut Cell, tap: Rect) -> Rect {
         cell.add_net(Layer::Tap, tap, "b");
-        let tap_implant = match self.device.polarity() {
-            Polarity::N => Layer::Psdm,
-            Polarity::P => Layer::Nsdm,
-        };
-        cell.add(tap_implant, tap.grow(IMPLANT_ENCLOSURE));
-        let tap_cut_y = (tap.y0 + LI_LICON_END, tap.y0 + LI_LICON_END + LICON);
-        let tap_cuts = cut_row(
+        cell.add(self.tap_implant(), tap.grow(IMPLANT_ENCLOSURE));
+        let cut_y = (tap.y0 + LI_LICON_END, tap.y0 + LI_LICON_END + LICON);
+        let cuts = cut_row(
             tap.x0 + TAP_LICON_END,
             tap.x1 - TAP_LICON_END,
             LICON,
             LICON_SPACE,
         );
-        for x in &tap_cuts {
+        for x in &cuts {
             cell.add_net(
                 Layer::Licon,
-                Rect::new(*x, tap_cut_y.0, x + LICON, tap_cut_y.1),
+                Rect::new(*x, cut_y.0, x + LICON, cut_y.1),
                 "b",
             );
         }
-        let tap_li = Rect::new(
-            tap_cuts[0] - LI_LICON_END,
-            tap_cut_y.0,
-            tap_cuts[tap_cuts.len() - 1] + LICON + LI_LICON_END,
-            tap_cut_y.1,
+        let li = Rect::new(
+            cuts[0] - LI_LICON_END,
+            cut_y.0,
+            cuts[cuts.len() - 1] + LICON + LI_LICON_END,
+            cut_y.1,
         );
-        cell.add_net(Layer::Li1, tap_li, "b");
+        cell.add_net(Layer::Li1, li, "b");
+        li
+    }
+
+    fn tap_implant(&self) -> Layer {
+        match self.device.polarity() {
+            Polarity::N => Layer::Psdm,
+            Polarity::P => Layer::Nsdm,
+        }
+    }
+
+    /// The body tap row from `x0` to `x1` below the source bus and the dummy ties,
+    /// labelled `b` on its met1. Returns the tap.
+    pub fn body_tap(&self, cell: &mut Cell, x0: i64, x1: i64) -> Rect {
+        let tap_top = self.tap_top();
+        let tap = Rect::new(x0, tap_top - TAP_WIDTH, x1, tap_top);
+        let tap_li = self.tap_row(cell, tap);
         let tap_mcons = cut_row(tap_li.x0, tap_li.x1, MCON, MCON_SPACE);
         for x in &tap_mcons {
             cell.add_net(
                 Layer::Mcon,
-                Rect::new(*x, tap_cut_y.0, x + MCON, tap_cut_y.1),
+                Rect::new(*x, tap_li.y0, x + MCON, tap_li.y1),
                 "b",
             );
         }
         let tap_met1 = Rect::new(
             tap_mcons[0] - MET1_MCON_END,
-            tap_cut_y.0 - MET1_MCON_ENCLOSURE,
+            tap_li.y0 - MET1_MCON_ENCLOSURE,
             tap_mcons[tap_mcons.len() - 1] + MCON + MET1_MCON_END,
-            tap_cut_y.1 + MET1_MCON_ENCLOSURE,
+            tap_li.y1 + MET1_MCON_ENCLOSURE,
         );
         cell.add_net(Layer::Met1, tap_met1, "b");
         cell.add_pin("b", Layer::Met1, tap_met1);
         tap
+    }
+
+    /// The tap row above the gate strap of a ringed row, from `x0` to `x1`.
+    pub fn top_tap(&self, cell: &mut Cell, x0: i64, x1: i64) -> Rect {
+        let y0 = self.top_tap_bottom();
+        let tap = Rect::new(x0, y0, x1, y0 + TAP_WIDTH);
+        self.tap_row(cell, tap);
+        tap
+    }
+
+    /// A tap column from the top of the body tap `bottom` to `top`, with licons up to
+    /// `cut_top` and li1 from the body tap's li1 up to `li_top`.
+    pub fn tap_column(
+        &self,
+        cell: &mut Cell,
+        x: i64,
+        bottom: Rect,
+        top: i64,
+        cut_top: i64,
+        li_top: i64,
+    ) {
+        let tap = Rect::new(x, bottom.y1, x + TAP_WIDTH, top);
+        cell.add_net(Layer::Tap, tap, "b");
+        cell.add(self.tap_implant(), tap.grow(IMPLANT_ENCLOSURE));
+        let cut_x = (x + LI_LICON_END, x + LI_LICON_END + LICON);
+        for y in cut_row(bottom.y1 + TAP_LICON_END, cut_top, LICON, LICON_SPACE) {
+            cell.add_net(Layer::Licon, Rect::new(cut_x.0, y, cut_x.1, y + LICON), "b");
+        }
+        cell.add_net(
+            Layer::Li1,
+            Rect::new(cut_x.0, bottom.y0 + LI_LICON_END, cut_x.1, li_top),
+            "b",
+        );
     }
 
     /// The thick-oxide marker and the PMOS n-well, each over the diffusion, the tap
@@ -514,6 +688,33 @@ impl Row {
             let well = diff.union(&tap).union(&strap).grow(NWELL_ENCLOSURE);
             cell.add_net(Layer::Nwell, well, "b");
         }
+    }
+}
+
+/// Where the body taps of a row go.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct TapPlan {
+    /// The tap rings the row, with a second tap row above the gate strap.
+    pub ringed: bool,
+    /// Most gates one diffusion holds between tap columns.
+    segment_gates: i64,
+    gates: i64,
+}
+
+impl TapPlan {
+    /// First gate and the gate past the last of each diffusion, the gates shared out
+    /// as evenly as the count allows.
+    pub fn segments(&self) -> Vec<(i64, i64)> {
+        let count = (self.gates + self.segment_gates - 1) / self.segment_gates;
+        let (base, extra) = (self.gates / count, self.gates % count);
+        let mut first = 0;
+        (0..count)
+            .map(|k| {
+                let size = base + i64::from(k < extra);
+                first += size;
+                (first - size, first)
+            })
+            .collect()
     }
 }
 
@@ -723,5 +924,112 @@ mod tests {
             .shapes
             .iter()
             .any(|s| matches!(s.layer, Layer::Hvi | Layer::Lvid | Layer::Hvntm)));
+    }
+
+    fn wide(device: Device, w: i64, l: i64, fingers: u32, dummies: u32) -> MosArray {
+        MosArray {
+            device,
+            w,
+            l,
+            fingers,
+            dummies,
+        }
+    }
+
+    fn shapes(cell: &Cell, layer: Layer) -> Vec<Rect> {
+        cell.shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
+    }
+
+    #[test]
+    fn segments_share_gates_evenly() {
+        let plan = |segment_gates, gates| TapPlan {
+            ringed: true,
+            segment_gates,
+            gates,
+        };
+        assert_eq!(plan(45, 72).segments(), vec![(0, 36), (36, 72)]);
+        assert_eq!(plan(2, 5).segments(), vec![(0, 2), (2, 4), (4, 5)]);
+        assert_eq!(plan(1, 3).segments(), vec![(0, 1), (1, 2), (2, 3)]);
+        assert_eq!(plan(72, 72).segments(), vec![(0, 72)]);
+    }
+
+    #[test]
+    fn tap_plan_changes_just_past_each_width() {
+        for (device, one_row, ring) in [
+            (Device::Nfet01v8Lvt, 13_675, 27_500),
+            (Device::Pfet01v8Lvt, 13_630, 27_410),
+            (Device::Nfet03v3Nvt, 13_675, 27_500),
+        ] {
+            let plan = |w| Row::new(device, w, device.l_min()).tap_plan(72);
+            assert!(!plan(one_row).ringed, "{device:?}");
+            assert!(plan(one_row + 5).ringed, "{device:?}");
+            assert_eq!(plan(ring).segments().len(), 1, "{device:?}");
+            assert!(plan(ring + 5).segments().len() > 1, "{device:?}");
+        }
+    }
+
+    #[test]
+    fn taps_follow_the_width() {
+        for device in Device::ALL {
+            let l = device.l_min();
+            let narrow = wide(device, 13_000, l, 4, 1).draw("t");
+            assert_eq!(shapes(&narrow, Layer::Tap).len(), 1, "{device:?}");
+            assert_eq!(shapes(&narrow, Layer::Diff).len(), 1);
+
+            // bottom and top rows and the two end columns
+            let ringed = wide(device, 20_000, l, 4, 1).draw("t");
+            assert_eq!(shapes(&ringed, Layer::Tap).len(), 4, "{device:?}");
+            assert_eq!(shapes(&ringed, Layer::Diff).len(), 1);
+
+            let long = wide(device, 100_000, l, 64, 4).draw("t");
+            let diffusions = shapes(&long, Layer::Diff).len();
+            assert!(diffusions >= 2, "{device:?}");
+            assert_eq!(shapes(&long, Layer::Tap).len(), 4 + diffusions - 1);
+
+            let few = wide(device, 100_000, l, 2, 4).draw("t");
+            assert_eq!(shapes(&few, Layer::Diff).len(), 1, "{device:?}");
+        }
+        let apart = wide(Device::Nfet01v8Lvt, 30_000, 15_000, 2, 2).draw("t");
+        assert_eq!(shapes(&apart, Layer::Diff).len(), 6);
+    }
+
+    #[test]
+    fn every_diffusion_reaches_metal() {
+        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
+            let cell = wide(device, 30_000, 15_000, 2, 2).draw("t");
+            let mcons = shapes(&cell, Layer::Mcon);
+            for diff in shapes(&cell, Layer::Diff) {
+                assert!(
+                    mcons.iter().any(|m| m.x0 >= diff.x0
+                        && m.x1 <= diff.x1
+                        && m.y0 >= 0
+                        && m.y1 <= diff.y1),
+                    "{device:?} {diff:?}"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn wide_rows_keep_one_device_per_finger() {
+        for device in Device::ALL {
+            for w in [13_675, 13_680, 27_500, 27_600, 100_000] {
+                for l in [device.l_min(), device.l_max()] {
+                    for (fingers, dummies) in [(1, 0), (2, 4), (64, 4)] {
+                        if l > 20_000 && fingers == 64 {
+                            continue;
+                        }
+                        let params = wide(device, w, l, fingers, dummies);
+                        let cell = params.draw("t");
+                        assert_eq!(cell.problems(), Vec::<String>::new(), "{params:?}");
+                        assert_eq!(cell.transistors.len(), fingers as usize, "{params:?}");
+                    }
+                }
+            }
+        }
     }
 }

@@ -60,3 +60,25 @@ inner_height = ${height}
 width = 0.5
 CELL
 done
+
+# arrays wide enough to be ringed by their own tap inside the guard ring
+for entry in ptap:nfet_01v8_lvt:nlvt nwell:pfet_01v8_lvt:plvt; do
+  kind=${entry%%:*}
+  device=$(echo "$entry" | cut -d: -f2)
+  short=${entry##*:}
+  cat > "ring_${kind}_${short}_w20p00_f4.toml" <<CELL
+# written by tests/cases/ring/sweep.sh
+[mos]
+device = "sky130_fd_pr__${device}"
+w = 20.0
+l = 0.35
+fingers = 4
+dummies = 1
+
+[ring]
+kind = "${kind}"
+inner_width = 8.0
+inner_height = 25.0
+width = 0.5
+CELL
+done

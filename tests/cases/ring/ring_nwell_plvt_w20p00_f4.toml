@@ -1,0 +1,13 @@
+# written by tests/cases/ring/sweep.sh
+[mos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w = 20.0
+l = 0.35
+fingers = 4
+dummies = 1
+
+[ring]
+kind = "nwell"
+inner_width = 8.0
+inner_height = 25.0
+width = 0.5

@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair and a `[mirror]` table for a ratioed mirror. A `[pair]` or `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep (both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers) is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair and a `[mirror]` table for a ratioed mirror. A `[pair]` or `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 100 um with 64 fingers, and a column between every two gates at W 30 um and L 15 um, or for the native device the largest array it accepts).
 
 ```
 [mos]
@@ -48,7 +48,7 @@ dummies = 1
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
 
-The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, and three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
+The ring sweep (both kinds, inner boxes of 2 x 2, 5 x 3 and 20 x 10 um at ring widths of 0.5 and 1 um, the ends of each range and one odd size, three arrays of 4 fingers of 2 um in rings, each also in the least inner box that `wairn build` accepts for it, and two arrays of 4 fingers of 20 um in rings) is in `tests/cases/ring/`, written by `tests/cases/ring/sweep.sh`.
 
 ```
 [ring]
@@ -118,6 +118,16 @@ The array is one diffusion row along x with the gates along y. Source and drain 
 | `b` | met1 | body tap |
 
 The native device has a thick (3.3 V) gate oxide. Its diffusion carries nsdm, lvtn, lvid and hvntm, and one hvi shape covers both the diffusion and the tap row, so the tap is a thick-oxide tap at least 0.37 um from the diffusion. Its sizes are those of the kit's continuous models (`libs.tech/combined`), which bin it from 0.5 to 0.908 um in L and from 0.42 to 101 um in W. The older models under `libs.tech/ngspice` hold it at nine single sizes only, and ngspice finds no model there for most of the sweep (W of 2 um among them).
+
+No diffusion lies more than 14.5 um from a tap contact, inside the 15 um of the latch-up rules LU.2 and LU.3. The tap follows the width in three ways.
+
+| W of an NMOS array (um) | W of a PMOS array (um) | body tap |
+|---|---|---|
+| up to 13.675 | up to 13.63 | the tap row below the source bus |
+| up to 27.5 | up to 27.41 | a tap ring, with a second row above the gate strap and a column at each end of the row |
+| above 27.5 | above 27.41 | the ring, with tap columns that break the row into diffusions no more than 14.5 um from a column |
+
+The columns inside the ring rise from the bottom row and stop below the gate strap, which passes over them. The gates are shared out as evenly as the count allows, so a gate longer than about 14 um has a diffusion to itself. The row's dummies stay at its two ends, and none is added beside an inner column. A strip of dummies that a column parts from the active strips gets its own contacts to the source or drain bus. Where the tap rings the row, `wairn check` judges that ring as it judges a guard ring. The third way costs area, since each column takes 0.87 um of row (1.07 um for the native device).
 
 Each end dummy takes the net of the strip it shares on its gate, source and drain. It is then a shorted device, which LVS drops, and the schematic holds one transistor per active finger and no dummies. With an odd finger count the row ends on a drain strip, and the dummy at that end is tied to the drain.
 
