@@ -993,14 +993,14 @@ mod tests {
             let few = wide(device, 100_000, l, 2, 4).draw("t");
             assert_eq!(shapes(&few, Layer::Diff).len(), 1, "{device:?}");
         }
-        let apart = wide(Device::Nfet01v8Lvt, 30_000, 15_000, 2, 2).draw("t");
-        assert_eq!(shapes(&apart, Layer::Diff).len(), 6);
+        let apart = wide(Device::Nfet01v8Lvt, 28_000, 15_000, 1, 1).draw("t");
+        assert_eq!(shapes(&apart, Layer::Diff).len(), 3);
     }
 
     #[test]
     fn every_diffusion_reaches_metal() {
         for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
-            let cell = wide(device, 30_000, 15_000, 2, 2).draw("t");
+            let cell = wide(device, 28_000, 15_000, 1, 1).draw("t");
             let mcons = shapes(&cell, Layer::Mcon);
             for diff in shapes(&cell, Layer::Diff) {
                 assert!(

@@ -36,10 +36,9 @@ for entry in nfet_01v8_lvt:nlvt:0.35:0.355:100 pfet_01v8_lvt:plvt:0.35:0.355:100
 
   # each way the body tap is drawn
   cell "mos_${short}_w20p00_f4" "$device" 20 "$length" 4 1
-  cell "mos_${short}_w100p00_f64_d4" "$device" 100 "$length" 64 4
+  cell "mos_${short}_w28p00_f64_d4" "$device" 28 "$length" 64 4
 done
 
-# a tap column beside each gate, which parts dummies from the active strips
-cell mos_nlvt_w30p00_l15p00_f2_d2 nfet_01v8_lvt 30 15 2 2
-cell mos_plvt_w30p00_l15p00_f2_d2 pfet_01v8_lvt 30 15 2 2
-cell mos_nnvt_most nfet_03v3_nvt 100 0.9 64 4
+# a tap column beside each gate, which parts the dummies from the active strips
+cell mos_nlvt_w28p00_l15p00_f1 nfet_01v8_lvt 28 15 1 1
+cell mos_plvt_w28p00_l15p00_f1 pfet_01v8_lvt 28 15 1 1

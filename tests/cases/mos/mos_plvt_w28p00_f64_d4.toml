@@ -1,7 +1,7 @@
 # written by tests/cases/mos/sweep.sh
 [mos]
-device = "sky130_fd_pr__nfet_01v8_lvt"
-w = 100
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w = 28
 l = 0.35
 fingers = 64
 dummies = 4

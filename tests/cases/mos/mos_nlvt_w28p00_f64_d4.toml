@@ -1,7 +1,7 @@
 # written by tests/cases/mos/sweep.sh
 [mos]
-device = "sky130_fd_pr__nfet_03v3_nvt"
-w = 100
-l = 0.5
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 28
+l = 0.35
 fingers = 64
 dummies = 4

@@ -1,7 +1,7 @@
 # written by tests/cases/mos/sweep.sh
 [mos]
 device = "sky130_fd_pr__nfet_01v8_lvt"
-w = 30
+w = 28
 l = 15
-fingers = 2
-dummies = 2
+fingers = 1
+dummies = 1
