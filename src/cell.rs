@@ -97,6 +97,15 @@ impl Cell {
         self.transistors.extend(other.transistors.iter().cloned());
     }
 
+    /// Every shape drawn on one layer.
+    pub fn rects(&self, layer: Layer) -> Vec<Rect> {
+        self.shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         let mut rects = self
             .shapes

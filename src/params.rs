@@ -112,12 +112,14 @@ impl CellSpec {
             gates_inside,
         };
         let tap_ring = |array: &MosArray| {
-            array.tap_ring().map(|(inner_width, inner_height)| ExpectedRing {
-                tie: "b".to_string(),
-                inner_width,
-                inner_height,
-                gates_inside: (array.fingers + 2 * array.dummies) as usize,
-            })
+            array
+                .tap_ring()
+                .map(|(inner_width, inner_height)| ExpectedRing {
+                    tie: "b".to_string(),
+                    inner_width,
+                    inner_height,
+                    gates_inside: (array.fingers + 2 * array.dummies) as usize,
+                })
         };
         match &self.primitive {
             Primitive::Mos(array) => tap_ring(array).into_iter().collect(),

@@ -903,19 +903,12 @@ mod tests {
     #[test]
     fn native_carries_thick_oxide_over_diffusion_and_tap() {
         let cell = native(500).draw("t");
-        let find = |layer: Layer| -> Vec<Rect> {
-            cell.shapes
-                .iter()
-                .filter(|s| s.layer == layer)
-                .map(|s| s.rect)
-                .collect()
-        };
-        let diff = find(Layer::Diff)[0];
-        let tap = find(Layer::Tap)[0];
-        let hvi = find(Layer::Hvi);
+        let diff = cell.rects(Layer::Diff)[0];
+        let tap = cell.rects(Layer::Tap)[0];
+        let hvi = cell.rects(Layer::Hvi);
         assert_eq!(hvi, vec![diff.union(&tap).grow(HVI_ENCLOSURE)]);
         for (layer, enclosure) in Device::Nfet03v3Nvt.markers() {
-            assert_eq!(find(*layer), vec![diff.grow(*enclosure)], "{layer:?}");
+            assert_eq!(cell.rects(*layer), vec![diff.grow(*enclosure)], "{layer:?}");
         }
         assert!(diff.y0 - tap.y1 >= MV_NDIFF_PTAP_SPACE);
 
@@ -934,14 +927,6 @@ mod tests {
             fingers,
             dummies,
         }
-    }
-
-    fn shapes(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|s| s.layer == layer)
-            .map(|s| s.rect)
-            .collect()
     }
 
     #[test]
@@ -977,32 +962,32 @@ mod tests {
         for device in Device::ALL {
             let l = device.l_min();
             let narrow = wide(device, 13_000, l, 4, 1).draw("t");
-            assert_eq!(shapes(&narrow, Layer::Tap).len(), 1, "{device:?}");
-            assert_eq!(shapes(&narrow, Layer::Diff).len(), 1);
+            assert_eq!(narrow.rects(Layer::Tap).len(), 1, "{device:?}");
+            assert_eq!(narrow.rects(Layer::Diff).len(), 1);
 
             // bottom and top rows and the two end columns
             let ringed = wide(device, 20_000, l, 4, 1).draw("t");
-            assert_eq!(shapes(&ringed, Layer::Tap).len(), 4, "{device:?}");
-            assert_eq!(shapes(&ringed, Layer::Diff).len(), 1);
+            assert_eq!(ringed.rects(Layer::Tap).len(), 4, "{device:?}");
+            assert_eq!(ringed.rects(Layer::Diff).len(), 1);
 
             let long = wide(device, 100_000, l, 64, 4).draw("t");
-            let diffusions = shapes(&long, Layer::Diff).len();
+            let diffusions = long.rects(Layer::Diff).len();
             assert!(diffusions >= 2, "{device:?}");
-            assert_eq!(shapes(&long, Layer::Tap).len(), 4 + diffusions - 1);
+            assert_eq!(long.rects(Layer::Tap).len(), 4 + diffusions - 1);
 
             let few = wide(device, 100_000, l, 2, 4).draw("t");
-            assert_eq!(shapes(&few, Layer::Diff).len(), 1, "{device:?}");
+            assert_eq!(few.rects(Layer::Diff).len(), 1, "{device:?}");
         }
         let apart = wide(Device::Nfet01v8Lvt, 28_000, 15_000, 1, 1).draw("t");
-        assert_eq!(shapes(&apart, Layer::Diff).len(), 3);
+        assert_eq!(apart.rects(Layer::Diff).len(), 3);
     }
 
     #[test]
     fn every_diffusion_reaches_metal() {
         for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
             let cell = wide(device, 28_000, 15_000, 1, 1).draw("t");
-            let mcons = shapes(&cell, Layer::Mcon);
-            for diff in shapes(&cell, Layer::Diff) {
+            let mcons = cell.rects(Layer::Mcon);
+            for diff in cell.rects(Layer::Diff) {
                 assert!(
                     mcons.iter().any(|m| m.x0 >= diff.x0
                         && m.x1 <= diff.x1

@@ -346,14 +346,6 @@ mod tests {
         }
     }
 
-    fn on(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|s| s.layer == layer)
-            .map(|s| s.rect)
-            .collect()
-    }
-
     #[test]
     fn every_shape_on_grid_at_the_ends_of_each_range() {
         for kind in RingKind::ALL {
@@ -372,7 +364,7 @@ mod tests {
     fn tap_is_a_closed_annulus_around_the_inner_box() {
         let params = ring(RingKind::Ptap, 5_000, 3_000, 500);
         let cell = params.draw("t");
-        let tap = on(&cell, Layer::Tap);
+        let tap = cell.rects(Layer::Tap);
         assert_eq!(tap.len(), 4);
         let outer = tap.iter().fold(tap[0], |acc, r| acc.union(r));
         assert_eq!((outer.width(), outer.height()), (6_000, 4_000));
@@ -384,8 +376,8 @@ mod tests {
     fn licon_lies_on_tap_along_every_side() {
         let params = ring(RingKind::Nwell, 5_000, 3_000, 1_000);
         let cell = params.draw("t");
-        let tap = on(&cell, Layer::Tap);
-        let licons = on(&cell, Layer::Licon);
+        let tap = cell.rects(Layer::Tap);
+        let licons = cell.rects(Layer::Licon);
         for strip in &tap {
             let inside = licons
                 .iter()
@@ -401,16 +393,15 @@ mod tests {
     #[test]
     fn nwell_is_an_annulus_alone_and_solid_around_pmos() {
         let alone = ring(RingKind::Nwell, 5_000, 5_000, 500).draw("t");
-        assert_eq!(on(&alone, Layer::Nwell).len(), 4);
-        assert!(on(
-            &ring(RingKind::Ptap, 5_000, 5_000, 500).draw("t"),
-            Layer::Nwell
-        )
-        .is_empty());
+        assert_eq!(alone.rects(Layer::Nwell).len(), 4);
+        assert!(ring(RingKind::Ptap, 5_000, 5_000, 500)
+            .draw("t")
+            .rects(Layer::Nwell)
+            .is_empty());
 
         let params = ring(RingKind::Nwell, 6_000, 5_500, 500);
         let cell = draw_ringed(&array(Device::Pfet01v8Lvt), &params, "t");
-        let wells = on(&cell, Layer::Nwell);
+        let wells = cell.rects(Layer::Nwell);
         let outer = wells.iter().fold(wells[0], |acc, r| acc.union(r));
         assert!(wells.contains(&outer), "{wells:?}");
     }
@@ -423,7 +414,7 @@ mod tests {
         assert_eq!(cell.transistors.len(), 4);
         let body: Vec<_> = cell.pins.iter().filter(|p| p.name == "b").collect();
         assert_eq!(body.len(), 1);
-        let tap = on(&cell, Layer::Tap);
+        let tap = cell.rects(Layer::Tap);
         let bottom = tap.iter().min_by_key(|r| (r.y0, -r.width())).unwrap();
         assert_eq!(body[0].rect.x0, bottom.x0);
         assert_eq!(body[0].rect.y1, bottom.y1);
