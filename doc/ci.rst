@@ -41,7 +41,15 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, 210 cells
      - 130 s
      - 528 s
+   * - ``signoff run signoff/primitives.toml`` with 235 cells (the 210 above, 23 finger arrays at the ends of the ranges and for each way of drawing the tap, and 2 arrays of 20 um fingers in rings), inside ``.ci/run``
+     - 178 s
+     - 270 s
+   * - the whole of ``.ci/run``, cargo build from source included, 235 cells
+     - 193 s
+     - 552 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
 The pairs, the mirrors and their benches took the whole of ``.ci/run`` from 42 s to 130 s on 8 cores and from 82 s to 528 s on 2 cores. Most of the rise is ``make balance``, whose 140 ngspice runs each spend about 4.5 s reading the kit's model library, and the balance tests, which run ngspice 12 times. ``make check`` runs them beside the sign-off run, which slows it.
+
+The 25 cells of the range ends and the wide taps took the whole of ``.ci/run`` from 130 s to 193 s on 8 cores and from 528 s to 552 s on 2 cores. Most of the rise is DRC, which took 166 s of the sign-off run on 8 cores and 229 s on 2 cores, because Magic checks all the cells of a run in one flat layout on one thread. The largest LVT arrays that the parameter check accepts (W and L of 100 um, 64 fingers and 4 dummies, about 0.75 mm2 each) are not in the sweep. Both passed DRC and LVS in a sign-off run of their own outside CI, whose DRC took 2394 s.
