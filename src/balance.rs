@@ -44,6 +44,7 @@ impl Target {
             Primitive::Mos(_) => return Err("a finger array"),
             Primitive::Ring(_) => return Err("a guard ring"),
             Primitive::RingedMos(..) => return Err("a finger array in a guard ring"),
+            Primitive::Mim(_) => return Err("a mim array"),
         };
         Ok(Target {
             name: name.to_string(),

@@ -40,6 +40,16 @@ pub struct Transistor {
     pub l_nm: i64,
 }
 
+/// One capacitor of the cell's netlist, its top plate first.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Capacitor {
+    pub model: String,
+    pub top: String,
+    pub bottom: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Cell {
     pub name: String,
@@ -47,6 +57,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub transistors: Vec<Transistor>,
+    pub capacitors: Vec<Capacitor>,
     /// The file the cell was read from, named in the netlist's first line.
     pub source: String,
 }
@@ -84,7 +95,7 @@ impl Cell {
         });
     }
 
-    /// Copies another cell's shapes and transistors, moved by an offset. Its pins are
+    /// Copies another cell's shapes and devices, moved by an offset. Its pins are
     /// left to the caller, which decides the ports of the whole.
     pub fn place(&mut self, other: &Cell, dx: i64, dy: i64) {
         for shape in &other.shapes {
@@ -95,6 +106,7 @@ impl Cell {
             });
         }
         self.transistors.extend(other.transistors.iter().cloned());
+        self.capacitors.extend(other.capacitors.iter().cloned());
     }
 
     /// Every shape drawn on one layer.
@@ -323,6 +335,19 @@ impl Cell {
                 t.model,
                 nm_to_um_string(t.w_nm),
                 nm_to_um_string(t.l_nm)
+            );
+        }
+        let first = self.transistors.len();
+        for (index, c) in self.capacitors.iter().enumerate() {
+            let _ = writeln!(
+                text,
+                "X{} {} {} {} w={} l={}",
+                first + index,
+                c.top,
+                c.bottom,
+                c.model,
+                nm_to_um_string(c.w_nm),
+                nm_to_um_string(c.l_nm)
             );
         }
         let _ = writeln!(text, ".ends {}", self.name);

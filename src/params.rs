@@ -6,6 +6,7 @@ use serde::{Deserialize, Serialize};
 use crate::cell::Cell;
 use crate::check::{ExpectedPair, ExpectedRing};
 use crate::geom::um_to_nm;
+use crate::prim::mim::MimArray;
 use crate::prim::mirror::Mirror;
 use crate::prim::mos::{MosArray, ParameterError};
 use crate::prim::pair::PairArray;
@@ -63,6 +64,19 @@ pub struct MirrorFile {
     pub dummies: i64,
 }
 
+/// The MIM array as written in a parameter file: the unit's sides in micrometres,
+/// its rows and columns of active units, and whether a ring of dummy units surrounds
+/// them.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MimFile {
+    pub w: f64,
+    pub l: f64,
+    pub rows: i64,
+    pub columns: i64,
+    pub dummy_ring: bool,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellFile {
@@ -70,6 +84,7 @@ pub struct CellFile {
     pub ring: Option<RingFile>,
     pub pair: Option<MosFile>,
     pub mirror: Option<MirrorFile>,
+    pub mim: Option<MimFile>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -80,6 +95,7 @@ pub enum Primitive {
     RingedMos(MosArray, GuardRing),
     Pair(PairArray),
     Mirror(Mirror),
+    Mim(MimArray),
 }
 
 /// A checked cell: its name, the file it came from and its primitive.
@@ -98,6 +114,7 @@ impl CellSpec {
             Primitive::RingedMos(array, ring) => draw_ringed(array, ring, &self.name),
             Primitive::Pair(pair) => pair.draw(&self.name),
             Primitive::Mirror(mirror) => mirror.draw(&self.name),
+            Primitive::Mim(array) => array.draw(&self.name),
         };
         cell.source = self.file.clone();
         cell
@@ -123,7 +140,7 @@ impl CellSpec {
         };
         match &self.primitive {
             Primitive::Mos(array) => tap_ring(array).into_iter().collect(),
-            Primitive::Mirror(_) => Vec::new(),
+            Primitive::Mirror(_) | Primitive::Mim(_) => Vec::new(),
             Primitive::Pair(pair) => {
                 let gates = 2 * (2 * pair.fingers + 2 * pair.dummies) as usize;
                 vec![expected(&pair.ring(), "b", gates)]
@@ -241,6 +258,31 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             primitive: Primitive::Pair(pair),
         });
     }
+    if let Some(mim) = &parsed.mim {
+        if parsed.mos.is_some()
+            || parsed.ring.is_some()
+            || parsed.pair.is_some()
+            || parsed.mirror.is_some()
+        {
+            return Err(error(
+                "mim",
+                "a [mim] table stands alone in its cell file".to_string(),
+            ));
+        }
+        let array = MimArray {
+            w: length("mim.w", mim.w)?,
+            l: length("mim.l", mim.l)?,
+            rows: count("mim.rows", mim.rows)?,
+            columns: count("mim.columns", mim.columns)?,
+            dummy_ring: mim.dummy_ring,
+        };
+        array.check().map_err(|e| rule("mim", e))?;
+        return Ok(CellSpec {
+            name: name.to_string(),
+            file: file.to_string(),
+            primitive: Primitive::Mim(array),
+        });
+    }
     if let Some(mirror) = &parsed.mirror {
         if parsed.mos.is_some() || parsed.ring.is_some() {
             return Err(error(
@@ -314,7 +356,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         (None, None) => {
             return Err(error(
                 "mos",
-                "no primitive table; expected [mos], [ring], both, [pair] or [mirror]".to_string(),
+                "no primitive table; expected [mos], [ring], both, [pair], [mirror] or [mim]".to_string(),
             ))
         }
     };
@@ -476,6 +518,36 @@ mod tests {
         assert_eq!(field(&MIRROR.replace("[1, 4]", "\"1:4\"")), "mirror.ratio");
         assert_eq!(field(&MIRROR.replace("w = 0.42", "w = 10.005")), "mirror.w");
         assert_eq!(field(&format!("{MIRROR}{GOOD}")), "mirror");
+    }
+
+    const MIM: &str = "[mim]\nw = 10\nl = 10\nrows = 2\ncolumns = 4\ndummy_ring = true\n";
+
+    #[test]
+    fn mim_file_reads() {
+        let spec = parse(MIM).unwrap();
+        let Primitive::Mim(array) = spec.primitive else {
+            panic!("{:?}", spec.primitive)
+        };
+        assert_eq!((array.w, array.l, array.rows, array.columns), (10_000, 10_000, 2, 4));
+        assert!(array.dummy_ring);
+        assert!(spec.rings().is_empty());
+        assert!(spec.pairs().is_empty());
+    }
+
+    #[test]
+    fn bad_mim_files_name_the_field() {
+        assert_eq!(field(&MIM.replace("w = 10", "w = 10.002")), "mim.w");
+        assert_eq!(field(&MIM.replace("l = 10", "l = 1.5")), "mim.l");
+        assert_eq!(field(&MIM.replace("l = 10", "l = 30.005")), "mim.l");
+        assert_eq!(field(&MIM.replace("w = 10", "w = 2")), "mim.w");
+        assert_eq!(field(&MIM.replace("rows = 2", "rows = 0")), "mim.rows");
+        assert_eq!(field(&MIM.replace("rows = 2", "rows = -1")), "mim.rows");
+        assert_eq!(field(&MIM.replace("columns = 4", "columns = 0")), "mim.columns");
+        assert_eq!(field(&MIM.replace("columns = 4", "columns = \"four\"")), "mim.columns");
+        assert_eq!(field(&MIM.replace("dummy_ring = true", "dummy_ring = 1")), "mim.dummy_ring");
+        assert_eq!(field(&MIM.replace("dummy_ring = true\n", "")), "mim.dummy_ring");
+        assert_eq!(field(&MIM.replace("rows = 2", "rws = 2")), "mim.rws");
+        assert_eq!(field(&format!("{MIM}{GOOD}")), "mim");
     }
 
     #[test]

@@ -160,6 +160,20 @@ pub mod rule {
     pub const NWELL_TAP_ENCLOSURE: i64 = 180;
     pub const LVTN_ENCLOSURE: i64 = 180;
 
+    // mim capacitor, via3 and met4
+    pub const CAPM_WIDTH: i64 = 1_000;
+    pub const CAPM_SPACE: i64 = 840;
+    pub const MET3_CAPM_ENCLOSURE: i64 = 140;
+    pub const CAPM_VIA3_ENCLOSURE: i64 = 140;
+    pub const CAPM_VIA3_SPACE: i64 = 140;
+    pub const VIA3: i64 = 200;
+    pub const VIA3_SPACE: i64 = 200;
+    pub const MET3_VIA3_ENCLOSURE: i64 = 60;
+    pub const MET3_VIA3_END: i64 = 90;
+    pub const MET4_VIA3_ENCLOSURE: i64 = 65;
+    pub const MET4_WIDTH: i64 = 300;
+    pub const MET4_SPACE: i64 = 300;
+
     // thick oxide
     pub const HVI_ENCLOSURE: i64 = 185;
     /// Magic writes hvntm around every thick-oxide n diffusion but ignores it on input,

@@ -230,3 +230,51 @@ fn good_mirror_builds_all_three_views() {
     assert_eq!(spice.matches(" out in s b ").count(), 12, "{spice}");
     assert!(!spice.contains("m="), "{spice}");
 }
+
+#[test]
+fn mim_just_past_each_limit() {
+    for (case, field) in [
+        ("mim_narrow", "mim.w"),
+        ("mim_ring_narrow", "mim.w"),
+        ("mim_below_model", "mim.w"),
+        ("mim_wide", "mim.w"),
+        ("mim_short", "mim.l"),
+        ("mim_long", "mim.l"),
+        ("mim_off_grid", "mim.w"),
+        ("mim_zero_rows", "mim.rows"),
+        ("mim_zero_columns", "mim.columns"),
+        ("mim_many_rows", "mim.rows"),
+    ] {
+        refused(case, field);
+    }
+}
+
+#[test]
+fn mim_garbled_or_missing() {
+    refused("mim_garbled", "mim.rows");
+    refused("mim_missing_ring", "mim.dummy_ring");
+    refused("mim_with_ring", "mim");
+}
+
+#[test]
+fn good_mim_builds_all_three_views() {
+    let out = scratch("good_mim");
+    let name = "mim_w10p00_4x4_ring";
+    let (ok, message) = build(
+        &Path::new("tests/cases/mim").join(format!("{name}.toml")),
+        &out,
+    );
+    assert!(ok, "{message}");
+    assert_eq!(views(&out).len(), 3);
+    let lef = lef21::LefLibrary::open(out.join(format!("lef/{name}.lef"))).unwrap();
+    let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, vec!["top", "bot"]);
+    let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+    assert!(spice.contains(&format!(".subckt {name} top bot\n")), "{spice}");
+    assert_eq!(
+        spice.matches(" top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n").count(),
+        16,
+        "{spice}"
+    );
+    assert!(!spice.contains("m="), "{spice}");
+}

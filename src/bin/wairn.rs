@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
-use wairn::params::read_cell;
+use wairn::params::{read_cell, Primitive};
 
 const USAGE: &str = "usage:
   wairn build [--out DIR] FILE...   write build/gds, build/spice and build/lef for each cell file
@@ -57,7 +57,17 @@ fn build(args: &[String]) -> ExitCode {
     let mut failed = false;
     for file in &files {
         match build_file(file, &out) {
-            Ok(cell) => println!("built {} from {}", cell.name, file.display()),
+            Ok(cell) => {
+                print!("built {} from {}", cell.name, file.display());
+                match read_cell(file).map(|spec| spec.primitive) {
+                    Ok(Primitive::Mim(array)) => println!(
+                        ", {:.1} fF with an estimated {:.2}% more from its met4",
+                        array.capacitance(),
+                        100.0 * array.coupling_share()
+                    ),
+                    _ => println!(),
+                }
+            }
             Err(e) => {
                 eprintln!("wairn build: {e}");
                 failed = true;

@@ -1,3 +1,4 @@
+pub mod mim;
 pub mod mirror;
 pub mod mos;
 pub mod pair;

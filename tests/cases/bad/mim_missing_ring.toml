@@ -1,0 +1,5 @@
+[mim]
+w = 10
+l = 10
+rows = 1
+columns = 1
