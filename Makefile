@@ -3,8 +3,8 @@ SHELL := /bin/bash
 CARGO ?= cargo
 WAIRN := target/release/wairn
 
-vpath %.toml cells tests/cases/mos tests/cases/ring tests/cases/pair tests/cases/mirror
-CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml tests/cases/pair/*.toml tests/cases/mirror/*.toml)
+vpath %.toml cells tests/cases/mos tests/cases/ring tests/cases/pair tests/cases/mirror tests/cases/mim
+CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml tests/cases/pair/*.toml tests/cases/mirror/*.toml tests/cases/mim/*.toml)
 CELLS := $(basename $(notdir $(CELL_FILES)))
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
@@ -52,8 +52,10 @@ else
 	$(WAIRN) balance --jobs $(BALANCE_JOBS) $(BALANCE_FILES)
 endif
 
-test-benches: $(WAIRN)
+# The mim deck is compared with what its generator writes from build/spice.
+test-benches: $(WAIRN) all
 	WAIRN=$(WAIRN) benches/test_mirror.sh
+	WAIRN=$(WAIRN) benches/test_mim.sh
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

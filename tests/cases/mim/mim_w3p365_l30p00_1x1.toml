@@ -1,0 +1,7 @@
+# written by tests/cases/mim/sweep.sh
+[mim]
+w = 3.365
+l = 30
+rows = 1
+columns = 1
+dummy_ring = false

@@ -1,0 +1,4 @@
+* standin_mim_rc, nominal of a stand-in of the mim bench
+.subckt standin_mim_rc top bot
+c0 top bot 1p
+.ends standin_mim_rc
