@@ -12,43 +12,8 @@ failed=0
 rm -rf "$root"
 mkdir -p "$root"
 
-pass() {
-    echo "ok   $1"
-    passed=$((passed + 1))
-}
-
-miss() {
-    echo "FAIL $1: $2"
-    failed=$((failed + 1))
-}
-
-# expect_fail NAME PATTERN COMMAND...: the command must fail and say PATTERN
-expect_fail() {
-    local name=$1 pattern=$2
-    shift 2
-    if "$@" >"$root/$name.out" 2>&1; then
-        miss "$name" "exited 0, see $root/$name.out"
-    elif ! grep -q -- "$pattern" "$root/$name.out"; then
-        miss "$name" "no \"$pattern\" in $root/$name.out"
-    else
-        pass "$name"
-    fi
-}
-
-# limit_max FILE ROW: the max of a [[spec]] row
-limit_max() {
-    awk -v row="$2" '
-        /^\[\[/ { inside = 0 }
-        /^name[ \t]*=/ { inside = ($0 ~ "\"" row "\"") }
-        inside && /^max[ \t]*=/ { value = $0; sub(/^max[ \t]*=[ \t]*/, "", value); sub(/[ \t]*(#.*)?$/, "", value) }
-        END {
-            if (value !~ /^[0-9]+(\.[0-9]+)?$/) {
-                printf "%s: %s: no numeric max\n", FILENAME, row > "/dev/stderr"
-                exit 1
-            }
-            print value
-        }' "$1"
-}
+# shared by the bench tests
+source benches/common.sh
 
 # standin_deck DECK CELL_FILE...: the generated deck with the stand-ins and vdd in place
 standin_deck() {
@@ -56,19 +21,6 @@ standin_deck() {
     shift
     benches/mirror_deck.sh -o "$deck.generated" "$@"
     sed "1a .param vdd=1.2\n.include $PWD/$standins/standins.spice" "$deck.generated" >"$deck"
-}
-
-# run_deck DECK LOG: ngspice in batch, failing on any error it reports
-run_deck() {
-    command -v ngspice >/dev/null || { echo "run_deck: ngspice is not on PATH" >&2; return 1; }
-    if ! ngspice -b "$1" >"$2" 2>&1; then
-        echo "run_deck: the simulation of $1 failed, see $2" >&2
-        return 1
-    fi
-    if grep -Eiq '(^|[^_[:alnum:]])(error|aborted|singular)([^_[:alnum:]]|$)|no such vector|could not find|unknown subckt' "$2"; then
-        echo "run_deck: the simulation of $1 reported an error, see $2" >&2
-        return 1
-    fi
 }
 
 # figure LOG NAME: the ratio_error_pct printed after the currents of NAME
