@@ -82,8 +82,23 @@ This table follows each finding of the design review of the wairn plan, the case
      - medium
      - The body tap follows the width. A row beyond the reach of the tap row below it is ringed by its tap, with a second row above the gate strap, and a ring too tall for its two rows to reach gets tap columns that break the row into diffusions. No accepted width is refused.
      - The range-end cells of the finger-array sweep in ``signoff run signoff/primitives.toml`` (for each device W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L, 64 fingers with 4 dummies, 3 fingers 5 nm above the least W and L, and one cell for each way of drawing the tap), each through DRC, LVS, extraction and LEF. The unit tests ``tap_plan_changes_just_past_each_width``, ``taps_follow_the_width`` and ``every_diffusion_reaches_metal`` in ``src/prim/mos.rs`` hold the plan of the taps. The latch-up rules themselves are judged only by signoff's DRC.
+   * - V1
+     - The ``mim_cap`` row judged the extracted capacitance against the plain formula Ca W L + Cp 2 (W + L). The kit's model differs from it by a few tenths of a percent and more for small units, and Magic lets met4 over the plate couple to the met3 plate (84.03 aF/um2, 4.2% of Ca), so a 5 um unit under a met4 plate read about 5% high and passed or failed by cancellation. An ideal 1 pF known answer never sees this.
+     - high
+     - Cnominal is the capacitance of the array's schematic netlist, read by the same bench in the same run and corner (``benches/mim.sp``, written by ``benches/mim_deck.sh``). Each unit's via3 column lands under a met4 strap 0.33 um wide, and the straps join on a met4 bus beyond the plate. The parameter check estimates what the top plate's met4 adds from Magic's coefficients and refuses an array whose estimate exceeds 2.5%, which sets the smallest unit (4.23 um square for one unit). The known answers are ideal capacitors and the swept arrays on their schematics. The model that ngspice runs from the kit's combined library grows each side by 0.15 um and has no perimeter term. The 25 nm shrink and the 0.19 fF/um perimeter belong to the device's own model file, and the two agree within 0.3% for the 10 um unit (206.0 and 206.6 fF).
+     - The mim bench on the 15 swept arrays in ``signoff run signoff/primitives.toml``, where ``cap_error_pct`` read 0.33% to 2.95% at each of tt_1v20, ss_1v14 and ff_1v26. ``benches/test_mim.sh``, with ideal stand-ins from 0.94 pF to 2 pF, a negative one and an RC one with its corner at 1 MHz, every swept array on its schematic within 0.05% of its hand value, and the 10 um unit and its 2 x 2 array within 0.5% of 206.6 fF and 826.3 fF. The unit tests ``coupling_budget_sets_the_narrowest_unit``, ``every_plate_has_vias_under_a_narrow_strap`` and ``model_capacitance_takes_the_growth`` in ``src/prim/mim.rs``.
+   * - V2
+     - A lone resistor as the noise bench's known answer is flat with unit gain, so a bench that reads 1 kHz from its 1 MHz point, or drives both inputs in antiphase at full amplitude, passes it.
+     - high
+     - The known answer will have gain and spectral shape (a noisy resistor, an ideal gain of 100, an output resistor and an RC pole between 1 kHz and 1 MHz) with hand values that differ by more than two, driven through the OTA's input wiring, and the bench will also reproduce OTA-A's published figures.
+     - The noise bench's known-answer and OTA-A runs (not built), under the ``ota_ln`` and ``ota_ref`` rows of ``signoff/pending``.
    * - V3
      - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
      - medium
      - Pair rows with an even count per device run in twos from tail to tail (AABB over BBAA), and rows with an odd count end on one drain of each device (AB over BA, ABBAAB over BAABBA). The second row also swaps the two drain buses, so that each drain runs once beside ``ga`` and once beside ``gb``. A mirror's drain ends carry their dummies on a diffusion of their own, tied to the source, because shared dummies loaded ``in`` and ``out`` unequally.
      - ``make balance``, which reads the capacitance of both drains of every swept pair and mirror by an ac run of its extracted netlist and fails a difference above 2% that ``signoff/pending`` does not list. In the run that this change landed with, the 38 pairs read 0.00% to 0.82% (``pair_plvt_least``) and the 102 mirrors 0.00%. Its tests are in ``tests/balance_command.rs`` (unequal drains in both orders, each side of 2%, a hand value, missing and garbled netlists, the pending rules). The pair's unit test ``centroids_coincide_and_dummies_balance`` counts the dummies on each drain.
+   * - V4
+     - The quiescent-current row cannot be measured on the extracted netlist, because the devices are renumbered, the output stage shares vdd with everything else, and a corner's run has no tt models for Iq_tt.
+     - medium, release 0.3
+     - The output PMOS will have its own supply port ``vddo``, Iq will be its current with the output at vdd/2, and the op bench will be a command bench that also runs the extracted netlist under tt at 1.20 V.
+     - The ``opamp_ab`` op bench (not built), under the ``opamp_ab`` row of ``signoff/pending``.

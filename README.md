@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the geometry checker and the drain-balance measurement.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the geometry checker and the drain-balance measurement.
 
 ## Setting up and running
 
@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair and a `[mirror]` table for a ratioed mirror. A `[pair]` or `[mirror]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror and a `[mim]` table for a MIM array. A `[pair]`, `[mirror]` or `[mim]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um.
 
 ```
 [mos]
@@ -104,6 +104,23 @@ dummies = 1
 | `fingers` | fingers in one unit | 1 to 8 |
 | `dummies` | dummy fingers at each end of the row | 0 to 4 |
 
+The MIM sweep is in `tests/cases/mim/`, written by `tests/cases/mim/sweep.sh`. It holds units of 5 x 5 um and 10 x 10 um in arrays of 1 x 1, 1 x 2, 2 x 2 and 2 x 4, a 4 x 4 array of 10 x 10 um units in a dummy ring, and the ends of the ranges. These are the narrowest square unit of a single-unit array (4.215 um), the narrowest unit at the longest side (3.35 x 30 um), the shortest side at the widest unit (30 x 2 um), the largest unit (30 x 30 um), the narrowest square unit of a single unit in a dummy ring (7.455 um) and the most units (16 x 16 units of 4.115 um in a dummy ring).
+
+```
+[mim]
+w = 10
+l = 10
+rows = 4
+columns = 4
+dummy_ring = true
+```
+
+| field | meaning | allowed |
+|---|---|---|
+| `w`, `l` | sides of one unit along x and y, um | 2 to 30, on the 5 nm grid, and within the coupling budget of the array |
+| `rows`, `columns` | active units | 1 to 16 each |
+| `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
+
 A file that fails to parse, or a field outside its range, stops `wairn build` with a message giving the file and the field (for example `tests/cases/bad/narrow.toml: mos.w: 0.415 um is narrower than 0.42 um, the smallest finger with a model`), and the cell's views are removed from `build/`.
 
 ## The MOS finger array
@@ -165,6 +182,43 @@ The mirror is one diffusion row of equal fingers, drawn like the finger array. T
 Source and drain strips alternate, so the two fingers beside a drain strip are on one side. The input pairs are spread evenly among the output pairs and mirrored about the row centre, and the two gate centroids coincide when both sides have an even finger count, except at 1:1 with 2 or 6 fingers a unit. A side with an odd count keeps one finger on an end drain strip, the input at the left end and the output at the right, and the centroids are then as close as such a row allows. A single input finger is therefore at the row end, 1, 1.5 and 2.5 gate pitches from the output centroid at 1:1, 1:2 and 1:4.
 
 A row whose two counts are even ends on the source at both ends, and its end dummies share the source strips. A row that ends on a drain (the input drain at the left, the output drain at the right, or both) has the dummies of that end drawn on a diffusion of their own, 0.27 um away, with every terminal on `s`. Sharing the drain strip would balance the dummy count but not the load, because a dummy tied to `in` sits beside the gate wiring: `make balance` on an earlier build of the generator, whose dummies shared the drain strips, read 0.72 fF of dummy load on `in` and 0.64 fF on `out` for the 1:1 NMOS mirror of one 0.42 um finger a unit, a difference of 6.5% of the output's capacitance, and 15 of the 102 mirrors missed 2%. The schematic holds one transistor per active finger.
+
+## The MIM array
+
+The array is a grid of `sky130_fd_pr__cap_mim_m3_1` units on one met3 bottom plate, 0.84 um apart and 0.5 um inside the plate's edge. Each unit's top plate (capm) is reached by one column of via3 cuts at its centre, 0.4 um apart, under a met4 strap 0.33 um wide. One strap runs up each column of units and over the plate's top edge to a 1 um met4 bus, which joins the straps 0.5 um beyond the plate. The schematic holds one capacitor per active unit, top plate first, and no dummies.
+
+| port | layer | net |
+|---|---|---|
+| `top` | met4 | the bus and the straps |
+| `bot` | met3 | the plate, labelled along its bottom margin |
+
+A dummy ring surrounds the active units with one row and one column of dummy units on each side. Each dummy's top plate is reached by its own column of via3 at its left edge, and its strap drops through a via3 to the plate just below the unit, so the dummy is a shorted capacitor that LVS drops. The straps of the active columns cross the top row of dummies on their way to the bus.
+
+The model of the kit's combined library, which ngspice and signoff simulate, gives a unit 2 fF/um2 over its sides each grown by 0.15 um, with no perimeter term, so a 10 x 10 um unit is 206.0 fF. The model file of the device itself instead shrinks each side by 25 nm and adds 0.19 fF/um of perimeter, 206.6 fF for the same unit. The two agree within 0.3% at 10 um but part by 0.7% at 30 x 2 um. `wairn build` prints each array's capacitance from the combined library's model.
+
+Magic's extraction lets met4 couple to the met3 plate as though the capacitor were not between them (84.03 aF/um2 of area and 70.52 aF/um along each edge), and it couples met4 beyond the plate to the substrate (8.42 aF/um2 and 36.68 aF/um). The bench holds the substrate and `bot` at ground, so all of it adds to the capacitance between the plates, about 0.17 fF for each um of strap over the plate. A met4 plate over every unit would add 4.2% of the capacitor's 2 fF/um2 on its own, which is why each unit has a narrow strap instead.
+
+The parameter check draws the array, estimates what its top-plate met4 adds from those four figures, and refuses an array whose estimate exceeds 2.5% of the model's capacitance, half the 5% of the `mim_cap` row. Its message names the narrowest unit that the array allows at its `l`, and `wairn build` prints the estimate of every array it draws. The budget sets the smallest unit at 4.23 um square for one unit, 4.135 um for 16 x 16 units in a ring and 7.475 um for one unit in a ring, whose strap also crosses a dummy row. The sides must also lie between 2 and 30 um, the range of the kit's device generator for the capacitor in Magic.
+
+For every array but the largest the estimate runs below the extracted figure, by up to 0.45 of a point, because it leaves out the fringe of the bus beyond the straps and the coupling of the straps to the dummies' met4. For the 16 x 16 array it runs 0.07 of a point above. The table compares it with `cap_error_pct` of the mim bench, which is the whole of what extraction adds, for the swept arrays in `signoff run signoff/primitives.toml` at tt_1v20 for this change. The figure is the same at ss_1v14 and ff_1v26, because the kit's capacitor and Magic's parasitics do not change with the process corner.
+
+| cell | units, array | Cnominal (fF) | estimate | `cap_error_pct` |
+|---|---|---|---|---|
+| `mim_w5p00_1x1` | 5 x 5 um, 1 x 1 | 53.0 | 2.06% | 2.35% |
+| `mim_w5p00_1x2` | 5 x 5 um, 1 x 2 | 106.1 | 2.41% | 2.63% |
+| `mim_w5p00_2x2` | 5 x 5 um, 2 x 2 | 212.2 | 2.13% | 2.31% |
+| `mim_w5p00_2x4` | 5 x 5 um, 2 x 4 | 424.4 | 2.22% | 2.31% |
+| `mim_w10p00_1x1` | 10 x 10 um, 1 x 1 | 206.0 | 0.93% | 1.06% |
+| `mim_w10p00_1x2` | 10 x 10 um, 1 x 2 | 412.1 | 1.12% | 1.32% |
+| `mim_w10p00_2x2` | 10 x 10 um, 2 x 2 | 824.2 | 1.00% | 1.17% |
+| `mim_w10p00_2x4` | 10 x 10 um, 2 x 4 | 1648.4 | 1.05% | 1.23% |
+| `mim_w10p00_4x4_ring` | 10 x 10 um, 4 x 4 in a ring | 3296.7 | 1.19% | 1.37% |
+| `mim_w4p23_1x1` | 4.23 x 4.23 um, 1 x 1 | 38.4 | 2.50% | 2.84% |
+| `mim_w3p365_l30p00_1x1` | 3.365 x 30 um, 1 x 1 | 212.0 | 2.50% | 2.95% |
+| `mim_w30p00_l2p00_1x1` | 30 x 2 um, 1 x 1 | 129.6 | 0.44% | 0.46% |
+| `mim_w30p00_1x1` | 30 x 30 um, 1 x 1 | 1818.0 | 0.29% | 0.33% |
+| `mim_w7p475_1x1_ring` | 7.475 x 7.475 um, 1 x 1 in a ring | 116.3 | 2.50% | 2.85% |
+| `mim_w4p135_16x16_ring` | 4.135 x 4.135 um, 16 x 16 in a ring | 9400.9 | 2.50% | 2.43% |
 
 ## The geometry checker
 
@@ -257,6 +311,23 @@ Other sizes keep the current per square of the nearer of the two widths and scal
 `benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of `mirror_nlvt_w0p42_r1x4_f3` at tt_1v20 on the kit's models, where the printed 1.188827e-10 % and the recomputed 1.19027e-10 % agree within that rounding. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write.
 
 Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 102 swept mirrors, the worst `ratio_error_pct` was 2.04e-7 % (at tt_1v20), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26.
+
+The MIM bench (`benches/mim.sp`) holds every cell of `tests/cases/mim/`. It is written by `benches/mim_deck.sh` from the schematic netlists in `build/spice/`, and must be written again after `make` when a MIM cell changes (`benches/mim_deck.sh -o benches/mim.sp`). For each array it drives `top` with 1 V at 1 MHz on a DC level of `{vdd}`, holds `bot` at ground and reads C from the current into `top` as -Im(I) / (2 pi 1 MHz). The same source drives a copy of the array's schematic subcircuit, renamed `nominal_CELL`, so the nominal comes from the same run, models and corner as the extracted netlist that signoff supplies for the cell. The bench prints `c_CELL` and `cnominal_CELL` and then `cap_error_pct`, which is 100 |C / Cnominal - 1|. signoff notes that the deck holds kit devices that are in no layout, which are these copies.
+
+`make test-benches` also runs `benches/test_mim.sh`. It runs ngspice on decks written by the same generator, with the ideal stand-ins of `tests/cases/standin/mim/` in place of the cells, each read against an ideal 1 pF nominal.
+
+| stand-in | cell | must read C | must read | limit |
+|---|---|---|---|---|
+| `standin_mim_1p` | 1 pF | 1 pF within 0.1% | 0 % within 0.01 | met |
+| `standin_mim_1p049` | 1.049 pF | 1.049 pF within 0.1% | 4.89 to 4.91 % | met |
+| `standin_mim_1p051` | 1.051 pF | 1.051 pF within 0.1% | 5.09 to 5.11 % | fails |
+| `standin_mim_1p06` | 1.06 pF | 1.06 pF within 0.1% | 5.9 to 6.1 % | fails |
+| `standin_mim_0p94` | 0.94 pF | 0.94 pF within 0.1% | 5.9 to 6.1 % | fails |
+| `standin_mim_2p` | 2 pF | 2 pF within 0.1% | 100 % | fails |
+| `standin_mim_minus1p` | a 1 pF current drawn backwards | -1 pF within 0.1% | 200 % | fails |
+| `standin_mim_rc` | 1 pF behind 159.155 kOhm, a corner at 1 MHz | 0.5 pF within 0.1% | 50 % | fails |
+
+The RC stand-in reads half its capacitance only at 1 MHz, so a bench run at another frequency fails it. The test then builds every swept array and runs the deck on its schematic at tt and 27 C on the kit's models, where each C must lie within 0.05% of the combined library's hand value and `cap_error_pct` must read 0. The 10 x 10 um unit and its 2 x 2 array must also lie within 0.5% of the model file's 206.6 fF and 826.3 fF, and read 206.0 fF and 824.2 fF. `benches/mim_read.sh LOG CELL_FILE...` recomputes each figure from the printed capacitances, and the test fails on a missing ngspice, an erroring simulation, a missing, garbled or misplaced figure, a garbled cell file, a missing or wrong schematic, a cell given twice and a committed deck that the generator would not write.
 
 ## Benchmark
 
