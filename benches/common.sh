@@ -49,3 +49,20 @@ run_deck() {
         return 1
     fi
 }
+
+# start_tests TITLE ROW: ngspice on PATH and the max of ROW in $limits as $max, or the run ends here
+start_tests() {
+    local title=$1 row=$2
+    if ! command -v ngspice >/dev/null; then
+        echo "FAIL tools: ngspice is not on PATH"
+        echo "$title: 0 passed, 1 failed"
+        exit 1
+    fi
+    ngspice --version | grep -o 'ngspice-[0-9][^ ]*' | head -n 1 | sed 's/^/ngspice: /'
+    if ! max=$(limit_max "$limits" "$row"); then
+        echo "FAIL limit: no $row max in $limits"
+        echo "$title: $passed passed, $((failed + 1)) failed"
+        exit 1
+    fi
+    echo "$row max: $max %"
+}

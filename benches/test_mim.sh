@@ -44,18 +44,7 @@ printed() {
 }
 
 # tools and the limit
-if ! command -v ngspice >/dev/null; then
-    echo "FAIL tools: ngspice is not on PATH"
-    echo "mim bench tests: 0 passed, 1 failed"
-    exit 1
-fi
-ngspice --version | grep -o 'ngspice-[0-9][^ ]*' | head -n 1 | sed 's/^/ngspice: /'
-if ! max=$(limit_max "$limits" mim_cap); then
-    echo "FAIL limit: no mim_cap max in $limits"
-    echo "mim bench tests: $passed passed, $((failed + 1)) failed"
-    exit 1
-fi
-echo "mim_cap max: $max %"
+start_tests "mim bench tests" mim_cap
 
 # known answers
 known=(standin_mim_1p standin_mim_1p06 standin_mim_0p94 standin_mim_1p049 standin_mim_1p051 standin_mim_2p

@@ -32,18 +32,7 @@ figure() {
 }
 
 # tools and the limit
-if ! command -v ngspice >/dev/null; then
-    echo "FAIL tools: ngspice is not on PATH"
-    echo "mirror bench tests: 0 passed, 1 failed"
-    exit 1
-fi
-ngspice --version | grep -o 'ngspice-[0-9][^ ]*' | head -n 1 | sed 's/^/ngspice: /'
-if ! max=$(limit_max "$limits" mirror_ratio); then
-    echo "FAIL limit: no mirror_ratio max in $limits"
-    echo "mirror bench tests: $passed passed, $((failed + 1)) failed"
-    exit 1
-fi
-echo "mirror_ratio max: $max %"
+start_tests "mirror bench tests" mirror_ratio
 
 # known answers
 known=(standin_n_gain4 standin_p_gain4 standin_n_r2x8_gain4 standin_n_gain4p078 standin_n_gain4p1 standin_n_gain3p9
