@@ -356,7 +356,8 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         (None, None) => {
             return Err(error(
                 "mos",
-                "no primitive table; expected [mos], [ring], both, [pair], [mirror] or [mim]".to_string(),
+                "no primitive table; expected [mos], [ring], both, [pair], [mirror] or [mim]"
+                    .to_string(),
             ))
         }
     };
@@ -528,7 +529,10 @@ mod tests {
         let Primitive::Mim(array) = spec.primitive else {
             panic!("{:?}", spec.primitive)
         };
-        assert_eq!((array.w, array.l, array.rows, array.columns), (10_000, 10_000, 2, 4));
+        assert_eq!(
+            (array.w, array.l, array.rows, array.columns),
+            (10_000, 10_000, 2, 4)
+        );
         assert!(array.dummy_ring);
         assert!(spec.rings().is_empty());
         assert!(spec.pairs().is_empty());
@@ -542,10 +546,22 @@ mod tests {
         assert_eq!(field(&MIM.replace("w = 10", "w = 2")), "mim.w");
         assert_eq!(field(&MIM.replace("rows = 2", "rows = 0")), "mim.rows");
         assert_eq!(field(&MIM.replace("rows = 2", "rows = -1")), "mim.rows");
-        assert_eq!(field(&MIM.replace("columns = 4", "columns = 0")), "mim.columns");
-        assert_eq!(field(&MIM.replace("columns = 4", "columns = \"four\"")), "mim.columns");
-        assert_eq!(field(&MIM.replace("dummy_ring = true", "dummy_ring = 1")), "mim.dummy_ring");
-        assert_eq!(field(&MIM.replace("dummy_ring = true\n", "")), "mim.dummy_ring");
+        assert_eq!(
+            field(&MIM.replace("columns = 4", "columns = 0")),
+            "mim.columns"
+        );
+        assert_eq!(
+            field(&MIM.replace("columns = 4", "columns = \"four\"")),
+            "mim.columns"
+        );
+        assert_eq!(
+            field(&MIM.replace("dummy_ring = true", "dummy_ring = 1")),
+            "mim.dummy_ring"
+        );
+        assert_eq!(
+            field(&MIM.replace("dummy_ring = true\n", "")),
+            "mim.dummy_ring"
+        );
         assert_eq!(field(&MIM.replace("rows = 2", "rws = 2")), "mim.rws");
         assert_eq!(field(&format!("{MIM}{GOOD}")), "mim");
     }

@@ -270,9 +270,14 @@ fn good_mim_builds_all_three_views() {
     let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(pins, vec!["top", "bot"]);
     let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
-    assert!(spice.contains(&format!(".subckt {name} top bot\n")), "{spice}");
+    assert!(
+        spice.contains(&format!(".subckt {name} top bot\n")),
+        "{spice}"
+    );
     assert_eq!(
-        spice.matches(" top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n").count(),
+        spice
+            .matches(" top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n")
+            .count(),
         16,
         "{spice}"
     );

@@ -80,7 +80,7 @@ impl MimArray {
     pub fn check(&self) -> Result<(), ParameterError> {
         let fail = |field, message: String| Err(ParameterError { field, message });
         for (field, side) in [("w", self.w), ("l", self.l)] {
-            if side < UNIT_MIN || side > UNIT_MAX {
+            if !(UNIT_MIN..=UNIT_MAX).contains(&side) {
                 return fail(
                     field,
                     format!(
@@ -107,7 +107,12 @@ impl MimArray {
         if share > COUPLING_BUDGET {
             let narrowest = self.narrowest_unit().map_or(
                 format!("no unit up to {} um wide meets it at this l", um(UNIT_MAX)),
-                |w| format!("the narrowest unit this array allows at this l is {} um", um(w)),
+                |w| {
+                    format!(
+                        "the narrowest unit this array allows at this l is {} um",
+                        um(w)
+                    )
+                },
             );
             return fail(
                 "w",
@@ -208,7 +213,7 @@ impl MimArray {
         let extent = self
             .plate(0, 0)
             .union(&self.plate(grid_columns - 1, grid_rows - 1));
-        let bottom_plate = extent.grow(PLATE_MARGIN.max(MET3_CAPM_ENCLOSURE));
+        let bottom_plate = extent.grow(PLATE_MARGIN);
         cell.add_net(Layer::Met3, bottom_plate, "bot");
 
         let centre_cut = snap_down((self.w - VIA3) / 2);
@@ -267,12 +272,7 @@ impl MimArray {
         let bus = Rect::new(x0, bus_y0, x1, bus_y0 + BUS_WIDTH);
         cell.add_net(Layer::Met4, bus, "top");
         cell.add_pin("top", Layer::Met4, bus);
-        let margin = Rect::new(
-            bottom_plate.x0,
-            bottom_plate.y0,
-            bottom_plate.x1,
-            extent.y0,
-        );
+        let margin = Rect::new(bottom_plate.x0, bottom_plate.y0, bottom_plate.x1, extent.y0);
         cell.add_pin("bot", Layer::Met3, margin);
         cell.move_to_origin();
         cell
@@ -327,7 +327,9 @@ mod tests {
         ] {
             let wide = array(30_000, l, rows, columns, dummy_ring);
             let narrowest = wide.narrowest_unit().unwrap();
-            assert!(array(narrowest, l, rows, columns, dummy_ring).check().is_ok());
+            assert!(array(narrowest, l, rows, columns, dummy_ring)
+                .check()
+                .is_ok());
             let past = array(narrowest - GRID, l, rows, columns, dummy_ring);
             let error = past.check().unwrap_err();
             assert_eq!(error.field, "w");
@@ -361,9 +363,17 @@ mod tests {
         for dummy_ring in [false, true] {
             let cell = array(10_000, 10_000, 2, 4, dummy_ring).draw("t");
             assert_eq!(cell.capacitors.len(), 8);
-            assert!(cell.capacitors.iter().all(|c| c.top == "top" && c.bottom == "bot"));
+            assert!(cell
+                .capacitors
+                .iter()
+                .all(|c| c.top == "top" && c.bottom == "bot"));
             let spice = cell.to_spice();
-            assert_eq!(spice.matches("sky130_fd_pr__cap_mim_m3_1 w=10 l=10").count(), 8);
+            assert_eq!(
+                spice
+                    .matches("sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+                    .count(),
+                8
+            );
             assert!(!spice.contains(" m="));
             let plates = cell.rects(Layer::Capm).len();
             assert_eq!(plates, if dummy_ring { 24 } else { 8 });
@@ -375,9 +385,15 @@ mod tests {
         let cell = array(5_000, 5_000, 2, 2, true).draw("t");
         let met3 = cell.rects(Layer::Met3);
         assert_eq!(met3.len(), 1);
-        let met4: Vec<_> = cell.shapes.iter().filter(|s| s.layer == Layer::Met4).collect();
+        let met4: Vec<_> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Met4)
+            .collect();
         for plate in cell.shapes.iter().filter(|s| s.layer == Layer::Capm) {
-            assert!(met3[0].grow(-MET3_CAPM_ENCLOSURE).intersection(&plate.rect) == Some(plate.rect));
+            assert!(
+                met3[0].grow(-MET3_CAPM_ENCLOSURE).intersection(&plate.rect) == Some(plate.rect)
+            );
             let inside: Vec<Rect> = cell
                 .rects(Layer::Via3)
                 .into_iter()
