@@ -6,6 +6,9 @@ log=$1
 shift
 [ -f "$log" ] || { echo "mim_read: $log: no such log" >&2; exit 1; }
 
+# number, ulp and magnitude, shared with the other bench readers
+figures=$(cat "$(dirname "$0")/figures.awk")
+
 status=0
 printf '%-28s %-20s %-20s %-14s %-14s %s\n' cell c_F cnominal_F printed_pct hand_pct hand_F
 for file in "$@"; do
@@ -50,27 +53,12 @@ for file in "$@"; do
         continue
     fi
 
-    awk -v name="$name" -v hand_value="$hand" -v logfile="$log" '
+    awk -v name="$name" -v hand_value="$hand" -v logfile="$log" "$figures"'
         function fail(message) {
             printf "mim_read: %s: %s: %s\n", logfile, name, message > "/dev/stderr"
             failed = 1
             exit 1
         }
-        function number(text) {
-            return text ~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/
-        }
-        # one unit in the last printed digit
-        function ulp(text,   mantissa, exponent, decimals) {
-            mantissa = text
-            exponent = 0
-            if (match(text, /[eE]/)) {
-                mantissa = substr(text, 1, RSTART - 1)
-                exponent = substr(text, RSTART + 1) + 0
-            }
-            decimals = index(mantissa, ".") ? length(mantissa) - index(mantissa, ".") : 0
-            return 10 ^ (exponent - decimals)
-        }
-        function magnitude(x) { return x < 0 ? -x : x }
         $1 == "c_" name && $2 == "=" { c = $3; c_line = NR; lines++ }
         $1 == "cnominal_" name && $2 == "=" { nominal = $3; nominal_line = NR; lines++ }
         c_line && nominal_line && !figure_line && NR > c_line && NR > nominal_line && $1 ~ /^c(nominal)?_/ {

@@ -6,6 +6,9 @@ log=$1
 shift
 [ -f "$log" ] || { echo "mirror_hand: $log: no such log" >&2; exit 1; }
 
+# number, ulp and magnitude, shared with the other bench readers
+figures=$(cat "$(dirname "$0")/figures.awk")
+
 status=0
 printf '%-28s %-20s %-20s %-14s %s\n' cell iin_A iout_A printed_pct hand_pct
 for file in "$@"; do
@@ -31,27 +34,12 @@ for file in "$@"; do
         continue
     fi
 
-    awk -v name="$name" -v ratio="$ratio" -v logfile="$log" '
+    awk -v name="$name" -v ratio="$ratio" -v logfile="$log" "$figures"'
         function fail(message) {
             printf "mirror_hand: %s: %s: %s\n", logfile, name, message > "/dev/stderr"
             failed = 1
             exit 1
         }
-        function number(text) {
-            return text ~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/
-        }
-        # one unit in the last printed digit
-        function ulp(text,   mantissa, exponent, decimals) {
-            mantissa = text
-            exponent = 0
-            if (match(text, /[eE]/)) {
-                mantissa = substr(text, 1, RSTART - 1)
-                exponent = substr(text, RSTART + 1) + 0
-            }
-            decimals = index(mantissa, ".") ? length(mantissa) - index(mantissa, ".") : 0
-            return 10 ^ (exponent - decimals)
-        }
-        function magnitude(x) { return x < 0 ? -x : x }
         $1 == "iin_" name && $2 == "=" { iin = $3; iin_line = NR; lines++ }
         $1 == "iout_" name && $2 == "=" { iout = $3; iout_line = NR; lines++ }
         iout_line && !figure_line && NR > iout_line && $1 ~ /^iin_/ { fail("no ratio_error_pct before the next mirror") }
