@@ -237,13 +237,30 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         })
     };
 
-    if let Some(pair) = &parsed.pair {
-        if parsed.mos.is_some() || parsed.ring.is_some() || parsed.mirror.is_some() {
+    let tables = [
+        parsed.mos.is_some(),
+        parsed.ring.is_some(),
+        parsed.pair.is_some(),
+        parsed.mirror.is_some(),
+        parsed.mim.is_some(),
+    ];
+    let alone = |table: &str| {
+        if tables.iter().filter(|present| **present).count() > 1 {
             return Err(error(
-                "pair",
-                "a [pair] table stands alone in its cell file".to_string(),
+                table,
+                format!("a [{table}] table stands alone in its cell file"),
             ));
         }
+        Ok(())
+    };
+    let spec = |primitive| CellSpec {
+        name: name.to_string(),
+        file: file.to_string(),
+        primitive,
+    };
+
+    if let Some(pair) = &parsed.pair {
+        alone("pair")?;
         let pair = PairArray {
             device: device("pair.device", &pair.device, &LVT)?,
             w: length("pair.w", pair.w)?,
@@ -252,23 +269,10 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             dummies: count("pair.dummies", pair.dummies)?,
         };
         pair.check().map_err(|e| rule("pair", e))?;
-        return Ok(CellSpec {
-            name: name.to_string(),
-            file: file.to_string(),
-            primitive: Primitive::Pair(pair),
-        });
+        return Ok(spec(Primitive::Pair(pair)));
     }
     if let Some(mim) = &parsed.mim {
-        if parsed.mos.is_some()
-            || parsed.ring.is_some()
-            || parsed.pair.is_some()
-            || parsed.mirror.is_some()
-        {
-            return Err(error(
-                "mim",
-                "a [mim] table stands alone in its cell file".to_string(),
-            ));
-        }
+        alone("mim")?;
         let array = MimArray {
             w: length("mim.w", mim.w)?,
             l: length("mim.l", mim.l)?,
@@ -277,19 +281,10 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             dummy_ring: mim.dummy_ring,
         };
         array.check().map_err(|e| rule("mim", e))?;
-        return Ok(CellSpec {
-            name: name.to_string(),
-            file: file.to_string(),
-            primitive: Primitive::Mim(array),
-        });
+        return Ok(spec(Primitive::Mim(array)));
     }
     if let Some(mirror) = &parsed.mirror {
-        if parsed.mos.is_some() || parsed.ring.is_some() {
-            return Err(error(
-                "mirror",
-                "a [mirror] table stands alone in its cell file".to_string(),
-            ));
-        }
+        alone("mirror")?;
         let mirror = Mirror {
             device: device("mirror.device", &mirror.device, &LVT)?,
             w: length("mirror.w", mirror.w)?,
@@ -300,11 +295,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             dummies: count("mirror.dummies", mirror.dummies)?,
         };
         mirror.check().map_err(|e| rule("mirror", e))?;
-        return Ok(CellSpec {
-            name: name.to_string(),
-            file: file.to_string(),
-            primitive: Primitive::Mirror(mirror),
-        });
+        return Ok(spec(Primitive::Mirror(mirror)));
     }
 
     let array = match &parsed.mos {
@@ -361,11 +352,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             ))
         }
     };
-    Ok(CellSpec {
-        name: name.to_string(),
-        file: file.to_string(),
-        primitive,
-    })
+    Ok(spec(primitive))
 }
 
 fn valid_name(name: &str) -> bool {
@@ -564,6 +551,8 @@ mod tests {
         );
         assert_eq!(field(&MIM.replace("rows = 2", "rws = 2")), "mim.rws");
         assert_eq!(field(&format!("{MIM}{GOOD}")), "mim");
+        assert_eq!(field(&format!("{MIM}{PAIR}")), "pair");
+        assert_eq!(field(&format!("{MIRROR}{MIM}")), "mim");
     }
 
     #[test]
