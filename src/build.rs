@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cell::Cell;
-use crate::params::{read_cell, Error};
+use crate::params::{read_cell, CellSpec, Error};
 
 /// Where the three views of a cell go under a build folder.
 pub fn view_paths(out: &Path, name: &str) -> [PathBuf; 3] {
@@ -13,9 +13,10 @@ pub fn view_paths(out: &Path, name: &str) -> [PathBuf; 3] {
     ]
 }
 
-/// Reads one parameter file and writes its GDS, SPICE and LEF. On any error the
-/// cell's views, old or new, are removed, so no partial set is left behind.
-pub fn build_file(path: &Path, out: &Path) -> Result<Cell, Error> {
+/// Reads one parameter file and writes its GDS, SPICE and LEF, returning the checked
+/// parameters and the drawn cell. On any error the cell's views, old or new, are
+/// removed, so no partial set is left behind.
+pub fn build_file(path: &Path, out: &Path) -> Result<(CellSpec, Cell), Error> {
     let file = path.display().to_string();
     let name = path
         .file_stem()
@@ -37,7 +38,7 @@ pub fn build_file(path: &Path, out: &Path) -> Result<Cell, Error> {
             field: "views".to_string(),
             message,
         })?;
-        Ok(cell)
+        Ok((spec, cell))
     });
     if result.is_err() && !name.is_empty() {
         for view in view_paths(out, &name) {

@@ -57,10 +57,10 @@ fn build(args: &[String]) -> ExitCode {
     let mut failed = false;
     for file in &files {
         match build_file(file, &out) {
-            Ok(cell) => {
+            Ok((spec, cell)) => {
                 print!("built {} from {}", cell.name, file.display());
-                match read_cell(file).map(|spec| spec.primitive) {
-                    Ok(Primitive::Mim(array)) => println!(
+                match spec.primitive {
+                    Primitive::Mim(array) => println!(
                         ", {:.1} fF with an estimated {:.2}% more from its met4",
                         array.capacitance(),
                         100.0 * array.coupling_share()

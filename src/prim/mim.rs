@@ -117,7 +117,7 @@ impl MimArray {
             return fail(
                 "w",
                 format!(
-                    "units of {} by {} um in this array would gain an estimated {:.2}% from their met4, more than the {}% budget; {narrowest}",
+                    "units of {} by {} um in this array would gain an estimated {:.3}% from their met4, more than the {}% budget; {narrowest}",
                     um(self.w),
                     um(self.l),
                     100.0 * share,
