@@ -130,6 +130,10 @@ else
 fi
 sed 's/sky130_fd_pr__nfet_01v8_lvt/nokit__nfet_01v8_lvt/' "$standins/standin_n_gain4.toml" >"$root/mirror_nokit.toml"
 expect_fail wrong_kit "$root/mirror_nokit.toml: mirror.device" benches/mirror_deck.sh "$root/mirror_nokit.toml"
+sed 's/sky130_fd_pr__nfet_01v8_lvt/sky130_fd_pr__nfet_03v3_nvt/' "$standins/standin_n_gain4.toml" >"$root/mirror_native.toml"
+expect_fail native "$root/mirror_native.toml: mirror.device" benches/mirror_deck.sh "$root/mirror_native.toml"
+sed 's/sky130_fd_pr__nfet_01v8_lvt/sky130_fd_pr__nfet_01v8_svt/' "$standins/standin_n_gain4.toml" >"$root/mirror_svt_suffix.toml"
+expect_fail svt_suffix "$root/mirror_svt_suffix.toml: mirror.device" benches/mirror_deck.sh "$root/mirror_svt_suffix.toml"
 sed '/^fingers/d' "$standins/standin_n_gain4.toml" >"$root/mirror_no_fingers.toml"
 expect_fail no_fingers "mirror.fingers" benches/mirror_deck.sh "$root/mirror_no_fingers.toml"
 printf '[mos]\nfingers = 2\n' >"$root/mirror_no_table.toml"
@@ -139,6 +143,22 @@ expect_fail empty_file "empty file" benches/mirror_deck.sh "$root/mirror_empty.t
 expect_fail missing_file "no such file" benches/mirror_deck.sh "$root/mirror_nothing.toml"
 mkdir -p "$root/no_cells"
 expect_fail empty_folder "no cell files" benches/mirror_deck.sh "$root/no_cells"
+
+# standard-threshold currents, on both sides of 1.45 um where the two sweep widths part
+for entry in nfet_01v8:0.42:1.0:4.5e-07 nfet_01v8:5.0:1.0:5e-06 nfet_01v8:0.42:0.15:3e-06 \
+    nfet_01v8:1.445:1.0:1.548e-06 nfet_01v8:1.45:1.0:1.45e-06 pfet_01v8:0.42:1.0:3e-10 \
+    pfet_01v8:5.0:1.0:3e-08 pfet_01v8:1.445:1.0:1.032e-09 pfet_01v8:1.45:1.0:8.7e-09; do
+    IFS=: read -r device width length expected <<<"$entry"
+    name=mirror_$(echo "${device}_w${width}_l${length}" | tr . p)
+    printf '[mirror]\ndevice = "sky130_fd_pr__%s"\nw = %s\nl = %s\nratio = [1, 2]\nfingers = 1\ndummies = 1\n' \
+        "$device" "$width" "$length" >"$root/$name.toml"
+    current=$(benches/mirror_deck.sh "$root/$name.toml" | awk -v name="$name" '$1 == "iref_" name { print $4 }')
+    if [ "$current" = "$expected" ]; then
+        pass "$name drives $expected A"
+    else
+        miss "$name" "drives ${current:-nothing}, expected $expected A"
+    fi
+done
 
 # the committed deck
 if benches/mirror_deck.sh -o "$root/mirror.sp" 2>/dev/null && cmp -s "$root/mirror.sp" benches/mirror.sp; then

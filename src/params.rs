@@ -170,7 +170,12 @@ impl CellSpec {
 }
 
 /// The devices that the pair and the mirror draw.
-const LVT: [Device; 2] = [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt];
+const THIN: [Device; 4] = [
+    Device::Nfet01v8Lvt,
+    Device::Pfet01v8Lvt,
+    Device::Nfet01v8,
+    Device::Pfet01v8,
+];
 
 pub fn read_cell(path: &Path) -> Result<CellSpec, Error> {
     let file = path.display().to_string();
@@ -262,7 +267,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
     if let Some(pair) = &parsed.pair {
         alone("pair")?;
         let pair = PairArray {
-            device: device("pair.device", &pair.device, &LVT)?,
+            device: device("pair.device", &pair.device, &THIN)?,
             w: length("pair.w", pair.w)?,
             l: length("pair.l", pair.l)?,
             fingers: count("pair.fingers", pair.fingers)?,
@@ -286,7 +291,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
     if let Some(mirror) = &parsed.mirror {
         alone("mirror")?;
         let mirror = Mirror {
-            device: device("mirror.device", &mirror.device, &LVT)?,
+            device: device("mirror.device", &mirror.device, &THIN)?,
             w: length("mirror.w", mirror.w)?,
             l: length("mirror.l", mirror.l)?,
             input: count("mirror.ratio", mirror.ratio[0])?,

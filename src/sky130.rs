@@ -204,13 +204,17 @@ pub enum Device {
     Nfet01v8Lvt,
     Pfet01v8Lvt,
     Nfet03v3Nvt,
+    Nfet01v8,
+    Pfet01v8,
 }
 
 impl Device {
-    pub const ALL: [Device; 3] = [
+    pub const ALL: [Device; 5] = [
         Device::Nfet01v8Lvt,
         Device::Pfet01v8Lvt,
         Device::Nfet03v3Nvt,
+        Device::Nfet01v8,
+        Device::Pfet01v8,
     ];
 
     pub fn model(&self) -> &'static str {
@@ -218,6 +222,8 @@ impl Device {
             Device::Nfet01v8Lvt => "sky130_fd_pr__nfet_01v8_lvt",
             Device::Pfet01v8Lvt => "sky130_fd_pr__pfet_01v8_lvt",
             Device::Nfet03v3Nvt => "sky130_fd_pr__nfet_03v3_nvt",
+            Device::Nfet01v8 => "sky130_fd_pr__nfet_01v8",
+            Device::Pfet01v8 => "sky130_fd_pr__pfet_01v8",
         }
     }
 
@@ -227,15 +233,15 @@ impl Device {
 
     pub fn polarity(&self) -> Polarity {
         match self {
-            Device::Nfet01v8Lvt | Device::Nfet03v3Nvt => Polarity::N,
-            Device::Pfet01v8Lvt => Polarity::P,
+            Device::Nfet01v8Lvt | Device::Nfet03v3Nvt | Device::Nfet01v8 => Polarity::N,
+            Device::Pfet01v8Lvt | Device::Pfet01v8 => Polarity::P,
         }
     }
 
     pub fn oxide(&self) -> Oxide {
         match self {
-            Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => Oxide::Thin,
             Device::Nfet03v3Nvt => Oxide::Thick,
+            _ => Oxide::Thin,
         }
     }
 
@@ -250,20 +256,24 @@ impl Device {
     }
 
     /// Shortest gate allowed, in nanometres. The nfet_01v8_lvt bins reach 0.15 um,
-    /// the 0.35 um floor is the specification's.
+    /// the 0.35 um floor is the specification's. The standard-threshold devices keep
+    /// their models' 0.15 um.
     pub fn l_min(&self) -> i64 {
         match self {
             Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => 350,
             Device::Nfet03v3Nvt => 500,
+            Device::Nfet01v8 | Device::Pfet01v8 => 150,
         }
     }
 
     /// Longest gate allowed, in nanometres. The native device's bins in the kit's
-    /// continuous models end at 0.908 um.
+    /// continuous models end at 0.908 um, and those of the standard-threshold devices
+    /// at 20.2 um.
     pub fn l_max(&self) -> i64 {
         match self {
             Device::Nfet01v8Lvt | Device::Pfet01v8Lvt => 100_000,
             Device::Nfet03v3Nvt => 900,
+            Device::Nfet01v8 | Device::Pfet01v8 => 20_000,
         }
     }
 
@@ -277,6 +287,7 @@ impl Device {
                 (Layer::Lvid, rule::LVID_ENCLOSURE),
                 (Layer::Hvntm, rule::HVNTM_ENCLOSURE),
             ],
+            Device::Nfet01v8 | Device::Pfet01v8 => &[],
         }
     }
 
@@ -327,5 +338,28 @@ mod tests {
         assert_eq!(Device::Nfet03v3Nvt.polarity(), Polarity::N);
         assert_eq!(Device::Nfet03v3Nvt.oxide(), Oxide::Thick);
         assert_eq!(Device::Pfet01v8Lvt.hvi_enclosure(), None);
+    }
+
+    #[test]
+    fn standard_threshold_devices() {
+        for (name, device, polarity) in [
+            ("sky130_fd_pr__nfet_01v8", Device::Nfet01v8, Polarity::N),
+            ("sky130_fd_pr__pfet_01v8", Device::Pfet01v8, Polarity::P),
+        ] {
+            assert_eq!(Device::from_model(name), Some(device));
+            assert_eq!(device.model(), name);
+            assert_eq!(device.polarity(), polarity);
+            assert_eq!(device.oxide(), Oxide::Thin);
+            assert_eq!(device.hvi_enclosure(), None);
+            assert_eq!(device.markers(), &[]);
+            assert_eq!((device.w_min(), device.w_max()), (420, 100_000));
+            assert_eq!((device.l_min(), device.l_max()), (150, 20_000));
+        }
+        assert_eq!(
+            Device::from_model("sky130_fd_pr__nfet_01v8_lvt"),
+            Some(Device::Nfet01v8Lvt)
+        );
+        assert_eq!(Device::from_model("sky130_fd_pr__nfet_01v8 "), None);
+        assert_eq!(Device::from_model("nokit__nfet_01v8"), None);
     }
 }

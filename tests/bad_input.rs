@@ -84,6 +84,11 @@ fn native_length_under_the_floor() {
 }
 
 #[test]
+fn standard_length_over_the_ceiling() {
+    refused("long_svt", "mos.l");
+}
+
+#[test]
 fn width_off_the_grid() {
     refused("off_grid", "mos.w");
 }
@@ -190,6 +195,7 @@ fn pair_just_past_each_limit() {
         ("pair_narrow", "pair.w"),
         ("pair_wide", "pair.w"),
         ("pair_short", "pair.l"),
+        ("pair_short_svt", "pair.l"),
         ("pair_long", "pair.l"),
         ("pair_off_grid", "pair.l"),
         ("pair_zero_fingers", "pair.fingers"),

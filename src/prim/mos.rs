@@ -453,14 +453,27 @@ impl Row {
     /// to li1 and met1 there. Returns the strap and the extent of the strap's cuts.
     pub fn gates(&self, cell: &mut Cell, xs: &[i64], net: &str) -> (Rect, Rect) {
         let (w, l) = (self.w, self.l);
-        let strap = Rect::new(
-            xs[0],
-            w + self.contact_space - POLY_LICON_ENCLOSURE,
-            xs[xs.len() - 1] + l,
-            w + self.contact_space + LICON + POLY_LICON_ENCLOSURE,
-        );
-        cell.add_net(Layer::Poly, strap, net);
         let strap_cut = (w + self.contact_space, w + self.contact_space + LICON);
+        let (first, last) = (xs[0], xs[xs.len() - 1]);
+        // A short gate cannot hold the end cuts, so the strap reaches past them and
+        // gives them their end enclosure in y rather than in x.
+        let strap = if self.short_gate() {
+            let reach = LICON / 2 + POLY_LICON_ENCLOSURE;
+            Rect::new(
+                first.min(first + snap_down(l / 2) - reach),
+                strap_cut.0 - POLY_LICON_END,
+                (last + l).max(last + snap_down(l / 2) + reach),
+                strap_cut.1 + POLY_LICON_END,
+            )
+        } else {
+            Rect::new(
+                first,
+                strap_cut.0 - POLY_LICON_ENCLOSURE,
+                last + l,
+                strap_cut.1 + POLY_LICON_ENCLOSURE,
+            )
+        };
+        cell.add_net(Layer::Poly, strap, net);
         let mut gate_cuts = Vec::new();
         for x in xs {
             cell.add_net(
@@ -517,6 +530,9 @@ impl Row {
             tie_cuts.push(cut);
         }
         let cuts = tie_cuts[0].union(&tie_cuts[tie_cuts.len() - 1]);
+        if self.short_gate() {
+            cell.add_net(Layer::Poly, poly_head(cuts), net);
+        }
         cell.add(Layer::Npc, cuts.grow(NPC_LICON_ENCLOSURE));
         let bar = Rect::new(
             strips.0 - LI_WIDTH / 2,
@@ -525,6 +541,12 @@ impl Row {
             self.tie_licon.1,
         );
         cell.add_net(Layer::Li1, bar, net);
+    }
+
+    /// A gate shorter than 0.33 um cannot enclose its contact by the end rule on both
+    /// sides in x, so its contact gets a poly head.
+    pub fn short_gate(&self) -> bool {
+        snap_down(self.l / 2) - LICON / 2 < POLY_LICON_END
     }
 
     /// Top edge of the body tap below the source bus and the dummy ties.
@@ -716,6 +738,12 @@ impl TapPlan {
             })
             .collect()
     }
+}
+
+/// Poly around a run of gate contacts on short gates of one net, which meets the
+/// contact's enclosure in x and its end enclosure in y.
+pub(crate) fn poly_head(cuts: Rect) -> Rect {
+    cuts.grow_xy(POLY_LICON_ENCLOSURE, POLY_LICON_END)
 }
 
 /// Start positions of as many cuts as fit between two bounds, centred on the grid.
@@ -1013,6 +1041,61 @@ mod tests {
                         assert_eq!(cell.problems(), Vec::<String>::new(), "{params:?}");
                         assert_eq!(cell.transistors.len(), fingers as usize, "{params:?}");
                     }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn short_gates_enclose_their_contacts() {
+        use crate::prim::mirror::Mirror;
+        use crate::prim::pair::PairArray;
+        let enclosed = |cell: &Cell| {
+            let polys = cell.rects(Layer::Poly);
+            cell.rects(Layer::Licon)
+                .into_iter()
+                .filter(|cut| polys.iter().any(|p| p.intersection(cut).is_some()))
+                .all(|cut| {
+                    [
+                        cut.grow_xy(POLY_LICON_ENCLOSURE, POLY_LICON_END),
+                        cut.grow_xy(POLY_LICON_END, POLY_LICON_ENCLOSURE),
+                    ]
+                    .iter()
+                    .any(|need| polys.iter().any(|p| p.intersection(need) == Some(*need)))
+                })
+        };
+        for device in [Device::Nfet01v8, Device::Pfet01v8, Device::Nfet01v8Lvt] {
+            for l in [150, 155, 265, 270, 325, 330, 350] {
+                if l < device.l_min() {
+                    continue;
+                }
+                for (fingers, dummies) in [(1, 0), (3, 1), (4, 4)] {
+                    let array = MosArray {
+                        device,
+                        w: 420,
+                        l,
+                        fingers,
+                        dummies,
+                    };
+                    assert!(enclosed(&array.draw("t")), "{array:?}");
+                    let pair = PairArray {
+                        device,
+                        w: 420,
+                        l,
+                        fingers,
+                        dummies,
+                    };
+                    assert!(enclosed(&pair.draw("t")), "{pair:?}");
+                    let mirror = Mirror {
+                        device,
+                        w: 420,
+                        l,
+                        input: 1,
+                        output: 2,
+                        fingers,
+                        dummies,
+                    };
+                    assert!(enclosed(&mirror.draw("t")), "{mirror:?}");
                 }
             }
         }

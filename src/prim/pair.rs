@@ -1,9 +1,9 @@
 use crate::cell::{Cell, Transistor};
 use crate::geom::{snap_down, Rect};
-use crate::prim::mos::{ParameterError, Row};
+use crate::prim::mos::{poly_head, ParameterError, Row};
 use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
 use crate::sky130::rule::*;
-use crate::sky130::{Device, Layer, Polarity};
+use crate::sky130::{Device, Layer, Oxide, Polarity};
 
 /// Most fingers of each device in one row.
 pub const FINGERS_MAX: u32 = 8;
@@ -334,6 +334,7 @@ impl PairArray {
         let mut inner_cuts: Vec<Rect> = Vec::new();
         let mut outer_cuts: Vec<Rect> = Vec::new();
         let mut mcons = [Vec::new(), Vec::new()];
+        let mut heads: Vec<(Rect, &str)> = Vec::new();
         for i in 0..gates {
             let x = gate_x(i);
             let cut_x = x + snap_down(l / 2) - LICON / 2;
@@ -367,6 +368,19 @@ impl PairArray {
                 cell.add_net(Layer::Mcon, licon, net);
                 mcons[side as usize].push(licon);
             }
+
+            // neighbouring heads on one net merge, as their gap would be under the poly space
+            if shared.short_gate() {
+                match heads.last_mut() {
+                    Some((head, last)) if *last == net && head.y0 == licon.y0 => {
+                        *head = head.union(&licon);
+                    }
+                    _ => heads.push((licon, net)),
+                }
+            }
+        }
+        for (cuts, net) in &heads {
+            cell.add_net(Layer::Poly, poly_head(*cuts), net);
         }
         for (side, cuts) in [(Side::A, &mcons[0]), (Side::B, &mcons[1])] {
             let span = cuts[0].union(&cuts[cuts.len() - 1]);
@@ -501,14 +515,15 @@ pub(crate) fn check_sizes(
     what: &str,
 ) -> Result<(), ParameterError> {
     let fail = |field, message: String| Err(ParameterError { field, message });
-    if !matches!(device, Device::Nfet01v8Lvt | Device::Pfet01v8Lvt) {
+    if device.oxide() != Oxide::Thin {
+        let thin: Vec<&str> = Device::ALL
+            .iter()
+            .filter(|d| d.oxide() == Oxide::Thin)
+            .map(|d| d.model())
+            .collect();
         return fail(
             "device",
-            format!(
-                "{what} is drawn in {} or {} only",
-                Device::Nfet01v8Lvt.model(),
-                Device::Pfet01v8Lvt.model()
-            ),
+            format!("{what} is drawn in {} only", thin.join(", ")),
         );
     }
     if w < device.w_min() {

@@ -25,3 +25,17 @@ for entry in nfet_01v8_lvt:nlvt pfet_01v8_lvt:plvt; do
   write "pair_${short}_most" "$device" 10.0 4.0 8 4
   write "pair_${short}_w0p425_l0p355_f3" "$device" 0.425 0.355 3 1
 done
+
+for width in 0.42 5.00; do
+  tag=$(echo "$width" | tr . p)
+  for fingers in 1 2 4; do
+    write "pair_nsvt_w${tag}_f${fingers}" nfet_01v8 "$width" 1.0 "$fingers" 1
+  done
+done
+for entry in nfet_01v8:nsvt pfet_01v8:psvt; do
+  device=${entry%%:*}
+  short=${entry##*:}
+  write "pair_${short}_least" "$device" 0.42 0.15 1 0
+  write "pair_${short}_most" "$device" 10.0 4.0 8 4
+  write "pair_${short}_w0p425_l0p155_f3" "$device" 0.425 0.155 3 1
+done

@@ -1,0 +1,6 @@
+[pair]
+device = "sky130_fd_pr__nfet_01v8"
+w = 0.42
+l = 0.145
+fingers = 2
+dummies = 1

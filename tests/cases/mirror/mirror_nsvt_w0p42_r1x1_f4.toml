@@ -1,0 +1,8 @@
+# written by tests/cases/mirror/sweep.sh
+[mirror]
+device = "sky130_fd_pr__nfet_01v8"
+w = 0.42
+l = 1.0
+ratio = [1, 1]
+fingers = 4
+dummies = 1

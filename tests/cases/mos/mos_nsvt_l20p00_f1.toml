@@ -1,0 +1,7 @@
+# written by tests/cases/mos/sweep.sh
+[mos]
+device = "sky130_fd_pr__nfet_01v8"
+w = 0.42
+l = 20
+fingers = 1
+dummies = 1

@@ -1,0 +1,7 @@
+# written by tests/cases/mos/sweep.sh
+[mos]
+device = "sky130_fd_pr__pfet_01v8"
+w = 0.42
+l = 1.0
+fingers = 4
+dummies = 1

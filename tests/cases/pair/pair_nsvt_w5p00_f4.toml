@@ -1,0 +1,7 @@
+# written by tests/cases/pair/sweep.sh
+[pair]
+device = "sky130_fd_pr__nfet_01v8"
+w = 5.00
+l = 1.0
+fingers = 4
+dummies = 1

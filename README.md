@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror and a `[mim]` table for a MIM array. A `[pair]`, `[mirror]` or `[mim]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror and a `[mim]` table for a MIM array. A `[pair]`, `[mirror]` or `[mim]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
 
 ```
 [mos]
@@ -42,9 +42,9 @@ dummies = 1
 
 | field | meaning | allowed |
 |---|---|---|
-| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`, and the native `sky130_fd_pr__nfet_03v3_nvt` with an L of 0.5 to 0.9 |
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`, the standard-threshold `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, and the native `sky130_fd_pr__nfet_03v3_nvt` with an L of 0.5 to 0.9 |
 | `w` | width of one finger, um | 0.42 to 100, on the 5 nm grid |
-| `l` | gate length, um | 0.35 to 100 for the LVT devices, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 100 for the LVT devices and 0.15 to 20 for the standard-threshold devices, on the 5 nm grid |
 | `fingers` | active fingers | 1 to 64 |
 | `dummies` | dummy fingers at each end | 0 to 4 |
 
@@ -64,7 +64,7 @@ width = 0.5
 | `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
 | `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
 
-The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`.
+The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`. It also holds the standard-threshold NMOS pair at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers of each device in each row and one dummy at each end. For both standard-threshold devices it holds the least pair (W 0.42 um, L 0.15 um, one finger, no dummy), the most (W 10 um, L 4 um, 8 fingers, 4 dummies) and an odd size (W 0.425 um, L 0.155 um, 3 fingers).
 
 ```
 [pair]
@@ -77,13 +77,13 @@ dummies = 1
 
 | field | meaning | allowed |
 |---|---|---|
-| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`, `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` |
 | `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
-| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 4 for the LVT devices and 0.15 to 4 for the standard-threshold devices, on the 5 nm grid |
 | `fingers` | fingers of each device in each row | 1 to 8 |
 | `dummies` | dummy fingers at each end of each row | 0 to 4 |
 
-The mirror sweep (both LVT devices at an L of 0.35 um and W of 0.42 um and 2 um, ratios of 1:1, 1:2 and 1:4 with 1 to 8 fingers a unit and one dummy at each end, and for each device the smallest and the largest mirror accepted and one odd size) is in `tests/cases/mirror/`, written by `tests/cases/mirror/sweep.sh`.
+The mirror sweep (both LVT devices at an L of 0.35 um and W of 0.42 um and 2 um, ratios of 1:1, 1:2 and 1:4 with 1 to 8 fingers a unit and one dummy at each end, and for each device the smallest and the largest mirror accepted and one odd size) is in `tests/cases/mirror/`, written by `tests/cases/mirror/sweep.sh`. It also holds both standard-threshold devices at an L of 1 um and W of 0.42 um and 5 um, at 1:1 with 1, 2 and 4 fingers a unit and one dummy at each end, and the unit of the reference OTA (W 4 um, L 1 um, 1:1, 2 fingers, one dummy). Their smallest, largest and odd mirrors are those of the LVT devices with an L of 0.15 um and 0.155 um in place of 0.35 um and 0.355 um.
 
 ```
 [mirror]
@@ -97,9 +97,9 @@ dummies = 1
 
 | field | meaning | allowed |
 |---|---|---|
-| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` |
+| `device` | model name | `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`, `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` |
 | `w` | width of one finger, um | 0.42 to 10, on the 5 nm grid |
-| `l` | gate length, um | 0.35 to 4, on the 5 nm grid |
+| `l` | gate length, um | 0.35 to 4 for the LVT devices and 0.15 to 4 for the standard-threshold devices, on the 5 nm grid |
 | `ratio` | units of the input and of the output | 1 to 4 input units, 1 to 8 output units |
 | `fingers` | fingers in one unit | 1 to 8 |
 | `dummies` | dummy fingers at each end of the row | 0 to 4 |
@@ -125,7 +125,7 @@ A file that fails to parse, or a field outside its range, stops `wairn build` wi
 
 ## The MOS finger array
 
-The array is one diffusion row along x with the gates along y. Source and drain strips alternate, starting with a source. The gates are joined by a poly strap above the row, contacted to li1 and met1. Drains are joined on met2 and sources on a met1 bus below the row. A body tap row lies below the source bus, p-tap for the NMOS and n-tap in the device's own n-well for the PMOS, so no well is left floating.
+The array is one diffusion row along x with the gates along y. Source and drain strips alternate, starting with a source. The gates are joined by a poly strap above the row, contacted to li1 and met1. A gate shorter than 0.33 um cannot enclose its contact by 0.08 um in x, so the strap then reaches 0.05 um past the end contacts and encloses every contact by 0.08 um in y, and the tie contacts of the dummies share a poly bar with the same enclosures. Drains are joined on met2 and sources on a met1 bus below the row. A body tap row lies below the source bus, p-tap for the NMOS and n-tap in the device's own n-well for the PMOS, so no well is left floating.
 
 | port | layer | net |
 |---|---|---|
@@ -158,7 +158,7 @@ A file with both tables draws the array centred in the ring as one cell, with th
 
 The pair is two diffusion rows inside one guard ring. The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device, so the A and B gate centroids coincide for any finger count. Strips alternate between the tail `s` and a drain, so the two fingers beside a drain strip belong to one device. With an even count of fingers per device a row runs in twos from tail to tail (AABB, AABBAABB). With an odd count it runs from A's drain to B's (AB, ABBAAB), and the second row from B's drain to A's. Each end dummy takes the net of the strip it shares, so each drain carries the same number of dummies (none at an even count, and twice the dummies per end at an odd count) and LVS drops them all.
 
-A's gates are contacted on the outer side of each row and B's on the side facing the other row. The drains and the tail are joined on three met2 buses over each row, which run the full width of the cell, and met1 straps at both ends join the buses of the two rows and the two `ga` bars. The ring is a `ptap` ring around the NMOS pair and an `nwell` ring filled with n-well around the PMOS pair, 0.5 um wide and 0.505 um clear of everything inside.
+A's gates are contacted on the outer side of each row and B's on the side facing the other row. On a gate shorter than 0.33 um each contact gets a poly head that encloses it by 0.05 um in x and 0.08 um in y, and the heads of neighbouring gates on one net are joined, because the gap between them would be under the poly space. The drains and the tail are joined on three met2 buses over each row, which run the full width of the cell, and met1 straps at both ends join the buses of the two rows and the two `ga` bars. The ring is a `ptap` ring around the NMOS pair and an `nwell` ring filled with n-well around the PMOS pair, 0.5 um wide and 0.505 um clear of everything inside.
 
 | port | layer | net |
 |---|---|---|
@@ -284,7 +284,7 @@ The benches of `signoff/primitives.toml` are plain ngspice decks in `benches/`. 
 
 The mirror bench (`benches/mirror.sp`) holds every cell of `tests/cases/mirror/`. It is written by `benches/mirror_deck.sh` from the cell files, and must be written again after they change (`benches/mirror_deck.sh -o benches/mirror.sp`). A reference current is driven into `in`, from `vdd` for an NMOS mirror and to ground for a PMOS mirror, with `s` and `b` on the rail. A voltage-controlled source holds `out` at the voltage of `in` through a 0 V meter. At the DC operating point the bench prints `iin_CELL` and `iout_CELL` and then `ratio_error_pct`, which is 100 |Iout / (ratio Iin) - 1| with the ratio taken as output units over input units, never as a finger count.
 
-The reference current is the current per unit finger times the input fingers. Each current per finger was found by simulating one diode-connected finger of L 0.35 um on the kit's models at tt and 27 C, and the inversion coefficient follows from its gm/Id and the weak-inversion gm/Id of the same finger at a drain of 0.6 V.
+The reference current is the current per unit finger times the input fingers. Each current per finger was found by simulating one diode-connected finger on the kit's models at tt and 27 C, of L 0.35 um for the LVT devices and 1 um for the standard-threshold devices, and the inversion coefficient follows from its gm/Id and the weak-inversion gm/Id of the same finger at a drain of 0.6 V.
 
 | device | W (um) | current per finger | gm/Id (1/V) | inversion coefficient |
 |---|---|---|---|---|
@@ -292,8 +292,14 @@ The reference current is the current per unit finger times the input fingers. Ea
 | `sky130_fd_pr__nfet_01v8_lvt` | 2 | 5 uA | 17.6 | 0.9 |
 | `sky130_fd_pr__pfet_01v8_lvt` | 0.42 | 35 nA | 16.7 | 1.0 |
 | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 0.4 uA | 15.2 | 1.0 |
+| `sky130_fd_pr__nfet_01v8` | 0.42 | 0.45 uA | 16.2 | 0.9 |
+| `sky130_fd_pr__nfet_01v8` | 5 | 5 uA | 16.8 | 1.0 |
+| `sky130_fd_pr__pfet_01v8` | 0.42 | 0.3 nA | 18.4 | 1.1 |
+| `sky130_fd_pr__pfet_01v8` | 5 | 30 nA | 18.7 | 1.0 |
 
-Other sizes keep the current per square of the nearer of the two widths and scale with W/L, which gave inversion coefficients of 0.8 to 1.7 at the ends of the W and L ranges of the mirror.
+Other sizes keep the current per square of the nearer of the two widths and scale with W/L, which gave inversion coefficients of 0.8 to 1.7 at the ends of the W and L ranges of the LVT mirror. For the standard-threshold devices the nearer width is taken on a log scale, so a finger of 1.45 um or more takes the current per square of the 5 um finger. The ends of their W and L ranges then read 0.5 (PMOS, W 0.42 um, L 4 um) to 2.4 (NMOS, W 10 um, L 0.15 um), and the swept ends 0.8 to 2.1. The narrow NMOS finger runs at 0.45 uA rather than the 0.51 uA of an inversion coefficient of 1, which would put the odd size at 2.3.
+
+The kit's narrow standard-threshold PMOS has a nearly flat gm/Id from 1 nA to 60 nA, where it reads an inversion coefficient of 1.5 to 1.6, so a coefficient near 1 needs a current as low as 0.3 nA. The mirrors keep room at ss_1v14. The PMOS mirror with the largest drop (W 10 um, L 4 um) still holds `in` 0.26 V above ground, and the NMOS mirrors at L 0.15 um hold it 0.29 V below the supply.
 
 `make test-benches` runs `benches/test_mirror.sh`, and `make check` runs it ahead of the sign-off runs. It runs ngspice directly on decks written by the same generator, with the controlled-source stand-ins of `tests/cases/standin/` in place of the cells, and reads the limit from `signoff/primitives.limits.toml`.
 
@@ -308,9 +314,9 @@ Other sizes keep the current per square of the nearer of the two widths and scal
 | `standin_n_gain_minus4` | 1:4 | -4 | 200 % | fails |
 | `standin_n_gain8` | 1:4 | 8 | 100 % | fails |
 
-`benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of `mirror_nlvt_w0p42_r1x4_f3` at tt_1v20 on the kit's models, where the printed 1.188827e-10 % and the recomputed 1.19027e-10 % agree within that rounding. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write.
+`benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of `mirror_nlvt_w0p42_r1x4_f3` at tt_1v20 on the kit's models, where the printed 1.188827e-10 % and the recomputed 1.19027e-10 % agree within that rounding. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write. It reads the current that the deck drives for standard-threshold mirrors of both polarities on both sides of 1.45 um, and fails unless the generator refuses the native device and the made-up `sky130_fd_pr__nfet_01v8_svt`.
 
-Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 102 swept mirrors, the worst `ratio_error_pct` was 2.04e-7 % (at tt_1v20), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26.
+Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 102 swept LVT mirrors, the worst `ratio_error_pct` was 2.04e-7 % (at tt_1v20), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26. A run of the 20 standard-threshold mirrors on their own read at most 6.75e-6 % (`mirror_psvt_w0p425_l0p155_r1x4_f3`, at tt_1v20), and the row held at all three corners.
 
 The MIM bench (`benches/mim.sp`) holds every cell of `tests/cases/mim/`. It is written by `benches/mim_deck.sh` from the schematic netlists in `build/spice/`, and must be written again after `make` when a MIM cell changes (`benches/mim_deck.sh -o benches/mim.sp`). For each array it drives `top` with 1 V at 1 MHz on a DC level of `{vdd}`, holds `bot` at ground and reads C from the current into `top` as -Im(I) / (2 pi 1 MHz). The same source drives a copy of the array's schematic subcircuit, renamed `nominal_CELL`, so the nominal comes from the same run, models and corner as the extracted netlist that signoff supplies for the cell. The bench prints `c_CELL` and `cnominal_CELL` and then `cap_error_pct`, which is 100 |C / Cnominal - 1|. signoff notes that the deck holds kit devices that are in no layout, which are these copies.
 
