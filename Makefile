@@ -3,8 +3,8 @@ SHELL := /bin/bash
 CARGO ?= cargo
 WAIRN := target/release/wairn
 
-vpath %.toml cells tests/cases/mos tests/cases/ring tests/cases/pair tests/cases/mirror tests/cases/mim
-CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml tests/cases/pair/*.toml tests/cases/mirror/*.toml tests/cases/mim/*.toml)
+vpath %.toml cells tests/cases/mos tests/cases/ring tests/cases/pair tests/cases/mirror tests/cases/mim tests/cases/ota_ref
+CELL_FILES := $(wildcard cells/*.toml tests/cases/mos/*.toml tests/cases/ring/*.toml tests/cases/pair/*.toml tests/cases/mirror/*.toml tests/cases/mim/*.toml tests/cases/ota_ref/*.toml)
 CELLS := $(basename $(notdir $(CELL_FILES)))
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice build/lef/$(cell).lef)
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
@@ -14,13 +14,13 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 BALANCE_CONFIG ?= signoff/primitives.toml
 BALANCE_JOBS ?= $(shell nproc)
 LISTED_CELLS := $(shell sed -n '/^cells *= *\[/{:a;/\]/!{N;ba;};p;}' $(BALANCE_CONFIG) | grep -o '"[^"]*"' | tr -d '"') \
-  $(shell sed -n '/^\[\[cell\]\]/,/^\[/s/^name *= *"\([^"]*\)".*/\1/p' $(BALANCE_CONFIG))
+  $(shell awk '/^\[/ { inside = /^\[\[cell\]\]/ } inside && /^name *=/ { split($$0, part, "\""); print part[2] }' $(BALANCE_CONFIG))
 LISTED_FILES := $(filter $(addprefix %/,$(addsuffix .toml,$(LISTED_CELLS))),$(CELL_FILES))
 UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CELLS))
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches signoff bench clean
+.PHONY: all check unit check-geometry balance test-benches signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -31,6 +31,15 @@ $(WAIRN): $(SOURCES)
 
 build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 	$(WAIRN) build --out build $<
+
+# The views of one sweep folder alone, such as make sweep-pair, for a planted fault
+# that breaks the blocks built from that primitive.
+sweep-%: $(WAIRN)
+	$(MAKE) $(foreach file,$(wildcard tests/cases/$*/*.toml),build/gds/$(basename $(notdir $(file))).gds)
+
+# The picture of the reference OTA in the documents, committed with its script.
+picture: build/gds/ota_ref.gds
+	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
 check: unit check-geometry balance test-benches signoff
 

@@ -2,14 +2,15 @@ use std::fmt::Write as _;
 
 use chrono::NaiveDate;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::geom::{nm_to_um_string, Rect};
+use crate::geom::{nm_to_um_string, Orientation, Rect, Transform, GRID};
 use crate::sky130::{Layer, LABEL_DATATYPE, PIN_DATATYPE};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -50,6 +51,46 @@ pub struct Capacitor {
     pub l_nm: i64,
 }
 
+/// Another cell placed whole, as a structure reference in GDS and a subcircuit
+/// call in SPICE.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Cell,
+    pub place: Transform,
+    /// The net of the placing cell on each port of the placed one, in port order.
+    pub nets: Vec<String>,
+}
+
+impl Instance {
+    /// The net of the placing cell that a net of the placed cell belongs to. A net
+    /// that is no port stays inside the instance and is named after it.
+    pub fn outer_net(&self, inner: &str) -> String {
+        match self.cell.ports.iter().position(|p| p == inner) {
+            Some(index) => self.nets[index].clone(),
+            None => format!("{}/{inner}", self.name),
+        }
+    }
+
+    /// Every shape of the placed cell, and of the cells it places, in the placing
+    /// cell's coordinates and nets.
+    pub fn shapes(&self) -> Vec<Shape> {
+        self.cell
+            .flat_shapes()
+            .into_iter()
+            .map(|shape| Shape {
+                layer: shape.layer,
+                rect: shape.rect.transform(&self.place),
+                net: shape.net.map(|net| self.outer_net(&net)),
+            })
+            .collect()
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.cell.bbox().map(|b| b.transform(&self.place))
+    }
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Cell {
     pub name: String,
@@ -58,6 +99,7 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub transistors: Vec<Transistor>,
     pub capacitors: Vec<Capacitor>,
+    pub instances: Vec<Instance>,
     /// The file the cell was read from, named in the netlist's first line.
     pub source: String,
 }
@@ -123,7 +165,8 @@ impl Cell {
             .shapes
             .iter()
             .map(|s| s.rect)
-            .chain(self.pins.iter().map(|p| p.rect));
+            .chain(self.pins.iter().map(|p| p.rect))
+            .chain(self.instances.iter().filter_map(|i| i.bbox()));
         let first = rects.next()?;
         Some(rects.fold(first, |acc, r| acc.union(&r)))
     }
@@ -137,7 +180,34 @@ impl Cell {
             for pin in &mut self.pins {
                 pin.rect = pin.rect.translate(-b.x0, -b.y0);
             }
+            for instance in &mut self.instances {
+                instance.place.offset.x -= b.x0;
+                instance.place.offset.y -= b.y0;
+            }
         }
+    }
+
+    /// The cell's own shapes and those of every instance, in this cell's coordinates.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut shapes = self.shapes.clone();
+        for instance in &self.instances {
+            shapes.extend(instance.shapes());
+        }
+        shapes
+    }
+
+    /// This cell and every cell it places, each once, the placed ones first.
+    fn hierarchy(&self) -> Vec<&Cell> {
+        let mut cells: Vec<&Cell> = Vec::new();
+        for instance in &self.instances {
+            for cell in instance.cell.hierarchy() {
+                if !cells.iter().any(|c| c.name == cell.name) {
+                    cells.push(cell);
+                }
+            }
+        }
+        cells.push(self);
+        cells
     }
 
     /// Shapes off the grid or of no area, and ports with no pin.
@@ -176,7 +246,46 @@ impl Cell {
                 found.push(format!("port {port} has no labelled pin"));
             }
         }
+        for instance in &self.instances {
+            let origin = instance.place.offset;
+            if origin.x.rem_euclid(GRID) != 0 || origin.y.rem_euclid(GRID) != 0 {
+                found.push(format!(
+                    "instance {} is placed at ({}, {}), off the grid",
+                    instance.name, origin.x, origin.y
+                ));
+            }
+            if instance.nets.len() != instance.cell.ports.len() {
+                found.push(format!(
+                    "instance {} joins {} nets to the {} ports of {}",
+                    instance.name,
+                    instance.nets.len(),
+                    instance.cell.ports.len(),
+                    instance.cell.name
+                ));
+            }
+            for problem in instance.cell.problems() {
+                found.push(format!("instance {}: {problem}", instance.name));
+            }
+        }
+        let mut placed = Vec::new();
+        self.every_cell(&mut placed);
+        for (index, cell) in placed.iter().enumerate() {
+            if placed[..index]
+                .iter()
+                .any(|c| c.name == cell.name && c != cell)
+            {
+                found.push(format!("two different cells are named {}", cell.name));
+                break;
+            }
+        }
         found
+    }
+
+    fn every_cell<'a>(&'a self, into: &mut Vec<&'a Cell>) {
+        into.push(self);
+        for instance in &self.instances {
+            instance.cell.every_cell(into);
+        }
     }
 
     pub fn to_gds(&self) -> GdsLibrary {
@@ -187,6 +296,16 @@ impl Cell {
             modified: epoch,
             accessed: epoch,
         };
+        let mut library = GdsLibrary::new(&self.name);
+        library.dates = dates.clone();
+        library.units = GdsUnits::new(1e-3, 1e-9);
+        for cell in self.hierarchy() {
+            library.structs.push(cell.gds_struct(&dates));
+        }
+        library
+    }
+
+    fn gds_struct(&self, dates: &GdsDateTimes) -> GdsStruct {
         let mut top = GdsStruct::new(&self.name);
         top.dates = dates.clone();
         let mut shapes: Vec<&Shape> = self.shapes.iter().collect();
@@ -213,17 +332,36 @@ impl Cell {
                 properties: Vec::new(),
             }));
         }
-        let mut library = GdsLibrary::new(&self.name);
-        library.dates = dates;
-        library.units = GdsUnits::new(1e-3, 1e-9);
-        library.structs.push(top);
-        library
+        for instance in &self.instances {
+            let (reflected, angle) = match instance.place.orientation {
+                Orientation::R0 => (false, 0.0),
+                Orientation::R90 => (false, 90.0),
+                Orientation::R180 => (false, 180.0),
+                Orientation::R270 => (false, 270.0),
+                Orientation::MX => (true, 0.0),
+                Orientation::MY => (true, 180.0),
+            };
+            let strans = (reflected || angle != 0.0).then(|| GdsStrans {
+                reflected,
+                angle: (angle != 0.0).then_some(angle),
+                ..Default::default()
+            });
+            let origin = instance.place.offset;
+            top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.name.clone(),
+                xy: GdsPoint::new(origin.x as i32, origin.y as i32),
+                strans,
+                ..Default::default()
+            }));
+        }
+        top
     }
 
     /// The abstract: every routing shape of a port's net as that pin's geometry,
     /// every other routing shape as an obstruction.
     pub fn to_lef(&self) -> LefLibrary {
         let bbox = self.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+        let shapes = self.flat_shapes();
         let mut cell = LefMacro::new(&self.name);
         cell.class = Some(LefMacroClass::Block { tp: None });
         cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
@@ -237,8 +375,7 @@ impl Cell {
         for port in &self.ports {
             let mut layers = Vec::new();
             for layer in Layer::ALL.iter().filter(|l| l.lef_name().is_some()) {
-                let mut rects: Vec<Rect> = self
-                    .shapes
+                let mut rects: Vec<Rect> = shapes
                     .iter()
                     .filter(|s| s.layer == *layer && s.net.as_deref() == Some(port))
                     .map(|s| s.rect)
@@ -268,8 +405,7 @@ impl Cell {
         }
 
         for layer in Layer::ALL.iter().filter(|l| l.lef_name().is_some()) {
-            let mut rects: Vec<Rect> = self
-                .shapes
+            let mut rects: Vec<Rect> = shapes
                 .iter()
                 .filter(|s| {
                     s.layer == *layer
@@ -323,6 +459,16 @@ impl Cell {
             "* {} written by wairn build from {}",
             self.name, self.source
         );
+        for (index, cell) in self.hierarchy().into_iter().enumerate() {
+            if index > 0 {
+                text.push('\n');
+            }
+            cell.write_subckt(&mut text);
+        }
+        text
+    }
+
+    fn write_subckt(&self, text: &mut String) {
         let _ = writeln!(text, ".subckt {} {}", self.name, self.ports.join(" "));
         for (index, t) in self.transistors.iter().enumerate() {
             let _ = writeln!(
@@ -350,8 +496,16 @@ impl Cell {
                 nm_to_um_string(c.l_nm)
             );
         }
+        for instance in &self.instances {
+            let _ = writeln!(
+                text,
+                "X{} {} {}",
+                instance.name,
+                instance.nets.join(" "),
+                instance.cell.name
+            );
+        }
         let _ = writeln!(text, ".ends {}", self.name);
-        text
     }
 }
 
@@ -511,6 +665,132 @@ mod tests {
         );
         let obstruction: Vec<&str> = lef.obs.iter().map(|o| o.layer_name.as_str()).collect();
         assert_eq!(obstruction, vec!["li1"]);
+    }
+
+    fn placing() -> Cell {
+        let mut top = Cell::new("top", &["p", "q"]);
+        for (name, orientation, x, nets) in [
+            ("upright", Orientation::R0, 1000, ["p", "q"]),
+            ("flipped", Orientation::MX, 5000, ["q", "inner"]),
+        ] {
+            top.instances.push(Instance {
+                name: name.to_string(),
+                cell: sample(),
+                place: Transform::new(orientation, x, 2000),
+                nets: nets.iter().map(|n| n.to_string()).collect(),
+            });
+        }
+        top.add_net(Layer::Met2, Rect::new(0, 0, 6000, 200), "q");
+        top.add_pin("p", Layer::Met1, Rect::new(1000, 2000, 1400, 2230));
+        top.add_pin("q", Layer::Met2, Rect::new(0, 0, 6000, 200));
+        top
+    }
+
+    #[test]
+    fn instances_are_references_in_gds_and_calls_in_spice() {
+        let top = placing();
+        assert!(top.problems().is_empty(), "{:?}", top.problems());
+        let library = top.to_gds();
+        let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names, vec!["sample", "top"]);
+        let references: Vec<(String, i32, bool)> = library.structs[1]
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsStructRef(r) => Some((
+                    r.name.clone(),
+                    r.xy.x,
+                    r.strans.as_ref().is_some_and(|t| t.reflected),
+                )),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(
+            references,
+            vec![
+                ("sample".to_string(), 1000, false),
+                ("sample".to_string(), 5000, true)
+            ]
+        );
+
+        // the reader flattens the references back onto the shapes placed
+        let layout = crate::check::gds::from_library(&library, "top").unwrap();
+        let mut read: Vec<Rect> = layout.on(Layer::Met1).to_vec();
+        read.sort();
+        let mut placed: Vec<Rect> = top
+            .flat_shapes()
+            .iter()
+            .filter(|s| s.layer == Layer::Met1)
+            .map(|s| s.rect)
+            .chain(
+                top.instances
+                    .iter()
+                    .flat_map(|i| i.cell.pins.iter().map(move |p| (p, i)))
+                    .filter(|(p, _)| p.layer == Layer::Met1)
+                    .map(|(p, i)| p.rect.transform(&i.place)),
+            )
+            .chain(
+                top.pins
+                    .iter()
+                    .filter(|p| p.layer == Layer::Met1)
+                    .map(|p| p.rect),
+            )
+            .collect();
+        placed.sort();
+        assert_eq!(read, placed);
+        assert!(read.contains(&Rect::new(5050, 1770, 5450, 2000)));
+
+        let text = top.to_spice();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[1], ".subckt sample a b");
+        assert_eq!(lines[4], "");
+        assert_eq!(lines[5], ".subckt top p q");
+        assert_eq!(lines[6], "Xupright p q sample");
+        assert_eq!(lines[7], "Xflipped q inner sample");
+        assert_eq!(lines[8], ".ends top");
+    }
+
+    #[test]
+    fn the_abstract_of_a_block_holds_its_instances_metal() {
+        let top = placing();
+        let path = scratch("block").join("top.lef");
+        std::fs::write(&path, top.lef_text().unwrap()).unwrap();
+        let library = LefLibrary::open(&path).unwrap();
+        let lef = &library.macros[0];
+        assert_eq!(lef.size, Some((decimal(6000), decimal(2900))));
+        let layers = |pin: usize| -> Vec<String> {
+            lef.pins[pin].ports[0]
+                .layers
+                .iter()
+                .map(|l| l.layer_name.clone())
+                .collect()
+        };
+        // p is the a of the upright instance, on met1; q is its b and the a of the
+        // flipped one, on met1 and met2
+        assert_eq!(layers(0), vec!["met1"]);
+        assert_eq!(layers(1), vec!["met1", "met2"]);
+        let obstruction: Vec<&str> = lef.obs.iter().map(|o| o.layer_name.as_str()).collect();
+        assert_eq!(obstruction, vec!["li1", "met2"]);
+    }
+
+    #[test]
+    fn misplaced_and_misnamed_instances_are_problems() {
+        let mut top = placing();
+        top.instances[0].nets.pop();
+        top.instances[1].place.offset.y += 3;
+        let mut other = sample();
+        other.shapes.pop();
+        top.instances.push(Instance {
+            name: "third".to_string(),
+            cell: other,
+            place: Transform::new(Orientation::R0, 9000, 0),
+            nets: vec!["p".to_string(), "q".to_string()],
+        });
+        let problems = top.problems();
+        assert_eq!(problems.len(), 3, "{problems:?}");
+        assert!(problems[0].contains("instance upright joins 1 nets to the 2 ports"));
+        assert!(problems[1].contains("instance flipped is placed at (5000, 2003), off the grid"));
+        assert!(problems[2].contains("two different cells are named sample"));
     }
 
     #[test]

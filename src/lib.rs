@@ -1,4 +1,5 @@
 pub mod balance;
+pub mod block;
 pub mod build;
 pub mod cell;
 pub mod check;

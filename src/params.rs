@@ -3,6 +3,8 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
+use crate::block::ota_ref::OtaRef;
+use crate::block::Assembled;
 use crate::cell::Cell;
 use crate::check::{ExpectedPair, ExpectedRing};
 use crate::geom::um_to_nm;
@@ -77,6 +79,15 @@ pub struct MimFile {
     pub dummy_ring: bool,
 }
 
+/// The reference OTA as written in a parameter file: its three primitives.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaRefFile {
+    pub pair: Option<MosFile>,
+    pub load: Option<MirrorFile>,
+    pub tail: Option<MirrorFile>,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellFile {
@@ -85,6 +96,7 @@ pub struct CellFile {
     pub pair: Option<MosFile>,
     pub mirror: Option<MirrorFile>,
     pub mim: Option<MimFile>,
+    pub ota_ref: Option<OtaRefFile>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -96,6 +108,7 @@ pub enum Primitive {
     Pair(PairArray),
     Mirror(Mirror),
     Mim(MimArray),
+    OtaRef(OtaRef),
 }
 
 /// A checked cell: its name, the file it came from and its primitive.
@@ -115,9 +128,55 @@ impl CellSpec {
             Primitive::Pair(pair) => pair.draw(&self.name),
             Primitive::Mirror(mirror) => mirror.draw(&self.name),
             Primitive::Mim(array) => array.draw(&self.name),
+            Primitive::OtaRef(ota) => self.assembled(ota).cell,
         };
         cell.source = self.file.clone();
         cell
+    }
+
+    /// A block drawn from parameters that its check accepted, which assembled then.
+    fn assembled(&self, ota: &OtaRef) -> Assembled {
+        ota.assemble(&self.name)
+            .unwrap_or_else(|e| panic!("{}: the checked block no longer assembles: {e}", self.file))
+    }
+
+    /// Gates the cell draws, dummies included.
+    pub fn gates(&self) -> usize {
+        match &self.primitive {
+            Primitive::Mos(array) | Primitive::RingedMos(array, _) => {
+                (array.fingers + 2 * array.dummies) as usize
+            }
+            Primitive::Pair(pair) => 2 * (2 * pair.fingers + 2 * pair.dummies) as usize,
+            Primitive::Mirror(mirror) => {
+                (mirror.input_fingers() + mirror.output_fingers() + 2 * mirror.dummies) as usize
+            }
+            Primitive::Ring(_) | Primitive::Mim(_) => 0,
+            Primitive::OtaRef(ota) => [
+                Primitive::Pair(ota.pair),
+                Primitive::Mirror(ota.load),
+                Primitive::Mirror(ota.tail),
+            ]
+            .into_iter()
+            .map(|primitive| {
+                CellSpec {
+                    primitive,
+                    ..self.clone()
+                }
+                .gates()
+            })
+            .sum(),
+        }
+    }
+
+    /// The rings and the pairs that the parameters place, from one assembly of a block.
+    pub fn expected(&self) -> (Vec<ExpectedRing>, Vec<ExpectedPair>) {
+        match &self.primitive {
+            Primitive::OtaRef(ota) => {
+                let assembled = self.assembled(ota);
+                (assembled.rings, assembled.pairs)
+            }
+            _ => (self.rings(), self.pairs()),
+        }
     }
 
     /// The rings the parameters place, and what each must hold.
@@ -141,10 +200,8 @@ impl CellSpec {
         match &self.primitive {
             Primitive::Mos(array) => tap_ring(array).into_iter().collect(),
             Primitive::Mirror(_) | Primitive::Mim(_) => Vec::new(),
-            Primitive::Pair(pair) => {
-                let gates = 2 * (2 * pair.fingers + 2 * pair.dummies) as usize;
-                vec![expected(&pair.ring(), "b", gates)]
-            }
+            Primitive::Pair(pair) => vec![expected(&pair.ring(), "b", self.gates())],
+            Primitive::OtaRef(ota) => self.assembled(ota).rings,
             Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
             Primitive::RingedMos(array, ring) => {
                 let gates = (array.fingers + 2 * array.dummies) as usize;
@@ -163,7 +220,9 @@ impl CellSpec {
                 b: "gb".to_string(),
                 gates_each: 2 * pair.fingers as usize,
                 dummies: 4 * pair.dummies as usize,
+                region: None,
             }],
+            Primitive::OtaRef(ota) => self.assembled(ota).pairs,
             _ => Vec::new(),
         }
     }
@@ -248,6 +307,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         parsed.pair.is_some(),
         parsed.mirror.is_some(),
         parsed.mim.is_some(),
+        parsed.ota_ref.is_some(),
     ];
     let alone = |table: &str| {
         if tables.iter().filter(|present| **present).count() > 1 {
@@ -275,6 +335,52 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         };
         pair.check().map_err(|e| rule("pair", e))?;
         return Ok(spec(Primitive::Pair(pair)));
+    }
+    if let Some(ota) = &parsed.ota_ref {
+        alone("ota_ref")?;
+        let missing = |table: &str| {
+            error(
+                &format!("ota_ref.{table}"),
+                format!("no [ota_ref.{table}] table"),
+            )
+        };
+        let (Some(pair), Some(load), Some(tail)) = (&ota.pair, &ota.load, &ota.tail) else {
+            let table = ["pair", "load", "tail"]
+                .into_iter()
+                .zip([ota.pair.is_none(), ota.load.is_none(), ota.tail.is_none()])
+                .find(|(_, absent)| *absent)
+                .map_or("pair", |(table, _)| table);
+            return Err(missing(table));
+        };
+        let pair = PairArray {
+            device: device("ota_ref.pair.device", &pair.device, &THIN)?,
+            w: length("ota_ref.pair.w", pair.w)?,
+            l: length("ota_ref.pair.l", pair.l)?,
+            fingers: count("ota_ref.pair.fingers", pair.fingers)?,
+            dummies: count("ota_ref.pair.dummies", pair.dummies)?,
+        };
+        let mirror = |table: &str, file: &MirrorFile| -> Result<Mirror, Error> {
+            let field = |key: &str| format!("ota_ref.{table}.{key}");
+            Ok(Mirror {
+                device: device(&field("device"), &file.device, &THIN)?,
+                w: length(&field("w"), file.w)?,
+                l: length(&field("l"), file.l)?,
+                input: count(&field("ratio"), file.ratio[0])?,
+                output: count(&field("ratio"), file.ratio[1])?,
+                fingers: count(&field("fingers"), file.fingers)?,
+                dummies: count(&field("dummies"), file.dummies)?,
+            })
+        };
+        let ota = OtaRef {
+            pair,
+            load: mirror("load", load)?,
+            tail: mirror("tail", tail)?,
+        };
+        ota.check().map_err(|(table, e)| match table {
+            "" => error("ota_ref", e.message),
+            table => rule(&format!("ota_ref.{table}"), e),
+        })?;
+        return Ok(spec(Primitive::OtaRef(ota)));
     }
     if let Some(mim) = &parsed.mim {
         alone("mim")?;
@@ -352,7 +458,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         (None, None) => {
             return Err(error(
                 "mos",
-                "no primitive table; expected [mos], [ring], both, [pair], [mirror] or [mim]"
+                "no primitive table; expected [mos], [ring], both, [pair], [mirror], [mim] or [ota_ref]"
                     .to_string(),
             ))
         }

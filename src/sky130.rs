@@ -160,6 +160,15 @@ pub mod rule {
     pub const NWELL_TAP_ENCLOSURE: i64 = 180;
     pub const LVTN_ENCLOSURE: i64 = 180;
 
+    // via2 and met3
+    pub const VIA2: i64 = 200;
+    pub const VIA2_SPACE: i64 = 200;
+    pub const MET2_VIA2_ENCLOSURE: i64 = 40;
+    pub const MET3_VIA2_ENCLOSURE: i64 = 65;
+    pub const MET3_WIDTH: i64 = 300;
+    pub const MET3_SPACE: i64 = 300;
+    pub const MET3_AREA: i64 = 240_000;
+
     // mim capacitor, via3 and met4
     pub const CAPM_WIDTH: i64 = 1_000;
     pub const CAPM_SPACE: i64 = 840;

@@ -289,3 +289,20 @@ fn good_mim_builds_all_three_views() {
     );
     assert!(!spice.contains("m="), "{spice}");
 }
+
+#[test]
+fn reference_ota_refusals_name_the_field() {
+    for (case, field) in [
+        ("ota_ref_garbled", "ota_ref.pair.w"),
+        ("ota_ref_no_tail", "ota_ref.tail"),
+        ("ota_ref_unknown_table", "ota_ref.lode"),
+        ("ota_ref_nokit", "ota_ref.pair.device"),
+        ("ota_ref_pmos_pair", "ota_ref.pair.device"),
+        ("ota_ref_load_ratio", "ota_ref.load.ratio"),
+        ("ota_ref_tail_short", "ota_ref.tail.l"),
+        ("ota_ref_unroutable", "ota_ref"),
+        ("ota_ref_with_mos", "ota_ref"),
+    ] {
+        refused(case, field);
+    }
+}

@@ -116,7 +116,7 @@ fn check(args: &[String]) -> ExitCode {
                 continue;
             }
         };
-        let (placed_rings, placed_pairs) = (spec.rings(), spec.pairs());
+        let (placed_rings, placed_pairs) = spec.expected();
         rings += placed_rings.len();
         pairs += placed_pairs.len();
         let report = check_cell(

@@ -308,8 +308,15 @@ impl Judge<'_> {
     /// nearest pair.
     fn tally(&self, expected: &[ExpectedPair]) -> Vec<Tally> {
         let mut tallies: Vec<Tally> = expected.iter().map(|_| Tally::default()).collect();
+        let within = |pair: &ExpectedPair, gate: &Traced| {
+            pair.region
+                .is_none_or(|region| region.union(&gate.gate.bbox) == region)
+        };
         for (tally, pair) in tallies.iter_mut().zip(expected) {
             for (g, gate) in self.traced.iter().enumerate() {
+                if !within(pair, gate) {
+                    continue;
+                }
                 match &gate.kind {
                     Kind::Device(name) if *name == pair.a => tally.a.push(g),
                     Kind::Device(name) if *name == pair.b => tally.b.push(g),
@@ -336,12 +343,23 @@ impl Judge<'_> {
             if !matches!(gate.kind, Kind::Dummy | Kind::Untraced(_)) {
                 continue;
             }
+            if !expected.iter().any(|pair| within(pair, gate)) {
+                continue;
+            }
             let nearest = extent
                 .iter()
                 .enumerate()
+                .filter(|(p, _)| within(&expected[*p], gate))
                 .filter_map(|(p, e)| e.map(|e| (gap(&e, &gate.gate.bbox), p)))
                 .min()
-                .map_or(0, |(_, p)| p);
+                .map_or_else(
+                    || {
+                        (0..expected.len())
+                            .find(|&p| within(&expected[p], gate))
+                            .unwrap_or(0)
+                    },
+                    |(_, p)| p,
+                );
             if gate.kind == Kind::Dummy {
                 tallies[nearest].dummies.push(g);
             } else {
@@ -796,6 +814,7 @@ mod tests {
             b: pair.b.to_string(),
             gates_each: all.matches('A').count(),
             dummies: all.matches(['D', 'U', 'G']).count(),
+            region: None,
         }
     }
 
@@ -1123,6 +1142,30 @@ mod tests {
             .passed
             .iter()
             .any(|l| l.starts_with("pair_test: pairs: centroid: the worst offset is 0.0 nm")));
+    }
+
+    #[test]
+    fn a_region_leaves_out_the_gates_beyond_it() {
+        // the second pair's gates reach labels that the expected pair does not name
+        let cell = two_pairs(0, 0);
+        let one = expected(&drawn(["DABD", "DBAD"]));
+        let report = run_cell(&cell, "region_none", std::slice::from_ref(&one));
+        assert_fails(&report, "traced", "");
+
+        let left = ExpectedPair {
+            region: Some(Rect::new(-5_000, -10_000, 10_000, 10_000)),
+            ..one.clone()
+        };
+        let report = run_cell(&cell, "region_left", std::slice::from_ref(&left));
+        assert!(report.failed.is_empty(), "{report:#?}");
+
+        // a region through the middle of the pair keeps only the gates wholly inside
+        let half = ExpectedPair {
+            region: Some(Rect::new(-5_000, -10_000, 1_800, 10_000)),
+            ..one.clone()
+        };
+        let report = run_cell(&cell, "region_half", std::slice::from_ref(&half));
+        assert_fails(&report, "count", "where the parameters place");
     }
 
     #[test]

@@ -35,6 +35,9 @@ pub struct ExpectedPair {
     pub gates_each: usize,
     /// Dummy gates, over both rows.
     pub dummies: usize,
+    /// Where a block places the pair. Only the gates lying wholly inside are judged,
+    /// so that the block's other transistors are left out. None judges every gate.
+    pub region: Option<Rect>,
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Eq)]

@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the geometry checker and the drain-balance measurement.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker and the drain-balance measurement.
 
 ## Setting up and running
 
@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror and a `[mim]` table for a MIM array. A `[pair]`, `[mirror]` or `[mim]` table stands alone in its file. `cells/` is for block cells, and holds none yet. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror, a `[mim]` table for a MIM array and an `[ota_ref]` table for the reference OTA. A `[pair]`, `[mirror]`, `[mim]` or `[ota_ref]` table stands alone in its file. `cells/` holds the block cells, which is `cells/ota_ref.toml` so far. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
 
 ```
 [mos]
@@ -104,7 +104,7 @@ dummies = 1
 | `fingers` | fingers in one unit | 1 to 8 |
 | `dummies` | dummy fingers at each end of the row | 0 to 4 |
 
-The MIM sweep is in `tests/cases/mim/`, written by `tests/cases/mim/sweep.sh`. It holds units of 5 x 5 um and 10 x 10 um in arrays of 1 x 1, 1 x 2, 2 x 2 and 2 x 4, a 4 x 4 array of 10 x 10 um units in a dummy ring, and the ends of the ranges. These are the narrowest square unit of a single-unit array (4.215 um), the narrowest unit at the longest side (3.35 x 30 um), the shortest side at the widest unit (30 x 2 um), the largest unit (30 x 30 um), the narrowest square unit of a single unit in a dummy ring (7.455 um) and the most units (16 x 16 units of 4.115 um in a dummy ring).
+The MIM sweep is in `tests/cases/mim/`, written by `tests/cases/mim/sweep.sh`. It holds units of 5 x 5 um and 10 x 10 um in arrays of 1 x 1, 1 x 2, 2 x 2 and 2 x 4, a 4 x 4 array of 10 x 10 um units in a dummy ring, and the ends of the ranges. These are the narrowest square unit of a single-unit array (4.23 um), the narrowest unit at the longest side (3.365 x 30 um), the shortest side at the widest unit (30 x 2 um), the largest unit (30 x 30 um), the narrowest square unit of a single unit in a dummy ring (7.475 um) and the most units (16 x 16 units of 4.135 um in a dummy ring).
 
 ```
 [mim]
@@ -120,6 +120,33 @@ dummy_ring = true
 | `w`, `l` | sides of one unit along x and y, um | 2 to 30, on the 5 nm grid, and within the coupling budget of the array |
 | `rows`, `columns` | active units | 1 to 16 each |
 | `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
+
+The reference OTA's file has one sub-table for each of its primitives, each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS, the load PMOS and 1:1, and the block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. Its sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
+
+```
+[ota_ref.pair]
+device = "sky130_fd_pr__nfet_01v8"
+w = 5.0
+l = 1.0
+fingers = 1
+dummies = 1
+
+[ota_ref.load]
+device = "sky130_fd_pr__pfet_01v8"
+w = 4.0
+l = 1.0
+ratio = [1, 1]
+fingers = 2
+dummies = 1
+
+[ota_ref.tail]
+device = "sky130_fd_pr__nfet_01v8"
+w = 4.0
+l = 1.0
+ratio = [1, 1]
+fingers = 2
+dummies = 1
+```
 
 A file that fails to parse, or a field outside its range, stops `wairn build` with a message giving the file and the field (for example `tests/cases/bad/narrow.toml: mos.w: 0.415 um is narrower than 0.42 um, the smallest finger with a model`), and the cell's views are removed from `build/`.
 
@@ -244,6 +271,8 @@ The `centroid` line gives both centroids and their offsets in nm. A cell that pl
 
 Shapes on one layer join where they overlap or share an edge, not where they meet at a corner. `make check-geometry` runs the checker on every cell file.
 
+In a block the checker reads the flattened layout. It judges the rings the block draws around its rows, and each instance's own rings and pairs, with their ties and labels read through the block's nets (`vss` for the pair's `b`, `inp` and `inn` for its `ga` and `gb` in `ota_ref`). A pair is judged on the gates lying wholly inside its instance.
+
 ## The drain balance
 
 `wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...` compares the capacitance of the two drains of each common-centroid pair and ratioed mirror on its extracted netlist. A folder argument stands for every cell file in it, and any other primitive is skipped with a `skip` line. For each cell the tool reads `build/extracted/NAME.spice`, which `signoff extract signoff/primitives.toml NAME` writes, and writes a deck into `build/balance/NAME/`, where ngspice runs in batch mode with one thread. The deck holds one instance of the cell for each node that is read. Every port is held by a voltage source, and only the node being read carries an ac source of 1 V. The capacitance of the node is Im(I) / (2 pi f V) of that source at 1 MHz, so it includes the dummies, the junctions and the extracted wiring.
@@ -316,7 +345,7 @@ The kit's narrow standard-threshold PMOS has a nearly flat gm/Id from 1 nA to 60
 
 `benches/mirror_hand.sh LOG CELL_FILE...` recomputes each mirror's figure with awk from the printed currents and the ratio in the cell file, and fails unless the two agree within the rounding of the printed numbers. The test runs it on the stand-ins, and on the schematic of `mirror_nlvt_w0p42_r1x4_f3` at tt_1v20 on the kit's models, where the printed 1.188827e-10 % and the recomputed 1.19027e-10 % agree within that rounding. The test also fails on a missing ngspice, a failed or erroring simulation, a missing or garbled figure, a garbled cell file and a committed deck that the generator would not write. It reads the current that the deck drives for standard-threshold mirrors of both polarities on both sides of 1.45 um, and fails unless the generator refuses the native device and the made-up `sky130_fd_pr__nfet_01v8_svt`.
 
-Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 102 swept LVT mirrors, the worst `ratio_error_pct` was 2.04e-7 % (at tt_1v20), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26. A run of the 20 standard-threshold mirrors on their own read at most 6.75e-6 % (`mirror_psvt_w0p425_l0p155_r1x4_f3`, at tt_1v20), and the row held at all three corners.
+Identical fingers at equal drain voltages carry exactly the ratio at DC, so the bench checks the drawn unit counts and wiring. A C-only extraction adds no resistance, and the source wiring would be seen only with `parasitics = "rc"`. In `signoff run signoff/primitives.toml` on the extracted netlists of the 122 swept mirrors, run for the change that added the reference OTA, the worst `ratio_error_pct` was 6.74e-6 % (`mirror_psvt_w0p425_l0p155_r1x4_f3`, at ss_1v14), and the `mirror_ratio` row held at tt_1v20, ss_1v14 and ff_1v26.
 
 The MIM bench (`benches/mim.sp`) holds every cell of `tests/cases/mim/`. It is written by `benches/mim_deck.sh` from the schematic netlists in `build/spice/`, and must be written again after `make` when a MIM cell changes (`benches/mim_deck.sh -o benches/mim.sp`). For each array it drives `top` with 1 V at 1 MHz on a DC level of `{vdd}`, holds `bot` at ground and reads C from the current into `top` as -Im(I) / (2 pi 1 MHz). The same source drives a copy of the array's schematic subcircuit, renamed `nominal_CELL`, so the nominal comes from the same run, models and corner as the extracted netlist that signoff supplies for the cell. The bench prints `c_CELL` and `cnominal_CELL` and then `cap_error_pct`, which is 100 |C / Cnominal - 1|. signoff notes that the deck holds kit devices that are in no layout, which are these copies.
 
