@@ -955,33 +955,7 @@ mod tests {
     use std::collections::BTreeSet;
 
     use super::*;
-    use crate::block::ota_ref::OtaRef;
-    use crate::prim::mirror::Mirror;
-    use crate::prim::pair::PairArray;
-    use crate::sky130::Device;
-
-    fn reference() -> OtaRef {
-        let mirror = |device| Mirror {
-            device,
-            w: 4_000,
-            l: 1_000,
-            input: 1,
-            output: 1,
-            fingers: 2,
-            dummies: 1,
-        };
-        OtaRef {
-            pair: PairArray {
-                device: Device::Nfet01v8,
-                w: 5_000,
-                l: 1_000,
-                fingers: 1,
-                dummies: 1,
-            },
-            load: mirror(Device::Pfet01v8),
-            tail: mirror(Device::Nfet01v8),
-        }
-    }
+    use crate::block::ota_ref::reference;
 
     fn pins(list: &[(&str, &str)]) -> BTreeSet<(String, String)> {
         list.iter()

@@ -172,33 +172,36 @@ impl OtaRef {
     }
 }
 
+/// The sizes of `cells/ota_ref.toml`, for the tests.
+#[cfg(test)]
+pub(crate) fn reference() -> OtaRef {
+    use crate::sky130::Device;
+    let mirror = |device| Mirror {
+        device,
+        w: 4_000,
+        l: 1_000,
+        input: 1,
+        output: 1,
+        fingers: 2,
+        dummies: 1,
+    };
+    OtaRef {
+        pair: PairArray {
+            device: Device::Nfet01v8,
+            w: 5_000,
+            l: 1_000,
+            fingers: 1,
+            dummies: 1,
+        },
+        load: mirror(Device::Pfet01v8),
+        tail: mirror(Device::Nfet01v8),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::sky130::Device;
-
-    fn reference() -> OtaRef {
-        let mirror = |device| Mirror {
-            device,
-            w: 4_000,
-            l: 1_000,
-            input: 1,
-            output: 1,
-            fingers: 2,
-            dummies: 1,
-        };
-        OtaRef {
-            pair: PairArray {
-                device: Device::Nfet01v8,
-                w: 5_000,
-                l: 1_000,
-                fingers: 1,
-                dummies: 1,
-            },
-            load: mirror(Device::Pfet01v8),
-            tail: mirror(Device::Nfet01v8),
-        }
-    }
 
     #[test]
     fn the_reference_assembles_with_its_subcircuits_first() {
