@@ -324,57 +324,56 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         primitive,
     };
 
+    let pair_of = |table: &str, file: &MosFile| -> Result<PairArray, Error> {
+        let field = |key: &str| format!("{table}.{key}");
+        Ok(PairArray {
+            device: device(&field("device"), &file.device, &THIN)?,
+            w: length(&field("w"), file.w)?,
+            l: length(&field("l"), file.l)?,
+            fingers: count(&field("fingers"), file.fingers)?,
+            dummies: count(&field("dummies"), file.dummies)?,
+        })
+    };
+    let mirror_of = |table: &str, file: &MirrorFile| -> Result<Mirror, Error> {
+        let field = |key: &str| format!("{table}.{key}");
+        Ok(Mirror {
+            device: device(&field("device"), &file.device, &THIN)?,
+            w: length(&field("w"), file.w)?,
+            l: length(&field("l"), file.l)?,
+            input: count(&field("ratio"), file.ratio[0])?,
+            output: count(&field("ratio"), file.ratio[1])?,
+            fingers: count(&field("fingers"), file.fingers)?,
+            dummies: count(&field("dummies"), file.dummies)?,
+        })
+    };
+
     if let Some(pair) = &parsed.pair {
         alone("pair")?;
-        let pair = PairArray {
-            device: device("pair.device", &pair.device, &THIN)?,
-            w: length("pair.w", pair.w)?,
-            l: length("pair.l", pair.l)?,
-            fingers: count("pair.fingers", pair.fingers)?,
-            dummies: count("pair.dummies", pair.dummies)?,
-        };
+        let pair = pair_of("pair", pair)?;
         pair.check().map_err(|e| rule("pair", e))?;
         return Ok(spec(Primitive::Pair(pair)));
     }
     if let Some(ota) = &parsed.ota_ref {
         alone("ota_ref")?;
-        let missing = |table: &str| {
+        let table = |name: &str| {
             error(
-                &format!("ota_ref.{table}"),
-                format!("no [ota_ref.{table}] table"),
+                &format!("ota_ref.{name}"),
+                format!("no [ota_ref.{name}] table"),
             )
         };
-        let (Some(pair), Some(load), Some(tail)) = (&ota.pair, &ota.load, &ota.tail) else {
-            let table = ["pair", "load", "tail"]
-                .into_iter()
-                .zip([ota.pair.is_none(), ota.load.is_none(), ota.tail.is_none()])
-                .find(|(_, absent)| *absent)
-                .map_or("pair", |(table, _)| table);
-            return Err(missing(table));
-        };
-        let pair = PairArray {
-            device: device("ota_ref.pair.device", &pair.device, &THIN)?,
-            w: length("ota_ref.pair.w", pair.w)?,
-            l: length("ota_ref.pair.l", pair.l)?,
-            fingers: count("ota_ref.pair.fingers", pair.fingers)?,
-            dummies: count("ota_ref.pair.dummies", pair.dummies)?,
-        };
-        let mirror = |table: &str, file: &MirrorFile| -> Result<Mirror, Error> {
-            let field = |key: &str| format!("ota_ref.{table}.{key}");
-            Ok(Mirror {
-                device: device(&field("device"), &file.device, &THIN)?,
-                w: length(&field("w"), file.w)?,
-                l: length(&field("l"), file.l)?,
-                input: count(&field("ratio"), file.ratio[0])?,
-                output: count(&field("ratio"), file.ratio[1])?,
-                fingers: count(&field("fingers"), file.fingers)?,
-                dummies: count(&field("dummies"), file.dummies)?,
-            })
-        };
         let ota = OtaRef {
-            pair,
-            load: mirror("load", load)?,
-            tail: mirror("tail", tail)?,
+            pair: pair_of(
+                "ota_ref.pair",
+                ota.pair.as_ref().ok_or_else(|| table("pair"))?,
+            )?,
+            load: mirror_of(
+                "ota_ref.load",
+                ota.load.as_ref().ok_or_else(|| table("load"))?,
+            )?,
+            tail: mirror_of(
+                "ota_ref.tail",
+                ota.tail.as_ref().ok_or_else(|| table("tail"))?,
+            )?,
         };
         ota.check().map_err(|(table, e)| match table {
             "" => error("ota_ref", e.message),
@@ -396,15 +395,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
     }
     if let Some(mirror) = &parsed.mirror {
         alone("mirror")?;
-        let mirror = Mirror {
-            device: device("mirror.device", &mirror.device, &THIN)?,
-            w: length("mirror.w", mirror.w)?,
-            l: length("mirror.l", mirror.l)?,
-            input: count("mirror.ratio", mirror.ratio[0])?,
-            output: count("mirror.ratio", mirror.ratio[1])?,
-            fingers: count("mirror.fingers", mirror.fingers)?,
-            dummies: count("mirror.dummies", mirror.dummies)?,
-        };
+        let mirror = mirror_of("mirror", mirror)?;
         mirror.check().map_err(|e| rule("mirror", e))?;
         return Ok(spec(Primitive::Mirror(mirror)));
     }
