@@ -343,23 +343,17 @@ impl Judge<'_> {
             if !matches!(gate.kind, Kind::Dummy | Kind::Untraced(_)) {
                 continue;
             }
-            if !expected.iter().any(|pair| within(pair, gate)) {
+            let holders: Vec<usize> = (0..expected.len())
+                .filter(|&p| within(&expected[p], gate))
+                .collect();
+            let Some(&first) = holders.first() else {
                 continue;
-            }
-            let nearest = extent
+            };
+            let nearest = holders
                 .iter()
-                .enumerate()
-                .filter(|(p, _)| within(&expected[*p], gate))
-                .filter_map(|(p, e)| e.map(|e| (gap(&e, &gate.gate.bbox), p)))
+                .filter_map(|&p| extent[p].map(|e| (gap(&e, &gate.gate.bbox), p)))
                 .min()
-                .map_or_else(
-                    || {
-                        (0..expected.len())
-                            .find(|&p| within(&expected[p], gate))
-                            .unwrap_or(0)
-                    },
-                    |(_, p)| p,
-                );
+                .map_or(first, |(_, p)| p);
             if gate.kind == Kind::Dummy {
                 tallies[nearest].dummies.push(g);
             } else {
