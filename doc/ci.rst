@@ -53,6 +53,12 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, 250 cells
      - 224 s
      - 696 s
+   * - ``signoff run signoff/primitives.toml`` with 316 cells (the 250 above, 60 standard-threshold primitives and 6 sizes of ``ota_ref`` with wire resistance) and the ``ota_ref_ring_edge_deleted`` fault, inside ``.ci/run``
+     - 503 s
+     - 742 s
+   * - the whole of ``.ci/run``, cargo build from source included, 316 cells
+     - 528 s
+     - 1189 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
@@ -61,3 +67,6 @@ The pairs, the mirrors and their benches took the whole of ``.ci/run`` from 42 s
 The 25 cells of the range ends and the wide taps took the whole of ``.ci/run`` from 130 s to 193 s on 8 cores and from 528 s to 552 s on 2 cores. Most of the rise is DRC, which took 166 s of the sign-off run on 8 cores and 229 s on 2 cores, because Magic checks all the cells of a run in one flat layout on one thread. The largest LVT arrays that the parameter check accepts (W and L of 100 um, 64 fingers and 4 dummies, about 0.75 mm2 each) are not in the sweep. Both passed DRC and LVS in a sign-off run of their own outside CI, whose DRC took 2394 s.
 
 The 15 MIM arrays and their bench took the whole of ``.ci/run`` from 193 s to 224 s on 8 cores and from 552 s to 696 s on 2 cores. DRC took 196 s of the sign-off run on 8 cores and 300 s on 2 cores. In a sign-off run outside CI on 8 cores, DRC took 158 s, and the spec check, which runs the mim and mirror benches at three corners, took 26 s. ``benches/test_mim.sh`` runs ngspice on the stand-ins and once on the schematics of all 15 arrays.
+
+The 60 standard-threshold primitives and the 6 blocks took the whole of ``.ci/run`` from 224 s to 528 s on 8 cores and from 696 s to 1189 s on 2 cores. Most of the rise is DRC, which took 466 s of the sign-off run on 8 cores and 626 s on 2 cores, against 196 s and 300 s before. Magic checks all the cells of a run as one flat layout on one thread, and the new cells include the largest block (``ota_ref_w10p00_l4p00``, 6052 um2) and standard-threshold arrays of 100 um fingers and of 64 fingers. In a sign-off run outside CI on 8 cores, DRC took 366 s and 395 s. ``make balance`` now measures 172 pairs and mirrors.
+
