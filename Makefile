@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-benches reference reference-doc signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-benches signoff
+check: unit check-geometry balance test-benches reference signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -65,6 +65,18 @@ endif
 test-benches: $(WAIRN) all
 	WAIRN=$(WAIRN) benches/test_mirror.sh
 	WAIRN=$(WAIRN) benches/test_mim.sh
+
+# OTA-A and the lesson's variants B and C beside the published figures. A failed
+# run fails, and the figures gate nothing.
+REFERENCE_FILES := cells/ota_ref.toml tests/cases/ota_ref/ota_ref_p20x2_l8x1.toml tests/cases/ota_ref/ota_ref_p20x2_l8x2.toml
+
+reference: $(WAIRN) build/gds/ota_ref.gds
+	signoff extract signoff/primitives.toml ota_ref
+	$(WAIRN) reference $(REFERENCE_FILES)
+
+reference-doc: $(WAIRN) build/gds/ota_ref.gds
+	signoff extract signoff/primitives.toml ota_ref
+	$(WAIRN) reference --doc doc/reference.md $(REFERENCE_FILES)
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

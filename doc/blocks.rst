@@ -86,7 +86,7 @@ The load sits at the top, turned upside down so that its gate bar faces the chan
      - met3
      - gate and drain of the bias diode, labelled at the bottom edge
 
-The block measures 10.7 by 34.15 um. Because it ships in release 0.1, it is a cell of ``signoff/primitives.toml`` with ``parasitics = "rc"``, held to DRC, LVS, extraction with wire resistance and LEF like every swept primitive, and ``make check-geometry`` runs both geometry rules on it. ``wairn reference``, which is not built yet, is to simulate both the generated netlist and the extracted netlist at 1.8 V and print the figures of each beside the published ones.
+The block measures 10.7 by 34.15 um. Because it ships in release 0.1, it is a cell of ``signoff/primitives.toml`` with ``parasitics = "rc"``, held to DRC, LVS, extraction with wire resistance and LEF like every swept primitive, and ``make check-geometry`` runs both geometry rules on it. ``wairn reference`` simulates the generated netlist and the extracted netlist on the lesson's bench at 1.8 V and prints their figures beside the published ones and the lesson's own deck. Its table, written by that command, is ``doc/reference.md``.
 
 The block's parameter check checks each primitive, refuses a PMOS pair or tail, an NMOS load and a load other than 1:1, and then assembles the block once, so a plan that cannot be routed is refused before anything is written. The load's input and output drains must lie at mirror images of each other. At the reference sizes a load of 1, 2, 3, 5, 6 or 7 fingers a unit assembles and one of 4 or 8 does not (the unit test ``load_finger_counts_that_assemble``). The smallest primitives do not assemble either, because their pins leave no room for the via stacks of every net. The sweep in ``tests/cases/ota_ref/``, written by ``tests/cases/ota_ref/sweep.sh``, holds sizes that assemble beside the reference, and each is a cell of ``signoff/primitives.toml`` like it. The areas and the wiring capacitance (the ``area_um2`` and ``wiring_fF`` figures) below come from ``signoff run signoff/primitives.toml`` for the change that added the block, in which every cell passed DRC, LVS, extraction and LEF.
 

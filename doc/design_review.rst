@@ -70,8 +70,8 @@ This table follows each finding of the design review of the wairn plan, the case
    * - S1
      - The reference OTA of release 0.1 is drawn by ``make`` but held by no sign-off configuration, and ``wairn reference`` simulates only the generated netlist. A layout that shorts node x to out, or leaves the PMOS well tie open, would ship with every run passing.
      - high, release 0.1
-     - ``ota_ref`` is a cell of ``signoff/primitives.toml``, held to DRC, LVS, extraction with wire resistance and LEF, with five more sizes of the block beside it. ``wairn check`` judges its two rings, the pair's own ring and the pair's centroids through the block's nets. ``wairn reference`` will also simulate its extracted netlist at 1.8 V and print those figures beside the schematic's.
-     - The layout: ``signoff run signoff/primitives.toml`` with ``ota_ref`` and its sweep in it, ``make check-geometry`` and the planted fault ``ota_ref_ring_edge_deleted``, and the assembly's unit tests in ``src/block/mod.rs`` (``every_port_reaches_the_pins_of_its_own_net`` and ``a_short_or_an_open_fails`` among them). The extracted column is the ``ota_ref`` row of ``signoff/pending`` until ``wairn reference`` is built.
+     - ``ota_ref`` is a cell of ``signoff/primitives.toml``, held to DRC, LVS, extraction with wire resistance and LEF, with five more sizes of the block beside it. ``wairn check`` judges its two rings, the pair's own ring and the pair's centroids through the block's nets. ``wairn reference`` also simulates its extracted netlist at 1.8 V and prints those figures beside the generated netlist's.
+     - The layout: ``signoff run signoff/primitives.toml`` with ``ota_ref`` and its sweep in it, ``make check-geometry`` and the planted fault ``ota_ref_ring_edge_deleted``, and the assembly's unit tests in ``src/block/mod.rs`` (``every_port_reaches_the_pins_of_its_own_net`` and ``a_short_or_an_open_fails`` among them). The extracted column: ``make reference``, which ``make check`` runs, and its table in ``doc/reference.md``.
    * - S2
      - The quiescent-current row is a bare maximum of 30% on an undefined deviation. A signed figure, or the whole supply current, can pass while the output transistors' current falls by a factor of three.
      - medium, release 0.3

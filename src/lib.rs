@@ -6,5 +6,6 @@ pub mod check;
 pub mod geom;
 pub mod params;
 pub mod prim;
+pub mod reference;
 pub mod sky130;
 pub mod spice;

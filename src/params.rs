@@ -464,7 +464,7 @@ fn valid_name(name: &str) -> bool {
 }
 
 /// The key written on the line holding a byte offset, or the line itself.
-fn field_at(text: &str, offset: usize) -> String {
+pub(crate) fn field_at(text: &str, offset: usize) -> String {
     let offset = offset.min(text.len());
     let start = text[..offset].rfind('\n').map(|i| i + 1).unwrap_or(0);
     let end = text[offset..]

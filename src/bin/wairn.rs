@@ -5,6 +5,7 @@ use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
 use wairn::params::{read_cell, Primitive};
+use wairn::reference;
 
 const USAGE: &str = "usage:
   wairn build [--out DIR] FILE...   write build/gds, build/spice and build/lef for each cell file
@@ -13,6 +14,10 @@ const USAGE: &str = "usage:
   wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...
                                     compare the two drains of each pair and mirror on its
                                     extracted netlist (build/extracted/NAME.spice)
+  wairn reference [--published FILE] [--extracted DIR] [--out DIR] [--doc FILE] [--jobs N] FILE...
+                                    simulate OTA-A from the lesson's deck, from the netlists of the
+                                    given reference OTA cells and from the first one's extracted
+                                    netlist, and print the figures beside the published ones
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -22,6 +27,7 @@ fn main() -> ExitCode {
         Some("build") => build(&args[1..]),
         Some("check") => check(&args[1..]),
         Some("balance") => balance(&args[1..]),
+        Some("reference") => reference(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -194,6 +200,78 @@ fn balance(args: &[String]) -> ExitCode {
         ExitCode::FAILURE
     } else {
         ExitCode::SUCCESS
+    }
+}
+
+fn reference(args: &[String]) -> ExitCode {
+    let mut options = reference::Options {
+        published: PathBuf::from("tests/fixtures/ota_a_published.toml"),
+        extracted: PathBuf::from("build/extracted"),
+        out: PathBuf::from("build/reference"),
+        jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+    };
+    let mut doc = None;
+    let mut files = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let option = match arg.as_str() {
+            "--published" | "--extracted" | "--out" | "--doc" | "--jobs" => arg.as_str(),
+            _ => {
+                files.push(PathBuf::from(arg));
+                continue;
+            }
+        };
+        let Some(value) = rest.next() else {
+            eprintln!("wairn reference: {option} needs a value");
+            return ExitCode::from(2);
+        };
+        match option {
+            "--published" => options.published = PathBuf::from(value),
+            "--extracted" => options.extracted = PathBuf::from(value),
+            "--out" => options.out = PathBuf::from(value),
+            "--doc" => doc = Some(PathBuf::from(value)),
+            _ => match value.parse::<usize>() {
+                Ok(jobs) if jobs > 0 => options.jobs = jobs,
+                _ => {
+                    eprintln!("wairn reference: --jobs needs a count of 1 or more, not `{value}`");
+                    return ExitCode::from(2);
+                }
+            },
+        }
+    }
+    if files.is_empty() {
+        eprintln!("wairn reference: no cell files given");
+        return ExitCode::from(2);
+    }
+
+    // the job count changes no figure, so the document does not name it
+    let mut command = vec!["wairn reference"];
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        if word == "--jobs" {
+            words.next();
+        } else {
+            command.push(word);
+        }
+    }
+    let command = command.join(" ");
+    match reference::run(&files, &options, &command) {
+        Ok(text) => {
+            print!("{text}");
+            if let Some(doc) = doc {
+                if let Err(e) = std::fs::write(&doc, &text) {
+                    eprintln!("wairn reference: {}: {e}", doc.display());
+                    return ExitCode::FAILURE;
+                }
+            }
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            for line in e.lines() {
+                eprintln!("wairn reference: {line}");
+            }
+            ExitCode::FAILURE
+        }
     }
 }
 

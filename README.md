@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker and the drain-balance measurement.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures.
 
 ## Setting up and running
 
@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,7 +22,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance` and `make test-benches` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference` and `make test-benches` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
@@ -306,6 +306,29 @@ primitives-balance:pair_nlvt_w0p42_f3   2.40% more on da than on db
 A mirror's line gives `in` and `out`, and then the dummy load on each. A cell cannot be measured when its netlist is missing or unreadable, lacks the cell's subcircuit, its `.ends` or either drain port, when ngspice is missing or reports an error, and when a value it prints is not a number or not a positive capacitance. A missing or unreadable pending file also fails. The last line counts the cells and the failures. `--jobs` sets how many ngspice runs go at once, by default one for each core.
 
 `make balance` runs `signoff extract` on every pair and mirror cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair or mirror, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
+
+## The reference comparison
+
+`wairn reference [--published FILE] [--extracted DIR] [--out DIR] [--doc FILE] [--jobs N] FILE...` simulates OTA-A of the lesson on input-referred noise and prints its figures beside the lesson's published ngspice 42 figures. They are compared and gate nothing. The cell files must be reference OTAs on `nfet_01v8` and `pfet_01v8` whose sizes, summed over the fingers of each side, are those of the lesson's sizings A, B and C, each given once. The published figures are read from `tests/fixtures/ota_a_published.toml`, which `tests/fixtures/ota_a_published.py` writes from the lesson's text. CI does not run that script.
+
+The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inputs sit at 0.9 V, 1 pF loads `out`, and the loop is closed for DC from `out` to `inn` through 1 TOhm with 1 F from `inn` to ground. ngspice runs `noise v(out) VIP dec 10 10 10meg 1` on the kit's tt models, and each run has one thread and its own folder under `build/reference/` (or `--out`).
+
+| column | netlist | sizings |
+|---|---|---|
+| lesson deck | single devices as the lesson draws them, written from the fixture's sizes | A, B and C |
+| wairn netlist | what `wairn build` writes for each cell file | A, B and C |
+| extracted | `build/extracted/NAME.spice` of the cell with the sizes of A, which `signoff extract signoff/primitives.toml NAME` writes | A |
+
+| figure | how it is read |
+|---|---|
+| gain at 1 kHz | onoise over inoise |
+| input noise at 1 kHz, 1 MHz and 10 MHz | inoise |
+| input noise from 10 Hz to 100 kHz | the output noise power integrated as a power law over each interval and divided by the squared gain at the interval's upper end |
+| split at 1 kHz and 10 MHz | pair flicker and thermal, load flicker and thermal, tail and bias, and other sources, each the root of its summed powers divided by the gain |
+
+The rows of the split are found by connectivity in the flattened netlist. NMOS with a gate on `inp` or `inn` form the pair, PMOS on `vdd` the load, and NMOS with a gate on `nb` the tail and the bias diode. A device whose drain, gate and source are one net is a dummy. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device. The row of other sources holds their remaining sources, the dummies, the wiring resistors and the bench's 1 TOhm resistor.
+
+All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree.
 
 ## Benches
 
