@@ -1150,8 +1150,16 @@ pub fn fingering(flat: &Flat) -> Result<String, String> {
     Ok(format!("{}, {} and {}", parts[0], parts[1], parts[2]))
 }
 
+fn generated_fingering(jobs: &[Job]) -> Result<String, String> {
+    let job = jobs
+        .iter()
+        .find(|job| job.variant == 'a' && job.column == Column::Generated)
+        .ok_or("no generated netlist of A")?;
+    fingering(&job.flat)
+}
+
 /// The sentences of the document that read the figures of A.
-pub fn findings(jobs: &[Job], results: &Results) -> Result<String, String> {
+pub fn findings(fingering: &str, results: &Results) -> Result<String, String> {
     let get = |column| {
         results
             .get(&('a', column))
@@ -1162,10 +1170,6 @@ pub fn findings(jobs: &[Job], results: &Results) -> Result<String, String> {
         get(Column::Generated)?,
         get(Column::Extracted)?,
     );
-    let generated_job = jobs
-        .iter()
-        .find(|job| job.variant == 'a' && job.column == Column::Generated)
-        .ok_or("no generated netlist of A")?;
     let percent = |a: f64, b: f64| 100.0 * (a / b - 1.0);
     let gain = percent(extracted.gain_1k, generated.gain_1k);
     let noise = percent(extracted.noise[0], generated.noise[0]);
@@ -1174,7 +1178,7 @@ pub fn findings(jobs: &[Job], results: &Results) -> Result<String, String> {
     } else {
         "at least one of them more than 5% away"
     };
-    let mut fingering = fingering(&generated_job.flat)?;
+    let mut fingering = fingering.to_string();
     if let Some(first) = fingering.get_mut(..1) {
         first.make_ascii_uppercase();
     }
@@ -1228,7 +1232,7 @@ pub fn run(files: &[PathBuf], options: &Options, command: &str) -> Result<String
          {}\n{}{}",
         jobs.len(),
         INTRODUCTION.replace("OUT", &format!("{}/", options.out.display())),
-        findings(&jobs, &results)?,
+        findings(&generated_fingering(&jobs)?, &results)?,
         table(&published, &results)
     );
     fs::write(&path, &text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -1646,6 +1650,44 @@ C0 out 0 1f
         let mut odd = ports.clone();
         odd.push("vbias".to_string());
         assert!(bench(Path::new("models.lib"), "ota", &odd).is_err());
+    }
+
+    fn column(gain: f64, noise: f64) -> Figures {
+        let split = Split { rows: [noise; 7] };
+        Figures {
+            gain_1k: gain,
+            noise: [noise; 3],
+            band: noise,
+            split_1k: split,
+            split_10meg: split,
+        }
+    }
+
+    #[test]
+    fn extracted_figures_are_judged_against_five_percent_either_way() {
+        let judged = |gain: f64, noise: f64| {
+            let mut results = Results::new();
+            results.insert(('a', Column::Lesson), column(136.7, 412.6e-9));
+            results.insert(('a', Column::Generated), column(100.0, 400e-9));
+            results.insert(('a', Column::Extracted), column(gain, noise));
+            findings("each 10/1 input device is one device", &results).unwrap()
+        };
+        assert!(judged(104.99, 400e-9).contains("both within 5%"));
+        assert!(judged(95.01, 400e-9 * 1.0499).contains("both within 5%"));
+        for (gain, noise) in [
+            (105.01, 400e-9),
+            (100.0, 400e-9 * 1.0501),
+            (94.99, 400e-9),
+            (100.0, 400e-9 * 0.9499),
+        ] {
+            assert!(
+                judged(gain, noise).contains("more than 5% away"),
+                "{gain} {noise}"
+            );
+        }
+        let mut results = Results::new();
+        results.insert(('a', Column::Lesson), column(136.7, 412.6e-9));
+        assert!(findings("", &results).is_err());
     }
 
     #[test]
