@@ -1,8 +1,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use crate::params::{read_cell, Primitive};
 use crate::sky130::Polarity;
@@ -620,26 +618,9 @@ pub fn run(files: &[PathBuf], options: &Options) -> Report {
 }
 
 fn measure_all(targets: &[Target], options: &Options) -> Vec<Result<Reading, String>> {
-    let next = AtomicUsize::new(0);
-    let results = Mutex::new(vec![None; targets.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..options.jobs.clamp(1, targets.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(target) = targets.get(index) else {
-                    break;
-                };
-                let result = measure(target, &options.extracted, &options.out);
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
-    });
-    results
-        .into_inner()
-        .unwrap()
-        .into_iter()
-        .map(|result| result.unwrap_or_else(|| Err("the measurement did not finish".to_string())))
-        .collect()
+    spice::each(targets, options.jobs, |target| {
+        measure(target, &options.extracted, &options.out)
+    })
 }
 
 #[cfg(test)]

@@ -1,8 +1,6 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use serde::Deserialize;
 
@@ -1004,24 +1002,7 @@ pub fn run_all(jobs: &[Job], options: &Options) -> Vec<Result<Figures, String>> 
         Ok(models) => models,
         Err(e) => return jobs.iter().map(|_| Err(e.clone())).collect(),
     };
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<Figures, String>>>> = Mutex::new(vec![None; jobs.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..options.jobs.clamp(1, jobs.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let result = job.run(&models, &options.out);
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
-    });
-    results
-        .into_inner()
-        .unwrap()
-        .into_iter()
-        .map(|result| result.unwrap_or_else(|| Err("the run was never made".to_string())))
-        .collect()
+    spice::each(jobs, options.jobs, |job| job.run(&models, &options.out))
 }
 
 /// Five significant digits.

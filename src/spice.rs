@@ -1,6 +1,8 @@
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::thread::sleep;
 use std::time::{Duration, Instant};
 
@@ -79,6 +81,31 @@ pub fn run(folder: &Path, deck: &str) -> Result<String, String> {
     Ok(text)
 }
 
+/// Runs `work` on every item, `jobs` at a time, and returns the results in the
+/// items' order.
+pub fn each<T: Sync, R: Send>(items: &[T], jobs: usize, work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<R>>> = Mutex::new(items.iter().map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.clamp(1, items.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(index) else {
+                    break;
+                };
+                let result = work(item);
+                results.lock().unwrap_or_else(|e| e.into_inner())[index] = Some(result);
+            });
+        }
+    });
+    results
+        .into_inner()
+        .unwrap_or_else(|e| e.into_inner())
+        .into_iter()
+        .map(|result| result.expect("every item is taken by a worker"))
+        .collect()
+}
+
 fn is_error(line: &str) -> bool {
     let line = line.trim().to_ascii_lowercase();
     line.starts_with("error")
@@ -108,6 +135,16 @@ pub fn value(log: &str, name: &str) -> Result<f64, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn each_keeps_the_order_of_its_items() {
+        let items: Vec<u64> = (0..20).collect();
+        for jobs in [1, 3, 50] {
+            let squares = each(&items, jobs, |n| n * n);
+            assert_eq!(squares, items.iter().map(|n| n * n).collect::<Vec<_>>());
+        }
+        assert!(each(&[] as &[u64], 4, |n| *n).is_empty());
+    }
 
     #[test]
     fn values_are_read_by_name() {
