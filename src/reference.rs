@@ -521,8 +521,8 @@ impl Spectrum {
 
 /// The rms input noise over `band`. Over each interval of the sweep the output
 /// noise power is integrated as a power law of frequency and referred to the input
-/// by the gain at the interval's upper end, which is how ngspice's `inoise_total`
-/// is summed.
+/// by the gain at the interval's upper end. ngspice's `inoise_total` does this for
+/// each source on its own and adds the results.
 pub fn band_noise(
     frequency: &[f64],
     output: &[f64],
@@ -1227,7 +1227,8 @@ typical models, one run a column, each with one thread in its own folder under `
 published figures are the lesson's, made with ngspice 42, and the comparison gates nothing.\n\n\
 The gain is onoise over inoise at 1 kHz. The rms input noise integrates the output noise power over each \
 interval of the sweep as a power law of frequency and divides it by the squared gain at the interval's \
-upper end, which reproduces the lesson's figure. Each row of the split is the root of the summed powers of its devices' sources, divided by \
+upper end. ngspice's `inoise_total` does the same for each noise source on its own before adding them, \
+so the two can part where the sources' slopes differ. Each row of the split is the root of the summed powers of its devices' sources, divided by \
 the gain. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and \
 load device, and the tail and bias row takes every source of the tail and its bias diode. The row of \
 other sources holds the remaining sources of the pair and load devices, the dummies, the wiring and \

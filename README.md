@@ -323,12 +323,12 @@ The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inpu
 |---|---|
 | gain at 1 kHz | onoise over inoise |
 | input noise at 1 kHz, 1 MHz and 10 MHz | inoise |
-| input noise from 10 Hz to 100 kHz | the output noise power integrated as a power law over each interval and divided by the squared gain at the interval's upper end |
+| input noise from 10 Hz to 100 kHz | the output noise power integrated as a power law over each interval and divided by the squared gain at the interval's upper end, as ngspice's `inoise_total` does for each source on its own |
 | split at 1 kHz and 10 MHz | pair flicker and thermal, load flicker and thermal, tail and bias, and other sources, each the root of its summed powers divided by the gain |
 
 The rows of the split are found by connectivity in the flattened netlist. NMOS with a gate on `inp` or `inn` form the pair, PMOS on `vdd` the load, and NMOS with a gate on `nb` the tail and the bias diode. A device whose drain, gate and source are one net is a dummy. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device. The row of other sources holds their remaining sources, the dummies, the wiring resistors and the bench's 1 TOhm resistor.
 
-All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree.
+All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree. The test `the_lesson_deck_gives_every_published_figure` in `tests/reference_command.rs` runs the lesson's deck of A, B and C through the same code and holds each of the 24 published figures within 0.2%. The other tests there run the command without ngspice, with a stand-in that cuts the spectrum short, without the extracted netlist, with cells of no lesson sizing and with a garbled published file, and each must fail with a message.
 
 ## Benches
 

@@ -4,7 +4,7 @@ Written by `wairn reference --doc doc/reference.md cells/ota_ref.toml tests/case
 
 The bench is the lesson's on input-referred noise. The supply is 1.8 V, 20 uA flows into nb, both inputs sit at 0.9 V, 1 pF loads out, and the loop is closed for DC from out to inn through 1 TOhm with 1 F from inn to ground. ngspice 45 runs `noise v(out) VIP dec 10 10 10meg 1` on the typical models, one run a column, each with one thread in its own folder under `build/reference/`. The published figures are the lesson's, made with ngspice 42, and the comparison gates nothing.
 
-The gain is onoise over inoise at 1 kHz. The rms input noise integrates the output noise power over each interval of the sweep as a power law of frequency and divides it by the squared gain at the interval's upper end, which reproduces the lesson's figure. Each row of the split is the root of the summed powers of its devices' sources, divided by the gain. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device, and the tail and bias row takes every source of the tail and its bias diode. The row of other sources holds the remaining sources of the pair and load devices, the dummies, the wiring and the bench's 1 TOhm resistor. The lesson publishes no such row.
+The gain is onoise over inoise at 1 kHz. The rms input noise integrates the output noise power over each interval of the sweep as a power law of frequency and divides it by the squared gain at the interval's upper end. ngspice's `inoise_total` does the same for each noise source on its own before adding them, so the two can part where the sources' slopes differ. Each row of the split is the root of the summed powers of its devices' sources, divided by the gain. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device, and the tail and bias row takes every source of the tail and its bias diode. The row of other sources holds the remaining sources of the pair and load devices, the dummies, the wiring and the bench's 1 TOhm resistor. The lesson publishes no such row.
 
 The generated netlist of A differs from the lesson's deck only in its fingers. Each 10/1 input device is 2 fingers of 5/1, each 8/1 load device is 2 fingers of 4/1 and each 8/1 tail device is 2 fingers of 4/1. Since the two differ only there, the fingers alone move the gain at 1 kHz to 125.98 from the lesson deck's 136.67, and the input noise at 1 kHz to 419.15 from 412.60 nV/rtHz. The kit's models are binned by width, and a finger can fall in another bin than the whole device.
 
