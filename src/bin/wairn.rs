@@ -157,38 +157,35 @@ fn balance(args: &[String]) -> ExitCode {
         pending: PathBuf::from("signoff/pending"),
         jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
     };
-    let mut files = Vec::new();
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let option = match arg.as_str() {
-            "--extracted" | "--out" | "--pending" | "--jobs" => arg.as_str(),
-            _ => {
-                match expand("wairn balance", arg) {
-                    Ok(found) => files.extend(found),
-                    Err(code) => return code,
-                }
-                continue;
-            }
-        };
-        let Some(value) = rest.next() else {
-            eprintln!("wairn balance: {option} needs a value");
-            return ExitCode::from(2);
-        };
+    let command = "wairn balance";
+    let (given, rest) = match split_options(
+        command,
+        args,
+        &["--extracted", "--out", "--pending", "--jobs"],
+    ) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
+    for (option, value) in given {
         match option {
             "--extracted" => options.extracted = PathBuf::from(value),
             "--out" => options.out = PathBuf::from(value),
             "--pending" => options.pending = PathBuf::from(value),
-            _ => match value.parse::<usize>() {
-                Ok(jobs) if jobs > 0 => options.jobs = jobs,
-                _ => {
-                    eprintln!("wairn balance: --jobs needs a count of 1 or more, not `{value}`");
-                    return ExitCode::from(2);
-                }
+            _ => match job_count(command, value) {
+                Ok(jobs) => options.jobs = jobs,
+                Err(code) => return code,
             },
         }
     }
+    let mut files = Vec::new();
+    for arg in rest {
+        match expand(command, arg) {
+            Ok(found) => files.extend(found),
+            Err(code) => return code,
+        }
+    }
     if files.is_empty() {
-        eprintln!("wairn balance: no cell files given");
+        eprintln!("{command}: no cell files given");
         return ExitCode::from(2);
     }
 
@@ -210,50 +207,36 @@ fn reference(args: &[String]) -> ExitCode {
         out: PathBuf::from("build/reference"),
         jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
     };
+    let name = "wairn reference";
+    let names = ["--published", "--extracted", "--out", "--doc", "--jobs"];
+    let (given, rest) = match split_options(name, args, &names) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
     let mut doc = None;
-    let mut files = Vec::new();
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let option = match arg.as_str() {
-            "--published" | "--extracted" | "--out" | "--doc" | "--jobs" => arg.as_str(),
-            _ => {
-                files.push(PathBuf::from(arg));
-                continue;
-            }
-        };
-        let Some(value) = rest.next() else {
-            eprintln!("wairn reference: {option} needs a value");
-            return ExitCode::from(2);
-        };
+    // the job count changes no figure, so the document does not name it
+    let mut command = vec![name];
+    for &(option, value) in &given {
         match option {
             "--published" => options.published = PathBuf::from(value),
             "--extracted" => options.extracted = PathBuf::from(value),
             "--out" => options.out = PathBuf::from(value),
             "--doc" => doc = Some(PathBuf::from(value)),
-            _ => match value.parse::<usize>() {
-                Ok(jobs) if jobs > 0 => options.jobs = jobs,
-                _ => {
-                    eprintln!("wairn reference: --jobs needs a count of 1 or more, not `{value}`");
-                    return ExitCode::from(2);
-                }
+            _ => match job_count(name, value) {
+                Ok(jobs) => options.jobs = jobs,
+                Err(code) => return code,
             },
         }
-    }
-    if files.is_empty() {
-        eprintln!("wairn reference: no cell files given");
-        return ExitCode::from(2);
-    }
-
-    // the job count changes no figure, so the document does not name it
-    let mut command = vec!["wairn reference"];
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        if word == "--jobs" {
-            words.next();
-        } else {
-            command.push(word);
+        if option != "--jobs" {
+            command.extend([option, value]);
         }
     }
+    if rest.is_empty() {
+        eprintln!("{name}: no cell files given");
+        return ExitCode::from(2);
+    }
+    command.extend(rest.iter().copied());
+    let files: Vec<PathBuf> = rest.iter().map(PathBuf::from).collect();
     let command = command.join(" ");
     match reference::run(&files, &options, &command) {
         Ok(text) => {
@@ -271,6 +254,42 @@ fn reference(args: &[String]) -> ExitCode {
                 eprintln!("wairn reference: {line}");
             }
             ExitCode::FAILURE
+        }
+    }
+}
+
+/// Options with their values, and the other arguments.
+type Arguments<'a> = (Vec<(&'a str, &'a str)>, Vec<&'a str>);
+
+/// The options of `names` in `args`, each with the value after it, and the other
+/// arguments, both in the order given.
+fn split_options<'a>(
+    command: &str,
+    args: &'a [String],
+    names: &[&str],
+) -> Result<Arguments<'a>, ExitCode> {
+    let (mut given, mut rest) = (Vec::new(), Vec::new());
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        if !names.contains(&word.as_str()) {
+            rest.push(word.as_str());
+            continue;
+        }
+        let Some(value) = words.next() else {
+            eprintln!("{command}: {word} needs a value");
+            return Err(ExitCode::from(2));
+        };
+        given.push((word.as_str(), value.as_str()));
+    }
+    Ok((given, rest))
+}
+
+fn job_count(command: &str, value: &str) -> Result<usize, ExitCode> {
+    match value.parse::<usize>() {
+        Ok(jobs) if jobs > 0 => Ok(jobs),
+        _ => {
+            eprintln!("{command}: --jobs needs a count of 1 or more, not `{value}`");
+            Err(ExitCode::from(2))
         }
     }
 }
