@@ -512,11 +512,17 @@ impl Spectrum {
 
     /// The row at `frequency`, which must be one of the run's points.
     pub fn row_at(&self, frequency: f64) -> Result<usize, String> {
-        self.rows
-            .iter()
-            .position(|row| (row[0] / frequency - 1.0).abs() < 1e-6)
+        let scale: Vec<f64> = self.rows.iter().map(|row| row[0]).collect();
+        point(&scale, frequency)
             .ok_or_else(|| format!("the spectrum has no point at {frequency} Hz"))
     }
+}
+
+/// The index of `frequency` in a sweep, within rounding of the printed value.
+fn point(sweep: &[f64], frequency: f64) -> Option<usize> {
+    sweep
+        .iter()
+        .position(|&f| (f / frequency - 1.0).abs() < 1e-6)
 }
 
 /// The rms input noise over `band`. Over each interval of the sweep the output
@@ -530,9 +536,7 @@ pub fn band_noise(
     band: (f64, f64),
 ) -> Result<f64, String> {
     let at = |f: f64| {
-        frequency
-            .iter()
-            .position(|&x| (x / f - 1.0).abs() < 1e-6)
+        point(frequency, f)
             .ok_or_else(|| format!("the spectrum has no point at the band edge {f} Hz"))
     };
     let (first, last) = (at(band.0)?, at(band.1)?);
