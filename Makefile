@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches reference reference-doc signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-benches reference signoff
+check: unit check-geometry balance test-benches reference fit signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -77,6 +77,16 @@ reference: $(WAIRN) build/gds/ota_ref.gds
 reference-doc: $(WAIRN) build/gds/ota_ref.gds
 	signoff extract signoff/primitives.toml ota_ref
 	$(WAIRN) reference --doc doc/reference.md $(REFERENCE_FILES)
+
+# A new fit of every device, which must match the committed file and document.
+fit: $(WAIRN)
+	$(WAIRN) fit --out build/fit --file build/fit/noise_fit.toml --doc build/fit/noise_fit.md
+	@diff -u models/noise_fit.toml build/fit/noise_fit.toml || { echo "make fit: models/noise_fit.toml differs from a new fit; make fit-doc writes it" >&2; exit 1; }
+	@diff -u doc/noise_fit.md build/fit/noise_fit.md || { echo "make fit: doc/noise_fit.md differs from a new fit; make fit-doc writes it" >&2; exit 1; }
+
+fit-doc: $(WAIRN)
+	$(WAIRN) fit --out build/fit --doc doc/noise_fit.md
+	$(PYTHON_EXE) doc/plot_noise_fit.py models/noise_fit.toml build/fit doc/noise_fit.svg
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

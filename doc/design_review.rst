@@ -65,8 +65,8 @@ This table follows each finding of the design review of the wairn plan, the case
    * - R11
      - Three figures of the plan were wrong, and the 14.49 nV/rtHz check fails when Boltzmann's constant is rounded.
      - low
-     - The figures are corrected in the plan. The hand-formula tests will write the constants in full and name the temperature. The eighth-area fault will divide W and L each by the square root of 8.
-     - The hand-formula unit tests and the eighth-area fault run (not built). The fault is expected to survive the 1 kHz row and will stay in ``signoff/pending`` with its figure.
+     - The figures are corrected in the plan. ``src/noise/hand.rs`` writes k = 1.380649e-23 J/K in full and names T = 300 K. The eighth-area fault will divide W and L each by the square root of 8.
+     - The hand-formula unit tests in ``src/noise/hand.rs``, among them ``ota_a_floor_with_gamma_two_thirds`` (14.4863 nV/rtHz) and ``rounded_boltzmann_constant_misses_the_floor`` (14.4829 nV/rtHz with k rounded). The eighth-area fault run is not built. The fault is expected to survive the 1 kHz row and will stay in ``signoff/pending`` with its figure.
    * - S1
      - The reference OTA of release 0.1 is drawn by ``make`` but held by no sign-off configuration, and ``wairn reference`` simulates only the generated netlist. A layout that shorts node x to out, or leaves the PMOS well tie open, would ship with every run passing.
      - high, release 0.1

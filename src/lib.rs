@@ -4,6 +4,7 @@ pub mod build;
 pub mod cell;
 pub mod check;
 pub mod geom;
+pub mod noise;
 pub mod params;
 pub mod prim;
 pub mod reference;

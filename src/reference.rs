@@ -19,6 +19,8 @@ pub const SPOTS: [f64; 3] = [1e3, 1e6, 1e7];
 pub const SUM_TOLERANCE: f64 = 0.005;
 /// Noise sources of the bench itself, outside the amplifier.
 pub const BENCH_SOURCES: [&str; 1] = ["rf"];
+/// The current into nb, which the tail mirrors 1:1 and the pair splits.
+pub const BIAS_CURRENT: f64 = 20e-6;
 /// The instance of the amplifier in the bench.
 const INSTANCE: &str = "xota";
 /// How the bench ties each port of the amplifier.
@@ -54,6 +56,17 @@ pub struct Variant {
     pub band: Option<f64>,
     pub split_1k: Option<PublishedSplit>,
     pub split_10meg: Option<PublishedSplit>,
+    /// gm of the pair and load devices in the lesson's run, S
+    pub gm: Option<PairAndLoad>,
+    /// gamma that the lesson's split implies for the pair and the load
+    pub gamma: Option<PairAndLoad>,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairAndLoad {
+    pub pair: f64,
+    pub load: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -816,7 +829,7 @@ pub fn bench(models: &Path, name: &str, ports: &[String]) -> Result<String, Stri
          .lib \"{}\" tt\n\
          .include \"netlist.spice\"\n\
          VDD vdd 0 1.8\n\
-         IB vdd nb 20u\n\
+         IB vdd nb {}\n\
          VIP inp 0 DC 0.9 AC 1\n\
          {INSTANCE} {} {name}\n\
          CL out 0 1p\n\
@@ -832,6 +845,7 @@ pub fn bench(models: &Path, name: &str, ports: &[String]) -> Result<String, Stri
          .endc\n\
          .end\n",
         models.display(),
+        BIAS_CURRENT,
         pins.join(" ")
     ))
 }

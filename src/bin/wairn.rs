@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
+use wairn::noise::report as noise_fit;
 use wairn::params::{read_cell, Primitive};
 use wairn::reference;
 
@@ -18,6 +19,9 @@ const USAGE: &str = "usage:
                                     simulate OTA-A from the lesson's deck, from the netlists of the
                                     given reference OTA cells and from the first one's extracted
                                     netlist, and print the figures beside the published ones
+  wairn fit [--out DIR] [--file FILE] [--doc FILE] [--published FILE] [--jobs N]
+                                    run the single-transistor noise benches, fit gamma, Kf and EF
+                                    of each and write models/noise_fit.toml
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -28,6 +32,7 @@ fn main() -> ExitCode {
         Some("check") => check(&args[1..]),
         Some("balance") => balance(&args[1..]),
         Some("reference") => reference(&args[1..]),
+        Some("fit") => fit(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -252,6 +257,50 @@ fn reference(args: &[String]) -> ExitCode {
         Err(e) => {
             for line in e.lines() {
                 eprintln!("wairn reference: {line}");
+            }
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn fit(args: &[String]) -> ExitCode {
+    let mut options = noise_fit::Options {
+        out: PathBuf::from("build/fit"),
+        file: PathBuf::from("models/noise_fit.toml"),
+        doc: None,
+        published: PathBuf::from("tests/fixtures/ota_a_published.toml"),
+        jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+    };
+    let command = "wairn fit";
+    let names = ["--out", "--file", "--doc", "--published", "--jobs"];
+    let (given, rest) = match split_options(command, args, &names) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
+    if let Some(extra) = rest.first() {
+        eprintln!("{command}: takes no argument `{extra}`");
+        return ExitCode::from(2);
+    }
+    for (option, value) in given {
+        match option {
+            "--out" => options.out = PathBuf::from(value),
+            "--file" => options.file = PathBuf::from(value),
+            "--doc" => options.doc = Some(PathBuf::from(value)),
+            "--published" => options.published = PathBuf::from(value),
+            _ => match job_count(command, value) {
+                Ok(jobs) => options.jobs = jobs,
+                Err(code) => return code,
+            },
+        }
+    }
+    match noise_fit::run(&options) {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            for line in e.lines() {
+                eprintln!("{command}: {line}");
             }
             ExitCode::FAILURE
         }

@@ -1,0 +1,4 @@
+pub mod bench;
+pub mod fit;
+pub mod hand;
+pub mod report;

@@ -1,0 +1,746 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::noise::bench::{
+    self, continuous_models, grid, oxide_capacitance, references, short_name, Point, DENSITIES,
+    FAMILIES, MISFIT, POINTS, SPOTS, SWEEP, WIDTH,
+};
+use crate::noise::hand::{self, TEMPERATURE};
+use crate::params::field_at;
+use crate::reference::{read_published, Published};
+use crate::spice;
+
+/// A figure of the fit must come within this fraction of the lesson's.
+pub const AGREEMENT: f64 = 0.10;
+
+/// One published figure of OTA-A beside what the fit gives for it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Comparison {
+    pub figure: &'static str,
+    pub published: f64,
+    pub fitted: f64,
+}
+
+impl Comparison {
+    pub fn difference(&self) -> f64 {
+        self.fitted / self.published - 1.0
+    }
+
+    pub fn within(&self) -> bool {
+        self.difference().abs() <= AGREEMENT
+    }
+}
+
+/// Input-referred flicker of a pair at 1 kHz by the hand formula, both devices
+/// added as powers, in V/rtHz, with W and L in um.
+pub fn pair_flicker(kf: f64, cox: f64, w: f64, l: f64, ef: f64) -> Result<f64, String> {
+    Ok((2.0 * hand::flicker(kf, cox, w * 1e-6, l * 1e-6, ef, 1e3)?).sqrt())
+}
+
+/// The gamma of the pair and the load against the values that the lesson's split
+/// implies, and the pair's flicker at 1 kHz from the pair's fitted Kf and EF.
+pub fn comparisons(
+    pair_gamma: f64,
+    load_gamma: f64,
+    flicker: f64,
+    published: &Published,
+) -> Result<Vec<Comparison>, String> {
+    let gamma = published
+        .a
+        .gamma
+        .ok_or("the published figures hold no gamma of OTA-A")?;
+    let split = published
+        .a
+        .split_1k
+        .as_ref()
+        .ok_or("the published figures hold no split of OTA-A at 1 kHz")?;
+    Ok(vec![
+        Comparison {
+            figure: "gamma of the pair",
+            published: gamma.pair,
+            fitted: pair_gamma,
+        },
+        Comparison {
+            figure: "gamma of the load",
+            published: gamma.load,
+            fitted: load_gamma,
+        },
+        Comparison {
+            figure: "pair flicker at 1 kHz (nV/rtHz)",
+            published: split.pair_flicker * 1e9,
+            fitted: flicker * 1e9,
+        },
+    ])
+}
+
+/// The comparisons of the two reference runs, the pair's first.
+pub fn compare_runs(
+    pair: &Point,
+    load: &Point,
+    published: &Published,
+) -> Result<Vec<Comparison>, String> {
+    let bench = &pair.bench;
+    let flicker = pair_flicker(pair.kf, pair.cox, bench.w, bench.l, pair.fitted.ef)?;
+    comparisons(pair.gamma, load.gamma, flicker, published)
+}
+
+/// The points whose fit misses its own density by more than `MISFIT` at a spot.
+pub fn misfits(points: &[Point]) -> Vec<String> {
+    let mut found = Vec::new();
+    for point in points.iter().filter(|point| point.misfit()) {
+        let misses: Vec<String> = SPOTS
+            .iter()
+            .zip(point.miss)
+            .filter(|(_, miss)| miss.abs() > MISFIT)
+            .map(|(spot, miss)| format!("{:+.1}% at {}", 100.0 * miss, spot_name(*spot)))
+            .collect();
+        found.push(format!("{}: {}", point.bench.name, misses.join(", ")));
+    }
+    found
+}
+
+fn spot_name(spot: f64) -> &'static str {
+    if spot == 1e3 {
+        "1 kHz"
+    } else {
+        "1 MHz"
+    }
+}
+
+fn point_table(text: &mut String, table: &str, point: &Point) {
+    let bench = &point.bench;
+    let op = &point.operating;
+    let _ = writeln!(text, "\n[[{table}]]");
+    let _ = writeln!(text, "name = \"{}\"", bench.name);
+    let _ = writeln!(text, "model = \"{}\"", bench.device.model());
+    let _ = writeln!(text, "supply = {:?}", bench.supply);
+    let _ = writeln!(text, "w = {:?}", bench.w);
+    let _ = writeln!(text, "l = {:?}", bench.l);
+    let _ = writeln!(text, "id = {:.6e}", bench.current);
+    let _ = writeln!(text, "density = {:.1e}", bench.density());
+    let _ = writeln!(text, "vgs = {:.6}", point.vgs());
+    let _ = writeln!(text, "vds = {:?}", bench.drain() - bench.source());
+    let _ = writeln!(text, "vdsat = {:.6}", op.vdsat);
+    let _ = writeln!(text, "gm = {:.6e}", op.gm);
+    let _ = writeln!(text, "gamma = {:.5}", point.gamma);
+    let _ = writeln!(text, "kf = {:.5e}", point.kf);
+    let _ = writeln!(text, "ef = {:.5}", point.fitted.ef);
+    let _ = writeln!(text, "corner = {:.5e}", point.fitted.corner());
+    let _ = writeln!(text, "rise = {:.5e}", point.fitted.rise / (op.gm * op.gm));
+    let _ = writeln!(text, "residual = {:.5}", point.fitted.residual);
+    let _ = writeln!(text, "miss_1k = {:.5}", point.miss[0]);
+    let _ = writeln!(text, "miss_1meg = {:.5}", point.miss[1]);
+}
+
+/// The text of `models/noise_fit.toml`.
+pub fn write_file(points: &[Point], references: &[Point]) -> String {
+    let mut text = String::new();
+    text.push_str(
+        "# generated by wairn fit (make fit-doc) from single-transistor noise runs; do not edit\n",
+    );
+    text.push_str(
+        "# S_id(f) / gm^2 = 4 k T gamma / gm + Kf / (Cox W L f^EF) + rise f^2, with W and L in um in the \
+         tables, currents in A, Kf in V^2 F, Cox in F/m^2, the corner in Hz, rise in V^2/Hz^3 and the \
+         residual and misses as fractions of the simulated power density\n",
+    );
+    let _ = writeln!(text, "command = \"wairn fit\"");
+    let _ = writeln!(text, "temperature = {TEMPERATURE:?}");
+    let _ = writeln!(text, "sweep = \"{SWEEP}\"");
+    let misfits = misfits(points);
+    if misfits.is_empty() {
+        text.push_str("misfits = []\n");
+    } else {
+        text.push_str("misfits = [\n");
+        for misfit in &misfits {
+            let _ = writeln!(text, "  \"{misfit}\",");
+        }
+        text.push_str("]\n");
+    }
+    for family in &FAMILIES {
+        let Some(point) = points.iter().find(|p| p.bench.device == family.device) else {
+            continue;
+        };
+        let _ = writeln!(text, "\n[[device]]");
+        let _ = writeln!(text, "model = \"{}\"", family.device.model());
+        let _ = writeln!(text, "supply = {:?}", family.supply);
+        let _ = writeln!(text, "cox = {:.6e}", point.cox);
+        let lengths: Vec<String> = family.lengths.iter().map(|l| format!("{l:?}")).collect();
+        let _ = writeln!(text, "lengths = [{}]", lengths.join(", "));
+    }
+    for point in points {
+        point_table(&mut text, "point", point);
+    }
+    for point in references {
+        point_table(&mut text, "reference", point);
+    }
+    text
+}
+
+/// The text of `doc/noise_fit.md`.
+pub fn write_doc(
+    points: &[Point],
+    references: &[Point],
+    comparisons: &[Comparison],
+    published: &Published,
+) -> String {
+    let mut text = String::new();
+    let runs = points.len() + references.len();
+    text.push_str("# Noise fit of the transistors\n\n");
+    let _ = writeln!(
+        text,
+        "Written by `wairn fit` (`make fit-doc`) from {runs} ngspice runs, with `models/noise_fit.toml`; do not edit. \
+         The plot is drawn by `doc/plot_noise_fit.py` from the same runs.\n"
+    );
+    let _ = writeln!(
+        text,
+        "Each run holds one transistor of W {WIDTH} um on the kit's typical models at {:.2} C ({TEMPERATURE} K). \
+         Its source and body sit on ground for an NMOS and on the supply for a PMOS, and its drain sits at half the \
+         supply through a zero-volt source. A current-controlled voltage source of 1 V/A turns the current of that \
+         source into the output of `noise v(out) VG {SWEEP}` ({POINTS} points). Before the noise run, an op search of \
+         Newton steps on the logarithm of the drain current sets the gate voltage for the drain current of the point, \
+         and the run fails unless the drain is in saturation. The standard-threshold devices run at a supply of 1.8 V, \
+         the LVT and native devices at 1.2 V. The drain currents per square (ID L / W) are {} nA, from weak to strong inversion. \
+         Every run uses one thread in its own folder under `build/fit/`.\n",
+        TEMPERATURE - 273.15,
+        DENSITIES
+            .iter()
+            .map(|d| format!("{:.0}", d * 1e9))
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
+    text.push_str(
+        "The drain current noise S_id is fitted as S_1 / f^EF + S_w + S_2 f^2 over the whole sweep, by least \
+         squares on the relative miss of every point. The last term follows a rise of the simulated density with \
+         the square of frequency above about 1 GHz, which would otherwise raise S_w for the quietest points. gamma is \
+         S_w / (4 k T gm) and Kf is S_1 Cox W L / gm^2, so Kf is referred to 1 Hz where EF is not 1. gm comes from \
+         the op, and Cox from the toxe and epsrox of the device's bins in the kit's continuous models. The residual \
+         is the largest relative miss of the fitted power density over the sweep. A point whose fit misses its \
+         power density by more than 10% at 1 kHz or 1 MHz is listed as a misfit in the file and below. The fitted \
+         EF of every point lies within 0.001 of the `ef` of its device's bins, which the unit test \
+         `committed_exponents_match_the_kit` compares.\n\n",
+    );
+
+    text.push_str("## Comparison with OTA-A\n\n");
+    if let ([pair, load], Some(gm)) = (references, published.a.gm) {
+        let _ = writeln!(
+            text,
+            "The lesson on input-referred noise reports the gamma that OTA-A's split implies for its pair and its \
+             load, and the pair's flicker at 1 kHz. Two more runs set the pair device ({}/{}) and the load device \
+             ({}/{}) of OTA-A at 10 uA each on the bench above at 1.8 V. Their gm is {:.2} and {:.2} uS, against the \
+             {:.2} and {:.2} uS of the lesson's run, in which the pair's source sits on the tail node above its body. \
+             The pair's flicker is sqrt(2 Kf / (Cox W L f^EF)) at 1 kHz from the pair run's \
+             own fit. Each figure must come within 10% of the lesson's. The two runs are `build/fit/{}` and \
+             `build/fit/{}`.\n",
+            pair.bench.w,
+            pair.bench.l,
+            load.bench.w,
+            load.bench.l,
+            pair.operating.gm * 1e6,
+            load.operating.gm * 1e6,
+            gm.pair * 1e6,
+            gm.load * 1e6,
+            pair.bench.name,
+            load.bench.name,
+        );
+    }
+    text.push_str(
+        "| figure | published | fit | difference (%) | within 10% |\n|---|---:|---:|---:|---|\n",
+    );
+    for comparison in comparisons {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {:+.2} | {} |",
+            comparison.figure,
+            figure(comparison.published),
+            figure(comparison.fitted),
+            100.0 * comparison.difference(),
+            if comparison.within() {
+                "yes"
+            } else {
+                "no, a listed miss"
+            }
+        );
+    }
+
+    text.push_str("\n## Misfits\n\n");
+    let misfits = misfits(points);
+    if misfits.is_empty() {
+        text.push_str(
+            "Every fit meets its own simulated power density within 10% at 1 kHz and at 1 MHz.\n",
+        );
+    } else {
+        for misfit in &misfits {
+            let _ = writeln!(text, "- {misfit}");
+        }
+    }
+
+    text.push_str("\n## Fitted values\n");
+    for family in &FAMILIES {
+        let rows: Vec<&Point> = points
+            .iter()
+            .filter(|p| p.bench.device == family.device)
+            .collect();
+        if rows.is_empty() {
+            continue;
+        }
+        let _ = writeln!(
+            text,
+            "\n### {} at {} V\n\n| L (um) | ID/(W/L) (nA) | ID (uA) | VGS (V) | gm/ID (1/V) | gamma | Kf (V^2 F) | EF | corner (kHz) | residual (%) |\n|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
+            short_name(family.device),
+            family.supply
+        );
+        for point in rows {
+            let _ = writeln!(
+                text,
+                "| {} | {:.0} | {} | {:.4} | {:.2} | {:.3} | {:.3e} | {:.3} | {} | {:.2} |",
+                point.bench.l,
+                point.bench.density() * 1e9,
+                significant(point.bench.current * 1e6),
+                point.vgs(),
+                point.operating.gm / point.bench.current,
+                point.gamma,
+                point.kf,
+                point.fitted.ef,
+                significant(point.fitted.corner() / 1e3),
+                100.0 * point.fitted.residual
+            );
+        }
+    }
+    text.push_str(
+        "\n## Measured and fitted density\n\nThe plot shows the drain current noise of each run divided by its \
+         gm (dots) and the fit (lines) at an L of 1 um, 0.9 um for the native device, at each drain current.\n\n\
+         ![gate-referred noise density, measured and fitted](noise_fit.svg)\n",
+    );
+    text
+}
+
+/// Three significant digits without an exponent.
+fn significant(value: f64) -> String {
+    let decimals = (2 - value.abs().log10().floor() as i32).max(0) as usize;
+    format!("{value:.decimals$}")
+}
+
+fn figure(value: f64) -> String {
+    if value >= 100.0 {
+        format!("{value:.1}")
+    } else {
+        format!("{value:.2}")
+    }
+}
+
+pub struct Options {
+    pub out: PathBuf,
+    pub file: PathBuf,
+    pub doc: Option<PathBuf>,
+    pub published: PathBuf,
+    pub jobs: usize,
+}
+
+/// Runs every bench of the grid and the two of OTA-A, fits them and writes the
+/// file and the document. Nothing is written unless every run and fit succeeds.
+/// Returns what to print.
+pub fn run(options: &Options) -> Result<String, String> {
+    let library = spice::model_library()?;
+    let models_path = continuous_models(&library);
+    let models =
+        fs::read_to_string(&models_path).map_err(|e| format!("{}: {e}", models_path.display()))?;
+    let published = read_published(&options.published)?;
+    let mut cox = BTreeMap::new();
+    for family in &FAMILIES {
+        let value = oxide_capacitance(&models, family.device)
+            .map_err(|e| format!("{}: {e}", models_path.display()))?;
+        cox.insert(family.device.model(), value);
+    }
+
+    let grid = grid();
+    let mut benches = grid.clone();
+    benches.extend(references(&published));
+    fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
+    let results = spice::each(&benches, options.jobs, |bench| {
+        bench::run(bench, &library, cox[bench.device.model()], &options.out)
+    });
+    let mut points = Vec::new();
+    let mut errors = Vec::new();
+    for result in results {
+        match result {
+            Ok(point) => points.push(point),
+            Err(e) => errors.push(e),
+        }
+    }
+    if !errors.is_empty() {
+        return Err(errors.join("\n"));
+    }
+    let references = points.split_off(grid.len());
+    let comparisons = compare_runs(&references[0], &references[1], &published)?;
+
+    let file = write_file(&points, &references);
+    fs::write(&options.file, &file).map_err(|e| format!("{}: {e}", options.file.display()))?;
+    if let Some(doc) = &options.doc {
+        let text = write_doc(&points, &references, &comparisons, &published);
+        fs::write(doc, text).map_err(|e| format!("{}: {e}", doc.display()))?;
+    }
+
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "{:<36} {:>10} {:>8} {:>11} {:>7} {:>11} {:>9}",
+        "point", "gm (S)", "gamma", "Kf (V2F)", "EF", "corner (Hz)", "residual"
+    );
+    for point in points.iter().chain(&references) {
+        let _ = writeln!(
+            text,
+            "{:<36} {:>10.4e} {:>8.3} {:>11.3e} {:>7.3} {:>11.3e} {:>8.2}%",
+            point.bench.name,
+            point.operating.gm,
+            point.gamma,
+            point.kf,
+            point.fitted.ef,
+            point.fitted.corner(),
+            100.0 * point.fitted.residual
+        );
+    }
+    for misfit in misfits(&points) {
+        let _ = writeln!(text, "misfit {misfit}");
+    }
+    for comparison in &comparisons {
+        let _ = writeln!(
+            text,
+            "{}: {} published, {} from the fit, {:+.2}%{}",
+            comparison.figure,
+            figure(comparison.published),
+            figure(comparison.fitted),
+            100.0 * comparison.difference(),
+            if comparison.within() {
+                ""
+            } else {
+                ", a listed miss"
+            }
+        );
+    }
+    let _ = writeln!(
+        text,
+        "wairn fit: {} runs, {} misfits, wrote {}",
+        benches.len(),
+        misfits(&points).len(),
+        options.file.display()
+    );
+    Ok(text)
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NoiseFit {
+    pub command: String,
+    pub temperature: f64,
+    pub sweep: String,
+    pub misfits: Vec<String>,
+    pub device: Vec<DeviceFit>,
+    pub point: Vec<PointFit>,
+    pub reference: Vec<PointFit>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceFit {
+    pub model: String,
+    pub supply: f64,
+    pub cox: f64,
+    pub lengths: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PointFit {
+    pub name: String,
+    pub model: String,
+    pub supply: f64,
+    pub w: f64,
+    pub l: f64,
+    pub id: f64,
+    pub density: f64,
+    pub vgs: f64,
+    pub vds: f64,
+    pub vdsat: f64,
+    pub gm: f64,
+    pub gamma: f64,
+    pub kf: f64,
+    pub ef: f64,
+    pub corner: f64,
+    pub rise: f64,
+    pub residual: f64,
+    pub miss_1k: f64,
+    pub miss_1meg: f64,
+}
+
+impl NoiseFit {
+    pub fn device(&self, model: &str) -> Option<&DeviceFit> {
+        self.device.iter().find(|device| device.model == model)
+    }
+}
+
+/// Reads a file that `wairn fit` wrote. Every point must name a listed device and
+/// hold a positive gm, gamma, Kf and EF.
+pub fn read_fit(path: &Path) -> Result<NoiseFit, String> {
+    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let fit: NoiseFit = toml::from_str(&text).map_err(|e| {
+        let field = e
+            .span()
+            .map(|span| field_at(&text, span.start))
+            .unwrap_or_else(|| "file".to_string());
+        format!("{}: {field}: {}", path.display(), e.message())
+    })?;
+    for device in &fit.device {
+        if !(device.cox > 0.0 && device.cox.is_finite()) {
+            return Err(format!(
+                "{}: device {}: cox must be positive",
+                path.display(),
+                device.model
+            ));
+        }
+    }
+    for (table, points) in [("point", &fit.point), ("reference", &fit.reference)] {
+        for point in points.iter() {
+            if fit.device(&point.model).is_none() {
+                return Err(format!(
+                    "{}: {table} {}: model {} is not among the devices",
+                    path.display(),
+                    point.name,
+                    point.model
+                ));
+            }
+            for (field, value) in [
+                ("gm", point.gm),
+                ("gamma", point.gamma),
+                ("kf", point.kf),
+                ("ef", point.ef),
+                ("w", point.w),
+                ("l", point.l),
+                ("id", point.id),
+            ] {
+                if !(value > 0.0 && value.is_finite()) {
+                    return Err(format!(
+                        "{}: {table} {}: {field} must be positive, not {value}",
+                        path.display(),
+                        point.name
+                    ));
+                }
+            }
+        }
+    }
+    Ok(fit)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::noise::bench::{Bench, Operating};
+    use crate::noise::fit::Fitted;
+    use crate::sky130::Device;
+
+    fn point(device: Device, gamma: f64, kf: f64, miss: [f64; 2]) -> Point {
+        let bench = Bench::new(device, 1.8, 10.0, 1.0, 10e-6);
+        Point {
+            bench,
+            operating: Operating {
+                vgate: 0.65,
+                current: 10e-6,
+                gm: 170e-6,
+                vdsat: 0.09,
+                temperature: 300.0,
+            },
+            cox: 8.3248e-3,
+            fitted: Fitted {
+                flicker: 2.3e-21,
+                ef: 1.0,
+                white: 5.7e-24,
+                rise: 0.0,
+                residual: 0.01,
+            },
+            gamma,
+            kf,
+            miss,
+        }
+    }
+
+    fn published() -> Published {
+        crate::reference::read_published(Path::new("tests/fixtures/ota_a_published.toml")).unwrap()
+    }
+
+    /// Kf that gives a pair flicker of `nano` nV/rtHz at 1 kHz with EF of 1.
+    fn kf_for(nano: f64) -> f64 {
+        let density = (nano * 1e-9).powi(2) / 2.0;
+        density * 8.3248e-3 * 10e-6 * 1e-6 * 1e3
+    }
+
+    #[test]
+    fn comparisons_just_past_ten_percent() {
+        let published = published();
+        let flicker = 394.0e-9;
+        for (gamma, within) in [(1.099, true), (1.101, false), (0.901, true), (0.899, false)] {
+            let found = comparisons(1.99 * gamma, 1.0, flicker, &published).unwrap();
+            assert_eq!(found[0].within(), within, "{gamma}");
+            let found = comparisons(1.99, 1.0 * gamma, flicker, &published).unwrap();
+            assert_eq!(found[1].within(), within, "{gamma}");
+            let found = comparisons(1.99, 1.0, flicker * gamma, &published).unwrap();
+            assert_eq!(found[2].within(), within, "{gamma}");
+        }
+    }
+
+    #[test]
+    fn comparisons_keep_pair_and_load_apart() {
+        let published = published();
+        assert!(comparisons(1.99, 1.0, 394.0e-9, &published)
+            .unwrap()
+            .iter()
+            .all(Comparison::within));
+        let swapped = comparisons(1.0, 1.99, 394.0e-9, &published).unwrap();
+        assert!(!swapped[0].within() && !swapped[1].within());
+    }
+
+    #[test]
+    fn pair_flicker_adds_both_devices() {
+        let flicker = pair_flicker(kf_for(394.0), 8.3248e-3, 10.0, 1.0, 1.0).unwrap();
+        assert!((flicker * 1e9 - 394.0).abs() < 1e-9, "{flicker}");
+        let run = point(Device::Nfet01v8, 1.99, kf_for(394.0), [0.0; 2]);
+        let load = point(Device::Pfet01v8, 1.0, 1e-27, [0.0; 2]);
+        let found = compare_runs(&run, &load, &published()).unwrap();
+        assert!((found[2].fitted - 394.0).abs() < 1e-9);
+        assert!(found.iter().all(Comparison::within));
+    }
+
+    #[test]
+    fn comparisons_need_the_published_figures() {
+        let mut published = published();
+        published.a.gamma = None;
+        assert!(comparisons(1.99, 1.0, 394.0e-9, &published).is_err());
+        let mut published = self::published();
+        published.a.split_1k = None;
+        assert!(comparisons(1.99, 1.0, 394.0e-9, &published).is_err());
+    }
+
+    #[test]
+    fn three_significant_digits() {
+        assert_eq!(significant(0.0537), "0.0537");
+        assert_eq!(significant(1.4673), "1.47");
+        assert_eq!(significant(68.178), "68.2");
+        assert_eq!(significant(1063.33), "1063");
+    }
+
+    #[test]
+    fn misfits_are_listed_with_their_spot() {
+        let points = [
+            point(Device::Nfet01v8, 2.0, 1e-27, [0.05, -0.09]),
+            point(Device::Pfet01v8, 1.0, 1e-27, [0.11, 0.0]),
+            point(Device::Nfet01v8Lvt, 1.5, 1e-27, [0.0, -0.101]),
+        ];
+        let found = misfits(&points);
+        assert_eq!(found.len(), 2, "{found:?}");
+        assert!(found[0].starts_with("pfet_01v8_w10_l1") && found[0].contains("+11.0% at 1 kHz"));
+        assert!(found[1].contains("-10.1% at 1 MHz"), "{found:?}");
+    }
+
+    #[test]
+    fn written_file_reads_back() {
+        let points = [
+            point(Device::Nfet01v8, 2.0, 6.4e-27, [0.001, 0.002]),
+            point(Device::Pfet01v8, 1.0, 1.1e-27, [0.12, 0.0]),
+        ];
+        let references = [points[0].clone(), points[1].clone()];
+        let text = write_file(&points, &references);
+        assert!(text.starts_with("# generated by wairn fit"));
+        let folder = std::env::temp_dir().join(format!("wairn_fit_file_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("noise_fit.toml");
+        fs::write(&path, &text).unwrap();
+        let fit = read_fit(&path).unwrap();
+        assert_eq!(fit.point.len(), 2);
+        assert_eq!(fit.reference.len(), 2);
+        assert_eq!(fit.misfits.len(), 1);
+        assert_eq!(fit.point[0].gamma, 2.0);
+        assert_eq!(fit.point[0].kf, 6.4e-27);
+        assert_eq!(fit.device("sky130_fd_pr__pfet_01v8").unwrap().supply, 1.8);
+
+        fs::write(&path, text.replacen("gamma = 2.00000", "gamma = -2.0", 1)).unwrap();
+        assert!(read_fit(&path)
+            .unwrap_err()
+            .contains("gamma must be positive"));
+        fs::write(&path, text.replacen("kf = ", "kf = x", 1)).unwrap();
+        assert!(read_fit(&path).unwrap_err().contains("kf"));
+        fs::write(
+            &path,
+            text.replace(
+                "model = \"sky130_fd_pr__pfet_01v8\"\nsupply = 1.8\ncox",
+                "model = \"nokit\"\nsupply = 1.8\ncox",
+            ),
+        )
+        .unwrap();
+        assert!(read_fit(&path)
+            .unwrap_err()
+            .contains("not among the devices"));
+        fs::remove_dir_all(&folder).unwrap();
+        assert!(read_fit(&path).is_err());
+    }
+
+    #[test]
+    fn committed_fit_covers_every_device_and_length() {
+        let fit = read_fit(Path::new("models/noise_fit.toml")).unwrap();
+        for family in &FAMILIES {
+            let device = fit.device(family.device.model()).unwrap();
+            assert_eq!(device.lengths, family.lengths);
+            for &l in family.lengths {
+                let found: Vec<f64> = fit
+                    .point
+                    .iter()
+                    .filter(|p| p.model == family.device.model() && p.l == l)
+                    .map(|p| p.density)
+                    .collect();
+                assert_eq!(found, DENSITIES, "{} at {l}", family.device.model());
+            }
+        }
+        assert_eq!(fit.reference.len(), 2);
+    }
+
+    #[test]
+    fn committed_exponents_match_the_kit() {
+        let library = crate::spice::model_library().unwrap();
+        let models = fs::read_to_string(continuous_models(&library)).unwrap();
+        let fit = read_fit(Path::new("models/noise_fit.toml")).unwrap();
+        for family in &FAMILIES {
+            let ef = bench::model_parameter(&models, family.device, "ef").unwrap();
+            let cox = bench::oxide_capacitance(&models, family.device).unwrap();
+            let device = fit.device(family.device.model()).unwrap();
+            assert!((device.cox / cox - 1.0).abs() < 1e-5, "{}", device.model);
+            for point in fit.point.iter().chain(&fit.reference) {
+                if point.model == device.model {
+                    assert!(
+                        (point.ef - ef).abs() < 1e-3,
+                        "{}: {} against {ef}",
+                        point.name,
+                        point.ef
+                    );
+                }
+            }
+        }
+    }
+
+    /// Misses of the comparisons with the lesson that stay in as listed cases.
+    const LISTED_MISSES: [&str; 0] = [];
+
+    #[test]
+    fn committed_fit_meets_the_lesson() {
+        let fit = read_fit(Path::new("models/noise_fit.toml")).unwrap();
+        let [pair, load] = [&fit.reference[0], &fit.reference[1]];
+        assert_eq!(pair.model, "sky130_fd_pr__nfet_01v8");
+        assert_eq!(load.model, "sky130_fd_pr__pfet_01v8");
+        let cox = fit.device(&pair.model).unwrap().cox;
+        let flicker = pair_flicker(pair.kf, cox, pair.w, pair.l, pair.ef).unwrap();
+        for comparison in comparisons(pair.gamma, load.gamma, flicker, &published()).unwrap() {
+            let listed = LISTED_MISSES.contains(&comparison.figure);
+            assert_eq!(comparison.within(), !listed, "{comparison:?}");
+        }
+    }
+}

@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures. Release 0.2 has begun with the noise study: the hand formulas and the fit of each transistor's noise.
 
 ## Setting up and running
 
@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`), a new noise fit compared with the committed one (`make fit`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,7 +22,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference` and `make test-benches` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference`, `wairn fit` and `make test-benches` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
@@ -329,6 +329,32 @@ The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inpu
 The rows of the split are found by connectivity in the flattened netlist. NMOS with a gate on `inp` or `inn` form the pair, PMOS on `vdd` the load, and NMOS with a gate on `nb` the tail and the bias diode. A device whose drain, gate and source are one net is a dummy. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device. The row of other sources holds their remaining sources, the dummies, the wiring resistors and the bench's 1 TOhm resistor.
 
 All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree. The test `the_lesson_deck_gives_every_published_figure` in `tests/reference_command.rs` runs the lesson's deck of A, B and C through the same code and holds each of the 24 published figures within 0.2%. The other tests there run the command without ngspice, with a stand-in that cuts the spectrum short, without the extracted netlist, with cells of no lesson sizing and with a garbled published file, and each must fail with a message.
+
+## The noise study
+
+`src/noise/` holds the hand formulas and the fit of each transistor's noise, which the sizing code of the low-noise OTA will read. The formulas use k = 1.380649e-23 J/K and T = 300 K.
+
+| formula | function in `noise::hand` |
+|---|---|
+| gate-referred thermal noise, 4kT gamma / gm | `thermal` |
+| thermal floor of a five-transistor OTA, 2 4kT (gamma_n / gm1 + gamma_p gm3 / gm1^2) | `ota_floor` |
+| gate-referred flicker noise, Kf / (Cox W L f^EF) | `flicker` |
+| flicker corner, where the flicker density meets the white floor | `corner` |
+| mean square of a white floor and a flicker density over a band | `band` |
+
+The unit tests hold the published values within half a unit of their last printed digit: 14.49 nV/rtHz for OTA-A's floor with gm1 = 165.0 uS, gm3 = 93.63 uS and gamma = 2/3, 3.3 nV/rtHz at gm = 1 mS, and a corner of 52 kHz and 2.0 uV rms from 10 Hz to 10 kHz for W/L = 10/1, Cox = 1.73e-2 F/m2, Kf = 1e-25 V2F and gm = 1 mS. With k rounded to 1.38e-23 the floor comes out at 14.4829 nV/rtHz and misses, which a test shows.
+
+`wairn fit [--out DIR] [--file FILE] [--doc FILE] [--published FILE] [--jobs N]` runs one single-transistor noise bench for each length and current of each device, fits gamma, Kf and EF from its drain current noise and writes `models/noise_fit.toml` (or `--file`). Every transistor is 10 um wide.
+
+| device | supply | lengths (um) |
+|---|---|---|
+| `nfet_01v8_lvt`, `pfet_01v8_lvt` | 1.2 V | 0.35, 0.5, 1, 2, 4 |
+| `nfet_03v3_nvt` | 1.2 V | 0.5, 0.9 |
+| `nfet_01v8`, `pfet_01v8` | 1.8 V | 0.35, 0.5, 1, 2, 4 |
+
+Each length runs at drain currents of 10 nA, 100 nA, 1 uA and 10 uA per square (ID L / W). Two more runs put the pair (10/1) and load (8/1) devices of OTA-A at 10 uA on the same bench. `doc/noise_fit.md` describes the bench and the fit and holds the fitted values, the misfits and the comparison with OTA-A. Each run has one thread and its own folder under `build/fit/` (or `--out`), and `--jobs` sets how many run at once.
+
+All inputs are read before any run. A missing ngspice or model library, an ngspice error, an op search that misses its drain current by more than 0.01%, a drain in triode, a spectrum that is garbled or not of 101 rows, and a fit with no flicker part, no white floor or a flicker exponent outside 0.3 to 2.5 fail the command, which then writes nothing. A point whose fit misses its own power density by more than 10% at 1 kHz or 1 MHz is printed and listed under `misfits` in the file, and does not fail the command. `make fit` runs the fit into `build/fit/` and fails unless it writes the committed `models/noise_fit.toml` and `doc/noise_fit.md` again to the byte, and `make check` runs it. `make fit-doc` writes both and draws `doc/noise_fit.svg` with `doc/plot_noise_fit.py`. The tests in `tests/fit_command.rs` run the command with a stand-in ngspice that writes a known spectrum, and without ngspice or with a garbled spectrum, a one-row spectrum, a missed drain current or a garbled published file, each of which must fail.
 
 ## Benches
 
