@@ -25,13 +25,13 @@ def measured(name):
         lines = path.read_text().split("\n")
     except OSError as error:
         fail(f"{path}: {error}")
-    if lines[0].split() != ["frequency", "onoise_spectrum"]:
-        fail(f"{path}: the columns are `{lines[0]}`")
+    if lines[0].split() != ["frequency", "onoise_spectrum", "inoise_spectrum"]:
+        fail(f"{path}: the columns are `{lines[0].strip()}`")
     rows = []
     for line in lines[1:]:
         if line.strip():
             try:
-                frequency, noise = (float(word) for word in line.split())
+                frequency, noise, _ = (float(word) for word in line.split())
             except ValueError:
                 fail(f"{path}: the spectrum holds `{line.strip()}`")
             rows.append((frequency, noise))

@@ -73,9 +73,9 @@ fn known_answer() -> String {
          echo \"fit_idrain = $target\"\n\
          echo \"fit_gm = {GM:e}\"\n\
          echo \"fit_vdsat = 0.05\"\n\
-         awk 'BEGIN {{ print \"frequency onoise_spectrum\"; \
-         for (i = 0; i <= 100; i++) {{ f = 10 ^ (i / 10); \
-         printf \"%.10e %.10e\\n\", f, sqrt({white:e} + {FLICKER:e} / f ^ {EF}) }} }}' > spectrum.txt\n"
+         awk 'BEGIN {{ print \"frequency onoise_spectrum inoise_spectrum\"; \
+         for (i = 0; i <= 100; i++) {{ f = 10 ^ (i / 10); noise = sqrt({white:e} + {FLICKER:e} / f ^ {EF}); \
+         printf \"%.10e %.10e %.10e\\n\", f, noise, noise / {GM:e} }} }}' > spectrum.txt\n"
     )
 }
 
@@ -137,6 +137,7 @@ fn a_missing_ngspice_fails_and_writes_nothing() {
 fn a_garbled_spectrum_fails() {
     let folder = scratch("garbled");
     let script = known_answer().replace("printf \"%.10e %.10e", "printf \"%.10e %.10eV");
+    assert_ne!(script, known_answer());
     let bin = standin(&folder, &script);
     let output = fit(&folder, Some(&bin), &[]);
     fails_saying(&output, "the spectrum holds");
@@ -150,6 +151,16 @@ fn a_spectrum_of_one_point_fails() {
     let bin = standin(&folder, &script);
     let output = fit(&folder, Some(&bin), &[]);
     fails_saying(&output, "the spectrum has 1 rows");
+}
+
+#[test]
+fn a_gain_that_is_not_the_op_gm_fails() {
+    let folder = scratch("gain");
+    let script = known_answer().replace(&format!("noise / {GM:e}"), "noise / 2e-4");
+    assert_ne!(script, known_answer());
+    let bin = standin(&folder, &script);
+    let output = fit(&folder, Some(&bin), &[]);
+    fails_saying(&output, "the gain from gate to drain current at 1 kHz");
 }
 
 #[test]

@@ -26,6 +26,12 @@ const EPSILON_0: f64 = 8.8541878128e-12;
 /// misfit.
 pub const MISFIT: f64 = 0.10;
 pub const SPOTS: [f64; 2] = [1e3, 1e6];
+/// The gain from the gate to the drain current at this frequency, onoise over
+/// inoise, must match the op's gm within `GAIN_TOLERANCE`. The op's gm is the
+/// intrinsic one, and the source's diffusion resistance lowers the gain below it
+/// by up to 2.6% at the shortest devices and highest currents of the grid.
+const GAIN_SPOT: f64 = 1e3;
+const GAIN_TOLERANCE: f64 = 0.05;
 
 /// One device of the grid, with its supply and lengths in um.
 pub struct Family {
@@ -169,7 +175,7 @@ impl Bench {
              set wr_vecnames\n\
              noise v(out) VG {SWEEP}\n\
              setplot previous\n\
-             wrdata spectrum.txt onoise_spectrum\n\
+             wrdata spectrum.txt onoise_spectrum inoise_spectrum\n\
              .endc\n\
              .end\n",
             library = library.display(),
@@ -309,44 +315,70 @@ pub fn operating(log: &str) -> Result<Operating, String> {
     })
 }
 
-/// Frequencies and drain current noise in A^2/Hz from what `wrdata` wrote of
-/// `onoise_spectrum`.
-pub fn read_spectrum(text: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
+/// One run's sweep: the drain current noise in A^2/Hz and the gain from the gate
+/// to the drain current in S, at each frequency.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Spectrum {
+    pub frequency: Vec<f64>,
+    pub density: Vec<f64>,
+    pub gain: Vec<f64>,
+}
+
+impl Spectrum {
+    pub fn row(&self, frequency: f64) -> Result<usize, String> {
+        self.frequency
+            .iter()
+            .position(|&f| (f / frequency - 1.0).abs() < 1e-6)
+            .ok_or_else(|| format!("the spectrum has no point at {frequency} Hz"))
+    }
+}
+
+/// Reads what `wrdata` wrote of `onoise_spectrum` and `inoise_spectrum`.
+pub fn read_spectrum(text: &str) -> Result<Spectrum, String> {
     let mut lines = text.lines().filter(|line| !line.trim().is_empty());
     let header: Vec<&str> = lines
         .next()
         .ok_or("the spectrum is empty")?
         .split_whitespace()
         .collect();
-    if header != ["frequency", "onoise_spectrum"] {
+    let columns = ["frequency", "onoise_spectrum", "inoise_spectrum"];
+    if header != columns {
         return Err(format!(
-            "the spectrum's columns are `{}`, not `frequency onoise_spectrum`",
-            header.join(" ")
+            "the spectrum's columns are `{}`, not `{}`",
+            header.join(" "),
+            columns.join(" ")
         ));
     }
-    let (mut frequency, mut density) = (Vec::new(), Vec::new());
+    let mut spectrum = Spectrum {
+        frequency: Vec::new(),
+        density: Vec::new(),
+        gain: Vec::new(),
+    };
     for line in lines {
         let values: Vec<f64> = line
             .split_whitespace()
             .map(|word| word.parse::<f64>())
             .collect::<Result<_, _>>()
             .map_err(|_| format!("the spectrum holds `{}`", line.trim()))?;
-        let &[f, noise] = values.as_slice() else {
+        let &[f, output, input] = values.as_slice() else {
             return Err(format!("the spectrum holds `{}`", line.trim()));
         };
-        if !(noise >= 0.0 && noise.is_finite()) {
-            return Err(format!("the spectrum holds a noise of {noise} at {f} Hz"));
+        if !(output > 0.0 && output.is_finite() && input > 0.0 && input.is_finite()) {
+            return Err(format!(
+                "the spectrum holds a noise of {output} A/rtHz and {input} V/rtHz at {f} Hz"
+            ));
         }
-        frequency.push(f);
-        density.push(noise * noise);
+        spectrum.frequency.push(f);
+        spectrum.density.push(output * output);
+        spectrum.gain.push(output / input);
     }
-    if frequency.len() != POINTS {
+    if spectrum.frequency.len() != POINTS {
         return Err(format!(
             "the spectrum has {} rows, and the sweep makes {POINTS}",
-            frequency.len()
+            spectrum.frequency.len()
         ));
     }
-    for (index, &f) in frequency.iter().enumerate() {
+    for (index, &f) in spectrum.frequency.iter().enumerate() {
         let expected = 10f64.powf(index as f64 / 10.0);
         if (f / expected - 1.0).abs() > 1e-6 {
             return Err(format!(
@@ -355,7 +387,7 @@ pub fn read_spectrum(text: &str) -> Result<(Vec<f64>, Vec<f64>), String> {
             ));
         }
     }
-    Ok((frequency, density))
+    Ok(spectrum)
 }
 
 /// The fit of one run, referred to the gate.
@@ -372,6 +404,8 @@ pub struct Point {
     pub kf: f64,
     /// the fit's relative miss of the simulated density at `SPOTS`
     pub miss: [f64; 2],
+    /// gain from the gate to the drain current at 1 kHz, S
+    pub gain: f64,
 }
 
 impl Point {
@@ -379,8 +413,7 @@ impl Point {
         bench: Bench,
         operating: Operating,
         cox: f64,
-        frequency: &[f64],
-        density: &[f64],
+        spectrum: &Spectrum,
     ) -> Result<Point, String> {
         if (operating.current / bench.current - 1.0).abs() > CURRENT_TOLERANCE {
             return Err(format!(
@@ -398,18 +431,21 @@ impl Point {
                 operating.vdsat
             ));
         }
-        let fitted = fit(frequency, density)?;
+        let gain = spectrum.gain[spectrum.row(GAIN_SPOT)?];
+        if (gain / operating.gm - 1.0).abs() > GAIN_TOLERANCE {
+            return Err(format!(
+                "the gain from gate to drain current at 1 kHz is {gain:.5e} S, and the op's gm {:.5e} S",
+                operating.gm
+            ));
+        }
+        let fitted = fit(&spectrum.frequency, &spectrum.density)?;
         let gm = operating.gm;
         let gamma = fitted.white / (4.0 * BOLTZMANN * operating.temperature * gm);
         let area = bench.w * 1e-6 * bench.l * 1e-6;
         let kf = fitted.flicker / (gm * gm) * cox * area;
         let mut miss = [0.0; 2];
         for (slot, spot) in miss.iter_mut().zip(SPOTS) {
-            let row = frequency
-                .iter()
-                .position(|&f| (f / spot - 1.0).abs() < 1e-6)
-                .ok_or_else(|| format!("the spectrum has no point at {spot} Hz"))?;
-            *slot = fitted.miss(spot, density[row]);
+            *slot = fitted.miss(spot, spectrum.density[spectrum.row(spot)?]);
         }
         Ok(Point {
             bench,
@@ -419,6 +455,7 @@ impl Point {
             gamma,
             kf,
             miss,
+            gain,
         })
     }
 
@@ -428,11 +465,6 @@ impl Point {
 
     pub fn misfit(&self) -> bool {
         self.miss.iter().any(|miss| miss.abs() > MISFIT)
-    }
-
-    /// Gate-referred density of the fit at `frequency`, V^2/Hz.
-    pub fn gate_density(&self, frequency: f64) -> f64 {
-        self.fitted.at(frequency) / (self.operating.gm * self.operating.gm)
     }
 }
 
@@ -448,9 +480,8 @@ pub fn run(bench: &Bench, library: &Path, cox: f64, out: &Path) -> Result<Point,
     let operating = operating(&log).map_err(|e| format!("{}: {e}", folder.display()))?;
     let path = folder.join("spectrum.txt");
     let text = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let (frequency, density) =
-        read_spectrum(&text).map_err(|e| format!("{}: {e}", path.display()))?;
-    Point::new(bench.clone(), operating, cox, &frequency, &density)
+    let spectrum = read_spectrum(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    Point::new(bench.clone(), operating, cox, &spectrum)
         .map_err(|e| format!("{}: {e}", folder.display()))
 }
 
@@ -458,13 +489,21 @@ pub fn run(bench: &Bench, library: &Path, cox: f64, out: &Path) -> Result<Point,
 mod tests {
     use super::*;
 
-    fn spectrum_text(rows: usize, noise: impl Fn(f64) -> f64) -> String {
-        let mut text = "frequency        onoise_spectrum\n".to_string();
+    const GM: f64 = 0.000171833;
+
+    /// A spectrum whose gain from gate to drain current is `gain` at every frequency.
+    fn spectrum_with_gain(rows: usize, gain: f64, noise: impl Fn(f64) -> f64) -> String {
+        let mut text = "frequency        onoise_spectrum  inoise_spectrum\n".to_string();
         for index in 0..rows {
             let f = 10f64.powf(index as f64 / 10.0);
-            text.push_str(&format!(" {f:.8e}  {:.8e}\n", noise(f)));
+            let output = noise(f);
+            text.push_str(&format!(" {f:.8e}  {output:.8e}  {:.8e}\n", output / gain));
         }
         text
+    }
+
+    fn spectrum_text(rows: usize, noise: impl Fn(f64) -> f64) -> String {
+        spectrum_with_gain(rows, GM, noise)
     }
 
     fn log(current: f64) -> String {
@@ -565,15 +604,20 @@ mod tests {
     #[test]
     fn spectrum_rows_are_checked() {
         let good = spectrum_text(POINTS, |f| 1e-11 / f.sqrt() + 2e-12);
-        let (frequency, density) = read_spectrum(&good).unwrap();
-        assert_eq!(frequency.len(), POINTS);
-        assert!((density[0] - 1.44e-22).abs() < 1e-30);
+        let spectrum = read_spectrum(&good).unwrap();
+        assert_eq!(spectrum.frequency.len(), POINTS);
+        assert!((spectrum.density[0] - 1.44e-22).abs() < 1e-30);
+        assert!((spectrum.gain[30] / GM - 1.0).abs() < 1e-7);
+        assert_eq!(spectrum.row(1e3).unwrap(), 30);
+        assert!(spectrum.row(1.5e3).is_err());
         assert!(read_spectrum(&spectrum_text(POINTS - 1, |_| 1e-12)).is_err());
         assert!(read_spectrum(&spectrum_text(1, |_| 1e-12)).is_err());
-        assert!(read_spectrum(&good.replace("onoise_spectrum", "inoise_spectrum")).is_err());
+        let swapped = good.replace("onoise_spectrum  inoise", "inoise_spectrum  onoise");
+        assert!(read_spectrum(&swapped).unwrap_err().contains("columns"));
         assert!(read_spectrum(&good.replacen("e-11", "e-1x", 1)).is_err());
+        assert!(read_spectrum(&spectrum_text(POINTS, |_| 0.0)).is_err());
         let mut extra = good.clone();
-        extra.push_str(" 1.0e10 1.0e-12 3.0\n");
+        extra.push_str(" 1.0e10 1.0e-12 3.0 4.0\n");
         assert!(read_spectrum(&extra).is_err());
         let shifted = good.replacen(" 1.00000000e0 ", " 2.00000000e0 ", 1);
         assert!(read_spectrum(&shifted).unwrap_err().contains("not 1 Hz"));
@@ -581,15 +625,35 @@ mod tests {
     }
 
     fn point_from(current: f64, vdsat: f64, noise: impl Fn(f64) -> f64) -> Result<Point, String> {
-        let (frequency, density) = read_spectrum(&spectrum_text(POINTS, noise)).unwrap();
+        point_with_gain(current, vdsat, GM, noise)
+    }
+
+    fn point_with_gain(
+        current: f64,
+        vdsat: f64,
+        gain: f64,
+        noise: impl Fn(f64) -> f64,
+    ) -> Result<Point, String> {
+        let spectrum = read_spectrum(&spectrum_with_gain(POINTS, gain, noise)).unwrap();
         let mut op = operating(&log(current)).unwrap();
         op.vdsat = vdsat;
-        Point::new(bench(), op, 8.3248e-3, &frequency, &density)
+        Point::new(bench(), op, 8.3248e-3, &spectrum)
+    }
+
+    #[test]
+    fn gain_of_the_noise_run_must_match_the_op() {
+        let noise = |f: f64| 1e-10 / f.powf(0.42) + 2.4e-12;
+        assert!(point_with_gain(1e-5, 0.09, GM * 1.0499, noise).is_ok());
+        assert!(point_with_gain(1e-5, 0.09, GM * 0.9501, noise).is_ok());
+        let error = point_with_gain(1e-5, 0.09, GM * 1.0501, noise).unwrap_err();
+        assert!(error.contains("gain from gate to drain current"), "{error}");
+        assert!(point_with_gain(1e-5, 0.09, GM * 0.9499, noise).is_err());
+        assert!(point_with_gain(1e-5, 0.09, GM * 2.0, noise).is_err());
     }
 
     #[test]
     fn gamma_and_kf_from_a_written_spectrum() {
-        let (gm, gamma, kf, ef, cox) = (0.000171833, 2.0, 6.4e-27, 0.84, 8.3248e-3);
+        let (gm, gamma, kf, ef, cox) = (GM, 2.0, 6.4e-27, 0.84, 8.3248e-3);
         let white = 4.0 * BOLTZMANN * TEMPERATURE * gamma * gm;
         let flicker = kf / (cox * 10e-6 * 1e-6) * gm * gm;
         let point = point_from(1e-5, 0.09, |f| (white + flicker * f.powf(-ef)).sqrt()).unwrap();

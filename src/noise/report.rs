@@ -126,14 +126,15 @@ fn point_table(text: &mut String, table: &str, point: &Point) {
     let _ = writeln!(text, "vds = {:?}", bench.drain() - bench.source());
     let _ = writeln!(text, "vdsat = {:.6}", op.vdsat);
     let _ = writeln!(text, "gm = {:.6e}", op.gm);
+    let _ = writeln!(text, "gain_1k = {:.6e}", point.gain);
     let _ = writeln!(text, "gamma = {:.5}", point.gamma);
     let _ = writeln!(text, "kf = {:.5e}", point.kf);
     let _ = writeln!(text, "ef = {:.5}", point.fitted.ef);
     let _ = writeln!(text, "corner = {:.5e}", point.fitted.corner());
     let _ = writeln!(text, "rise = {:.5e}", point.fitted.rise / (op.gm * op.gm));
-    let _ = writeln!(text, "residual = {:.5}", point.fitted.residual);
-    let _ = writeln!(text, "miss_1k = {:.5}", point.miss[0]);
-    let _ = writeln!(text, "miss_1meg = {:.5}", point.miss[1]);
+    let _ = writeln!(text, "residual = {:.3e}", point.fitted.residual);
+    let _ = writeln!(text, "miss_1k = {:.3e}", point.miss[0]);
+    let _ = writeln!(text, "miss_1meg = {:.3e}", point.miss[1]);
 }
 
 /// The text of `models/noise_fit.toml`.
@@ -201,8 +202,11 @@ pub fn write_doc(
          Its source and body sit on ground for an NMOS and on the supply for a PMOS, and its drain sits at half the \
          supply through a zero-volt source. A current-controlled voltage source of 1 V/A turns the current of that \
          source into the output of `noise v(out) VG {SWEEP}` ({POINTS} points). Before the noise run, an op search of \
-         Newton steps on the logarithm of the drain current sets the gate voltage for the drain current of the point, \
-         and the run fails unless the drain is in saturation. The standard-threshold devices run at a supply of 1.8 V, \
+         Newton steps on the logarithm of the drain current sets the gate voltage for the drain current of the point. \
+         The run fails unless the drain is in saturation and the gain from the gate to the drain current at 1 kHz \
+         (onoise over inoise, `gain_1k` in the file) is the op's gm within 5%. The op's gm is the intrinsic one, \
+         and the source's diffusion resistance lowers the gain below it, most at the shortest devices and highest \
+         currents. The standard-threshold devices run at a supply of 1.8 V, \
          the LVT and native devices at 1.2 V. The drain currents per square (ID L / W) are {} nA, from weak to strong inversion. \
          Every run uses one thread in its own folder under `build/fit/`.\n",
         TEMPERATURE - 273.15,
@@ -466,6 +470,7 @@ pub struct PointFit {
     pub vds: f64,
     pub vdsat: f64,
     pub gm: f64,
+    pub gain_1k: f64,
     pub gamma: f64,
     pub kf: f64,
     pub ef: f64,
@@ -563,6 +568,7 @@ mod tests {
             gamma,
             kf,
             miss,
+            gain: 170e-6,
         }
     }
 

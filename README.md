@@ -354,7 +354,7 @@ The unit tests hold the published values within half a unit of their last printe
 
 Each length runs at drain currents of 10 nA, 100 nA, 1 uA and 10 uA per square (ID L / W). Two more runs put the pair (10/1) and load (8/1) devices of OTA-A at 10 uA on the same bench. `doc/noise_fit.md` describes the bench and the fit and holds the fitted values, the misfits and the comparison with OTA-A. Each run has one thread and its own folder under `build/fit/` (or `--out`), and `--jobs` sets how many run at once.
 
-All inputs are read before any run. A missing ngspice or model library, an ngspice error, an op search that misses its drain current by more than 0.01%, a drain in triode, a spectrum that is garbled or not of 101 rows, and a fit with no flicker part, no white floor or a flicker exponent outside 0.3 to 2.5 fail the command, which then writes nothing. A point whose fit misses its own power density by more than 10% at 1 kHz or 1 MHz is printed and listed under `misfits` in the file, and does not fail the command. `make fit` runs the fit into `build/fit/` and fails unless it writes the committed `models/noise_fit.toml` and `doc/noise_fit.md` again to the byte, and `make check` runs it. `make fit-doc` writes both and draws `doc/noise_fit.svg` with `doc/plot_noise_fit.py`. The tests in `tests/fit_command.rs` run the command with a stand-in ngspice that writes a known spectrum, and without ngspice or with a garbled spectrum, a one-row spectrum, a missed drain current or a garbled published file, each of which must fail.
+All inputs are read before any run. A missing ngspice or model library, an ngspice error, an op search that misses its drain current by more than 0.01%, a drain in triode, a gain from gate to drain current at 1 kHz more than 5% from the op's gm, a spectrum that is garbled or not of 101 rows, and a fit with no flicker part, no white floor or a flicker exponent outside 0.3 to 2.5 fail the command, which then writes nothing. A point whose fit misses its own power density by more than 10% at 1 kHz or 1 MHz is printed and listed under `misfits` in the file, and does not fail the command. `make fit` runs the fit into `build/fit/` and fails unless it writes the committed `models/noise_fit.toml` and `doc/noise_fit.md` again to the byte, and `make check` runs it. `make fit-doc` writes both and draws `doc/noise_fit.svg` with `doc/plot_noise_fit.py`. The tests in `tests/fit_command.rs` run the command with a stand-in ngspice that writes a known spectrum, and without ngspice or with a garbled spectrum, a one-row spectrum, a missed drain current, a gain unlike the op's gm or a garbled published file, each of which must fail.
 
 ## Benches
 

@@ -2,7 +2,7 @@
 
 Written by `wairn fit` (`make fit-doc`) from 90 ngspice runs, with `models/noise_fit.toml`; do not edit. The plot is drawn by `doc/plot_noise_fit.py` from the same runs.
 
-Each run holds one transistor of W 10 um on the kit's typical models at 26.85 C (300 K). Its source and body sit on ground for an NMOS and on the supply for a PMOS, and its drain sits at half the supply through a zero-volt source. A current-controlled voltage source of 1 V/A turns the current of that source into the output of `noise v(out) VG dec 10 1 10g` (101 points). Before the noise run, an op search of Newton steps on the logarithm of the drain current sets the gate voltage for the drain current of the point, and the run fails unless the drain is in saturation. The standard-threshold devices run at a supply of 1.8 V, the LVT and native devices at 1.2 V. The drain currents per square (ID L / W) are 10, 100, 1000, 10000 nA, from weak to strong inversion. Every run uses one thread in its own folder under `build/fit/`.
+Each run holds one transistor of W 10 um on the kit's typical models at 26.85 C (300 K). Its source and body sit on ground for an NMOS and on the supply for a PMOS, and its drain sits at half the supply through a zero-volt source. A current-controlled voltage source of 1 V/A turns the current of that source into the output of `noise v(out) VG dec 10 1 10g` (101 points). Before the noise run, an op search of Newton steps on the logarithm of the drain current sets the gate voltage for the drain current of the point. The run fails unless the drain is in saturation and the gain from the gate to the drain current at 1 kHz (onoise over inoise, `gain_1k` in the file) is the op's gm within 5%. The op's gm is the intrinsic one, and the source's diffusion resistance lowers the gain below it, most at the shortest devices and highest currents. The standard-threshold devices run at a supply of 1.8 V, the LVT and native devices at 1.2 V. The drain currents per square (ID L / W) are 10, 100, 1000, 10000 nA, from weak to strong inversion. Every run uses one thread in its own folder under `build/fit/`.
 
 The drain current noise S_id is fitted as S_1 / f^EF + S_w + S_2 f^2 over the whole sweep, by least squares on the relative miss of every point. The last term follows a rise of the simulated density with the square of frequency above about 1 GHz, which would otherwise raise S_w for the quietest points. gamma is S_w / (4 k T gm) and Kf is S_1 Cox W L / gm^2, so Kf is referred to 1 Hz where EF is not 1. gm comes from the op, and Cox from the toxe and epsrox of the device's bins in the kit's continuous models. The residual is the largest relative miss of the fitted power density over the sweep. A point whose fit misses its power density by more than 10% at 1 kHz or 1 MHz is listed as a misfit in the file and below. The fitted EF of every point lies within 0.001 of the `ef` of its device's bins, which the unit test `committed_exponents_match_the_kit` compares.
 
