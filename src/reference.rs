@@ -1025,7 +1025,12 @@ pub fn run_all(jobs: &[Job], options: &Options) -> Vec<Result<Figures, String>> 
 
 /// Five significant digits.
 fn significant(value: f64) -> String {
-    let decimals = (4 - value.abs().log10().floor() as i32).max(0) as usize;
+    significant_digits(value, 5)
+}
+
+/// `value` with `digits` significant digits and no exponent.
+pub(crate) fn significant_digits(value: f64, digits: i32) -> String {
+    let decimals = (digits - 1 - value.abs().log10().floor() as i32).max(0) as usize;
     format!("{value:.decimals$}")
 }
 

@@ -11,7 +11,7 @@ use crate::noise::bench::{
 };
 use crate::noise::hand::{self, TEMPERATURE};
 use crate::params::field_at;
-use crate::reference::{read_published, Published};
+use crate::reference::{read_published, significant_digits, Published};
 use crate::spice;
 
 /// A figure of the fit must come within this fraction of the lesson's.
@@ -322,10 +322,8 @@ pub fn write_doc(
     text
 }
 
-/// Three significant digits without an exponent.
 fn significant(value: f64) -> String {
-    let decimals = (2 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.decimals$}")
+    significant_digits(value, 3)
 }
 
 fn figure(value: f64) -> String {
@@ -391,13 +389,13 @@ pub fn run(options: &Options) -> Result<String, String> {
     let mut text = String::new();
     let _ = writeln!(
         text,
-        "{:<36} {:>10} {:>8} {:>11} {:>7} {:>11} {:>9}",
+        "{:<42} {:>10} {:>8} {:>11} {:>7} {:>11} {:>9}",
         "point", "gm (S)", "gamma", "Kf (V2F)", "EF", "corner (Hz)", "residual"
     );
     for point in points.iter().chain(&references) {
         let _ = writeln!(
             text,
-            "{:<36} {:>10.4e} {:>8.3} {:>11.3e} {:>7.3} {:>11.3e} {:>8.2}%",
+            "{:<42} {:>10.4e} {:>8.3} {:>11.3e} {:>7.3} {:>11.3e} {:>8.2}%",
             point.bench.name,
             point.operating.gm,
             point.gamma,
