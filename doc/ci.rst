@@ -71,6 +71,18 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, with ``make reference``
      - 489 s
      - 863 s
+   * - ``make fit``, the 90 ngspice runs of the noise fit and the comparison with the committed file, run alone
+     - 36 s
+     - 117 s
+   * - the tests of ``wairn fit`` (``tests/fit_command.rs``), inside ``.ci/run``
+     - 0.8 s
+     - 1.9 s
+   * - ``signoff run signoff/primitives.toml`` with the same 316 cells, inside ``.ci/run`` beside ``make fit``
+     - 508 s
+     - 547 s
+   * - the whole of ``.ci/run``, cargo build from source included, with ``make fit``
+     - 528 s
+     - 1112 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
@@ -83,3 +95,5 @@ The 15 MIM arrays and their bench took the whole of ``.ci/run`` from 193 s to 22
 The 60 standard-threshold primitives and the 6 blocks took the whole of ``.ci/run`` from 224 s to 528 s on 8 cores and from 696 s to 1189 s on 2 cores. Most of the rise is DRC, which took 466 s of the sign-off run on 8 cores and 626 s on 2 cores, against 196 s and 300 s before. Magic checks all the cells of a run as one flat layout on one thread, and the new cells include the largest block (``ota_ref_w10p00_l4p00``, 6052 um2) and standard-threshold arrays of 100 um fingers and of 64 fingers. In a sign-off run outside CI on 8 cores, DRC took 366 s and 395 s. ``make balance`` now measures 172 pairs and mirrors.
 
 ``wairn reference`` adds seven ngspice runs of about 5 s each to ``make check``, and its tests run ngspice three times on the lesson's deck. The whole of ``.ci/run`` still ran faster than the run before it, because DRC, which sets the time of the sign-off run, varies by more than the comparison adds. It took 417 s and 441 s on 8 cores in the last two runs, with the same cells.
+
+``make fit`` adds 90 ngspice runs of about 3.3 s each to ``make check``, as many at once as there are cores. The whole of ``.ci/run`` with it took 528 s on 8 cores (commit da7fc8e) and 1112 s held to 2 cores (commit 77fe992, whose change moves no figure). The last runs before the noise fit took 433 s on 8 cores (commit bb53cd1) and 863 s on 2 cores (commit eb4da1a).

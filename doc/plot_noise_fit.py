@@ -81,6 +81,7 @@ def main():
     width = COLUMNS * cell_width
     height = rows_of_panels * cell_height + 40
     svg = [
+        f"<!-- drawn by doc/plot_noise_fit.py from {fit_path.name} and the runs of wairn fit -->",
         f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
         f'font-family="sans-serif" font-size="11">',
         f'<rect width="{width}" height="{height}" fill="white"/>',
