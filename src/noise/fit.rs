@@ -252,7 +252,7 @@ mod tests {
 
     #[test]
     fn rise_at_the_top_comes_back() {
-        // the rise of an nfet_01v8 of 10/4 at 6.3 nA, which meets its floor near 1 GHz
+        // the rise of an nfet_01v8 of 10/4 at 25 nA, which meets its floor near 2.3 GHz
         let (flicker, ef, white, rise) = (3.0e-24, 0.84, 1.3644e-26, 2.68e-45);
         let (frequency, density) = rising(flicker, ef, white, rise);
         let fitted = fit(&frequency, &density).unwrap();
