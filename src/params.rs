@@ -463,6 +463,18 @@ fn valid_name(name: &str) -> bool {
         && chars.all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_')
 }
 
+/// Reads and parses a TOML file. An error names the file and the field.
+pub(crate) fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    toml::from_str(&text).map_err(|e| {
+        let field = e
+            .span()
+            .map(|span| field_at(&text, span.start))
+            .unwrap_or_else(|| "file".to_string());
+        format!("{}: {field}: {}", path.display(), e.message())
+    })
+}
+
 /// The key written on the line holding a byte offset, or the line itself.
 pub(crate) fn field_at(text: &str, offset: usize) -> String {
     let offset = offset.min(text.len());

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::balance::read_subcircuit;
-use crate::params::{field_at, read_cell, Primitive};
+use crate::params::{read_cell, read_toml, Primitive};
 use crate::sky130::{Device, Polarity};
 use crate::spice;
 
@@ -123,14 +123,7 @@ impl PublishedSplit {
 }
 
 pub fn read_published(path: &Path) -> Result<Published, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let published: Published = toml::from_str(&text).map_err(|e| {
-        let field = e
-            .span()
-            .map(|span| field_at(&text, span.start))
-            .unwrap_or_else(|| "file".to_string());
-        format!("{}: {field}: {}", path.display(), e.message())
-    })?;
+    let published: Published = read_toml(path)?;
     for (name, variant) in published.variants() {
         for (part, [w, l]) in [
             ("pair", variant.pair),

@@ -10,7 +10,7 @@ use crate::noise::bench::{
     FAMILIES, MISFIT, POINTS, SPOTS, SWEEP, WIDTH,
 };
 use crate::noise::hand::{self, TEMPERATURE};
-use crate::params::field_at;
+use crate::params::read_toml;
 use crate::reference::{read_published, significant_digits, Published};
 use crate::spice;
 
@@ -488,14 +488,7 @@ impl NoiseFit {
 /// Reads a file that `wairn fit` wrote. Every point must name a listed device and
 /// hold a positive gm, gamma, Kf and EF.
 pub fn read_fit(path: &Path) -> Result<NoiseFit, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let fit: NoiseFit = toml::from_str(&text).map_err(|e| {
-        let field = e
-            .span()
-            .map(|span| field_at(&text, span.start))
-            .unwrap_or_else(|| "file".to_string());
-        format!("{}: {field}: {}", path.display(), e.message())
-    })?;
+    let fit: NoiseFit = read_toml(path)?;
     for device in &fit.device {
         if !(device.cox > 0.0 && device.cox.is_finite()) {
             return Err(format!(
