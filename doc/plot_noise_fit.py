@@ -99,7 +99,7 @@ def main():
 
         name = device["model"].removeprefix("sky130_fd_pr__")
         svg.append(f'<text x="{left + PANEL_WIDTH / 2}" y="{top - 10}" text-anchor="middle" '
-                   f'font-size="12">{name}, W 10 um, L {length} um, {device["supply"]} V</text>')
+                   f'font-size="12">{name}, W {traces[0][0]["w"]:g} um, L {length} um, {device["supply"]} V</text>')
         for decade in range(F_LOW, F_HIGH + 1):
             position = x(10**decade)
             svg.append(f'<line x1="{position:.1f}" y1="{top}" x2="{position:.1f}" '
