@@ -30,7 +30,7 @@ After routing, the assembly joins the block's wiring with the metal of its insta
 ota_ref
 -------
 
-The reference OTA is the five-transistor OTA-A of the lesson on input-referred noise at 1.8 V, on ``nfet_01v8`` and ``pfet_01v8`` devices. Its parameters are in ``cells/ota_ref.toml``, one table for each primitive.
+The reference OTA is the five-transistor OTA-A of the lesson on input-referred noise at 1.8 V, on ``nfet_01v8`` and ``pfet_01v8`` devices. Its parameters are the ``[ota]`` table of ``cells/ota_ref.toml``, with one sub-table for each primitive (``[ota.pair]``, ``[ota.load]`` and ``[ota.tail]``). The block (``src/block/ota.rs``) is the five-transistor OTA, which the low-noise OTA will share on LVT devices at 1.2 V.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ impl Target {
             Primitive::Ring(_) => return Err("a guard ring"),
             Primitive::RingedMos(..) => return Err("a finger array in a guard ring"),
             Primitive::Mim(_) => return Err("a mim array"),
-            Primitive::OtaRef(_) => return Err("a block"),
+            Primitive::Ota(_) => return Err("a block"),
         };
         Ok(Target {
             name: name.to_string(),

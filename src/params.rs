@@ -3,7 +3,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::block::ota_ref::OtaRef;
+use crate::block::ota::Ota;
 use crate::block::Assembled;
 use crate::cell::Cell;
 use crate::check::{ExpectedPair, ExpectedRing};
@@ -79,10 +79,10 @@ pub struct MimFile {
     pub dummy_ring: bool,
 }
 
-/// The reference OTA as written in a parameter file: its three primitives.
+/// The five-transistor OTA as written in a parameter file: its three primitives.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct OtaRefFile {
+pub struct OtaFile {
     pub pair: Option<MosFile>,
     pub load: Option<MirrorFile>,
     pub tail: Option<MirrorFile>,
@@ -96,7 +96,7 @@ pub struct CellFile {
     pub pair: Option<MosFile>,
     pub mirror: Option<MirrorFile>,
     pub mim: Option<MimFile>,
-    pub ota_ref: Option<OtaRefFile>,
+    pub ota: Option<OtaFile>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -108,7 +108,7 @@ pub enum Primitive {
     Pair(PairArray),
     Mirror(Mirror),
     Mim(MimArray),
-    OtaRef(OtaRef),
+    Ota(Ota),
 }
 
 /// A checked cell: its name, the file it came from and its primitive.
@@ -128,14 +128,14 @@ impl CellSpec {
             Primitive::Pair(pair) => pair.draw(&self.name),
             Primitive::Mirror(mirror) => mirror.draw(&self.name),
             Primitive::Mim(array) => array.draw(&self.name),
-            Primitive::OtaRef(ota) => self.assembled(ota).cell,
+            Primitive::Ota(ota) => self.assembled(ota).cell,
         };
         cell.source = self.file.clone();
         cell
     }
 
     /// A block drawn from parameters that its check accepted, which assembled then.
-    fn assembled(&self, ota: &OtaRef) -> Assembled {
+    fn assembled(&self, ota: &Ota) -> Assembled {
         ota.assemble(&self.name)
             .unwrap_or_else(|e| panic!("{}: the checked block no longer assembles: {e}", self.file))
     }
@@ -143,35 +143,18 @@ impl CellSpec {
     /// Gates the cell draws, dummies included.
     pub fn gates(&self) -> usize {
         match &self.primitive {
-            Primitive::Mos(array) | Primitive::RingedMos(array, _) => {
-                (array.fingers + 2 * array.dummies) as usize
-            }
-            Primitive::Pair(pair) => 2 * (2 * pair.fingers + 2 * pair.dummies) as usize,
-            Primitive::Mirror(mirror) => {
-                (mirror.input_fingers() + mirror.output_fingers() + 2 * mirror.dummies) as usize
-            }
+            Primitive::Mos(array) | Primitive::RingedMos(array, _) => array.gates(),
+            Primitive::Pair(pair) => pair.gates(),
+            Primitive::Mirror(mirror) => mirror.gates(),
             Primitive::Ring(_) | Primitive::Mim(_) => 0,
-            Primitive::OtaRef(ota) => [
-                Primitive::Pair(ota.pair),
-                Primitive::Mirror(ota.load),
-                Primitive::Mirror(ota.tail),
-            ]
-            .into_iter()
-            .map(|primitive| {
-                CellSpec {
-                    primitive,
-                    ..self.clone()
-                }
-                .gates()
-            })
-            .sum(),
+            Primitive::Ota(ota) => ota.pair.gates() + ota.load.gates() + ota.tail.gates(),
         }
     }
 
     /// The rings and the pairs that the parameters place, from one assembly of a block.
     pub fn expected(&self) -> (Vec<ExpectedRing>, Vec<ExpectedPair>) {
         match &self.primitive {
-            Primitive::OtaRef(ota) => {
+            Primitive::Ota(ota) => {
                 let assembled = self.assembled(ota);
                 (assembled.rings, assembled.pairs)
             }
@@ -181,49 +164,27 @@ impl CellSpec {
 
     /// The rings the parameters place, and what each must hold.
     pub fn rings(&self) -> Vec<ExpectedRing> {
-        let expected = |ring: &GuardRing, tie: &str, gates_inside: usize| ExpectedRing {
-            tie: tie.to_string(),
-            inner_width: ring.inner_width,
-            inner_height: ring.inner_height,
-            gates_inside,
-        };
-        let tap_ring = |array: &MosArray| {
-            array
-                .tap_ring()
-                .map(|(inner_width, inner_height)| ExpectedRing {
-                    tie: "b".to_string(),
-                    inner_width,
-                    inner_height,
-                    gates_inside: (array.fingers + 2 * array.dummies) as usize,
-                })
-        };
         match &self.primitive {
-            Primitive::Mos(array) => tap_ring(array).into_iter().collect(),
-            Primitive::Mirror(_) | Primitive::Mim(_) => Vec::new(),
-            Primitive::Pair(pair) => vec![expected(&pair.ring(), "b", self.gates())],
-            Primitive::OtaRef(ota) => self.assembled(ota).rings,
-            Primitive::Ring(ring) => vec![expected(ring, "tie", 0)],
-            Primitive::RingedMos(array, ring) => {
-                let gates = (array.fingers + 2 * array.dummies) as usize;
-                let mut rings = vec![expected(ring, "b", gates)];
-                rings.extend(tap_ring(array));
-                rings
-            }
+            Primitive::Mos(array) => array.rings(),
+            Primitive::Mirror(mirror) => mirror.rings(),
+            Primitive::Mim(_) => Vec::new(),
+            Primitive::Pair(pair) => pair.rings(),
+            Primitive::Ota(ota) => self.assembled(ota).rings,
+            Primitive::Ring(ring) => vec![ring.expected("tie", 0)],
+            Primitive::RingedMos(array, ring) => ring.rings_around(array),
         }
     }
 
     /// The common-centroid pairs the parameters place, and their gate counts.
     pub fn pairs(&self) -> Vec<ExpectedPair> {
         match &self.primitive {
-            Primitive::Pair(pair) => vec![ExpectedPair {
-                a: "ga".to_string(),
-                b: "gb".to_string(),
-                gates_each: 2 * pair.fingers as usize,
-                dummies: 4 * pair.dummies as usize,
-                region: None,
-            }],
-            Primitive::OtaRef(ota) => self.assembled(ota).pairs,
-            _ => Vec::new(),
+            Primitive::Pair(pair) => pair.pairs(),
+            Primitive::Mirror(mirror) => mirror.pairs(),
+            Primitive::Ota(ota) => self.assembled(ota).pairs,
+            Primitive::Mos(_)
+            | Primitive::Ring(_)
+            | Primitive::RingedMos(..)
+            | Primitive::Mim(_) => Vec::new(),
         }
     }
 }
@@ -307,7 +268,7 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         parsed.pair.is_some(),
         parsed.mirror.is_some(),
         parsed.mim.is_some(),
-        parsed.ota_ref.is_some(),
+        parsed.ota.is_some(),
     ];
     let alone = |table: &str| {
         if tables.iter().filter(|present| **present).count() > 1 {
@@ -353,33 +314,19 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         pair.check().map_err(|e| rule("pair", e))?;
         return Ok(spec(Primitive::Pair(pair)));
     }
-    if let Some(ota) = &parsed.ota_ref {
-        alone("ota_ref")?;
-        let table = |name: &str| {
-            error(
-                &format!("ota_ref.{name}"),
-                format!("no [ota_ref.{name}] table"),
-            )
-        };
-        let ota = OtaRef {
-            pair: pair_of(
-                "ota_ref.pair",
-                ota.pair.as_ref().ok_or_else(|| table("pair"))?,
-            )?,
-            load: mirror_of(
-                "ota_ref.load",
-                ota.load.as_ref().ok_or_else(|| table("load"))?,
-            )?,
-            tail: mirror_of(
-                "ota_ref.tail",
-                ota.tail.as_ref().ok_or_else(|| table("tail"))?,
-            )?,
+    if let Some(ota) = &parsed.ota {
+        alone("ota")?;
+        let table = |name: &str| error(&format!("ota.{name}"), format!("no [ota.{name}] table"));
+        let ota = Ota {
+            pair: pair_of("ota.pair", ota.pair.as_ref().ok_or_else(|| table("pair"))?)?,
+            load: mirror_of("ota.load", ota.load.as_ref().ok_or_else(|| table("load"))?)?,
+            tail: mirror_of("ota.tail", ota.tail.as_ref().ok_or_else(|| table("tail"))?)?,
         };
         ota.check().map_err(|(table, e)| match table {
-            "" => error("ota_ref", e.message),
-            table => rule(&format!("ota_ref.{table}"), e),
+            "" => error("ota", e.message),
+            table => rule(&format!("ota.{table}"), e),
         })?;
-        return Ok(spec(Primitive::OtaRef(ota)));
+        return Ok(spec(Primitive::Ota(ota)));
     }
     if let Some(mim) = &parsed.mim {
         alone("mim")?;
@@ -446,13 +393,11 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
             ring.check_holds(&array).map_err(|e| rule("ring", e))?;
             Primitive::RingedMos(array, ring)
         }
-        (None, None) => {
-            return Err(error(
-                "mos",
-                "no primitive table; expected [mos], [ring], both, [pair], [mirror], [mim] or [ota_ref]"
-                    .to_string(),
-            ))
-        }
+        (None, None) => return Err(error(
+            "mos",
+            "no primitive table; expected [mos], [ring], both, [pair], [mirror], [mim] or [ota]"
+                .to_string(),
+        )),
     };
     Ok(spec(primitive))
 }

@@ -935,7 +935,7 @@ pub fn prepare(files: &[PathBuf], options: &Options) -> Result<(Published, Vec<J
     let mut generated: BTreeMap<char, (String, PathBuf)> = BTreeMap::new();
     for file in files {
         let spec = read_cell(file).map_err(|e| e.to_string())?;
-        if !matches!(spec.primitive, Primitive::OtaRef(_)) {
+        if !matches!(spec.primitive, Primitive::Ota(_)) {
             return Err(format!("{}: is not a reference OTA", file.display()));
         }
         let netlist = spec.draw().to_spice();

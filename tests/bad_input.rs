@@ -291,18 +291,28 @@ fn good_mim_builds_all_three_views() {
 }
 
 #[test]
-fn reference_ota_refusals_name_the_field() {
+fn ota_refusals_name_the_field() {
     for (case, field) in [
-        ("ota_ref_garbled", "ota_ref.pair.w"),
-        ("ota_ref_no_tail", "ota_ref.tail"),
-        ("ota_ref_unknown_table", "ota_ref.lode"),
-        ("ota_ref_nokit", "ota_ref.pair.device"),
-        ("ota_ref_pmos_pair", "ota_ref.pair.device"),
-        ("ota_ref_load_ratio", "ota_ref.load.ratio"),
-        ("ota_ref_tail_short", "ota_ref.tail.l"),
-        ("ota_ref_unroutable", "ota_ref"),
-        ("ota_ref_with_mos", "ota_ref"),
+        ("ota_garbled", "ota.pair.w"),
+        ("ota_no_tail", "ota.tail"),
+        ("ota_unknown_table", "ota.lode"),
+        ("ota_nokit", "ota.pair.device"),
+        ("ota_pmos_pair", "ota.pair.device"),
+        ("ota_load_ratio", "ota.load.ratio"),
+        ("ota_tail_short", "ota.tail.l"),
+        ("ota_unroutable", "ota"),
+        ("ota_with_mos", "ota"),
     ] {
         refused(case, field);
     }
+}
+
+#[test]
+fn the_old_ota_ref_table_is_refused() {
+    refused("ota_old_table", "ota_ref.pair");
+    let (_, message) = build(
+        Path::new("tests/cases/bad/ota_old_table.toml"),
+        &scratch("ota_old_table_message"),
+    );
+    assert!(message.contains("unknown field `ota_ref`"), "{message}");
 }

@@ -7,7 +7,7 @@ use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
 use crate::sky130::rule::*;
 use crate::sky130::Layer;
 
-pub mod ota_ref;
+pub mod ota;
 mod verify;
 
 pub use verify::{reached, verify};
@@ -955,7 +955,7 @@ mod tests {
     use std::collections::BTreeSet;
 
     use super::*;
-    use crate::block::ota_ref::reference;
+    use crate::block::ota::reference;
 
     fn pins(list: &[(&str, &str)]) -> BTreeSet<(String, String)> {
         list.iter()

@@ -1,6 +1,7 @@
 use crate::cell::{Cell, Transistor};
+use crate::check::{ExpectedPair, ExpectedRing};
 use crate::geom::Rect;
-use crate::prim::mos::{ParameterError, Row};
+use crate::prim::mos::{DrainDiffusion, ParameterError, Row};
 use crate::prim::pair::{check_count, check_sizes};
 use crate::sky130::rule::DIFFTAP_SPACE;
 use crate::sky130::{Device, Layer};
@@ -91,12 +92,9 @@ impl Mirror {
         strips
     }
 
-    /// Draws the mirror as one shared-diffusion row like the finger array. Every gate
-    /// is on `in`, and the input drains rise on met1 to the gate bar above the row.
-    /// The output drains are joined on met2 and the sources on the met1 bus below.
-    pub fn draw(&self, name: &str) -> Cell {
-        let mut cell = Cell::new(name, &["in", "out", "s", "b"]);
-        let row = Row::new(self.device, self.w, self.l);
+    /// Nets of the strips of the row's main diffusion from left to right, and the
+    /// dummies at its left end.
+    fn row_nets(&self) -> (Vec<&'static str>, i64) {
         let strips = self.strips();
         let fingers = strips.len() as i64 - 1;
         let dummies = self.dummies as i64;
@@ -107,8 +105,48 @@ impl Mirror {
         let (left_net, right_net) = (strips[0], strips[fingers as usize]);
         let left = if left_net == "s" { dummies } else { 0 };
         let right = if right_net == "s" { dummies } else { 0 };
-        let gates = left + fingers + right;
-        let net_of = |j: i64| strips[(j - left).clamp(0, fingers) as usize];
+        let nets = (0..=left + fingers + right)
+            .map(|j| strips[(j - left).clamp(0, fingers) as usize])
+            .collect();
+        (nets, left)
+    }
+
+    /// For `in` and `out`: the drain's diffusion area in nm^2, its perimeter in nm
+    /// without the edges along a gate, and the W L in nm^2 of the dummies tied to it.
+    pub fn drains(&self) -> [(&'static str, DrainDiffusion); 2] {
+        let row = Row::new(self.device, self.w, self.l);
+        let (nets, _) = self.row_nets();
+        ["in", "out"].map(|drain| (drain, row.diffusion_of(&nets, drain)))
+    }
+
+    /// Gates of the row, dummies included.
+    pub fn gates(&self) -> usize {
+        (self.input_fingers() + self.output_fingers() + 2 * self.dummies) as usize
+    }
+
+    /// None, as the mirror's body tap is a row below it.
+    pub fn rings(&self) -> Vec<ExpectedRing> {
+        Vec::new()
+    }
+
+    /// None, as the mirror's two sides are not a common-centroid pair.
+    pub fn pairs(&self) -> Vec<ExpectedPair> {
+        Vec::new()
+    }
+
+    /// Draws the mirror as one shared-diffusion row like the finger array. Every gate
+    /// is on `in`, and the input drains rise on met1 to the gate bar above the row.
+    /// The output drains are joined on met2 and the sources on the met1 bus below.
+    pub fn draw(&self, name: &str) -> Cell {
+        let mut cell = Cell::new(name, &["in", "out", "s", "b"]);
+        let row = Row::new(self.device, self.w, self.l);
+        let strips = self.strips();
+        let fingers = strips.len() as i64 - 1;
+        let dummies = self.dummies as i64;
+        let (nets, left) = self.row_nets();
+        let gates = nets.len() as i64 - 1;
+        let right = gates - left - fingers;
+        let net_of = |j: i64| nets[j as usize];
 
         let diff = row.diffusion(0, gates);
         let island_width = row.diffusion(0, dummies).width();
@@ -278,7 +316,8 @@ fn input_slots(count: i64, slots: i64, error: impl Fn(i64) -> i64) -> Vec<i64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sky130::rule::{LICON, LICON_GATE_SPACE};
+    use crate::prim::mos::drawn_diffusion;
+    use crate::sky130::rule::{DIFF_LICON_END, LICON, LICON_GATE_SPACE};
 
     fn every_count() -> impl Iterator<Item = (u32, u32, u32)> {
         (1..=INPUT_MAX).flat_map(|input| {
@@ -612,6 +651,52 @@ mod tests {
             fingers,
             dummies: 1,
         }
+    }
+
+    #[test]
+    fn one_finger_mirror_has_its_drains_at_the_row_ends() {
+        let m = mirror(1, 1, 1);
+        assert_eq!(m.strips(), ["in", "s", "out"]);
+        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
+        let expected = DrainDiffusion {
+            area: end * m.w,
+            perimeter: 2 * end + m.w,
+            dummy_gate_area: 0,
+        };
+        assert_eq!(m.drains(), [("in", expected), ("out", expected)]);
+    }
+
+    #[test]
+    fn drains_match_the_drawn_row() {
+        for (input, output, fingers) in every_count() {
+            for dummies in [0, 2] {
+                let m = sized(Device::Pfet01v8, input, output, fingers, dummies);
+                let cell = m.draw("t");
+                for (net, found) in m.drains() {
+                    assert_eq!(found, drawn_diffusion(&cell, net), "{net} {m:?}");
+                }
+            }
+        }
+
+        // drains, sources and channels fill the drawn diffusion of a row without islands
+        let m = sized(Device::Nfet01v8Lvt, 1, 2, 2, 1);
+        let (nets, _) = m.row_nets();
+        let row = Row::new(m.device, m.w, m.l);
+        let [(_, input), (_, output)] = m.drains();
+        let sources = row.diffusion_of(&nets, "s").area;
+        let channels = m.gates() as i64 * m.w * m.l;
+        let cell = m.draw("t");
+        let diffusions: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Diff)
+            .map(|s| s.rect)
+            .collect();
+        assert_eq!(diffusions.len(), 1);
+        assert_eq!(
+            input.area + output.area + sources + channels,
+            diffusions[0].area()
+        );
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use crate::cell::{Cell, Transistor};
+use crate::check::ExpectedRing;
 use crate::geom::{snap_down, Rect};
 use crate::sky130::rule::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -107,6 +108,24 @@ impl MosArray {
             );
         }
         Ok(())
+    }
+
+    /// Gates the array draws, dummies included.
+    pub fn gates(&self) -> usize {
+        (self.fingers + 2 * self.dummies) as usize
+    }
+
+    /// The tap ring of a row too wide for one tap row, which holds every gate.
+    pub fn rings(&self) -> Vec<ExpectedRing> {
+        self.tap_ring()
+            .map(|(inner_width, inner_height)| ExpectedRing {
+                tie: "b".to_string(),
+                inner_width,
+                inner_height,
+                gates_inside: self.gates(),
+            })
+            .into_iter()
+            .collect()
     }
 
     /// The inner box of the tap ring that a row too wide for one tap row gets: the
@@ -365,6 +384,37 @@ impl Row {
             x0 + 2 * self.end + gates * self.pitch - self.strip,
             self.w,
         )
+    }
+
+    /// The diffusion of one net on a diffusion from x = 0 whose strips carry `nets`
+    /// from left to right. A gate between two strips of the net is a dummy tied to it.
+    pub fn diffusion_of(&self, nets: &[&str], net: &str) -> DrainDiffusion {
+        let gates = nets.len() as i64 - 1;
+        let diff = self.diffusion(0, gates);
+        let mut found = DrainDiffusion::default();
+        for (j, strip) in nets.iter().enumerate() {
+            if *strip != net {
+                continue;
+            }
+            let j = j as i64;
+            let ends = i64::from(j == 0) + i64::from(j == gates);
+            let left = if j == 0 {
+                diff.x0
+            } else {
+                self.gate_x(0, j - 1) + self.l
+            };
+            let right = if j == gates {
+                diff.x1
+            } else {
+                self.gate_x(0, j)
+            };
+            found.area += (right - left) * self.w;
+            found.perimeter += 2 * (right - left) + ends * self.w;
+            if j < gates && nets[j as usize + 1] == net {
+                found.dummy_gate_area += self.w * self.l;
+            }
+        }
+        found
     }
 
     /// The implant and the device's markers over every diffusion of the row.
@@ -711,6 +761,83 @@ impl Row {
             cell.add_net(Layer::Nwell, well, "b");
         }
     }
+}
+
+/// The drawn diffusion of one drain, in nm and nm^2.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct DrainDiffusion {
+    /// Area of the drain's strips.
+    pub area: i64,
+    /// Perimeter of those strips without the edges along a gate, which BSIM4 counts
+    /// apart.
+    pub perimeter: i64,
+    /// W L summed over the dummy fingers whose gate, source and drain are the drain.
+    pub dummy_gate_area: i64,
+}
+
+impl std::ops::Add for DrainDiffusion {
+    type Output = DrainDiffusion;
+
+    fn add(self, other: DrainDiffusion) -> DrainDiffusion {
+        DrainDiffusion {
+            area: self.area + other.area,
+            perimeter: self.perimeter + other.perimeter,
+            dummy_gate_area: self.dummy_gate_area + other.dummy_gate_area,
+        }
+    }
+}
+
+/// The diffusion of one net read back from a drawn cell. Each diffusion is cut at
+/// the poly that crosses it, and each piece takes the net of its licons.
+#[cfg(test)]
+pub(crate) fn drawn_diffusion(cell: &Cell, net: &str) -> DrainDiffusion {
+    let on = |layer: Layer| cell.shapes.iter().filter(move |s| s.layer == layer);
+    let mut found = DrainDiffusion::default();
+    for diff in on(Layer::Diff).map(|s| s.rect) {
+        let mut gates: Vec<(i64, i64, String)> = on(Layer::Poly)
+            .filter_map(|poly| {
+                let gate = poly.rect.intersection(&diff)?;
+                (gate.y0 == diff.y0 && gate.y1 == diff.y1)
+                    .then(|| (gate.x0, gate.x1, poly.net.clone().unwrap_or_default()))
+            })
+            .collect();
+        gates.sort();
+        gates.dedup();
+
+        // pieces between the gates, each with the net of its licons
+        let mut edges = vec![diff.x0];
+        for (x0, x1, _) in &gates {
+            edges.extend([*x0, *x1]);
+        }
+        edges.push(diff.x1);
+        let pieces: Vec<(Rect, String)> = edges
+            .chunks(2)
+            .map(|edge| {
+                let piece = Rect::new(edge[0], diff.y0, edge[1], diff.y1);
+                let nets: Vec<String> = on(Layer::Licon)
+                    .filter(|c| piece.intersection(&c.rect) == Some(c.rect))
+                    .map(|c| c.net.clone().unwrap_or_default())
+                    .collect();
+                assert!(!nets.is_empty(), "no licon in {piece:?}");
+                assert!(nets.iter().all(|n| *n == nets[0]), "{piece:?}: {nets:?}");
+                (piece, nets[0].clone())
+            })
+            .collect();
+
+        let last = pieces.len() - 1;
+        for (k, (piece, piece_net)) in pieces.iter().enumerate() {
+            if piece_net != net {
+                continue;
+            }
+            let ends = i64::from(k == 0) + i64::from(k == last);
+            found.area += piece.area();
+            found.perimeter += 2 * piece.width() + ends * piece.height();
+            if k < last && pieces[k + 1].1 == net && gates[k].2 == net {
+                found.dummy_gate_area += (gates[k].1 - gates[k].0) * diff.height();
+            }
+        }
+    }
+    found
 }
 
 /// Where the body taps of a row go.

@@ -1,6 +1,6 @@
 use crate::cell::{Cell, Transistor};
 use crate::geom::{snap_down, Rect};
-use crate::prim::mos::{poly_head, ParameterError, Row};
+use crate::prim::mos::{poly_head, DrainDiffusion, ParameterError, Row};
 use crate::prim::ring::{GuardRing, RingKind, ARRAY_CLEARANCE, WIDTH_MIN};
 use crate::sky130::rule::*;
 use crate::sky130::{Device, Layer, Oxide, Polarity};
@@ -232,15 +232,8 @@ impl PairArray {
         let gate_x = |i: i64| shared.gate_x(0, i);
         let strip_x = |j: i64| shared.strip_x(0, j);
         let contact_space = shared.contact_space;
-        let tail_even = self.fingers % 2 == 0;
-        let net_of = |j: i64| -> &'static str {
-            let m = (j - dummies).clamp(0, active);
-            if (m % 2 == 0) == tail_even {
-                return "s";
-            }
-            let finger = if m < active { m } else { m - 1 };
-            row[finger as usize].drain()
-        };
+        let nets = self.strip_nets();
+        let net_of = |j: i64| nets[j as usize];
         let side_of = |i: i64| -> Option<Side> {
             (i >= dummies && i < dummies + active).then(|| row[(i - dummies) as usize])
         };
@@ -438,6 +431,59 @@ impl PairArray {
             band_met1: (strip_x(dummies) - half, strip_x(dummies + active) + half),
         }
     }
+
+    /// Nets of the first row's strips from left to right, the end dummies' strips
+    /// included. Each end dummy takes the net of the strip it shares.
+    fn strip_nets(&self) -> Vec<&'static str> {
+        let row = self.first_row();
+        let active = row.len() as i64;
+        let dummies = self.dummies as i64;
+        let tail_even = self.fingers % 2 == 0;
+        (0..=active + 2 * dummies)
+            .map(|j| {
+                let m = (j - dummies).clamp(0, active);
+                if (m % 2 == 0) == tail_even {
+                    return "s";
+                }
+                let finger = if m < active { m } else { m - 1 };
+                row[finger as usize].drain()
+            })
+            .collect()
+    }
+
+    /// For `da` and `db`, over both rows: the drain's diffusion area in nm^2, its
+    /// perimeter in nm without the edges along a gate, and the W L in nm^2 of the
+    /// dummies tied to it.
+    pub fn drains(&self) -> [(&'static str, DrainDiffusion); 2] {
+        let row = Row::new(self.device, self.w, self.l);
+        let nets = self.strip_nets();
+        // the second row is the first turned, so it puts as much on each drain
+        ["da", "db"].map(|drain| {
+            let one = row.diffusion_of(&nets, drain);
+            (drain, one + one)
+        })
+    }
+
+    /// Gates of both rows, dummies included.
+    pub fn gates(&self) -> usize {
+        2 * (2 * self.fingers + 2 * self.dummies) as usize
+    }
+
+    /// The ring around both rows, which holds every gate.
+    pub fn rings(&self) -> Vec<crate::check::ExpectedRing> {
+        vec![self.ring().expected("b", self.gates())]
+    }
+
+    /// The pair as the geometry checker must find it, with its gate counts.
+    pub fn pairs(&self) -> Vec<crate::check::ExpectedPair> {
+        vec![crate::check::ExpectedPair {
+            a: "ga".to_string(),
+            b: "gb".to_string(),
+            gates_each: 2 * self.fingers as usize,
+            dummies: 4 * self.dummies as usize,
+            region: None,
+        }]
+    }
 }
 
 const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "b"];
@@ -593,6 +639,7 @@ fn um(nm: i64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::prim::mos::drawn_diffusion;
     use std::collections::BTreeMap;
 
     fn pair(fingers: u32, dummies: u32) -> PairArray {
@@ -708,6 +755,87 @@ mod tests {
             cell.transistors.iter().filter(|t| t.gate == "ga").count(),
             6
         );
+    }
+
+    fn drain(pair: &PairArray, net: &str) -> DrainDiffusion {
+        pair.drains()
+            .into_iter()
+            .find(|(drain, _)| *drain == net)
+            .unwrap()
+            .1
+    }
+
+    #[test]
+    fn even_pair_has_no_dummy_on_a_drain() {
+        let p = pair(2, 1);
+        let strip = LICON + 2 * LICON_GATE_SPACE;
+        for net in ["da", "db"] {
+            // one strip between two fingers in each row
+            let expected = DrainDiffusion {
+                area: 2 * strip * p.w,
+                perimeter: 2 * 2 * strip,
+                dummy_gate_area: 0,
+            };
+            assert_eq!(drain(&p, net), expected, "{net}");
+        }
+    }
+
+    #[test]
+    fn odd_pair_has_one_dummy_per_drain_per_row_end() {
+        let p = pair(1, 1);
+        let strip = LICON + 2 * LICON_GATE_SPACE;
+        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
+        for net in ["da", "db"] {
+            // in each row the end strip, the dummy and the strip beside the active finger
+            let expected = DrainDiffusion {
+                area: 2 * (end + strip) * p.w,
+                perimeter: 2 * (2 * (end + strip) + p.w),
+                dummy_gate_area: 2 * p.w * p.l,
+            };
+            assert_eq!(drain(&p, net), expected, "{net}");
+        }
+    }
+
+    #[test]
+    fn drains_match_the_drawn_rows() {
+        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet01v8] {
+            for f in 1..=FINGERS_MAX {
+                for dummies in [0, 1, DUMMIES_MAX] {
+                    for (w, l) in [(420, 350), (5000, 1000)] {
+                        let p = PairArray {
+                            device,
+                            w,
+                            l,
+                            fingers: f,
+                            dummies,
+                        };
+                        let cell = p.draw("t");
+                        for (net, found) in p.drains() {
+                            assert_eq!(found, drawn_diffusion(&cell, net), "{net} {p:?}");
+                        }
+
+                        // drains, sources and channels fill the drawn diffusion
+                        let row = Row::new(device, w, l);
+                        let sources = row.diffusion_of(&p.strip_nets(), "s");
+                        let channels = p.gates() as i64 * w * l;
+                        let drawn: i64 = cell
+                            .shapes
+                            .iter()
+                            .filter(|s| s.layer == Layer::Diff)
+                            .map(|s| s.rect.area())
+                            .sum();
+                        assert_eq!(
+                            drain(&p, "da").area
+                                + drain(&p, "db").area
+                                + 2 * sources.area
+                                + channels,
+                            drawn,
+                            "{p:?}"
+                        );
+                    }
+                }
+            }
+        }
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use crate::cell::Cell;
+use crate::check::ExpectedRing;
 use crate::geom::{nm_to_um_string as um, snap_down, Rect};
 use crate::prim::mos::{cut_row, MosArray, ParameterError};
 use crate::sky130::rule::*;
@@ -229,6 +230,25 @@ impl GuardRing {
         cell.add_pin("tie", Layer::Met1, label);
         cell.move_to_origin();
         cell
+    }
+
+    /// What the geometry checker must find of the ring: the label its tap reaches
+    /// and the gates that lie in its hole.
+    pub fn expected(&self, tie: &str, gates_inside: usize) -> ExpectedRing {
+        ExpectedRing {
+            tie: tie.to_string(),
+            inner_width: self.inner_width,
+            inner_height: self.inner_height,
+            gates_inside,
+        }
+    }
+
+    /// The ring drawn around an array by `draw_ringed`, and the array's own tap ring
+    /// where it has one.
+    pub fn rings_around(&self, array: &MosArray) -> Vec<ExpectedRing> {
+        let mut rings = vec![self.expected("b", array.gates())];
+        rings.extend(array.rings());
+        rings
     }
 }
 

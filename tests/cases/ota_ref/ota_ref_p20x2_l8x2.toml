@@ -1,12 +1,12 @@
 # written by tests/cases/ota_ref/sweep.sh
-[ota_ref.pair]
+[ota.pair]
 device = "sky130_fd_pr__nfet_01v8"
 w = 5.0
 l = 2.0
 fingers = 2
 dummies = 1
 
-[ota_ref.load]
+[ota.load]
 device = "sky130_fd_pr__pfet_01v8"
 w = 4.0
 l = 2.0
@@ -14,7 +14,7 @@ ratio = [1, 1]
 fingers = 2
 dummies = 1
 
-[ota_ref.tail]
+[ota.tail]
 device = "sky130_fd_pr__nfet_01v8"
 w = 4.0
 l = 1.0

@@ -7,14 +7,14 @@ cd "$(dirname "$0")"
 block() {
   cat > "$1.toml" <<CELL
 # written by tests/cases/ota_ref/sweep.sh
-[ota_ref.pair]
+[ota.pair]
 device = "sky130_fd_pr__nfet_01v8$2"
 w = $3
 l = $4
 fingers = $5
 dummies = $6
 
-[ota_ref.load]
+[ota.load]
 device = "sky130_fd_pr__pfet_01v8$2"
 w = $7
 l = $8
@@ -22,7 +22,7 @@ ratio = [1, 1]
 fingers = $9
 dummies = ${10}
 
-[ota_ref.tail]
+[ota.tail]
 device = "sky130_fd_pr__nfet_01v8$2"
 w = ${11}
 l = ${12}

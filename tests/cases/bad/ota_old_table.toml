@@ -16,7 +16,7 @@ dummies = 1
 [ota_ref.tail]
 device = "sky130_fd_pr__nfet_01v8"
 w = 4.0
-l = 0.145
+l = 1.0
 ratio = [1, 1]
 fingers = 2
 dummies = 1

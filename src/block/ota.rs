@@ -1,6 +1,7 @@
 use crate::block::{Assembled, Block, Group, Member, Net, Prefer, Route};
+use crate::cell::Cell;
+use crate::check::{ExpectedPair, ExpectedRing};
 use crate::geom::Orientation;
-use crate::params::{CellSpec, Primitive};
 use crate::prim::mirror::Mirror;
 use crate::prim::mos::ParameterError;
 use crate::prim::pair::PairArray;
@@ -10,16 +11,16 @@ use crate::sky130::Polarity;
 /// The block's ports, in the order of its subcircuit.
 pub const PORTS: [&str; 6] = ["inp", "inn", "out", "vdd", "vss", "nb"];
 
-/// OTA-A: an NMOS common-centroid pair loaded by a PMOS mirror, with an NMOS
-/// mirror as tail and bias diode.
+/// The five-transistor OTA: an NMOS common-centroid pair loaded by a 1:1 PMOS
+/// mirror, with an NMOS mirror as tail and bias diode.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct OtaRef {
+pub struct Ota {
     pub pair: PairArray,
     pub load: Mirror,
     pub tail: Mirror,
 }
 
-impl OtaRef {
+impl Ota {
     /// Checks each primitive and the roles the floorplan gives them, then assembles
     /// the block once, so that a plan that cannot be routed is refused here.
     pub fn check(&self) -> Result<(), (&'static str, ParameterError)> {
@@ -53,57 +54,58 @@ impl OtaRef {
                 },
             ));
         }
-        self.block("ota_ref")
-            .assemble()
-            .map(|_| ())
-            .map_err(|message| {
-                (
-                    "",
-                    ParameterError {
-                        field: "",
-                        message: format!("the block cannot be assembled: {message}"),
-                    },
-                )
-            })
+        self.block("ota").assemble().map(|_| ()).map_err(|message| {
+            (
+                "",
+                ParameterError {
+                    field: "",
+                    message: format!("the block cannot be assembled: {message}"),
+                },
+            )
+        })
     }
 
     /// The floorplan and net list. The load sits at the top in an n-well ring on
     /// vdd, turned so that its gates face the channel below it, and the pair and the
     /// tail sit in a p-tap ring on vss.
     pub fn block(&self, name: &str) -> Block {
-        let member = |part: &str, primitive: Primitive, orientation, nets: &[&str]| {
-            let spec = CellSpec {
-                name: format!("{name}_{part}"),
-                file: String::new(),
-                primitive,
-            };
-            let mut cell = spec.draw();
+        let cell_name = |part: &str| format!("{name}_{part}");
+        let member = |part: &str,
+                      mut cell: Cell,
+                      placed: (usize, Vec<ExpectedRing>, Vec<ExpectedPair>),
+                      orientation,
+                      nets: &[&str]| {
             cell.source = format!("the {part} of {name}");
+            let (gates, rings, pairs) = placed;
             Member {
                 name: part.to_string(),
                 cell,
                 orientation,
                 nets: nets.iter().map(|n| n.to_string()).collect(),
-                gates: spec.gates(),
-                rings: spec.rings(),
-                pairs: spec.pairs(),
+                gates,
+                rings,
+                pairs,
             }
         };
+        let (load, pair, tail) = (&self.load, &self.pair, &self.tail);
         let load = member(
             "load",
-            Primitive::Mirror(self.load),
+            load.draw(&cell_name("load")),
+            (load.gates(), load.rings(), load.pairs()),
             Orientation::MX,
             &["x", "out", "vdd", "vdd"],
         );
         let pair = member(
             "pair",
-            Primitive::Pair(self.pair),
+            pair.draw(&cell_name("pair")),
+            (pair.gates(), pair.rings(), pair.pairs()),
             Orientation::R0,
             &["x", "out", "inp", "inn", "tail", "vss"],
         );
         let tail = member(
             "tail",
-            Primitive::Mirror(self.tail),
+            tail.draw(&cell_name("tail")),
+            (tail.gates(), tail.rings(), tail.pairs()),
             Orientation::R0,
             &["nb", "tail", "vss", "vss"],
         );
@@ -174,7 +176,7 @@ impl OtaRef {
 
 /// The sizes of `cells/ota_ref.toml`, for the tests.
 #[cfg(test)]
-pub(crate) fn reference() -> OtaRef {
+pub(crate) fn reference() -> Ota {
     use crate::sky130::Device;
     let mirror = |device| Mirror {
         device,
@@ -185,7 +187,7 @@ pub(crate) fn reference() -> OtaRef {
         fingers: 2,
         dummies: 1,
     };
-    OtaRef {
+    Ota {
         pair: PairArray {
             device: Device::Nfet01v8,
             w: 5_000,
@@ -239,6 +241,15 @@ mod tests {
             (ota.load.input, ota.load.output) = (input, output);
             let (table, error) = ota.check().unwrap_err();
             assert_eq!((table, error.field), ("load", "ratio"));
+        }
+    }
+
+    #[test]
+    fn the_tail_takes_other_ratios() {
+        for (input, output) in [(1, 2), (1, 4), (2, 1)] {
+            let mut ota = reference();
+            (ota.tail.input, ota.tail.output) = (input, output);
+            assert_eq!(ota.check(), Ok(()), "{input}:{output}");
         }
     }
 

@@ -1,11 +1,11 @@
-[ota_ref.pair]
-device = "sky130_fd_pr__nfet_01v8"
+[ota.pair]
+device = "nokit__nfet"
 w = 5.0
 l = 1.0
 fingers = 1
 dummies = 1
 
-[ota_ref.load]
+[ota.load]
 device = "sky130_fd_pr__pfet_01v8"
 w = 4.0
 l = 1.0
@@ -13,17 +13,10 @@ ratio = [1, 1]
 fingers = 2
 dummies = 1
 
-[ota_ref.tail]
+[ota.tail]
 device = "sky130_fd_pr__nfet_01v8"
 w = 4.0
 l = 1.0
 ratio = [1, 1]
 fingers = 2
 dummies = 1
-
-[mos]
-device = "sky130_fd_pr__nfet_01v8"
-w = 1
-l = 1
-fingers = 1
-dummies = 0

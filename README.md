@@ -29,7 +29,7 @@ The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full release
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror, a `[mim]` table for a MIM array and an `[ota_ref]` table for the reference OTA. A `[pair]`, `[mirror]`, `[mim]` or `[ota_ref]` table stands alone in its file. `cells/` holds the block cells, which is `cells/ota_ref.toml` so far. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror, a `[mim]` table for a MIM array and an `[ota]` table for a five-transistor OTA. A `[pair]`, `[mirror]`, `[mim]` or `[ota]` table stands alone in its file. `cells/` holds the block cells, which is `cells/ota_ref.toml` so far. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
 
 ```
 [mos]
@@ -121,17 +121,17 @@ dummy_ring = true
 | `rows`, `columns` | active units | 1 to 16 each |
 | `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
 
-The reference OTA's file has one sub-table for each of its primitives, each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS, the load PMOS and 1:1, and the block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. Its sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
+The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and will serve the low-noise OTA on LVT devices at 1.2 V. It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
 
 ```
-[ota_ref.pair]
+[ota.pair]
 device = "sky130_fd_pr__nfet_01v8"
 w = 5.0
 l = 1.0
 fingers = 1
 dummies = 1
 
-[ota_ref.load]
+[ota.load]
 device = "sky130_fd_pr__pfet_01v8"
 w = 4.0
 l = 1.0
@@ -139,7 +139,7 @@ ratio = [1, 1]
 fingers = 2
 dummies = 1
 
-[ota_ref.tail]
+[ota.tail]
 device = "sky130_fd_pr__nfet_01v8"
 w = 4.0
 l = 1.0
