@@ -103,7 +103,7 @@ FORCE:
 BENCH_CASES ?= tests/cases/mos
 
 bench: $(WAIRN)
-	WAIRN=$(WAIRN) bench/run.sh $(BENCH_CASES) build/bench
+	WAIRN=$(WAIRN) perf/run.sh $(BENCH_CASES) build/bench
 
 clean:
 	rm -rf build

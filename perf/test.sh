@@ -3,7 +3,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 root=build/bench/test
-script=$PWD/bench/magic_arrays.tcl
+script=$PWD/perf/magic_arrays.tcl
 magicrc=${PDK_ROOT:-}/sky130A/libs.tech/magic/sky130A.magicrc
 failures=0
 
@@ -48,7 +48,7 @@ magic_run() {
     local folder=$root/$1
     shift
     mkdir -p "$folder/magic"
-    printf '%s\n' "# written by bench/test.sh" "$@" >"$folder/cells.txt"
+    printf '%s\n' "# written by perf/test.sh" "$@" >"$folder/cells.txt"
     (cd "$folder" && magic -dnull -noconsole -rcfile "$magicrc" "$script" </dev/null)
 }
 
@@ -70,7 +70,7 @@ sweep=tests/cases/mos
 two=$(cases two "$sweep/mos_nlvt_w0p42_f1.toml" "$sweep/mos_plvt_w2p00_f3.toml")
 
 # normal run
-if bench/run.sh "$two" "$root/two_out" >"$root/normal.out" 2>&1 &&
+if perf/run.sh "$two" "$root/two_out" >"$root/normal.out" 2>&1 &&
     grep -q "^bench: 2 finger arrays" "$root/normal.out" &&
     grep -q "^bench: ratio [0-9]" "$root/normal.out"; then
     pass normal
@@ -79,26 +79,26 @@ else
 fi
 
 # inputs
-expect_fail no_folder "no folder" bench/run.sh "$root/nothing" "$root/no_folder_out"
+expect_fail no_folder "no folder" perf/run.sh "$root/nothing" "$root/no_folder_out"
 mkdir -p "$root/empty"
-expect_fail empty "no cell files" bench/run.sh "$root/empty" "$root/empty_out"
+expect_fail empty "no cell files" perf/run.sh "$root/empty" "$root/empty_out"
 garbled=$(cases garbled "$sweep/mos_nlvt_w0p42_f1.toml")
 printf '[mos\ndevice = \n' >"$garbled/mos_garbled.toml"
-expect_fail garbled "wairn build failed" bench/run.sh "$garbled" "$root/garbled_out"
+expect_fail garbled "wairn build failed" perf/run.sh "$garbled" "$root/garbled_out"
 inline=$(cases inline)
 printf 'mos = { device = "sky130_fd_pr__nfet_01v8_lvt", w = 0.42, l = 0.35, fingers = 2, dummies = 1 }\n' >"$inline/mos_inline.toml"
-expect_fail inline_table "cannot read the parameters" bench/run.sh "$inline" "$root/inline_out"
+expect_fail inline_table "cannot read the parameters" perf/run.sh "$inline" "$root/inline_out"
 
 # tools
-expect_fail no_magic "magic is not on PATH" env PATH="$bare_path" bench/run.sh "$two" "$root/no_magic_out"
-expect_fail no_pdk "PDK_ROOT is not set" env -u PDK_ROOT bench/run.sh "$two" "$root/no_pdk_out"
-expect_fail no_wairn "no $root/nowhere/wairn" env WAIRN="$root/nowhere/wairn" bench/run.sh "$two" "$root/no_wairn_out"
+expect_fail no_magic "magic is not on PATH" env PATH="$bare_path" perf/run.sh "$two" "$root/no_magic_out"
+expect_fail no_pdk "PDK_ROOT is not set" env -u PDK_ROOT perf/run.sh "$two" "$root/no_pdk_out"
+expect_fail no_wairn "no $root/nowhere/wairn" env WAIRN="$root/nowhere/wairn" perf/run.sh "$two" "$root/no_wairn_out"
 quiet=$(fake_magic quiet_magic 'exit 0')
-expect_fail magic_quiet "stopped before the end" env PATH="$quiet:$PATH" bench/run.sh "$two" "$root/magic_quiet_out"
+expect_fail magic_quiet "stopped before the end" env PATH="$quiet:$PATH" perf/run.sh "$two" "$root/magic_quiet_out"
 crash=$(fake_magic crash_magic 'exit 3')
-expect_fail magic_crash "magic failed with status 3" env PATH="$crash:$PATH" bench/run.sh "$two" "$root/magic_crash_out"
+expect_fail magic_crash "magic failed with status 3" env PATH="$crash:$PATH" perf/run.sh "$two" "$root/magic_crash_out"
 timed=$(fake_magic timed_magic 'printf "# test\n5\n" >magic.ms')
-expect_fail magic_no_gds "GDS missing" env PATH="$timed:$PATH" bench/run.sh "$two" "$root/magic_no_gds_out"
+expect_fail magic_no_gds "GDS missing" env PATH="$timed:$PATH" perf/run.sh "$two" "$root/magic_no_gds_out"
 
 # the generator at and just past its limits
 native="sky130_fd_pr__nfet_03v3_nvt"

@@ -45,7 +45,7 @@ wairn_seconds=$(seconds "$start" "$end")
 
 # cell list for magic
 {
-    echo "# written by bench/run.sh from $cases"
+    echo "# written by perf/run.sh from $cases"
     for file in "${files[@]}"; do
         awk -v name="$(basename "$file" .toml)" -v file="$file" '
             /^[[:space:]]*\[/ { table = $0; gsub(/[[:space:]]/, "", table); next }

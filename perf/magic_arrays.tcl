@@ -53,7 +53,7 @@ proc draw_array {name device w l fingers} {
     }
 }
 
-# bench/run.sh starts magic in its output folder, next to cells.txt
+# perf/run.sh starts magic in its output folder, next to cells.txt
 if {[catch {
     set channel [open cells.txt]
     set cells {}
@@ -90,7 +90,7 @@ foreach line $cells {
 set elapsed [expr {[now] - $start}]
 
 set channel [open magic.ms w]
-puts $channel "# written by bench/magic_arrays.tcl"
+puts $channel "# written by perf/magic_arrays.tcl"
 puts $channel $elapsed
 close $channel
 quit -noprompt

@@ -415,7 +415,7 @@ The RC stand-in reads half its capacitance only at 1 MHz, so a bench run at anot
 
 ## Benchmark
 
-`make bench` builds every cell file in `tests/cases/mos/` with wairn in one process, draws the same finger arrays (GDS only) with Magic's own sky130 device generator in one Magic process, and prints both times and their ratio. It gates nothing, and neither `make check` nor CI runs it. `BENCH_CASES` names another folder of cell files, and `bench/test.sh` runs the benchmark's failure cases. Its output is kept in `build/bench/`.
+`make bench` runs `perf/run.sh`, which builds every cell file in `tests/cases/mos/` with wairn in one process, draws the same finger arrays (GDS only) with Magic's own sky130 device generator in one Magic process, and prints both times and their ratio. It gates nothing, and neither `make check` nor CI runs it. `BENCH_CASES` names another folder of cell files, and `perf/test.sh` runs the benchmark's failure cases. Its output is kept in `build/bench/`.
 
 ```
 make bench
