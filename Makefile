@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc table table-file signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-benches reference fit signoff
+check: unit check-geometry balance test-benches reference fit table signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -87,6 +87,14 @@ fit: $(WAIRN)
 fit-doc: $(WAIRN)
 	$(WAIRN) fit --out build/fit --doc doc/noise_fit.md
 	$(PYTHON_EXE) doc/plot_noise_fit.py models/noise_fit.toml build/fit doc/noise_fit.svg
+
+# New operating-point tables, which must match the committed file.
+table: $(WAIRN)
+	$(WAIRN) table --out build/table --file build/table/op_table.toml
+	@diff -u models/op_table.toml build/table/op_table.toml || { echo "make table: models/op_table.toml differs from a new run; make table-file writes it" >&2; exit 1; }
+
+table-file: $(WAIRN)
+	$(WAIRN) table --out build/table --file models/op_table.toml
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

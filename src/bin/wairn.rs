@@ -5,6 +5,7 @@ use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
 use wairn::noise::report as noise_fit;
+use wairn::noise::table;
 use wairn::params::{read_cell, Primitive};
 use wairn::reference;
 
@@ -22,6 +23,9 @@ const USAGE: &str = "usage:
   wairn fit [--out DIR] [--file FILE] [--doc FILE] [--published FILE] [--jobs N]
                                     run the single-transistor noise benches, fit gamma, Kf and EF
                                     of each and write models/noise_fit.toml
+  wairn table [--out DIR] [--file FILE] [--jobs N]
+                                    sweep both LVT devices at every length and condition and
+                                    write the operating-point tables, models/op_table.toml
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -33,6 +37,7 @@ fn main() -> ExitCode {
         Some("balance") => balance(&args[1..]),
         Some("reference") => reference(&args[1..]),
         Some("fit") => fit(&args[1..]),
+        Some("table") => op_table(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -294,6 +299,45 @@ fn fit(args: &[String]) -> ExitCode {
         }
     }
     match noise_fit::run(&options) {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            for line in e.lines() {
+                eprintln!("{command}: {line}");
+            }
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn op_table(args: &[String]) -> ExitCode {
+    let mut options = table::Options {
+        out: PathBuf::from("build/table"),
+        file: PathBuf::from("models/op_table.toml"),
+        jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+    };
+    let command = "wairn table";
+    let (given, rest) = match split_options(command, args, &["--out", "--file", "--jobs"]) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
+    if let Some(extra) = rest.first() {
+        eprintln!("{command}: takes no argument `{extra}`");
+        return ExitCode::from(2);
+    }
+    for (option, value) in given {
+        match option {
+            "--out" => options.out = PathBuf::from(value),
+            "--file" => options.file = PathBuf::from(value),
+            _ => match job_count(command, value) {
+                Ok(jobs) => options.jobs = jobs,
+                Err(code) => return code,
+            },
+        }
+    }
+    match table::run(&options) {
         Ok(text) => {
             print!("{text}");
             ExitCode::SUCCESS

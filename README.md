@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`), a new noise fit compared with the committed one (`make fit`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`), a new noise fit compared with the committed one (`make fit`), new operating-point tables compared with the committed ones (`make table`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,7 +22,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference`, `wairn fit` and `make test-benches` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference`, `wairn fit`, `wairn table` and `make test-benches` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
@@ -355,6 +355,54 @@ The unit tests hold the published values within half a unit of their last printe
 Each length runs at drain currents of 10 nA, 100 nA, 1 uA and 10 uA per square (ID L / W). Two more runs put the pair (10/1) and load (8/1) devices of OTA-A at 10 uA on the same bench. `doc/noise_fit.md` describes the bench and the fit and holds the fitted values, the misfits and the comparison with OTA-A. Each run has one thread and its own folder under `build/fit/` (or `--out`), and `--jobs` sets how many run at once.
 
 All inputs are read before any run. A missing ngspice or model library, an ngspice error, an op search that misses its drain current by more than 0.01%, a drain in triode, a gain from gate to drain current at 1 kHz more than 5% from the op's gm, a spectrum that is garbled or not of 101 rows, and a fit with no flicker part, no white floor or a flicker exponent outside 0.3 to 2.5 fail the command, which then writes nothing. A point whose fit misses its own power density by more than 10% at 1 kHz or 1 MHz is printed and listed under `misfits` in the file, and does not fail the command. `make fit` runs the fit into `build/fit/` and fails unless it writes the committed `models/noise_fit.toml` and `doc/noise_fit.md` again to the byte, and `make check` runs it. `make fit-doc` writes both and draws `doc/noise_fit.svg` with `doc/plot_noise_fit.py`. The tests in `tests/fit_command.rs` run the command with a stand-in ngspice that writes a known spectrum, and without ngspice or with a garbled spectrum, a one-row spectrum, a missed drain current, a gain unlike the op's gm or a garbled published file, each of which must fail.
+
+### Operating-point tables
+
+`wairn table [--out DIR] [--file FILE] [--jobs N]` sweeps single transistors of both LVT devices and writes `models/op_table.toml` (or `--file`), which the sizing code reads with `noise::table::read`. Every transistor is 10 um wide, at the lengths of the noise fit (0.35, 0.5, 1, 2 and 4 um). One ngspice run is made for each condition, with one thread and its own folder under `build/table/` (or `--out`), and `--jobs` sets how many run at once. The process is a section of the kit's combined library.
+
+| condition | process | supply (V) | temperature (C) |
+|---|---|---|---|
+| `tt_1v20` | tt | 1.20 | 27 |
+| `fs_1v14` | fs | 1.14 | 27 |
+| `sf_1v14` | sf | 1.14 | 27 |
+| `ss_1v14` | ss | 1.14 | 27 |
+| `ff_1v26` | ff | 1.26 | 27 |
+| `ff_1v14` | ff | 1.14 | 27 |
+| `ss_1v14_cold` | ss | 1.14 | -40 |
+| `ss_1v26_cold` | ss | 1.26 | -40 |
+| `fs_1v14_hot` | fs | 1.14 | 100 |
+| `ff_1v14_hot` | ff | 1.14 | 100 |
+
+Each run holds copies of the transistor for each device and length, all driven by one `dc` sweep of the magnitude of VGS in 1 mV steps. The PMOS source and body sit on the supply. The sweep runs from -0.2 V to 0.2 V above the supply, because the PMOS at L 0.35 um leaks more than 1e-8 A per square at VGS = 0 in the hot corners and the slow PMOS needs up to 1.21 V for 1e-5 A per square at 1.14 V.
+
+| copy | bias |
+|---|---|
+| main | source on the body, \|VDS\| of half the supply |
+| body | source 0.1 V from the body in the reverse direction, the same \|VGS\| and \|VDS\| as the main copy |
+| diode | drain on the gate |
+| triode | source on the body, \|VDS\| of 0.025, 0.05, 0.075, 0.1, 0.15 and 0.2 V |
+| area, perimeter | at L 1 um only, as the main copy with ad = as = 10 um^2, or with pd = ps = 20 um |
+
+A curve is kept for each device, length and condition. It has a row for each drain current per square (ID L / W) of the main copy from 1e-8 to 1e-5 A in 1-2-5 steps. The row's gate voltage is found where the main copy carries that current, linear in log current between the points of the sweep, and every column is interpolated linearly at that voltage.
+
+| column | meaning | unit |
+|---|---|---|
+| `vgs` | \|VGS\| of the main copy | V |
+| `gm_id`, `gds_id` | gm / ID and gds / ID of the main copy | 1/V |
+| `vdsat` | vdsat of the main copy | V |
+| `cgg` | cgg of the main copy per metre of W, intrinsic and without the overlap capacitances | F/m |
+| `cdd` | cdd plus capbd of the main copy per metre of W | F/m |
+| `vgs_body` | \|VGS\| at which the body copy carries the same current | V |
+| `diode` | drain current of the diode copy over that of the main copy | |
+| `triode` | drain current of each triode copy over that of the main copy, six values | |
+
+The kit's models hold no junction in ngspice's cdd, so capbd is added to it. With ad = pd = 0 that is the gate-edge sidewall, which the models add at every W. At the lowest densities of the hot PMOS at L 0.35 um and 0.5 um, `vgs` and `vgs_body` are negative and the diode copy carries current the other way, which makes `diode` negative.
+
+The junction entry of each device and condition gives the drain capacitance (cdd plus capbd) that the area and perimeter copies add to the main copy at VGS = 0. `area` is divided by the 10 um^2 of drain area (F/m^2) and `perimeter` by the 10 um of drain perimeter beyond the gate edge (F/m). The models count the gate edge in pd (permod = 1), so a pd of W or less adds nothing, and the perimeter copy takes a pd of 20 um.
+
+`Curve::at` interpolates every column linearly in log density and fails for a density outside the rows. `Point::triode_factor` gives the drain current at a |VDS| over that of the main copy. It is interpolated linearly between the triode points and 1 at half the supply, rises as 1 + gds_id (|VDS| - supply / 2) above half the supply and falls linearly to 0 below the first triode point.
+
+A missing ngspice or model library, an ngspice error, a sweep column that is missing or holds a value that is not a finite number, a sweep that does not cover its range, a drain current that falls above the lowest row or never reaches a row, and a junction copy that adds no capacitance fail the command, which then writes nothing. The reader fails on a missing file, a garbled value, a missing or unknown key, a column of the wrong length, a value that is not a positive number where one is required, a missing condition or length and densities that do not rise, and names the file and the field (for example `models/op_table.toml: curve sky130_fd_pr__nfet_01v8_lvt l 4 fs_1v14_hot: gm_id: holds 9 values, and there are 10 densities`). `make table` runs the command into `build/table/` and fails unless it writes the committed `models/op_table.toml` again to the byte, and `make check` runs it. `make table-file` writes `models/op_table.toml`. The tests in `tests/table_command.rs` run the command without ngspice and with a stand-in ngspice that garbles a column or leaves one out, each of which must fail. They also run `tt_1v20` on the kit's models. There the row of `nfet_01v8_lvt` at L 1 um and 1e-6 A per square must lie within 1 mV of the VGS and within 1% of the vdsat and gm of the noise fit's point `nfet_01v8_lvt_w10_l1_d1e-6`, and the NMOS junction within 2% of the kit's cjs and cjsws at the drain's 0.6 V of reverse bias.
 
 ## Benches
 
