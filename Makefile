@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc table table-file signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-benches reference fit table signoff
+check: unit check-geometry balance test-benches reference fit table size signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -95,6 +95,16 @@ table: $(WAIRN)
 
 table-file: $(WAIRN)
 	$(WAIRN) table --out build/table --file models/op_table.toml
+
+# A new sizing of the low-noise OTA, which must write the committed cell file and
+# document again.
+size: $(WAIRN)
+	$(WAIRN) size ota_ln --out build/size --file build/size/ota_ln.toml --doc build/size/sizing.md
+	@diff -u cells/ota_ln.toml build/size/ota_ln.toml || { echo "make size: cells/ota_ln.toml differs from a new sizing; make size-file writes it" >&2; exit 1; }
+	@diff -u doc/sizing.md build/size/sizing.md || { echo "make size: doc/sizing.md differs from a new sizing; make size-file writes it" >&2; exit 1; }
+
+size-file: $(WAIRN)
+	$(WAIRN) size ota_ln --out build/size --doc doc/sizing.md
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

@@ -23,6 +23,22 @@ pub fn model_library() -> Result<PathBuf, String> {
     Ok(path)
 }
 
+/// Fails unless an ngspice is on PATH, for a command that would otherwise find out
+/// only after a long search.
+pub fn require() -> Result<(), String> {
+    let path = std::env::var_os("PATH").unwrap_or_default();
+    let found = std::env::split_paths(&path).any(|folder| {
+        std::fs::metadata(folder.join("ngspice"))
+            .map(|meta| meta.is_file() && std::os::unix::fs::PermissionsExt::mode(&meta.permissions()) & 0o111 != 0)
+            .unwrap_or(false)
+    });
+    if found {
+        Ok(())
+    } else {
+        Err("ngspice: not on PATH".to_string())
+    }
+}
+
 /// Writes `deck` into `folder` and runs ngspice on it in batch mode, with one
 /// thread. Returns the run's log, which is also kept in `folder/run.log`.
 pub fn run(folder: &Path, deck: &str) -> Result<String, String> {

@@ -5,6 +5,7 @@ use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
 use wairn::noise::report as noise_fit;
+use wairn::noise::size;
 use wairn::noise::table;
 use wairn::params::{read_cell, Primitive};
 use wairn::reference;
@@ -26,6 +27,11 @@ const USAGE: &str = "usage:
   wairn table [--out DIR] [--file FILE] [--jobs N]
                                     sweep both LVT devices at every length and condition and
                                     write the operating-point tables, models/op_table.toml
+  wairn size ota_ln [--fit FILE] [--table FILE] [--limits FILE] [--out DIR] [--file FILE]
+                    [--doc FILE] [--jobs N]
+                                    choose the low-noise OTA's pair, load, tail and bias from the
+                                    fit and the tables, simulate the point and its neighbours at
+                                    every corner and crossing, and write cells/ota_ln.toml
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -38,6 +44,7 @@ fn main() -> ExitCode {
         Some("reference") => reference(&args[1..]),
         Some("fit") => fit(&args[1..]),
         Some("table") => op_table(&args[1..]),
+        Some("size") => sizing(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -345,6 +352,74 @@ fn op_table(args: &[String]) -> ExitCode {
         Err(e) => {
             for line in e.lines() {
                 eprintln!("{command}: {line}");
+            }
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn sizing(args: &[String]) -> ExitCode {
+    let mut options = size::Options {
+        fit: PathBuf::from("models/noise_fit.toml"),
+        table: PathBuf::from("models/op_table.toml"),
+        limits: PathBuf::from("signoff/ota_ln.limits.toml"),
+        out: PathBuf::from("build/size"),
+        file: PathBuf::from("cells/ota_ln.toml"),
+        doc: None,
+        jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+        command: String::new(),
+    };
+    let name = "wairn size";
+    let names = [
+        "--fit", "--table", "--limits", "--out", "--file", "--doc", "--jobs",
+    ];
+    let (given, rest) = match split_options(name, args, &names) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
+    match rest.as_slice() {
+        [block] if *block == size::NAME => {}
+        [] => {
+            eprintln!("{name}: no block given; the block it sizes is {}", size::NAME);
+            return ExitCode::from(2);
+        }
+        other => {
+            eprintln!(
+                "{name}: sizes the block {} alone, not `{}`",
+                size::NAME,
+                other.join(" ")
+            );
+            return ExitCode::from(2);
+        }
+    }
+    // the folders and the job count change no figure, so the files do not name them
+    let mut command = vec![name, size::NAME];
+    for &(option, value) in &given {
+        match option {
+            "--fit" => options.fit = PathBuf::from(value),
+            "--table" => options.table = PathBuf::from(value),
+            "--limits" => options.limits = PathBuf::from(value),
+            "--out" => options.out = PathBuf::from(value),
+            "--file" => options.file = PathBuf::from(value),
+            "--doc" => options.doc = Some(PathBuf::from(value)),
+            _ => match job_count(name, value) {
+                Ok(jobs) => options.jobs = jobs,
+                Err(code) => return code,
+            },
+        }
+        if matches!(option, "--fit" | "--table" | "--limits") {
+            command.extend([option, value]);
+        }
+    }
+    options.command = command.join(" ");
+    match size::run(&options) {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            for line in e.lines() {
+                eprintln!("{name}: {line}");
             }
             ExitCode::FAILURE
         }

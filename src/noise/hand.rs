@@ -48,10 +48,14 @@ pub fn corner(at_1hz: f64, ef: f64, white: f64) -> Result<f64, String> {
 /// Mean square of a white floor plus a 1/f^EF flicker density from `f1` to `f2`,
 /// in V^2.
 pub fn band(white: f64, at_1hz: f64, ef: f64, f1: f64, f2: f64) -> Result<f64, String> {
-    let (white, at_1hz) = (
-        positive("white floor", white)?,
-        positive("flicker at 1 Hz", at_1hz)?,
-    );
+    let white = positive("white floor", white)?;
+    Ok(white * (f2 - f1) + flicker_band(at_1hz, ef, f1, f2)?)
+}
+
+/// Mean square of a flicker density of `at_1hz` V^2/Hz at 1 Hz, falling as 1/f^EF,
+/// from `f1` to `f2`, in V^2.
+pub fn flicker_band(at_1hz: f64, ef: f64, f1: f64, f2: f64) -> Result<f64, String> {
+    let at_1hz = positive("flicker at 1 Hz", at_1hz)?;
     let (ef, f1, f2) = (
         positive("EF", ef)?,
         positive("f1", f1)?,
@@ -60,12 +64,11 @@ pub fn band(white: f64, at_1hz: f64, ef: f64, f1: f64, f2: f64) -> Result<f64, S
     if f2 <= f1 {
         return Err(format!("the band from {f1} to {f2} Hz is empty"));
     }
-    let flicker = if (ef - 1.0).abs() < 1e-9 {
+    Ok(if (ef - 1.0).abs() < 1e-9 {
         at_1hz * (f2 / f1).ln()
     } else {
         at_1hz * (f2.powf(1.0 - ef) - f1.powf(1.0 - ef)) / (1.0 - ef)
-    };
-    Ok(white * (f2 - f1) + flicker)
+    })
 }
 
 #[cfg(test)]
@@ -172,6 +175,8 @@ mod tests {
             f = next;
         }
         assert!((closed / sum - 1.0).abs() < 1e-6, "{closed} {sum}");
+        let flicker_only = flicker_band(at_1hz, ef, f1, f2).unwrap();
+        assert!((closed - white * (f2 - f1) - flicker_only).abs() < 1e-12 * closed);
         let near_one = band(white, at_1hz, 1.0 + 1e-6, f1, f2).unwrap();
         let one = band(white, at_1hz, 1.0, f1, f2).unwrap();
         assert!((near_one / one - 1.0).abs() < 1e-4);
@@ -189,5 +194,8 @@ mod tests {
         assert!(band(1e-17, 1e-13, 1.0, 1e4, 10.0).is_err());
         assert!(band(1e-17, 1e-13, 1.0, 10.0, 10.0).is_err());
         assert!(band(1e-17, 1e-13, 1.0, 0.0, 10.0).is_err());
+        assert!(band(0.0, 1e-13, 1.0, 10.0, 1e4).is_err());
+        assert!(flicker_band(1e-13, 0.84, 1e4, 10.0).is_err());
+        assert!(flicker_band(-1e-13, 0.84, 10.0, 1e4).is_err());
     }
 }

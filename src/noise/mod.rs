@@ -1,5 +1,10 @@
 pub mod bench;
+pub mod budget;
 pub mod fit;
 pub mod hand;
+pub mod predict;
 pub mod report;
+pub mod simulate;
+pub mod size;
+pub mod sizing_doc;
 pub mod table;
