@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design review of the wairn plan, the cases of the second review of the plan and the later findings, to the part of the project that answers it. A finding whose part is not built yet names the part and the test or run that will cover it, and its part stays in ``signoff/pending`` until then.
+This table follows each finding of the design review of the wairn plan, the cases of the second review of the plan, the later findings and the fourth review, on the sizing of ``ota_ln``, to the part of the project that answers it. A finding whose part is not built yet names the part and the test or run that will cover it, and its part stays in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table follows each finding of the design review of the wairn plan, the case
      - An array with an odd finger count ends on a drain strip. A dummy tied to the rail there is an extra, unshorted device, or shorts the drain to the rail, and LVS fails. Pair rows end on the tail and fail the same way.
      - high
      - Each end dummy of the finger array and the pair, and each dummy at a source end of the mirror, takes the net of the strip it shares, on gate, source and drain, so it is a shorted device that LVS drops. The dummies at a drain end of the mirror lie on a diffusion of their own with every terminal on the source. The schematics have no dummies.
-     - LVS of the 48 finger arrays, the 38 pairs (1 to 8 fingers of each device in each row, odd and even) and the mirror sweep in ``signoff run signoff/primitives.toml``, and the unit tests ``odd_row_ends_on_a_drain_and_its_dummy_follows_it`` (finger array) and ``centroids_coincide_and_dummies_balance`` (pair).
+     - LVS of the 99 finger arrays, the 50 pairs (1 to 8 fingers of each device in each row, odd and even) and the mirror sweep in ``signoff run signoff/primitives.toml``, and the unit tests ``odd_row_ends_on_a_drain_and_its_dummy_follows_it`` (finger array) and ``centroids_coincide_and_dummies_balance`` (pair).
    * - R2
      - With one finger per device per row, a second row that is the mirrored image with A and B exchanged repeats the first, so the A and B centroids are a gate pitch apart and a clean pair looks like the planted ABAB fault.
      - high
-     - The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device (AB over BA, AABB over BBAA).
-     - The checker's unit tests ``one_finger_per_device_per_row_passes``, ``three_fingers_per_device_per_row_pass`` and ``checkerboard_passes_and_two_abab_rows_fail`` in ``src/check/centroid.rs``, the pair's unit test ``centroids_coincide_and_dummies_balance``, and ``make check-geometry``, which runs the checker on all 38 swept pairs in CI.
+     - The first row runs in twos from tail to tail at an even count of fingers per device (AABB, AABBAABB) and from A's drain to B's at an odd count (AB, ABBAAB). The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device (AB over BA, AABB over BBAA, ABBAAB over BAABBA).
+     - The checker's unit tests ``one_finger_per_device_per_row_passes``, ``three_fingers_per_device_per_row_pass`` and ``checkerboard_passes_and_two_abab_rows_fail`` in ``src/check/centroid.rs``, the pair's unit tests ``rows_run_in_twos_and_never_abba`` and ``centroids_coincide_and_dummies_balance`` in ``src/prim/pair.rs``, and ``make check-geometry``, which runs the checker on all 50 swept pairs in CI.
    * - R3
      - A floating class-AB control with two PMOS source-gate voltages and a saturation voltage in series needs more than the supply at sf_1v14 and ss_1v14. A native device in an LVT translinear loop moves the quiescent current by over 30% between sf and fs.
      - high, release 0.3
@@ -35,18 +35,18 @@ This table follows each finding of the design review of the wairn plan, the case
    * - R5
      - The hot crossing was not defined, and at fs, 1.14 V and high temperature the 1 MHz noise and the gain of the low-noise OTA come close to their rows.
      - medium
-     - The crossings are those of the plan. The sizing code will budget the 1 MHz row and the gain at the hot crossing.
-     - ``make crossings`` and ``doc/crossings.md`` (not built).
+     - The crossings are those of the plan. ``wairn size ota_ln`` holds the 1 MHz row at 23.75 nV/rtHz and the gain at 40.5 dB at the hot crossing, and simulates every point it walks at the six crossings.
+     - The simulated columns of the crossings in ``doc/sizing.md``, which ``make size`` writes again in CI, where the point written reads 23.66 nV/rtHz and 40.80 dB at fs, 1.14 V and 100 C. ``make crossings`` and ``doc/crossings.md``, for the benches of the signed-off block, are not built.
    * - R6
      - The mirror pole of the low-noise OTA sits below three times its unity-gain frequency, so a sizing code that demands that spacing finds no load that also meets gain and offset.
      - medium
-     - The OTA's own unity-gain frequency will be judged by simulation. The three-times rule will apply to the loop that the OTA works in.
-     - The ac bench of ``ota_ln`` at every corner, and the sizing code's predicted unity-gain frequency against the simulated one at tt_1v20 (not built).
+     - The OTA's own unity-gain frequency is judged by simulation. The sizing code predicts it with the mirror's pole and zero rather than demanding the spacing. The three-times rule will apply to the loop that the OTA works in.
+     - The sizing code's predicted unity-gain frequency against the simulated one at tt_1v20 and fs_1v14 (-6.4% and -4.4% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``. The ac bench of ``ota_ln`` at every corner is not built.
    * - R7
      - The tail headroom was budgeted at ss, but the tail node is lowest at fs, where the tail current and gm1 fall.
      - medium
-     - The headroom, gm1 and 1 MHz budgets will be taken at fs_1v14.
-     - The op bench's tail node and tail current at every corner, against the sizing code's fs_1v14 budget (not built).
+     - The sizing code predicts the tail current, gm1 and the 1 MHz density at every condition of the operating-point tables, fs_1v14 among them, and prints the tail node at fs_1v14 and at the cold crossing.
+     - The predicted gm1 and tail current against the simulated ones at fs_1v14 (-1.9% and -1.0% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point``. The op bench's tail node and tail current at every corner are not built.
    * - R8
      - The CI time table left out the class-AB amplifier, the primitives' benches and the mismatch runs.
      - medium
@@ -75,7 +75,7 @@ This table follows each finding of the design review of the wairn plan, the case
    * - S2
      - The quiescent-current row is a bare maximum of 30% on an undefined deviation. A signed figure, or the whole supply current, can pass while the output transistors' current falls by a factor of three.
      - medium, release 0.3
-     - ``op.iq_spread_pct`` will be 100 |Iq / Iq_tt - 1|, with Iq the quiescent drain current of the output transistors with no load current and Iq_tt the same current at tt_1v20, taken from the same extracted netlist.
+     - ``op.iq_spread_pct`` will be ``100 |Iq / Iq_tt - 1|``, with Iq the quiescent drain current of the output transistors with no load current and Iq_tt the same current at tt_1v20, taken from the same extracted netlist.
      - The ``opamp_ab`` row of ``signoff/pending``, which states the definition, until the amplifier and its op bench are built.
    * - D1
      - The finger array accepts W up to 100 um, but with one tap row below it an ``nfet_01v8_lvt`` array of one 100 um finger fails Magic's LU.2 at 4 places and a ``pfet_01v8_lvt`` array of two 100 um fingers with 4 dummies fails LU.3 at 11. Widths up to 14 um passed.
@@ -102,3 +102,28 @@ This table follows each finding of the design review of the wairn plan, the case
      - medium, release 0.3
      - The output PMOS will have its own supply port ``vddo``, Iq will be its current with the output at vdd/2, and the op bench will be a command bench that also runs the extracted netlist under tt at 1.20 V.
      - The ``opamp_ab`` op bench (not built), under the ``opamp_ab`` row of ``signoff/pending``.
+   * - W1
+     - A pair of 50/4 with an odd finger count per row ties one end dummy to each drain in each row, about 0.17 pF of gate each at L 4 um, and the unity-gain frequency fell from 20.1 to 13.1 MHz at fs_1v14.
+     - high
+     - The sizing code offers only pairs with an even finger count of each device in each row, so every end dummy of the pair sits on the tail strip. Its prediction of the unity-gain frequency adds the drain diffusion and the dummy gates that the drawn pair and load put on x and on out, and the simulated frequency is judged after the same share.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench on the extracted netlist and ``wairn balance`` on the block's pair are not built.
+   * - W2
+     - A pair of 50/4 needs more VGS than 160/4, so the tail node falls to 0.062 V at fs_1v14 and 0.038 V at the cold crossing, and at fs, 1.14 V and 100 C the 1 MHz density reaches 25.4 nV/rtHz, over its row.
+     - high
+     - ``wairn size ota_ln`` holds the binding rows at the eleven corners and the six crossings first, with 5% of margin on the 1 MHz row and 0.5 dB on the gain at the hot crossing, and only then takes the least gate area. The tail node is printed at fs_1v14 and at the cold crossing, not budgeted.
+     - The trade table with simulated columns in ``doc/sizing.md``, which ``make size`` writes again in CI, and the unit tests ``margins_hold_at_the_corners_and_the_hot_crossing``, ``the_walk_goes_up_then_down`` and ``far_rows_are_not_simulated_on_the_way_down``. ``make crossings`` on the signed-off block is not built.
+   * - W3
+     - The 1 kHz budget treated the pair's flicker as dominant, but at 50/4 with a 10/2 load the load's flicker is about 39 of 52 nV/rtHz by hand, so the eighth-pair fault raises the total to about 90 nV/rtHz.
+     - medium
+     - The trade table prints the 1 kHz density with the pair's flicker, the load's flicker and the thermal share, and the shares of the point written are held against the per-device split of the noise run at tt_1v20.
+     - The test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``, which runs ``noise ... 1`` on the written netlist (pair flicker +5.1%, load flicker -2.6% and thermal +1.6% in ``doc/sizing.md``). The eighth-pair fault is not built.
+   * - W4
+     - On a 2-core machine the configurations share the cores, and a fault with ``build = "make"`` recompiles the crate and redraws every cell in signoff's copy, so ``ota_ln`` and later ``opamp_ab`` can push CI past 60 minutes.
+     - medium
+     - Each fault will rebuild only the binary and the views that its patch can change. Every configuration's time on 2 cores is recorded at its first landing, beside the limit.
+     - ``.ci/run``'s printed durations and ``doc/ci.rst``, which records the 2-core times of ``make table`` and ``make size``. The ``ota_ln`` configuration and its faults are not built.
+   * - W5
+     - The budgets did not match drawable points: a tail ratio of 0.85 needs 6:5 or 7:6, past the mirror's 4 input units, a 1:1 tail drew 18.1 to 18.4 uA at sf_1v26 against an 18 uA line, and the offset row had no estimate.
+     - low
+     - The sizing code offers the tail ratios 1:1 and 4:3 only, holds the supply current to 38.5 uA at the corners, and predicts the offset sigma from the kit's threshold mismatch of the pair and the load.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``margins_hold_at_the_corners_and_the_hot_crossing``, the supply current of every simulated condition and the offset column in ``doc/sizing.md``. The offset bench's 40 samples are not built.

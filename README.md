@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures. Release 0.2 has begun with the noise study: the hand formulas and the fit of each transistor's noise.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures. Release 0.2 has begun with the noise study (the hand formulas, the fit of each transistor's noise and the operating-point tables) and the sizing of the low-noise OTA, whose views `make` builds from the cell file that the sizing writes.
 
 ## Setting up and running
 
@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`), a new noise fit compared with the committed one (`make fit`), new operating-point tables compared with the committed ones (`make table`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make` builds `target/release/wairn` and writes every cell's views into `build/` (`build/gds/NAME.gds`, `build/spice/NAME.spice`, `build/lef/NAME.lef`). `make check` is the test command. It runs the unit tests, `wairn check` on every cell (`make check-geometry`), the drain balance of every listed pair and mirror (`make balance`), the known answers of the benches (`make test-benches`), the comparison of OTA-A with its published figures (`make reference`), a new noise fit compared with the committed one (`make fit`), new operating-point tables compared with the committed ones (`make table`), a new sizing of the low-noise OTA compared with the committed cell file and document (`make size`) and then every `signoff run signoff/NAME.toml`, keeping each run's output and duration in `build/logs/`. `.ci/run` installs what it can, runs both commands and fails unless every sign-off run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds one row, with its reason, for each item of the plan that is not built or not met yet.
 
@@ -22,14 +22,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Rust and cargo (edition 2021) | the crate and the `wairn` command |
 | GNU make, bash, git, rsync, patch | the build and CI |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks of the built views, and the comparison with the locked specification |
-| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference`, `wairn fit`, `wairn table` and `make test-benches` |
+| Magic 8.3, netgen, KLayout, ngspice 45 | run by `signoff`, and ngspice also by `wairn balance`, `wairn reference`, `wairn fit`, `wairn table`, `wairn size` and `make test-benches` |
 | `$PDK_ROOT/sky130A` | every process file |
 
 The crate uses `gds21` 0.2.0 and `lef21` 0.2.0 from crates.io, both full releases. lef21 0.2.0 writes a semicolon after `MACRO name`, which its own reader refuses, so the LEF writer drops it.
 
 ## Cell files
 
-A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror, a `[mim]` table for a MIM array and an `[ota]` table for a five-transistor OTA. A `[pair]`, `[mirror]`, `[mim]` or `[ota]` table stands alone in its file. `cells/` holds the block cells, which is `cells/ota_ref.toml` so far. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
+A cell is one TOML file whose file name is the cell name. It holds a `[mos]` table for a finger array, a `[ring]` table for a guard ring, or both for an array drawn inside a ring, a `[pair]` table for a common-centroid pair, a `[mirror]` table for a ratioed mirror, a `[mim]` table for a MIM array and an `[ota]` table for a five-transistor OTA. A `[pair]`, `[mirror]`, `[mim]` or `[ota]` table stands alone in its file. `cells/` holds the block cells, `cells/ota_ref.toml` and `cells/ota_ln.toml`, which `wairn size ota_ln` writes. The finger-array sweep is in `tests/cases/mos/`, written by `tests/cases/mos/sweep.sh`. It holds both LVT devices at an L of 0.35 um and the native device at 0.5 um, each at W of 0.42 um and 2 um with 1 to 8 fingers. For each device it also holds the ends of every range (W of 100 um with 1 finger and with 2 fingers and 4 dummies, the longest L with 1 finger, 64 fingers with 4 dummies at 0.42 um, and 3 fingers at 5 nm above the least W and L) and one cell for each way the body tap is drawn (W of 20 um, W of 28 um with 64 fingers and 4 dummies, and for the LVT devices a column beside every gate at W 28 um and L 15 um). The native device's least L is 0.5 um, so its odd size has an L of 0.505 um. The standard-threshold devices are swept at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers. They have the range ends and tap cells of the LVT devices, also at an L of 1 um, except that the longest L is 20 um, the odd size has W 0.425 um and L 0.155 um, and the column beside every gate has W 28 um and L 15 um.
 
 ```
 [mos]
@@ -121,7 +121,7 @@ dummy_ring = true
 | `rows`, `columns` | active units | 1 to 16 each |
 | `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
 
-The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and will serve the low-noise OTA on LVT devices at 1.2 V. It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
+The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and the low-noise OTA (`cells/ota_ln.toml`, LVT devices at 1.2 V). It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
 
 ```
 [ota.pair]
@@ -332,7 +332,7 @@ All inputs are read before any run, and every run must succeed, so a column is n
 
 ## The noise study
 
-`src/noise/` holds the hand formulas and the fit of each transistor's noise, which the sizing code of the low-noise OTA will read. The formulas use k = 1.380649e-23 J/K and T = 300 K.
+`src/noise/` holds the hand formulas, the fit of each transistor's noise, the operating-point tables and the sizing code of the low-noise OTA. The formulas use k = 1.380649e-23 J/K and T = 300 K.
 
 | formula | function in `noise::hand` |
 |---|---|
@@ -403,6 +403,28 @@ The junction entry of each device and condition gives the drain capacitance (cdd
 `Curve::at` interpolates every column linearly in log density and fails for a density outside the rows. `Point::triode_factor` gives the drain current at a |VDS| over that of the main copy. It is interpolated linearly between the triode points and 1 at half the supply, rises as 1 + gds_id (|VDS| - supply / 2) above half the supply and falls linearly to 0 below the first triode point.
 
 A missing ngspice or model library, an ngspice error, a sweep column that is missing or holds a value that is not a finite number, a sweep that does not cover its range, a drain current that falls above the lowest row or never reaches a row, and a junction copy that adds no capacitance fail the command, which then writes nothing. The reader fails on a missing file, a garbled value, a missing or unknown key, a column of the wrong length, a value that is not a positive number where one is required, a missing condition or length and densities that do not rise, and names the file and the field (for example `models/op_table.toml: curve sky130_fd_pr__nfet_01v8_lvt l 4 fs_1v14_hot: gm_id: holds 9 values, and there are 10 densities`). `make table` runs the command into `build/table/` and fails unless it writes the committed `models/op_table.toml` again to the byte, and `make check` runs it. `make table-file` writes `models/op_table.toml`. The tests in `tests/table_command.rs` run the command without ngspice and with a stand-in ngspice that garbles a column or leaves one out, each of which must fail. They also run `tt_1v20` on the kit's models. There the row of `nfet_01v8_lvt` at L 1 um and 1e-6 A per square must lie within 1 mV of the VGS and within 1% of the vdsat and gm of the noise fit's point `nfet_01v8_lvt_w10_l1_d1e-6`, and the NMOS junction within 2% of the kit's cjs and cjsws at the drain's 0.6 V of reverse bias.
+
+### Sizing the low-noise OTA
+
+`wairn size ota_ln [--fit FILE] [--table FILE] [--limits FILE] [--out DIR] [--file FILE] [--doc FILE] [--jobs N]` chooses the pair, load, bias diode and tail of the low-noise OTA and writes `cells/ota_ln.toml` (or `--file`), from which `make` builds `ota_ln`'s GDS, SPICE and LEF. It reads `models/noise_fit.toml`, `models/op_table.toml` and the corners and rows of `signoff/ota_ln.limits.toml`, and `--doc` writes `doc/sizing.md`, which holds the trade table, the simulated rows, the figures of the point written at every condition and the comparison of its predictions with its simulation.
+
+A candidate is a five-transistor OTA that the primitives can draw. The pair of `nfet_01v8_lvt` has an even count of fingers of each device in each row (2 to 8), so that every end dummy sits on the tail strip. The load of `pfet_01v8_lvt` is a 1:1 mirror of one or two fingers a unit. The bias diode and tail of `nfet_01v8_lvt` are a mirror of 1:1 or 4:3 (input to output units) with one or two fingers a unit. Every length is one of the fit's and every finger lies in the kit's model bin in which the fit measured its device, from 7 um to the primitives' 10 um, in steps of 0.5 um for the pair and 1 um otherwise. A finger outside that bin is refused with a message, because the fit must first be extended to its bin.
+
+Each candidate is predicted at the ten conditions of the tables. The bias diode carries the 20 uA reference, the tail copies its current density as far as its drain allows (the triode columns), and the tail node is where the pair's VGS at half the tail current, raised by its body effect, meets the inputs at half the supply. The gain is gm1 / (gds of the pair + gds of the load). The unity-gain frequency is gm1 into 1 pF and the drain capacitance on out, with the mirror's pole and its zero at twice the pole, once on the schematic and once with the drain diffusion and dummy gates that the drawn pair and load put on x and out. The input noise is 2 (S_pair + S_load (gm3/gm1)^2) with each device's 4kT gamma / gm and Kf / (Cox W L f^EF) from the fit at its length and current density, and T the condition's temperature. The offset sigma is the threshold mismatch of the pair and of the load, referred through gm3/gm1, from the kit's `sw_mm_vth0` coefficients. The gate area sums W L of the active devices.
+
+The predictions only rank. The binding rows are held with the margins of the budget:
+
+| row | at the corners | at the hot crossing | at the other crossings |
+|---|---|---|---|
+| input noise at 1 kHz, 1 MHz and over the band | the limit | 5% under the limit at 1 MHz | the limit |
+| gain | 1 dB over the limit | 0.5 dB over | the limit |
+| unity-gain frequency | the limit after the drawn drain capacitance | the same | the same |
+| supply current | 1.5 uA under the limit | the limit | the limit |
+| node x less the tail node | 0.15 V at sf_1v14 | | |
+
+For each pair and tail ratio the trade table keeps the twelve best candidates, and a row that is walked or shown takes the first of them that the block assembles. The rows are then walked in order of gate area. From the smallest row that holds every predicted row, each row is simulated upward until one holds every simulated row, then the next smaller row is simulated while it holds and its predicted misses all lie within 5% of their bounds, and last the next larger row and the same pair at the other ratio are simulated. At most twelve candidates are simulated. A simulation runs the bench of the specification (20 uA into nb, inputs at half the supply, 1 pF on out, 1 TOhm from out to inn and 1 F from inn to ground) on the netlist that `wairn build` writes for the candidate, at the eleven corners of the limits and the six crossings. The conditions that share a section of the kit's library share one ngspice run with one thread in its own folder under `build/size/` (or `--out`), and ff with high R and C and ss with low R and C take their section with the resistor and capacitor files of that corner. Each run reads the supply current, the tail current and node, node x, gm1 and gm3 from the op, the gain at 10 Hz and the unity-gain frequency from an ac run, the densities at 1 kHz and 1 MHz from single-point noise runs and the rms from `inoise_total` over 10 Hz to 100 kHz. The run at tt_1v20 also writes the per-device noise from 10 Hz to 10 MHz, whose 1 kHz split holds the predicted shares.
+
+All inputs are read before any run. A missing ngspice, a missing, garbled or incomplete fit, table or limits file (naming the file and the field), a run that fails or prints no figure, and a walk that ends without a point fail the command, which then writes nothing. `make size` runs the sizing into `build/size/` and fails unless it writes the committed `cells/ota_ln.toml` and `doc/sizing.md` again to the byte, and `make check` runs it. `make size-file` writes both. The tests in `tests/size_command.rs` run the command with missing and garbled inputs and without ngspice, each of which must fail, and simulate the committed point at tt_1v20, fs_1v14 and the hot and the cold crossing, where the predicted gm1, tail current, unity-gain frequency and 1 MHz density and the 1 kHz shares must lie within 10% of the simulation. A comparison that misses stays in the test's list of misses with its figures, and none is listed.
 
 ## Benches
 
