@@ -219,7 +219,16 @@ fn predictions_hold_against_a_simulation_of_the_written_point() {
     let list = comparisons(&predicted, &simulation).unwrap();
     let figures: Vec<(&str, &str)> = list.iter().map(|c| (c.figure, c.condition)).collect();
     for condition in ["tt_1v20", "fs_1v14"] {
-        for figure in ["gm1", "tail current", "unity-gain frequency", "1 MHz density"] {
+        for figure in [
+            "gm1",
+            "tail current",
+            "tail node",
+            "gain",
+            "unity-gain frequency",
+            "1 kHz density",
+            "1 MHz density",
+            "rms noise",
+        ] {
             assert!(figures.contains(&(figure, condition)), "{figure} at {condition}");
         }
     }

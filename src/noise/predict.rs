@@ -607,6 +607,47 @@ mod tests {
         assert!(mismatch(&text.replace("5.456e-03", "-1"), Device::Nfet01v8Lvt.model()).is_err());
     }
 
+    // Pelgrom's sigma of the threshold difference, 5.456 mV um for the NMOS and
+    // 10.89 mV um for the PMOS from the kit: for the pair of 80/4 the first term
+    // is 2 (5.456e-3)^2 / 320 = 1.8605e-7 V^2 and for the load of 9/2 the second
+    // is 2 (10.89e-3)^2 / 18 = 1.31769e-5 V^2 before it is referred by gm3 / gm1
+    #[test]
+    fn offset_sigma_against_a_hand_calculation() {
+        let fit = fit();
+        let table = crate::noise::table::read(Path::new("models/op_table.toml")).unwrap();
+        let inputs = Inputs {
+            fit: &fit,
+            table: &table,
+            mismatch: [5.456e-3, 1.089e-2],
+        };
+        let index = Index::new(&inputs).unwrap();
+        let mirror = |device, w, l| Mirror {
+            device,
+            w,
+            l,
+            input: 1,
+            output: 1,
+            fingers: 1,
+            dummies: 1,
+        };
+        let ota = Ota {
+            pair: PairArray {
+                device: Device::Nfet01v8Lvt,
+                w: 10_000,
+                l: 4_000,
+                fingers: 4,
+                dummies: 1,
+            },
+            load: mirror(Device::Pfet01v8Lvt, 9_000, 2_000),
+            tail: mirror(Device::Nfet01v8Lvt, 7_000, 500),
+        };
+        let p = index.predict(&ota, "tt_1v20").unwrap();
+        let ratio = p.gm3 / p.gm1;
+        let hand = (1.8605e-7 + 1.31769e-5 * ratio * ratio).sqrt();
+        assert!((p.offset / hand - 1.0).abs() < 1e-4, "{} {hand}", p.offset);
+        assert!(p.offset > 1.2e-3 && p.offset < 1.7e-3, "{}", p.offset);
+    }
+
     #[test]
     fn gate_area_counts_every_active_device() {
         let mirror = |device, w, l, input, output, fingers| Mirror {

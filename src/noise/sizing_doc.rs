@@ -337,8 +337,9 @@ impl Comparison {
     }
 }
 
-/// The predicted gm1, tail current, unity-gain frequency on the schematic and 1 MHz
-/// density against the simulation at tt_1v20 and fs_1v14, and the 1 MHz density
+/// The predicted gm1, tail current and node, gain, unity-gain frequency on the
+/// schematic, densities and rms noise against the simulation at tt_1v20 and
+/// fs_1v14, and the 1 MHz density
 /// at the hot and the cold crossing, where the fit's gamma of 27 C is furthest from
 /// its temperature.
 pub fn comparisons(predicted: &Predicted, simulation: &Simulation) -> Result<Vec<Comparison>, String> {
@@ -350,11 +351,16 @@ pub fn comparisons(predicted: &Predicted, simulation: &Simulation) -> Result<Vec
         let s = simulation
             .at(condition)
             .ok_or_else(|| format!("no simulation at {condition}"))?;
-        let pairs: [(&'static str, f64, f64); 4] = [
+        let linear = |db: f64| 10f64.powf(db / 20.0);
+        let pairs: [(&'static str, f64, f64); 8] = [
             ("gm1", p.gm1, s.gm1),
             ("tail current", p.tail_current, s.tail_current),
+            ("tail node", p.tail, s.tail),
+            ("gain", linear(p.gain_db), linear(s.gain_db)),
             ("unity-gain frequency", p.ugf, s.ugf),
+            ("1 kHz density", p.noise[0], s.noise[0]),
             ("1 MHz density", p.noise[1], s.noise[1]),
+            ("rms noise", p.rms, s.rms),
         ];
         for (figure, predicted, simulated) in pairs {
             found.push(Comparison {
@@ -412,8 +418,11 @@ pub fn shares(predicted: &Predicted, split: &Split) -> Result<Vec<Comparison>, S
 fn show(figure: &str, value: f64) -> String {
     match figure {
         "gm1" => format!("{:.2} uS", value * 1e6),
-        "tail current" => format!("{} uA", micro(value)),
-        "unity-gain frequency" => format!("{} MHz", mega(value)),
+        "tail current" => format!("{:.2} uA", value * 1e6),
+        "tail node" => format!("{:.4} V", value),
+        "gain" => format!("{value:.1} ({:.2} dB)", 20.0 * value.log10()),
+        "unity-gain frequency" => format!("{:.2} MHz", value * 1e-6),
+        "rms noise" => format!("{:.3} uV", value * 1e6),
         _ => format!("{:.2} nV/rtHz", value * 1e9),
     }
 }

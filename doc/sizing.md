@@ -124,13 +124,21 @@ The predicted figures of the point written against its simulation. A difference 
 | figure | condition | predicted | simulated | difference |
 |---|---|---|---|---|
 | gm1 | tt_1v20 | 165.29 uS | 169.75 uS | -2.6% |
-| tail current | tt_1v20 | 16.1 uA | 16.3 uA | -1.4% |
-| unity-gain frequency | tt_1v20 | 24.2 MHz | 25.8 MHz | -6.4% |
+| tail current | tt_1v20 | 16.09 uA | 16.31 uA | -1.4% |
+| tail node | tt_1v20 | 0.1236 V | 0.1224 V | +1.0% |
+| gain | tt_1v20 | 123.3 (41.82 dB) | 121.6 (41.70 dB) | +1.4% |
+| unity-gain frequency | tt_1v20 | 24.15 MHz | 25.81 MHz | -6.4% |
+| 1 kHz density | tt_1v20 | 46.12 nV/rtHz | 46.39 nV/rtHz | -0.6% |
 | 1 MHz density | tt_1v20 | 19.35 nV/rtHz | 19.05 nV/rtHz | +1.6% |
+| rms noise | tt_1v20 | 7.383 uV | 7.366 uV | +0.2% |
 | gm1 | fs_1v14 | 146.51 uS | 149.42 uS | -1.9% |
-| tail current | fs_1v14 | 13.9 uA | 14.1 uA | -1.0% |
-| unity-gain frequency | fs_1v14 | 21.2 MHz | 22.2 MHz | -4.4% |
+| tail current | fs_1v14 | 13.94 uA | 14.09 uA | -1.0% |
+| tail node | fs_1v14 | 0.0814 V | 0.0811 V | +0.4% |
+| gain | fs_1v14 | 118.8 (41.50 dB) | 118.4 (41.47 dB) | +0.4% |
+| unity-gain frequency | fs_1v14 | 21.20 MHz | 22.18 MHz | -4.4% |
+| 1 kHz density | fs_1v14 | 45.28 nV/rtHz | 44.08 nV/rtHz | +2.7% |
 | 1 MHz density | fs_1v14 | 20.33 nV/rtHz | 20.06 nV/rtHz | +1.3% |
+| rms noise | fs_1v14 | 7.567 uV | 7.484 uV | +1.1% |
 | 1 MHz density | fs_1v14_hot | 23.32 nV/rtHz | 23.66 nV/rtHz | -1.5% |
 | 1 MHz density | ss_1v14_cold | 18.06 nV/rtHz | 17.13 nV/rtHz | +5.5% |
 
