@@ -1,13 +1,13 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use wairn::noise::budget::read_limits;
 use wairn::noise::predict::{global_parameters, mismatch, Index, Inputs};
 use wairn::noise::report::read_fit;
 use wairn::noise::simulate::{self, groups, Condition, Kind, Passives};
-use wairn::noise::size::{self, Predicted, Simulation, NAME, PAIR, LOAD};
+use wairn::noise::size::{self, Predicted, Simulation, LOAD, NAME, PAIR};
 use wairn::noise::sizing_doc::{comparisons, shares, Comparison};
 use wairn::noise::table;
-use wairn::noise::budget::read_limits;
 use wairn::params::{read_cell, Primitive};
 use wairn::spice;
 
@@ -64,8 +64,15 @@ fn missing_garbled_or_incomplete_inputs_fail_with_the_file_and_the_field() {
     let missing = folder.join("no_fit.toml").display().to_string();
     fails_saying(&size(&folder, &["--fit", &missing], None), &["no_fit.toml"]);
 
-    let garbled = written(&folder, "garbled_fit.toml", &fit.replacen("gamma = ", "gamma = \"x\" #", 1));
-    fails_saying(&size(&folder, &["--fit", &garbled], None), &["garbled_fit.toml", "point.gamma"]);
+    let garbled = written(
+        &folder,
+        "garbled_fit.toml",
+        &fit.replacen("gamma = ", "gamma = \"x\" #", 1),
+    );
+    fails_saying(
+        &size(&folder, &["--fit", &garbled], None),
+        &["garbled_fit.toml", "point.gamma"],
+    );
 
     // the fit without its PMOS device and points
     let mut incomplete = String::new();
@@ -79,22 +86,56 @@ fn missing_garbled_or_incomplete_inputs_fail_with_the_file_and_the_field() {
     }
     assert!(!skip || incomplete.len() < fit.len());
     let incomplete = written(&folder, "incomplete_fit.toml", &incomplete);
-    fails_saying(&size(&folder, &["--fit", &incomplete], None), &["sky130_fd_pr__pfet_01v8_lvt"]);
+    fails_saying(
+        &size(&folder, &["--fit", &incomplete], None),
+        &["sky130_fd_pr__pfet_01v8_lvt"],
+    );
 
     let missing = folder.join("no_table.toml").display().to_string();
-    fails_saying(&size(&folder, &["--table", &missing], None), &["no_table.toml"]);
+    fails_saying(
+        &size(&folder, &["--table", &missing], None),
+        &["no_table.toml"],
+    );
 
-    let garbled = written(&folder, "garbled_table.toml", &table.replacen("gm_id = [", "gm_id = [\"x\", ", 1));
-    fails_saying(&size(&folder, &["--table", &garbled], None), &["garbled_table.toml", "curve.gm_id"]);
+    let garbled = written(
+        &folder,
+        "garbled_table.toml",
+        &table.replacen("gm_id = [", "gm_id = [\"x\", ", 1),
+    );
+    fails_saying(
+        &size(&folder, &["--table", &garbled], None),
+        &["garbled_table.toml", "curve.gm_id"],
+    );
 
-    let short = written(&folder, "short_table.toml", &table.replacen("gm_id = [", "gm_id = [1.0, ", 1));
-    fails_saying(&size(&folder, &["--table", &short], None), &["short_table.toml", "gm_id"]);
+    let short = written(
+        &folder,
+        "short_table.toml",
+        &table.replacen("gm_id = [", "gm_id = [1.0, ", 1),
+    );
+    fails_saying(
+        &size(&folder, &["--table", &short], None),
+        &["short_table.toml", "gm_id"],
+    );
 
-    let garbled = written(&folder, "garbled_limits.toml", &limits.replace("max = 150", "max = \"150\""));
-    fails_saying(&size(&folder, &["--limits", &garbled], None), &["garbled_limits.toml", "spec.max"]);
+    let garbled = written(
+        &folder,
+        "garbled_limits.toml",
+        &limits.replace("max = 150", "max = \"150\""),
+    );
+    fails_saying(
+        &size(&folder, &["--limits", &garbled], None),
+        &["garbled_limits.toml", "spec.max"],
+    );
 
-    let no_row = written(&folder, "no_row.toml", &limits.replace("name = \"noise_1m\"", "name = \"noise_2m\""));
-    fails_saying(&size(&folder, &["--limits", &no_row], None), &["no_row.toml", "spec noise_1m"]);
+    let no_row = written(
+        &folder,
+        "no_row.toml",
+        &limits.replace("name = \"noise_1m\"", "name = \"noise_2m\""),
+    );
+    fails_saying(
+        &size(&folder, &["--limits", &no_row], None),
+        &["no_row.toml", "spec noise_1m"],
+    );
 
     assert!(!folder.join("ota_ln.toml").exists());
     assert!(!folder.join("sizing.md").exists());
@@ -156,8 +197,22 @@ fn predicted_and_simulated(folder: &Path) -> (Predicted, Simulation) {
     let conditions = vec![
         Condition::new("tt_1v20", "tt", Passives::Nominal, 1.2, 27.0, Kind::Corner),
         Condition::new("fs_1v14", "fs", Passives::Nominal, 1.14, 27.0, Kind::Corner),
-        Condition::new("fs_1v14_hot", "fs", Passives::Nominal, 1.14, 100.0, Kind::Hot),
-        Condition::new("ss_1v14_cold", "ss", Passives::Nominal, 1.14, -40.0, Kind::Cold),
+        Condition::new(
+            "fs_1v14_hot",
+            "fs",
+            Passives::Nominal,
+            1.14,
+            100.0,
+            Kind::Hot,
+        ),
+        Condition::new(
+            "ss_1v14_cold",
+            "ss",
+            Passives::Nominal,
+            1.14,
+            -40.0,
+            Kind::Cold,
+        ),
     ];
     let netlist = size::netlist(&ota).unwrap();
     let mut figures = Vec::new();
@@ -204,7 +259,11 @@ fn judge(list: &[Comparison]) {
                 comparison.figure,
                 comparison.condition,
                 100.0 * comparison.difference(),
-                if listed { "listed but within 10%" } else { "more than 10% and not listed" }
+                if listed {
+                    "listed but within 10%"
+                } else {
+                    "more than 10% and not listed"
+                }
             ));
         }
     }
@@ -229,7 +288,10 @@ fn predictions_hold_against_a_simulation_of_the_written_point() {
             "1 MHz density",
             "rms noise",
         ] {
-            assert!(figures.contains(&(figure, condition)), "{figure} at {condition}");
+            assert!(
+                figures.contains(&(figure, condition)),
+                "{figure} at {condition}"
+            );
         }
     }
     judge(&list);

@@ -380,7 +380,10 @@ fn sizing(args: &[String]) -> ExitCode {
     match rest.as_slice() {
         [block] if *block == size::NAME => {}
         [] => {
-            eprintln!("{name}: no block given; the block it sizes is {}", size::NAME);
+            eprintln!(
+                "{name}: no block given; the block it sizes is {}",
+                size::NAME
+            );
             return ExitCode::from(2);
         }
         other => {

@@ -236,7 +236,10 @@ impl Budget {
                 miss(row, value, bound);
             }
         }
-        let mut least = vec![("gain", figures.gain_db, gain), ("ugf", figures.ugf, self.ugf)];
+        let mut least = vec![
+            ("gain", figures.gain_db, gain),
+            ("ugf", figures.ugf, self.ugf),
+        ];
         if condition == HEADROOM_CORNER {
             least.push(("headroom", figures.headroom, HEADROOM));
         }
@@ -253,7 +256,9 @@ mod tests {
     use super::*;
 
     fn budget() -> Budget {
-        read_limits(Path::new("signoff/ota_ln.limits.toml")).unwrap().1
+        read_limits(Path::new("signoff/ota_ln.limits.toml"))
+            .unwrap()
+            .1
     }
 
     fn inside() -> Judged {
@@ -291,8 +296,16 @@ mod tests {
     fn each_row_just_past_its_limit_is_refused() {
         let budget = budget();
         let cases: [(&str, fn(&mut Judged), fn(&mut Judged)); 6] = [
-            ("noise_1k", |j| j.noise_1k = 150.1e-9, |j| j.noise_1k = 149.9e-9),
-            ("noise_1m", |j| j.noise_1m = 25.01e-9, |j| j.noise_1m = 24.99e-9),
+            (
+                "noise_1k",
+                |j| j.noise_1k = 150.1e-9,
+                |j| j.noise_1k = 149.9e-9,
+            ),
+            (
+                "noise_1m",
+                |j| j.noise_1m = 25.01e-9,
+                |j| j.noise_1m = 24.99e-9,
+            ),
             ("noise_rms", |j| j.rms = 25.01e-6, |j| j.rms = 24.99e-6),
             ("gain", |j| j.gain_db = 39.9, |j| j.gain_db = 40.1),
             ("ugf", |j| j.ugf = 14.99e6, |j| j.ugf = 15.01e6),
@@ -306,7 +319,9 @@ mod tests {
             let mut figures = inside();
             within(&mut figures);
             assert!(
-                budget.misses(&figures, "ss_1v14_cold", Kind::Cold).is_empty(),
+                budget
+                    .misses(&figures, "ss_1v14_cold", Kind::Cold)
+                    .is_empty(),
                 "{row}"
             );
         }
@@ -321,21 +336,36 @@ mod tests {
             rows(&budget.misses(&figures, condition, kind))
         };
         // gain: 41 dB at the corners, 40.5 dB hot, 40 dB cold
-        assert_eq!(judge(|j| j.gain_db = 40.95, "tt_1v20", Kind::Corner), ["gain"]);
+        assert_eq!(
+            judge(|j| j.gain_db = 40.95, "tt_1v20", Kind::Corner),
+            ["gain"]
+        );
         assert!(judge(|j| j.gain_db = 41.05, "tt_1v20", Kind::Corner).is_empty());
-        assert_eq!(judge(|j| j.gain_db = 40.45, "fs_1v14_hot", Kind::Hot), ["gain"]);
+        assert_eq!(
+            judge(|j| j.gain_db = 40.45, "fs_1v14_hot", Kind::Hot),
+            ["gain"]
+        );
         assert!(judge(|j| j.gain_db = 40.55, "fs_1v14_hot", Kind::Hot).is_empty());
         assert!(judge(|j| j.gain_db = 40.05, "ss_1v14_low_rc", Kind::Passives).is_empty());
         // 1 MHz: 23.75 nV/rtHz hot, 25 elsewhere
-        assert_eq!(judge(|j| j.noise_1m = 23.76e-9, "ff_1v14_hot", Kind::Hot), ["noise_1m"]);
+        assert_eq!(
+            judge(|j| j.noise_1m = 23.76e-9, "ff_1v14_hot", Kind::Hot),
+            ["noise_1m"]
+        );
         assert!(judge(|j| j.noise_1m = 23.74e-9, "ff_1v14_hot", Kind::Hot).is_empty());
         assert!(judge(|j| j.noise_1m = 24.9e-9, "fs_1v14", Kind::Corner).is_empty());
         // supply: 38.5 uA at the corners, 40 uA at the crossings
-        assert_eq!(judge(|j| j.supply = 38.51e-6, "ff_1v26", Kind::Corner), ["supply"]);
+        assert_eq!(
+            judge(|j| j.supply = 38.51e-6, "ff_1v26", Kind::Corner),
+            ["supply"]
+        );
         assert!(judge(|j| j.supply = 38.49e-6, "ff_1v26", Kind::Corner).is_empty());
         assert!(judge(|j| j.supply = 39.9e-6, "ss_1v26_cold", Kind::Cold).is_empty());
         // headroom at sf_1v14 only
-        assert_eq!(judge(|j| j.headroom = 0.149, "sf_1v14", Kind::Corner), ["headroom"]);
+        assert_eq!(
+            judge(|j| j.headroom = 0.149, "sf_1v14", Kind::Corner),
+            ["headroom"]
+        );
         assert!(judge(|j| j.headroom = 0.151, "sf_1v14", Kind::Corner).is_empty());
         assert!(judge(|j| j.headroom = 0.1, "sf_1v26", Kind::Corner).is_empty());
     }
@@ -360,11 +390,31 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let text = std::fs::read_to_string("signoff/ota_ln.limits.toml").unwrap();
         let cases = [
-            ("no_gain", text.replace("name = \"gain\"", "name = \"gains\""), "spec gain: no such row"),
-            ("unit", text.replace("unit = \"uA\"", "unit = \"mA\""), "spec supply: unit mA"),
-            ("garbled", text.replace("max = 150", "max = \"150\""), "spec.max"),
-            ("negative", text.replace("max = 150", "max = -150"), "spec noise_1k: max = -150"),
-            ("unknown", text.replace("kit = \"sky130\"", "kit = \"sky130\"\nkits = 1"), "kits"),
+            (
+                "no_gain",
+                text.replace("name = \"gain\"", "name = \"gains\""),
+                "spec gain: no such row",
+            ),
+            (
+                "unit",
+                text.replace("unit = \"uA\"", "unit = \"mA\""),
+                "spec supply: unit mA",
+            ),
+            (
+                "garbled",
+                text.replace("max = 150", "max = \"150\""),
+                "spec.max",
+            ),
+            (
+                "negative",
+                text.replace("max = 150", "max = -150"),
+                "spec noise_1k: max = -150",
+            ),
+            (
+                "unknown",
+                text.replace("kit = \"sky130\"", "kit = \"sky130\"\nkits = 1"),
+                "kits",
+            ),
         ];
         for (name, text, words) in cases {
             let path = folder.join(format!("{name}.toml"));

@@ -104,7 +104,9 @@ pub fn fit_points<'a>(fit: &'a NoiseFit, model: &str, l: f64) -> Result<Vec<&'a 
         .filter(|p| p.model == model && (p.l - l).abs() < 1e-9)
         .collect();
     if points.len() < 2 {
-        return Err(format!("the noise fit has no points of {model} at L = {l} um"));
+        return Err(format!(
+            "the noise fit has no points of {model} at L = {l} um"
+        ));
     }
     points.sort_by(|a, b| a.density.total_cmp(&b.density));
     Ok(points)
@@ -256,8 +258,8 @@ impl<'a> Index<'a> {
         let mut points = HashMap::new();
         for curve in &table.curves {
             let key = (curve.model.as_str(), nanometres(curve.l));
-            if !points.contains_key(&key) {
-                points.insert(key, fit_points(inputs.fit, &curve.model, curve.l)?);
+            if let std::collections::hash_map::Entry::Vacant(slot) = points.entry(key) {
+                slot.insert(fit_points(inputs.fit, &curve.model, curve.l)?);
             }
         }
         Ok(Index {
@@ -409,12 +411,15 @@ impl<'a> Index<'a> {
         let on_out = LOAD_CAPACITANCE + drains;
         let ugf = unity_gain(gm1, gm3, output, on_out, on_x)?;
         let junction = |model: &str| -> Result<&Junction, String> {
-            self.junctions.get(&(model, condition)).copied().ok_or_else(|| {
-                format!(
-                    "{}: no junction of {model} at {condition}",
-                    self.inputs.table.path.display()
-                )
-            })
+            self.junctions
+                .get(&(model, condition))
+                .copied()
+                .ok_or_else(|| {
+                    format!(
+                        "{}: no junction of {model} at {condition}",
+                        self.inputs.table.path.display()
+                    )
+                })
         };
         let (junction_n, junction_p) = (junction(pair_model)?, junction(load_model)?);
         let (cox_n, cox_p) = (self.cox(pair_model)?, self.cox(load_model)?);
@@ -437,9 +442,12 @@ impl<'a> Index<'a> {
 
         // noise referred to the inputs
         let fitted = |model: &'a str, l: i64| {
-            self.points
-                .get(&(model, l))
-                .ok_or_else(|| format!("the noise fit has no points of {model} at L = {} um", l as f64 / 1000.0))
+            self.points.get(&(model, l)).ok_or_else(|| {
+                format!(
+                    "the noise fit has no points of {model} at L = {} um",
+                    l as f64 / 1000.0
+                )
+            })
         };
         let [gamma_n, kf_n, ef_n] =
             noise_at(fitted(pair_model, ota.pair.l)?, half * pair_l / pair_w)?;
@@ -600,11 +608,21 @@ mod tests {
     fn the_kit_mismatch_is_read() {
         let text = "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT\n\
                     + sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT\n";
-        assert_eq!(mismatch(text, Device::Nfet01v8Lvt.model()).unwrap(), 5.456e-3);
-        assert_eq!(mismatch(text, Device::Pfet01v8Lvt.model()).unwrap(), 1.089e-2);
+        assert_eq!(
+            mismatch(text, Device::Nfet01v8Lvt.model()).unwrap(),
+            5.456e-3
+        );
+        assert_eq!(
+            mismatch(text, Device::Pfet01v8Lvt.model()).unwrap(),
+            1.089e-2
+        );
         assert!(mismatch(text, Device::Nfet01v8.model()).is_err());
         assert!(mismatch(&text.replace("5.456e-03", "x"), Device::Nfet01v8Lvt.model()).is_err());
-        assert!(mismatch(&text.replace("5.456e-03", "-1"), Device::Nfet01v8Lvt.model()).is_err());
+        assert!(mismatch(
+            &text.replace("5.456e-03", "-1"),
+            Device::Nfet01v8Lvt.model()
+        )
+        .is_err());
     }
 
     // Pelgrom's sigma of the threshold difference, 5.456 mV um for the NMOS and

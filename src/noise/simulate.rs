@@ -74,8 +74,22 @@ pub fn crossings() -> Vec<Condition> {
         Condition::new("ss_1v26_cold", "ss", nominal, 1.26, -40.0, Kind::Cold),
         Condition::new("ff_1v14_hot", "ff", nominal, 1.14, 100.0, Kind::Hot),
         Condition::new("fs_1v14_hot", "fs", nominal, 1.14, 100.0, Kind::Hot),
-        Condition::new("ff_1v14_high_rc", "ff", Passives::High, 1.14, 27.0, Kind::Passives),
-        Condition::new("ss_1v14_low_rc", "ss", Passives::Low, 1.14, 27.0, Kind::Passives),
+        Condition::new(
+            "ff_1v14_high_rc",
+            "ff",
+            Passives::High,
+            1.14,
+            27.0,
+            Kind::Passives,
+        ),
+        Condition::new(
+            "ss_1v14_low_rc",
+            "ss",
+            Passives::Low,
+            1.14,
+            27.0,
+            Kind::Passives,
+        ),
     ]
 }
 
@@ -96,8 +110,14 @@ pub fn library(path: &Path, process: &str, passives: Passives) -> Result<String,
         .ok_or_else(|| format!("{}: no section {process}", path.display()))?;
     let word = passives.word();
     let swaps = [
-        ("parameters_res_nom.spice", format!("parameters_res_{word}.spice")),
-        ("parameters_cap_nom.spice", format!("parameters_cap_{word}.spice")),
+        (
+            "parameters_res_nom.spice",
+            format!("parameters_res_{word}.spice"),
+        ),
+        (
+            "parameters_cap_nom.spice",
+            format!("parameters_cap_{word}.spice"),
+        ),
         (
             "res_typical__cap_typical",
             format!("res_{word}__cap_{word}"),
@@ -108,7 +128,7 @@ pub fn library(path: &Path, process: &str, passives: Passives) -> Result<String,
     for line in lines {
         let trimmed = line.trim();
         if trimmed.starts_with(".endl") {
-            if swapped.iter().any(|&count| count == 0) {
+            if swapped.contains(&0) {
                 return Err(format!(
                     "{}: section {process} does not name the nominal resistor and capacitor files",
                     path.display()
@@ -166,7 +186,16 @@ pub struct Simulated {
 
 /// The printed names of a point's figures, in the order of `Simulated`.
 const FIGURES: [&str; 11] = [
-    "supply", "tail_current", "tail", "x", "out", "gm1", "gm3", "gain_db", "ugf", "noise_1k",
+    "supply",
+    "tail_current",
+    "tail",
+    "x",
+    "out",
+    "gm1",
+    "gm3",
+    "gain_db",
+    "ugf",
+    "noise_1k",
     "noise_1m",
 ];
 
@@ -193,7 +222,9 @@ pub fn deck(
     let roles = reference::roles(flat)?;
     let role = |t: &reference::Transistor| roles[&t.path];
     let side_a = sum(flat, "gm", |t| role(t) == Role::Pair && t.nets[1] == "inp");
-    let diode = sum(flat, "gm", |t| role(t) == Role::Load && t.nets[0] == t.nets[1]);
+    let diode = sum(flat, "gm", |t| {
+        role(t) == Role::Load && t.nets[0] == t.nets[1]
+    });
     let tail = sum(flat, "id", |t| {
         role(t) == Role::TailBias && t.nets[1] != t.nets[0] && t.nets[0] == "tail"
     });
@@ -297,7 +328,9 @@ pub fn read(log: &str, index: usize, condition: &str) -> Result<Simulated, Strin
         ("rms", simulated.rms),
     ];
     if let Some((figure, value)) = positive.iter().find(|(_, v)| *v <= 0.0) {
-        return Err(format!("p{index}_{figure} = {value} at {condition} is not positive"));
+        return Err(format!(
+            "p{index}_{figure} = {value} at {condition} is not positive"
+        ));
     }
     Ok(simulated)
 }
@@ -400,12 +433,15 @@ mod tests {
         assert!(deck.starts_with("* ota_ln sizing bench"), "{deck}");
         assert!(deck.contains("let p0_gm1 = @m.xota.xpair.x0.msky130_fd_pr__nfet_01v8_lvt[gm]\n"));
         assert!(deck.contains("let p0_gm3 = @m.xota.xload.x0.msky130_fd_pr__pfet_01v8_lvt[gm]\n"));
-        assert!(deck.contains("let p0_tail_current = @m.xota.xtail.x1.msky130_fd_pr__nfet_01v8_lvt[id]\n"));
+        assert!(deck
+            .contains("let p0_tail_current = @m.xota.xtail.x1.msky130_fd_pr__nfet_01v8_lvt[id]\n"));
         assert!(deck.contains("IB vdd nb 0.00002\n"));
         assert!(deck.contains("RF out inn 1T\nCF inn 0 1\n"));
         assert!(deck.contains("option temp = 27\nalter vdd dc = 1.2\nalter vip dc = 0.6\n"));
         assert!(deck.contains("meas ac p0_gain_db find vdb(out) at=10\n"));
-        assert!(deck.contains("noise v(out) VIP dec 10 10 10meg 1\nsetplot previous\nwrdata split.txt all\n"));
+        assert!(deck.contains(
+            "noise v(out) VIP dec 10 10 10meg 1\nsetplot previous\nwrdata split.txt all\n"
+        ));
         assert!(deck.contains("set num_threads") || !deck.contains("num_threads"));
     }
 
@@ -447,16 +483,38 @@ mod tests {
             format!(".lib \"{}\" ff\n", path.display())
         );
         let high = library_lines(&path, "ff", Passives::High);
-        assert!(high.contains("continuous/parameters_fet_ff.spice\"\n"), "{high}");
-        assert!(high.contains("continuous/parameters_res_high.spice\"\n"), "{high}");
-        assert!(high.contains("continuous/parameters_cap_high.spice\"\n"), "{high}");
-        assert!(high.contains("rescap/res_high__cap_high.spice\"\n"), "{high}");
-        assert!(!high.contains("_nom.spice") && !high.contains("typical"), "{high}");
+        assert!(
+            high.contains("continuous/parameters_fet_ff.spice\"\n"),
+            "{high}"
+        );
+        assert!(
+            high.contains("continuous/parameters_res_high.spice\"\n"),
+            "{high}"
+        );
+        assert!(
+            high.contains("continuous/parameters_cap_high.spice\"\n"),
+            "{high}"
+        );
+        assert!(
+            high.contains("rescap/res_high__cap_high.spice\"\n"),
+            "{high}"
+        );
+        assert!(
+            !high.contains("_nom.spice") && !high.contains("typical"),
+            "{high}"
+        );
         assert!(high.contains(".param corner_factor=1\n"), "{high}");
         let low = library_lines(&path, "ss", Passives::Low);
-        assert!(low.contains("parameters_fet_ss.spice") && low.contains("parameters_res_low.spice"));
+        assert!(
+            low.contains("parameters_fet_ss.spice") && low.contains("parameters_res_low.spice")
+        );
         assert!(library(&path, "nokit", Passives::High).is_err());
-        assert!(library(Path::new("tests/cases/no_such_library.spice"), "ff", Passives::High).is_err());
+        assert!(library(
+            Path::new("tests/cases/no_such_library.spice"),
+            "ff",
+            Passives::High
+        )
+        .is_err());
     }
 
     fn library_lines(path: &Path, process: &str, passives: Passives) -> String {
@@ -476,8 +534,12 @@ mod tests {
         assert_eq!(read.rms, 7e-6);
         assert!(super::read(&log.replace("p0_ugf", "p0_ufg"), 0, "tt_1v20").is_err());
         assert!(super::read(&log.replace("9e-06", "nan"), 0, "tt_1v20").is_err());
-        let error = super::read(&log.replace("p0_noise_1k = 10e-06", "p0_noise_1k = -1e-08"), 0, "tt_1v20")
-            .unwrap_err();
+        let error = super::read(
+            &log.replace("p0_noise_1k = 10e-06", "p0_noise_1k = -1e-08"),
+            0,
+            "tt_1v20",
+        )
+        .unwrap_err();
         assert!(error.contains("p0_noise_1k"), "{error}");
         assert!(super::read(&log, 1, "tt_1v20").is_err());
     }

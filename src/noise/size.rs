@@ -5,9 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::block::ota::Ota;
 use crate::noise::bench::continuous_models;
 use crate::noise::budget::{read_limits, Budget, Judged, Limits, Miss};
-use crate::noise::predict::{
-    global_parameters, mismatch, Bias, Index, Inputs, Prediction, Sizes,
-};
+use crate::noise::predict::{global_parameters, mismatch, Bias, Index, Inputs, Prediction, Sizes};
 use crate::noise::report::{read_fit, NoiseFit};
 use crate::noise::simulate::{self, crossings, groups, Condition, Kind, Passives, Simulated};
 use crate::noise::table::{self, Table};
@@ -105,7 +103,13 @@ pub fn bins(models: &str, device: Device) -> Result<Vec<Bin>, String> {
             }
             let text = match (words.get(at + 1), words.get(at + 2)) {
                 (Some(&"="), Some(text)) => *text,
-                _ => return Err(format!("{model}: `{}` gives no value of {}", line.trim(), keys[slot])),
+                _ => {
+                    return Err(format!(
+                        "{model}: `{}` gives no value of {}",
+                        line.trim(),
+                        keys[slot]
+                    ))
+                }
             };
             let value: f64 = text
                 .parse()
@@ -164,14 +168,19 @@ fn widths(bin: &Bin, most: i64, step: i64) -> Vec<i64> {
     (first..=last).step_by(step as usize).collect()
 }
 
+/// Pairs, loads and tail mirrors.
+pub type Parts = (Vec<PairArray>, Vec<Mirror>, Vec<Mirror>);
+
 /// Every drawable part at the given lengths: pairs with an even finger count per
 /// row, 1:1 loads and tail mirrors of the drawable ratios, all with fingers in the
 /// fit's bins.
-pub fn parts(models: &str, lengths: &[f64], fit_width: f64) -> Result<(Vec<PairArray>, Vec<Mirror>, Vec<Mirror>), String> {
+pub fn parts(models: &str, lengths: &[f64], fit_width: f64) -> Result<Parts, String> {
     let nm = |um: f64| (um * 1000.0).round() as i64;
     let (mut pairs, mut loads, mut tails) = (Vec::new(), Vec::new(), Vec::new());
     for &l in lengths {
-        let bin = |device| -> Result<Bin, String> { fitted_bin(&bins(models, device)?, device, fit_width, l) };
+        let bin = |device| -> Result<Bin, String> {
+            fitted_bin(&bins(models, device)?, device, fit_width, l)
+        };
         for w in widths(&bin(PAIR)?, W_MAX, PAIR_STEP) {
             for fingers in PAIR_FINGERS {
                 pairs.push(PairArray {
@@ -183,7 +192,7 @@ pub fn parts(models: &str, lengths: &[f64], fit_width: f64) -> Result<(Vec<PairA
                 });
             }
         }
-        for w in widths(&bin(LOAD)?, crate::prim::pair::W_MAX, FINGER_STEP) {
+        for w in widths(&bin(LOAD)?, W_MAX, FINGER_STEP) {
             for fingers in LOAD_FINGERS {
                 loads.push(Mirror {
                     device: LOAD,
@@ -196,7 +205,7 @@ pub fn parts(models: &str, lengths: &[f64], fit_width: f64) -> Result<(Vec<PairA
                 });
             }
         }
-        for w in widths(&bin(TAIL)?, crate::prim::pair::W_MAX, FINGER_STEP) {
+        for w in widths(&bin(TAIL)?, W_MAX, FINGER_STEP) {
             for fingers in TAIL_FINGERS {
                 for (input, output) in RATIOS {
                     tails.push(Mirror {
@@ -275,7 +284,12 @@ impl Predicted {
 
     /// The worst value of a figure over the conditions of `kinds`: the greatest
     /// where `greatest`, else the least.
-    pub fn worst(&self, kinds: &[Kind], figure: impl Fn(&Prediction) -> f64, greatest: bool) -> f64 {
+    pub fn worst(
+        &self,
+        kinds: &[Kind],
+        figure: impl Fn(&Prediction) -> f64,
+        greatest: bool,
+    ) -> f64 {
         worst(
             self.conditions
                 .iter()
@@ -370,7 +384,8 @@ impl Row {
         let last = self.others.last().unwrap_or(&self.best);
         let key = (last.misses.len(), last.area);
         misses < key.0
-            || (misses == key.0 && (area < key.1 || (area == key.1 && sizes_key(ota) < sizes_key(&last.ota))))
+            || (misses == key.0
+                && (area < key.1 || (area == key.1 && sizes_key(ota) < sizes_key(&last.ota))))
     }
 
     fn offer(&mut self, candidate: Predicted) {
@@ -419,12 +434,7 @@ impl Row {
 /// for each pair and ratio, `jobs` pairs at a time. Returns the rows in order of
 /// gate area, each settled on a candidate the block can draw, and how many
 /// candidates ran outside the fit or the tables.
-pub fn search(
-    index: &Index,
-    budget: &Budget,
-    parts: &(Vec<PairArray>, Vec<Mirror>, Vec<Mirror>),
-    jobs: usize,
-) -> (Vec<Row>, usize) {
+pub fn search(index: &Index, budget: &Budget, parts: &Parts, jobs: usize) -> (Vec<Row>, usize) {
     let (pairs, loads, tails) = parts;
     let conditions: Vec<&str> = index.conditions().collect();
     let biases: Vec<Option<Vec<Bias>>> = tails
@@ -469,7 +479,13 @@ pub fn search(
                 let row = rows.iter().position(|row| row.ratio == ratio);
                 let misses: usize = predictions
                     .iter()
-                    .map(|p| budget.count(&Predicted::judged(p), &p.condition, table_kind(&p.condition)))
+                    .map(|p| {
+                        budget.count(
+                            &Predicted::judged(p),
+                            &p.condition,
+                            table_kind(&p.condition),
+                        )
+                    })
                     .sum();
                 let area = Sizes::of(&ota).gate_area();
                 if let Some(row) = row.map(|at| &rows[at]) {
@@ -565,14 +581,20 @@ pub fn drawable(ota: &Ota) -> Result<(), String> {
 pub fn netlist(ota: &Ota) -> Result<String, String> {
     drawable(ota)?;
     let mut cell = ota.assemble(NAME)?.cell;
-    cell.source = PathBuf::from("cells").join(format!("{NAME}.toml")).display().to_string();
+    cell.source = PathBuf::from("cells")
+        .join(format!("{NAME}.toml"))
+        .display()
+        .to_string();
     Ok(cell.to_spice())
 }
 
 /// The share of the schematic's unity-gain frequency that is left with the drawn
 /// drain capacitance, the least over the conditions of the tables.
 pub fn drawn_share(predicted: &Predicted) -> f64 {
-    worst(predicted.conditions.iter().map(|p| p.ugf_drawn / p.ugf), false)
+    worst(
+        predicted.conditions.iter().map(|p| p.ugf_drawn / p.ugf),
+        false,
+    )
 }
 
 /// Runs the candidate at every condition, one run per library in `out`, and
@@ -746,8 +768,8 @@ pub fn choose(
 
     // neighbours
     let row = &rows[written];
-    let larger = (written + 1..rows.len())
-        .find(|&i| rows[i].best.near() && rows[i].undrawable.is_none());
+    let larger =
+        (written + 1..rows.len()).find(|&i| rows[i].best.near() && rows[i].undrawable.is_none());
     let other = rows
         .iter()
         .position(|r| r.pair == row.pair && r.ratio != row.ratio && r.undrawable.is_none());
@@ -770,7 +792,12 @@ fn simulated_misses(rows: &[Row], chosen: &Chosen) -> String {
             format!("{}: {}", label(&rows[index].best.ota), misses.join("; "))
         })
         .collect();
-    lines.extend(chosen.undrawable.iter().map(|(&index, reason)| format!("{}: {reason}", label(&rows[index].best.ota))));
+    lines.extend(
+        chosen
+            .undrawable
+            .iter()
+            .map(|(&index, reason)| format!("{}: {reason}", label(&rows[index].best.ota))),
+    );
     lines.join("\n")
 }
 
@@ -854,7 +881,8 @@ pub fn run(options: &Options) -> Result<String, String> {
     let (limits, budget) = read_limits(&options.limits)?;
     spice::require()?;
     let library = spice::model_library()?;
-    let read = |path: PathBuf| fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()));
+    let read =
+        |path: PathBuf| fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()));
     let models = read(continuous_models(&library))?;
     let global = read(global_parameters(&library))?;
     let fit_width = fit_width(&fit)?;
@@ -864,7 +892,10 @@ pub fn run(options: &Options) -> Result<String, String> {
     let inputs = Inputs {
         fit: &fit,
         table: &table,
-        mismatch: [mismatch(&global, PAIR.model())?, mismatch(&global, LOAD.model())?],
+        mismatch: [
+            mismatch(&global, PAIR.model())?,
+            mismatch(&global, LOAD.model())?,
+        ],
     };
     let index = Index::new(&inputs)?;
     let (rows, outside) = search(&index, &budget, &parts, options.jobs);
@@ -874,7 +905,14 @@ pub fn run(options: &Options) -> Result<String, String> {
     let conditions = conditions(&limits);
     let chosen = choose(&rows, |row| {
         drawable(&row.best.ota).map_err(|e| format!("{UNDRAWABLE}{e}"))?;
-        simulate(&row.best, &conditions, &budget, &library, &options.out, options.jobs)
+        simulate(
+            &row.best,
+            &conditions,
+            &budget,
+            &library,
+            &options.out,
+            options.jobs,
+        )
     })?;
     let mut sizing = Sizing {
         rows,
@@ -906,7 +944,10 @@ pub fn run(options: &Options) -> Result<String, String> {
     if spec.primitive != crate::params::Primitive::Ota(ota) {
         return Err(format!("{file} does not read back as the point written"));
     }
-    let doc = options.doc.as_ref().map(|_| crate::noise::sizing_doc::document(&sizing, &options.command));
+    let doc = options
+        .doc
+        .as_ref()
+        .map(|_| crate::noise::sizing_doc::document(&sizing, &options.command));
     fs::write(&options.file, &text).map_err(|e| format!("{file}: {e}"))?;
     if let (Some(path), Some(doc)) = (&options.doc, doc) {
         fs::write(path, doc?).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -951,7 +992,9 @@ pub fn lengths(fit: &NoiseFit, table: &Table) -> Result<Vec<f64>, String> {
     }
     let lengths = lengths.unwrap_or_default();
     if lengths.is_empty() {
-        return Err("the noise fit and the tables share no length of the block's devices".to_string());
+        return Err(
+            "the noise fit and the tables share no length of the block's devices".to_string(),
+        );
     }
     Ok(lengths)
 }
@@ -1041,7 +1084,10 @@ mod tests {
         assert_eq!(check_bins(&ota(9_000, (1, 1)), &models, 10.0), Ok(7.0));
         assert!(check_bins(&ota(7_000, (1, 1)), &models, 10.0).is_ok());
         let error = check_bins(&ota(6_995, (1, 1)), &models, 10.0).unwrap_err();
-        assert!(error.contains("the pair's fingers of W 6.995 um"), "{error}");
+        assert!(
+            error.contains("the pair's fingers of W 6.995 um"),
+            "{error}"
+        );
         assert!(error.contains("extended"), "{error}");
         let mut narrow = ota(9_000, (1, 1));
         narrow.load.w = 5_000;
@@ -1052,14 +1098,23 @@ mod tests {
     #[test]
     fn only_drawable_parts_are_offered() {
         let (pairs, loads, tails) = parts(&kit_models(), &[2.0, 4.0], 10.0).unwrap();
-        assert!(pairs.iter().all(|p| p.fingers % 2 == 0 && p.w >= 7_000 && p.w <= W_MAX));
+        assert!(pairs
+            .iter()
+            .all(|p| p.fingers % 2 == 0 && p.w >= 7_000 && p.w <= W_MAX));
         assert_eq!(pairs.len(), 2 * 4 * 7);
-        assert!(loads.iter().all(|m| (m.input, m.output) == (1, 1) && m.w >= 7_000));
+        assert!(loads
+            .iter()
+            .all(|m| (m.input, m.output) == (1, 1) && m.w >= 7_000));
         assert!(tails.iter().all(|m| RATIOS.contains(&(m.input, m.output))));
         assert!(tails
             .iter()
-            .all(|m| m.input <= crate::prim::mirror::INPUT_MAX && m.output <= crate::prim::mirror::OUTPUT_MAX));
-        for part in pairs.iter().map(|p| p.check()).chain(loads.iter().chain(&tails).map(|m| m.check())) {
+            .all(|m| m.input <= crate::prim::mirror::INPUT_MAX
+                && m.output <= crate::prim::mirror::OUTPUT_MAX));
+        for part in pairs
+            .iter()
+            .map(|p| p.check())
+            .chain(loads.iter().chain(&tails).map(|m| m.check()))
+        {
             assert!(part.is_ok(), "{part:?}");
         }
     }
@@ -1093,7 +1148,15 @@ mod tests {
                 Row {
                     pair: ota.pair,
                     ratio: (1, 1),
-                    best: predicted(ota, area, if holds { vec![] } else { vec![miss("noise_1m")] }),
+                    best: predicted(
+                        ota,
+                        area,
+                        if holds {
+                            vec![]
+                        } else {
+                            vec![miss("noise_1m")]
+                        },
+                    ),
                     others: Vec::new(),
                     undrawable: None,
                     settled: true,
@@ -1114,7 +1177,13 @@ mod tests {
     #[test]
     fn the_walk_goes_up_then_down() {
         // predicted: -, +, +, +, + ; simulated holds from the third
-        let rows = rows(&[(400.0, false), (450.0, true), (500.0, true), (550.0, true), (600.0, true)]);
+        let rows = rows(&[
+            (400.0, false),
+            (450.0, true),
+            (500.0, true),
+            (550.0, true),
+            (600.0, true),
+        ]);
         let passes = [false, false, true, true, true];
         let mut order = Vec::new();
         let chosen = choose(&rows, |row| {
@@ -1239,7 +1308,10 @@ mod tests {
         };
         alone.settle();
         let reason = alone.undrawable.unwrap();
-        assert!(reason.starts_with(UNDRAWABLE) && reason.contains("net nb"), "{reason}");
+        assert!(
+            reason.starts_with(UNDRAWABLE) && reason.contains("net nb"),
+            "{reason}"
+        );
     }
 
     #[test]
@@ -1253,9 +1325,16 @@ mod tests {
             settled: false,
         };
         for (index, area) in [450.0, 700.0, 480.0].into_iter().enumerate() {
-            row.offer(predicted(ota(7_500 + 500 * index as i64, (1, 1)), area, vec![]));
+            row.offer(predicted(
+                ota(7_500 + 500 * index as i64, (1, 1)),
+                area,
+                vec![],
+            ));
         }
-        let areas: Vec<f64> = std::iter::once(&row.best).chain(&row.others).map(|p| p.area).collect();
+        let areas: Vec<f64> = std::iter::once(&row.best)
+            .chain(&row.others)
+            .map(|p| p.area)
+            .collect();
         assert_eq!(areas, [450.0, 480.0, 700.0, 500.0]);
         for index in 0..2 * KEPT {
             row.offer(predicted(ota(7_000, (1, 1)), 800.0 + index as f64, vec![]));
@@ -1269,7 +1348,10 @@ mod tests {
     fn the_cell_file_reads_back() {
         let point = ota(8_500, (4, 3));
         let text = cell_file(&point, "wairn size ota_ln");
-        assert!(text.starts_with("# generated by wairn size ota_ln (make size-file)"), "{text}");
+        assert!(
+            text.starts_with("# generated by wairn size ota_ln (make size-file)"),
+            "{text}"
+        );
         let spec = parse_cell(NAME, "cells/ota_ln.toml", &text).unwrap();
         assert_eq!(spec.primitive, crate::params::Primitive::Ota(point));
     }

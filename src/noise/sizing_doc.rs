@@ -72,7 +72,13 @@ fn load_text(predicted: &Predicted) -> String {
 /// The bias diode's and the tail's W / L, such as `20/1, 20/1`.
 fn tail_text(predicted: &Predicted) -> String {
     let [bias, tail, l] = Sizes::of(&predicted.ota).tail;
-    format!("{}/{}, {}/{}", number(bias), number(l), number(tail), number(l))
+    format!(
+        "{}/{}, {}/{}",
+        number(bias),
+        number(l),
+        number(tail),
+        number(l)
+    )
 }
 
 fn ratio_text(row: &Row) -> String {
@@ -83,28 +89,17 @@ const CORNERS: [Kind; 1] = [Kind::Corner];
 const HOT: [Kind; 1] = [Kind::Hot];
 const COLD: [Kind; 1] = [Kind::Cold];
 
+/// The first miss of each row, at most `most` of them, and how many rows more.
 fn misses_text(misses: &[Miss], most: usize) -> String {
-    let mut rows: Vec<&'static str> = Vec::new();
+    let mut first: Vec<&Miss> = Vec::new();
     for miss in misses {
-        if !rows.contains(&miss.row) {
-            rows.push(miss.row);
+        if !first.iter().any(|kept| kept.row == miss.row) {
+            first.push(miss);
         }
     }
-    let mut text: Vec<String> = misses
-        .iter()
-        .filter(|m| rows.contains(&m.row))
-        .fold(Vec::<&Miss>::new(), |mut kept, miss| {
-            if !kept.iter().any(|k| k.row == miss.row) {
-                kept.push(miss);
-            }
-            kept
-        })
-        .iter()
-        .take(most)
-        .map(|m| m.to_string())
-        .collect();
-    if rows.len() > most {
-        text.push(format!("{} more rows", rows.len() - most));
+    let mut text: Vec<String> = first.iter().take(most).map(|m| m.to_string()).collect();
+    if first.len() > most {
+        text.push(format!("{} more rows", first.len() - most));
     }
     text.join("; ")
 }
@@ -186,9 +181,14 @@ pub fn trade_table(sizing: &Sizing) -> String {
             .max_by(|a, b| a.noise[0].total_cmp(&b.noise[0]))
             .expect("a candidate has predictions");
         let at = |name: &str, figure: fn(&Prediction) -> f64| {
-            p.at(name).map_or(String::from("-"), |prediction| volt(figure(prediction)))
+            p.at(name)
+                .map_or(String::from("-"), |prediction| volt(figure(prediction)))
         };
-        let mark = if index == sizing.chosen.written { "**" } else { "" };
+        let mark = if index == sizing.chosen.written {
+            "**"
+        } else {
+            ""
+        };
         let _ = writeln!(
             text,
             "| {mark}{}{mark} | {} | {} | {} | {} | {} ({}, {}, {}) | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
@@ -248,9 +248,15 @@ pub fn simulated_table(sizing: &Sizing) -> String {
             simulated_worst(simulation, sizing, kinds, figure, greatest)
         };
         let at = |name: &str, figure: fn(&Simulated) -> f64| {
-            simulation.at(name).map_or(String::from("-"), |s| volt(figure(s)))
+            simulation
+                .at(name)
+                .map_or(String::from("-"), |s| volt(figure(s)))
         };
-        let mark = if index == sizing.chosen.written { "**" } else { "" };
+        let mark = if index == sizing.chosen.written {
+            "**"
+        } else {
+            ""
+        };
         let _ = writeln!(
             text,
             "| {mark}{}{mark} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
@@ -342,7 +348,10 @@ impl Comparison {
 /// fs_1v14, and the 1 MHz density
 /// at the hot and the cold crossing, where the fit's gamma of 27 C is furthest from
 /// its temperature.
-pub fn comparisons(predicted: &Predicted, simulation: &Simulation) -> Result<Vec<Comparison>, String> {
+pub fn comparisons(
+    predicted: &Predicted,
+    simulation: &Simulation,
+) -> Result<Vec<Comparison>, String> {
     let mut found = Vec::new();
     for condition in ["tt_1v20", "fs_1v14"] {
         let p = predicted
@@ -470,12 +479,42 @@ fn binding(sizing: &Sizing, simulation: &Simulation) -> String {
                 0.0
             };
         let candidates = [
-            (1.0 - s.noise[0] / budget.noise_1k, format!("the 1 kHz density, {} nV/rtHz", nano(s.noise[0]))),
-            (1.0 - s.noise[1] / noise_1m, format!("the 1 MHz density, {:.2} nV/rtHz against {:.2}", s.noise[1] * 1e9, noise_1m * 1e9)),
-            (1.0 - s.rms / budget.noise_rms, format!("the rms noise, {} uV", micro(s.rms))),
-            ((s.gain_db - gain) / 20.0, format!("the gain, {} dB against {} dB", decibel(s.gain_db), decibel(gain))),
-            (s.ugf * share / budget.ugf - 1.0, format!("the unity-gain frequency, {} MHz", mega(s.ugf))),
-            (1.0 - s.supply_current / supply, format!("the supply current, {} uA against {}", micro(s.supply_current), micro(supply))),
+            (
+                1.0 - s.noise[0] / budget.noise_1k,
+                format!("the 1 kHz density, {} nV/rtHz", nano(s.noise[0])),
+            ),
+            (
+                1.0 - s.noise[1] / noise_1m,
+                format!(
+                    "the 1 MHz density, {:.2} nV/rtHz against {:.2}",
+                    s.noise[1] * 1e9,
+                    noise_1m * 1e9
+                ),
+            ),
+            (
+                1.0 - s.rms / budget.noise_rms,
+                format!("the rms noise, {} uV", micro(s.rms)),
+            ),
+            (
+                (s.gain_db - gain) / 20.0,
+                format!(
+                    "the gain, {} dB against {} dB",
+                    decibel(s.gain_db),
+                    decibel(gain)
+                ),
+            ),
+            (
+                s.ugf * share / budget.ugf - 1.0,
+                format!("the unity-gain frequency, {} MHz", mega(s.ugf)),
+            ),
+            (
+                1.0 - s.supply_current / supply,
+                format!(
+                    "the supply current, {} uA against {}",
+                    micro(s.supply_current),
+                    micro(supply)
+                ),
+            ),
         ];
         for (margin, text) in candidates {
             if tightest.as_ref().is_none_or(|(m, _)| margin < *m) {
