@@ -217,9 +217,12 @@ pub fn references(published: &Published) -> [Bench; 2] {
     [pair, load]
 }
 
-/// The value of model parameter `name` of `device`, which every bin of its
-/// subcircuit in the kit's continuous models must give alike.
-pub fn model_parameter(models: &str, device: Device, name: &str) -> Result<f64, String> {
+/// The lines of `device`'s subcircuit in the kit's continuous models, up to its
+/// `.ends`.
+pub fn subcircuit_lines(
+    models: &str,
+    device: Device,
+) -> Result<impl Iterator<Item = &str>, String> {
     let model = device.model();
     let mut lines = models.lines();
     lines
@@ -229,9 +232,15 @@ pub fn model_parameter(models: &str, device: Device, name: &str) -> Result<f64, 
             words.next() == Some(".subckt") && words.next() == Some(model)
         })
         .ok_or_else(|| format!("the models hold no subcircuit {model}"))?;
+    Ok(lines.take_while(|line| !line.trim_start().starts_with(".ends")))
+}
 
+/// The value of model parameter `name` of `device`, which every bin of its
+/// subcircuit in the kit's continuous models must give alike.
+pub fn model_parameter(models: &str, device: Device, name: &str) -> Result<f64, String> {
+    let model = device.model();
     let mut found = Vec::new();
-    for line in lines.take_while(|line| !line.trim_start().starts_with(".ends")) {
+    for line in subcircuit_lines(models, device)? {
         let words: Vec<&str> = line.split_whitespace().collect();
         for at in 0..words.len() {
             if !words[at].eq_ignore_ascii_case(name) {

@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::block::ota::Ota;
-use crate::noise::bench::continuous_models;
+use crate::noise::bench::{continuous_models, subcircuit_lines};
 use crate::noise::budget::{read_limits, Budget, Judged, Limits, Miss};
 use crate::noise::predict::{global_parameters, mismatch, Bias, Index, Inputs, Prediction, Sizes};
 use crate::noise::report::{read_fit, NoiseFit};
@@ -61,14 +61,7 @@ impl Bin {
 /// The bins of `device` in the kit's continuous models.
 pub fn bins(models: &str, device: Device) -> Result<Vec<Bin>, String> {
     let model = device.model();
-    let mut lines = models.lines();
-    lines
-        .by_ref()
-        .find(|line| {
-            let mut words = line.split_whitespace();
-            words.next() == Some(".subckt") && words.next() == Some(model)
-        })
-        .ok_or_else(|| format!("the models hold no subcircuit {model}"))?;
+    let lines = subcircuit_lines(models, device)?;
     let mut found = Vec::new();
     let mut current: Option<[Option<f64>; 4]> = None;
     let keys = ["lmin", "lmax", "wmin", "wmax"];
@@ -84,7 +77,7 @@ pub fn bins(models: &str, device: Device) -> Result<Vec<Bin>, String> {
         }
         Ok(())
     };
-    for line in lines.take_while(|line| !line.trim_start().starts_with(".ends")) {
+    for line in lines {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.first() == Some(&".model") {
             close(&mut current)?;
@@ -1140,27 +1133,31 @@ mod tests {
         assert!(better(&small, &same) != better(&same, &small));
     }
 
+    fn row_of(best: Predicted) -> Row {
+        Row {
+            pair: best.ota.pair,
+            ratio: (best.ota.tail.input, best.ota.tail.output),
+            best,
+            others: Vec::new(),
+            undrawable: None,
+            settled: false,
+        }
+    }
+
     fn rows(plan: &[(f64, bool)]) -> Vec<Row> {
         plan.iter()
             .enumerate()
             .map(|(index, &(area, holds))| {
                 let ota = ota(7_000 + 500 * index as i64, (1, 1));
-                Row {
-                    pair: ota.pair,
-                    ratio: (1, 1),
-                    best: predicted(
-                        ota,
-                        area,
-                        if holds {
-                            vec![]
-                        } else {
-                            vec![miss("noise_1m")]
-                        },
-                    ),
-                    others: Vec::new(),
-                    undrawable: None,
-                    settled: true,
-                }
+                row_of(predicted(
+                    ota,
+                    area,
+                    if holds {
+                        vec![]
+                    } else {
+                        vec![miss("noise_1m")]
+                    },
+                ))
             })
             .collect()
     }
@@ -1284,28 +1281,14 @@ mod tests {
         narrow.tail.w = 7_000;
         assert!(drawable(&narrow).is_err());
         let wide = ota(9_000, (1, 1));
-        let mut row = Row {
-            pair: narrow.pair,
-            ratio: (1, 1),
-            best: predicted(narrow, 600.0, vec![]),
-            others: Vec::new(),
-            undrawable: None,
-            settled: false,
-        };
+        let mut row = row_of(predicted(narrow, 600.0, vec![]));
         row.offer(predicted(wide, 620.0, vec![]));
         assert_eq!(row.best.ota, narrow);
         row.settle();
         assert_eq!(row.best.ota, wide);
         assert!(row.undrawable.is_none());
 
-        let mut alone = Row {
-            pair: narrow.pair,
-            ratio: (1, 1),
-            best: predicted(narrow, 600.0, vec![]),
-            others: Vec::new(),
-            undrawable: None,
-            settled: false,
-        };
+        let mut alone = row_of(predicted(narrow, 600.0, vec![]));
         alone.settle();
         let reason = alone.undrawable.unwrap();
         assert!(
@@ -1316,14 +1299,7 @@ mod tests {
 
     #[test]
     fn rows_keep_their_best_candidates_in_order() {
-        let mut row = Row {
-            pair: ota(7_000, (1, 1)).pair,
-            ratio: (1, 1),
-            best: predicted(ota(7_000, (1, 1)), 500.0, vec![miss("gain")]),
-            others: Vec::new(),
-            undrawable: None,
-            settled: false,
-        };
+        let mut row = row_of(predicted(ota(7_000, (1, 1)), 500.0, vec![miss("gain")]));
         for (index, area) in [450.0, 700.0, 480.0].into_iter().enumerate() {
             row.offer(predicted(
                 ota(7_500 + 500 * index as i64, (1, 1)),
