@@ -104,7 +104,7 @@ size: $(WAIRN)
 	@diff -u doc/sizing.md build/size/sizing.md || { echo "make size: doc/sizing.md differs from a new sizing; make size-file writes it" >&2; exit 1; }
 
 size-file: $(WAIRN)
-	$(WAIRN) size ota_ln --out build/size --doc doc/sizing.md
+	$(WAIRN) size ota_ln --out build/size
 
 # Each run's output and its duration in seconds are kept in build/logs for .ci/run.
 signoff: $(CONFIGS:%=build/logs/%.signoff)

@@ -32,6 +32,7 @@ const USAGE: &str = "usage:
                                     choose the low-noise OTA's pair, load, tail and bias from the
                                     fit and the tables, simulate the point and its neighbours at
                                     every corner and crossing, and write cells/ota_ln.toml
+                                    and doc/sizing.md
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -365,7 +366,7 @@ fn sizing(args: &[String]) -> ExitCode {
         limits: PathBuf::from("signoff/ota_ln.limits.toml"),
         out: PathBuf::from("build/size"),
         file: PathBuf::from("cells/ota_ln.toml"),
-        doc: None,
+        doc: Some(PathBuf::from("doc/sizing.md")),
         jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
         command: String::new(),
     };

@@ -406,7 +406,7 @@ A missing ngspice or model library, an ngspice error, a sweep column that is mis
 
 ### Sizing the low-noise OTA
 
-`wairn size ota_ln [--fit FILE] [--table FILE] [--limits FILE] [--out DIR] [--file FILE] [--doc FILE] [--jobs N]` chooses the pair, load, bias diode and tail of the low-noise OTA and writes `cells/ota_ln.toml` (or `--file`), from which `make` builds `ota_ln`'s GDS, SPICE and LEF. It reads `models/noise_fit.toml`, `models/op_table.toml` and the corners and rows of `signoff/ota_ln.limits.toml`, and `--doc` writes `doc/sizing.md`, which holds the trade table, the simulated rows, the figures of the point written at every condition and the comparison of its predictions with its simulation.
+`wairn size ota_ln [--fit FILE] [--table FILE] [--limits FILE] [--out DIR] [--file FILE] [--doc FILE] [--jobs N]` chooses the pair, load, bias diode and tail of the low-noise OTA and writes `cells/ota_ln.toml` (or `--file`), from which `make` builds `ota_ln`'s GDS, SPICE and LEF, and `doc/sizing.md` (or `--doc`). It reads `models/noise_fit.toml`, `models/op_table.toml` and the corners and rows of `signoff/ota_ln.limits.toml`. The document holds the trade table, the simulated rows, the figures of the point written at every condition and the comparison of its predictions with its simulation.
 
 A candidate is a five-transistor OTA that the primitives can draw. The pair of `nfet_01v8_lvt` has an even count of fingers of each device in each row (2 to 8), so that every end dummy sits on the tail strip. The load of `pfet_01v8_lvt` is a 1:1 mirror of one or two fingers a unit. The bias diode and tail of `nfet_01v8_lvt` are a mirror of 1:1 or 4:3 (input to output units) with one or two fingers a unit. Every length is one of the fit's and every finger lies in the kit's model bin in which the fit measured its device, from 7 um to the primitives' 10 um, in steps of 0.5 um for the pair and 1 um otherwise. A finger outside that bin is refused with a message, because the fit must first be extended to its bin.
 
