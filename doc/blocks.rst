@@ -1,7 +1,7 @@
 Blocks
 ======
 
-Each block is drawn whole from the primitives. ``ota_ref`` is built, and ``opamp_ab`` stands in ``signoff/pending`` with the rule given here.
+Each block is drawn whole from the primitives. ``ota_ref`` and ``ota_ln`` are built, and ``opamp_ab`` stands in ``signoff/pending`` with the rule given here.
 
 Assembly
 --------
@@ -122,6 +122,11 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - every finger 10/4, pair of 8 fingers a row and load of 7 a unit with 4 dummies, tail of 8 a unit with 4 dummies
      - 6051.8
      - 469.8
+
+ota_ln
+------
+
+The low-noise OTA is the same five-transistor block on ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at 1.2 V, drawn from ``cells/ota_ln.toml``, which ``wairn size ota_ln`` writes. Its floorplan, rings and routes are those of ``ota_ref``. The sizes, the trade table they were chosen from and their figures at every corner and crossing are in ``doc/sizing.md``. Its DRC, LVS and extraction are not judged yet, and ``signoff/pending`` says so.
 
 opamp_ab
 --------

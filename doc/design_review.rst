@@ -91,7 +91,7 @@ This table follows each finding of the design review of the wairn plan, the case
      - A lone resistor as the noise bench's known answer is flat with unit gain, so a bench that reads 1 kHz from its 1 MHz point, or drives both inputs in antiphase at full amplitude, passes it.
      - high
      - The known answer will have gain and spectral shape (a noisy resistor, an ideal gain of 100, an output resistor and an RC pole between 1 kHz and 1 MHz) with hand values that differ by more than two, driven through the OTA's input wiring, and the bench will also reproduce OTA-A's published figures.
-     - The noise bench's known-answer and OTA-A runs (not built), under the ``ota_ln`` and ``ota_ref`` rows of ``signoff/pending``.
+     - The noise bench's known-answer and OTA-A runs (not built), under the ``ota_ln`` row of ``signoff/pending``.
    * - V3
      - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
      - medium
