@@ -234,8 +234,9 @@ fn predicted_and_simulated(folder: &Path) -> (Predicted, Simulation) {
     let simulation = Simulation {
         ota,
         figures,
-        split: split.unwrap(),
+        split,
         misses: Vec::new(),
+        complete: false,
     };
     (predicted, simulation)
 }
@@ -297,7 +298,7 @@ fn predictions_hold_against_a_simulation_of_the_written_point() {
     judge(&list);
 
     // the 1 kHz shares against the per-device split of the noise run at tt_1v20
-    let shares = shares(&predicted, &simulation.split).unwrap();
+    let shares = shares(&predicted, simulation.split.as_ref().unwrap()).unwrap();
     assert_eq!(shares.len(), 3);
     judge(&shares);
 }

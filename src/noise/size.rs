@@ -527,8 +527,12 @@ pub fn search(index: &Index, budget: &Budget, parts: &Parts, jobs: usize) -> (Ve
 pub struct Simulation {
     pub ota: Ota,
     pub figures: Vec<Simulated>,
-    pub split: Split,
+    /// The 1 kHz split at tt_1v20, where that condition ran.
+    pub split: Option<Split>,
     pub misses: Vec<Miss>,
+    /// Whether every condition ran, which a candidate that misses at the hot
+    /// crossing does not.
+    pub complete: bool,
 }
 
 impl Simulation {
@@ -591,8 +595,9 @@ pub fn drawn_share(predicted: &Predicted) -> f64 {
 }
 
 /// Runs the candidate at every condition, one run per library in `out`, and
-/// judges it. The unity-gain frequency is judged after the drawn drain
-/// capacitance that the schematic lacks.
+/// judges it. The libraries that hold the hot crossing run first, and a candidate
+/// that misses a row there is not run at the other conditions. The unity-gain
+/// frequency is judged after the drawn drain capacitance that the schematic lacks.
 pub fn simulate(
     predicted: &Predicted,
     conditions: &[Condition],
@@ -603,36 +608,51 @@ pub fn simulate(
 ) -> Result<Simulation, String> {
     let ota = predicted.ota;
     let text = netlist(&ota)?;
-    let batches = groups(conditions);
     let folder = out.join(label(&ota));
-    let results = spice::each(&batches, jobs, |batch| {
-        let name = format!("{}_{}", batch[0].process, batch[0].passives.word());
-        let split = batch.iter().any(|c| c.name == "tt_1v20");
-        let mut ordered = batch.clone();
-        if split {
-            ordered.sort_by_key(|c| c.name != "tt_1v20");
-        }
-        simulate::run(&folder.join(name), library, &text, NAME, &ordered, split)
-    });
-    let mut figures = Vec::new();
+    let share = drawn_share(predicted);
+    let (hot, rest): (Vec<_>, Vec<_>) = groups(conditions)
+        .into_iter()
+        .partition(|batch| batch.iter().any(|c| c.kind == Kind::Hot));
+    let mut figures: Vec<Simulated> = Vec::new();
     let mut split = None;
-    for result in results {
-        let (found, part) = result?;
-        figures.extend(found);
-        if part.is_some() {
-            split = part;
+    for stage in [hot, rest] {
+        let results = spice::each(&stage, jobs, |batch| {
+            let name = format!("{}_{}", batch[0].process, batch[0].passives.word());
+            let at_split = batch.iter().any(|c| c.name == "tt_1v20");
+            let mut ordered = batch.clone();
+            if at_split {
+                ordered.sort_by_key(|c| c.name != "tt_1v20");
+            }
+            simulate::run(&folder.join(name), library, &text, NAME, &ordered, at_split)
+        });
+        for result in results {
+            let (found, part) = result?;
+            figures.extend(found);
+            split = split.or(part);
+        }
+        let simulation = judge(ota, conditions, &figures, split, budget, share);
+        if !simulation.holds() || simulation.complete {
+            return Ok(simulation);
         }
     }
-    let split = split.ok_or("no run gave the split at tt_1v20")?;
-    let share = drawn_share(predicted);
+    Err("the simulation ran no condition".to_string())
+}
+
+/// The figures found so far, in the order of the conditions, and the rows they miss.
+fn judge(
+    ota: Ota,
+    conditions: &[Condition],
+    figures: &[Simulated],
+    split: Option<Split>,
+    budget: &Budget,
+    share: f64,
+) -> Simulation {
     let mut misses = Vec::new();
     let mut ordered = Vec::new();
     for condition in conditions {
-        let simulated = figures
-            .iter()
-            .find(|f| f.condition == condition.name)
-            .ok_or_else(|| format!("no figures at {}", condition.name))?
-            .clone();
+        let Some(simulated) = figures.iter().find(|f| f.condition == condition.name) else {
+            continue;
+        };
         let judged = Judged {
             noise_1k: simulated.noise[0],
             noise_1m: simulated.noise[1],
@@ -643,14 +663,15 @@ pub fn simulate(
             headroom: simulated.x - simulated.tail,
         };
         misses.extend(budget.misses(&judged, &condition.name, condition.kind));
-        ordered.push(simulated);
+        ordered.push(simulated.clone());
     }
-    Ok(Simulation {
+    Simulation {
         ota,
+        complete: ordered.len() == conditions.len() && split.is_some(),
         figures: ordered,
         split,
         misses,
-    })
+    }
 }
 
 /// A short name of a candidate's sizes, for its run folder.
@@ -1166,8 +1187,9 @@ mod tests {
         Simulation {
             ota,
             figures: Vec::new(),
-            split: Split { rows: [0.0; 7] },
+            split: Some(Split { rows: [0.0; 7] }),
             misses: if holds { vec![] } else { vec![miss("gain")] },
+            complete: true,
         }
     }
 
@@ -1318,6 +1340,75 @@ mod tests {
         assert_eq!(row.others.len() + 1, KEPT);
         assert!(row.admits(0, 449.0, &row.best.ota.clone()));
         assert!(!row.admits(1, 400.0, &row.best.ota.clone()));
+    }
+
+    fn simulated(condition: &str, noise_1m: f64) -> Simulated {
+        Simulated {
+            condition: condition.to_string(),
+            supply_current: 37e-6,
+            tail_current: 17e-6,
+            tail: 0.1,
+            x: 0.5,
+            out: 0.6,
+            gm1: 170e-6,
+            gm3: 60e-6,
+            gain_db: 41.5,
+            ugf: 22e6,
+            noise: [50e-9, noise_1m],
+            rms: 8e-6,
+        }
+    }
+
+    #[test]
+    fn a_simulation_is_judged_on_what_ran() {
+        let limits = read_limits(Path::new("signoff/ota_ln.limits.toml")).unwrap();
+        let (limits, budget) = limits;
+        let all = conditions(&limits);
+        assert_eq!(all.len(), 17);
+        let point = ota(10_000, (1, 1));
+        // the hot libraries alone, missing the 1 MHz row at fs_1v14_hot
+        let hot: Vec<Simulated> = [
+            "ff_1v14",
+            "ff_1v26",
+            "ff_1v14_hot",
+            "fs_1v14",
+            "fs_1v26",
+            "fs_1v14_hot",
+        ]
+        .iter()
+        .map(|name| simulated(name, if *name == "fs_1v14_hot" { 24e-9 } else { 20e-9 }))
+        .collect();
+        let partial = judge(point, &all, &hot, None, &budget, 1.0);
+        assert!(!partial.complete);
+        assert_eq!(partial.figures.len(), 6);
+        assert_eq!(partial.misses.len(), 1);
+        assert_eq!(partial.misses[0].condition, "fs_1v14_hot");
+        // every condition, holding, but complete only with the split
+        let every: Vec<Simulated> = all.iter().map(|c| simulated(&c.name, 20e-9)).collect();
+        let without = judge(point, &all, &every, None, &budget, 1.0);
+        assert!(without.holds() && !without.complete);
+        let whole = judge(
+            point,
+            &all,
+            &every,
+            Some(Split { rows: [0.0; 7] }),
+            &budget,
+            1.0,
+        );
+        assert!(whole.holds() && whole.complete);
+        let names: Vec<&str> = whole.figures.iter().map(|f| f.condition.as_str()).collect();
+        let expected: Vec<&str> = all.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, expected);
+        // the drawn share takes the unity-gain frequency under its row
+        let shrunk = judge(
+            point,
+            &all,
+            &every,
+            Some(Split { rows: [0.0; 7] }),
+            &budget,
+            0.6,
+        );
+        assert!(shrunk.misses.iter().all(|m| m.row == "ugf") && !shrunk.misses.is_empty());
     }
 
     #[test]

@@ -11,24 +11,33 @@ use crate::reference::Split;
 /// Predictions within this fraction of the simulation are counted as agreeing.
 pub const AGREEMENT: f64 = 0.10;
 
+/// A figure to `decimals` after scaling, or a dash for one that was not run.
+fn fixed(value: f64, scale: f64, decimals: usize) -> String {
+    if value.is_nan() {
+        "-".to_string()
+    } else {
+        format!("{:.*}", decimals, value * scale)
+    }
+}
+
 fn nano(value: f64) -> String {
-    format!("{:.1}", value * 1e9)
+    fixed(value, 1e9, 1)
 }
 
 fn micro(value: f64) -> String {
-    format!("{:.1}", value * 1e6)
+    fixed(value, 1e6, 1)
 }
 
 fn mega(value: f64) -> String {
-    format!("{:.1}", value * 1e-6)
+    fixed(value, 1e-6, 1)
 }
 
 fn decibel(value: f64) -> String {
-    format!("{value:.2}")
+    fixed(value, 1.0, 2)
 }
 
 fn volt(value: f64) -> String {
-    format!("{value:.3}")
+    fixed(value, 1.0, 3)
 }
 
 fn milli(value: f64) -> String {
@@ -218,6 +227,8 @@ pub fn trade_table(sizing: &Sizing) -> String {
     text
 }
 
+/// The worst of a figure over the conditions of `kinds`, NaN where one of them
+/// did not run.
 fn simulated_worst(
     simulation: &Simulation,
     sizing: &Sizing,
@@ -230,8 +241,7 @@ fn simulated_worst(
             .conditions
             .iter()
             .filter(|c| kinds.contains(&c.kind))
-            .filter_map(|c| simulation.at(&c.name))
-            .map(figure),
+            .map(|c| simulation.at(&c.name).map_or(f64::NAN, &figure)),
         greatest,
     )
 }
@@ -566,7 +576,11 @@ pub fn document(sizing: &Sizing, command: &str) -> Result<String, String> {
     let predicted = &row.best;
     let budget = &sizing.budget;
     let comparisons = comparisons(predicted, simulation)?;
-    let shares = shares(predicted, &simulation.split)?;
+    let split = simulation
+        .split
+        .as_ref()
+        .ok_or("the point written has no split at tt_1v20")?;
+    let shares = shares(predicted, split)?;
     let share = drawn_share(predicted);
     let mut text = String::new();
     let _ = writeln!(
@@ -691,7 +705,9 @@ pub fn document(sizing: &Sizing, command: &str) -> Result<String, String> {
     let _ = writeln!(
         text,
         "The worst over the eleven corners, then the crossings, from the generated netlist of each simulated row. \
-         Densities are in nV/rtHz, and the unity-gain frequency is the schematic's.\n"
+         Densities are in nV/rtHz, and the unity-gain frequency is the schematic's. The libraries that hold the \
+         hot crossing run first, and a row that misses there is not run at the other conditions, which show a \
+         dash.\n"
     );
     let _ = writeln!(text, "{}", simulated_table(sizing));
 

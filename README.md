@@ -422,7 +422,7 @@ The predictions only rank. The binding rows are held with the margins of the bud
 | supply current | 1.5 uA under the limit | the limit | the limit |
 | node x less the tail node | 0.15 V at sf_1v14 | | |
 
-For each pair and tail ratio the trade table keeps the twelve best candidates, and a row that is walked or shown takes the first of them that the block assembles. The rows are then walked in order of gate area. From the smallest row that holds every predicted row, each row is simulated upward until one holds every simulated row, then the next smaller row is simulated while it holds and its predicted misses all lie within 5% of their bounds, and last the next larger row and the same pair at the other ratio are simulated. At most twelve candidates are simulated. A simulation runs the bench of the specification (20 uA into nb, inputs at half the supply, 1 pF on out, 1 TOhm from out to inn and 1 F from inn to ground) on the netlist that `wairn build` writes for the candidate, at the eleven corners of the limits and the six crossings. The conditions that share a section of the kit's library share one ngspice run with one thread in its own folder under `build/size/` (or `--out`), and ff with high R and C and ss with low R and C take their section with the resistor and capacitor files of that corner. Each run reads the supply current, the tail current and node, node x, gm1 and gm3 from the op, the gain at 10 Hz and the unity-gain frequency from an ac run, the densities at 1 kHz and 1 MHz from single-point noise runs and the rms from `inoise_total` over 10 Hz to 100 kHz. The run at tt_1v20 also writes the per-device noise from 10 Hz to 10 MHz, whose 1 kHz split holds the predicted shares.
+For each pair and tail ratio the trade table keeps the twelve best candidates, and a row that is walked or shown takes the first of them that the block assembles. The rows are then walked in order of gate area. From the smallest row that holds every predicted row, each row is simulated upward until one holds every simulated row, then the next smaller row is simulated while it holds and its predicted misses all lie within 5% of their bounds, and last the next larger row and the same pair at the other ratio are simulated. At most twelve candidates are simulated. A simulation runs the bench of the specification (20 uA into nb, inputs at half the supply, 1 pF on out, 1 TOhm from out to inn and 1 F from inn to ground) on the netlist that `wairn build` writes for the candidate, at the eleven corners of the limits and the six crossings. The runs that hold the hot crossing go first, and a candidate that misses a row there is not run at the other conditions. The conditions that share a section of the kit's library share one ngspice run with one thread in its own folder under `build/size/` (or `--out`), and ff with high R and C and ss with low R and C take their section with the resistor and capacitor files of that corner. Each run reads the supply current, the tail current and node, node x, gm1 and gm3 from the op, the gain at 10 Hz and the unity-gain frequency from an ac run, the densities at 1 kHz and 1 MHz from single-point noise runs and the rms from `inoise_total` over 10 Hz to 100 kHz. The run at tt_1v20 also writes the per-device noise from 10 Hz to 10 MHz, whose 1 kHz split holds the predicted shares.
 
 All inputs are read before any run. A missing ngspice, a missing, garbled or incomplete fit, table or limits file (naming the file and the field), a run that fails or prints no figure, and a walk that ends without a point fail the command, which then writes nothing. `make size` runs the sizing into `build/size/` and fails unless it writes the committed `cells/ota_ln.toml` and `doc/sizing.md` again to the byte, and `make check` runs it. `make size-file` writes both. The tests in `tests/size_command.rs` run the command with missing and garbled inputs and without ngspice, each of which must fail, and simulate the committed point at tt_1v20, fs_1v14 and the hot and the cold crossing, where the predicted gm1, tail current and node, gain, unity-gain frequency, densities, rms noise and 1 kHz shares must lie within 10% of the simulation. The unit test `offset_sigma_against_a_hand_calculation` holds the offset sigma against Pelgrom's rule worked by hand. A comparison that misses stays in the test's list of misses with its figures, and none is listed.
 

@@ -104,17 +104,17 @@ Predicted figures, the worst over the conditions of the tables: the 1 kHz densit
 
 ## Simulated rows
 
-The worst over the eleven corners, then the crossings, from the generated netlist of each simulated row. Densities are in nV/rtHz, and the unity-gain frequency is the schematic's.
+The worst over the eleven corners, then the crossings, from the generated netlist of each simulated row. Densities are in nV/rtHz, and the unity-gain frequency is the schematic's. The libraries that hold the hot crossing run first, and a row that misses there is not run at the other conditions, which show a dash.
 
 | pair W/L (fingers x W) | ratio | load | bias, tail | gate area (um2) | 1 kHz | 1 MHz | rms (uV) | gain (dB) | UGF (MHz) | supply (uA) | x - tail at sf_1v14 (V) | 1 MHz hot | gain hot (dB) | gain cold (dB) | UGF cold (MHz) | 1 MHz, passives | tail fs_1v14 (V) | tail cold (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 60/4 (8 x 7.5) | 1:1 | 9/2 | 20/1, 20/1 | 556, over 500 | 53.2 | 20.7 | 8.1 | 41.26 | 21.6 | 38.2 | 0.165 | 24.3 | 40.52 | 41.32 | 21.6 | 20.7 | 0.067 | 0.042 | misses noise_1m 24.35 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 64/4 (8 x 8) | 1:1 | 8/2 | 18/0.35, 18/0.35 | 557, over 500 | 53.4 | 20.7 | 8.1 | 41.27 | 21.4 | 36.9 | 0.153 | 24.4 | 40.48 | 41.36 | 21.5 | 20.7 | 0.072 | 0.045 | misses gain 40.48 dB against 40.50 dB at ff_1v14_hot; noise_1m 24.37 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 68/4 (8 x 8.5) | 1:1 | 9/2 | 14/0.35, 14/0.35 | 590, over 500 | 51.7 | 20.6 | 8.0 | 41.30 | 21.6 | 37.0 | 0.166 | 24.2 | 40.67 | 41.27 | 21.9 | 20.6 | 0.074 | 0.047 | misses noise_1m 24.23 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 72/4 (8 x 9) | 1:1 | 9/2 | 8/0.5, 8/0.5 | 620, over 500 | 50.9 | 20.4 | 7.9 | 41.30 | 21.5 | 37.4 | 0.163 | 24.1 | 40.67 | 41.23 | 21.8 | 20.4 | 0.077 | 0.049 | misses noise_1m 24.09 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 651, over 500 | 50.2 | 20.3 | 7.9 | 41.30 | 21.8 | 37.4 | 0.160 | 23.9 | 40.69 | 41.22 | 22.1 | 20.3 | 0.079 | 0.051 | misses noise_1m 23.91 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 60/4 (8 x 7.5) | 1:1 | 9/2 | 20/1, 20/1 | 556, over 500 | - | - | - | - | - | - | - | 24.3 | 40.52 | - | - | - | 0.067 | - | misses noise_1m 24.35 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 64/4 (8 x 8) | 1:1 | 8/2 | 18/0.35, 18/0.35 | 557, over 500 | - | - | - | - | - | - | - | 24.4 | 40.48 | - | - | - | 0.072 | - | misses gain 40.48 dB against 40.50 dB at ff_1v14_hot; noise_1m 24.37 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 68/4 (8 x 8.5) | 1:1 | 9/2 | 14/0.35, 14/0.35 | 590, over 500 | - | - | - | - | - | - | - | 24.2 | 40.67 | - | - | - | 0.074 | - | misses noise_1m 24.23 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 72/4 (8 x 9) | 1:1 | 9/2 | 8/0.5, 8/0.5 | 620, over 500 | - | - | - | - | - | - | - | 24.1 | 40.67 | - | - | - | 0.077 | - | misses noise_1m 24.09 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 651, over 500 | - | - | - | - | - | - | - | 23.9 | 40.69 | - | - | - | 0.079 | - | misses noise_1m 23.91 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
 | **80/4 (8 x 10)** | 1:1 | 9/2 | 7/0.5, 7/0.5 | 683, over 500 | 49.5 | 20.1 | 7.8 | 41.30 | 22.2 | 37.4 | 0.158 | 23.7 | 40.70 | 41.21 | 22.5 | 20.0 | 0.081 | 0.052 | holds |
-| 80/4 (8 x 10) | 4:3 | 8/2 | 28/0.35, 21/0.35 | 689, over 500 | 52.2 | 21.8 | 8.4 | 41.27 | 19.0 | 32.9 | 0.166 | 25.8 | 40.88 | 41.11 | 19.9 | 21.8 | 0.090 | 0.058 | misses noise_1m 25.21 nV/rtHz against 23.75 nV/rtHz at ff_1v14_hot |
+| 80/4 (8 x 10) | 4:3 | 8/2 | 28/0.35, 21/0.35 | 689, over 500 | - | - | - | - | - | - | - | 25.8 | 40.88 | - | - | - | 0.090 | - | misses noise_1m 25.21 nV/rtHz against 23.75 nV/rtHz at ff_1v14_hot |
 | 84/4 (12 x 7) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 715, over 500 | 49.0 | 19.9 | 7.7 | 41.30 | 22.5 | 37.4 | 0.156 | 23.4 | 40.70 | 41.21 | 23.0 | 19.9 | 0.082 | 0.053 | holds |
 
 ## Predictions against simulation
