@@ -83,6 +83,21 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, with ``make fit``
      - 528 s
      - 1112 s
+   * - ``make table``, the ten ngspice runs of the operating-point tables and the comparison with the committed file, run alone
+     - 11 s
+     - 29 s
+   * - ``make size``, the search over 448,000 candidates, the ngspice runs of the 8 simulated candidates and the comparison with the committed files, run alone
+     - 58 s
+     - 84 s
+   * - the tests of ``wairn table`` and ``wairn size`` (``tests/table_command.rs`` and ``tests/size_command.rs``), inside ``.ci/run``
+     - 10 s and 22 s
+     - 10 s and 30 s
+   * - ``signoff run signoff/primitives.toml`` with the same 316 cells, inside ``.ci/run`` beside ``make table`` and ``make size``
+     - 549 s
+     - 476 s
+   * - the whole of ``.ci/run``, cargo build from source included, with ``make table`` and ``make size``
+     - 588 s
+     - 1653 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
@@ -97,3 +112,5 @@ The 60 standard-threshold primitives and the 6 blocks took the whole of ``.ci/ru
 ``wairn reference`` adds seven ngspice runs of about 5 s each to ``make check``, and its tests run ngspice three times on the lesson's deck. The whole of ``.ci/run`` still ran faster than the run before it, because DRC, which sets the time of the sign-off run, varies by more than the comparison adds. It took 417 s and 441 s on 8 cores in the last two runs, with the same cells.
 
 ``make fit`` adds 90 ngspice runs of about 3.3 s each to ``make check``, as many at once as there are cores. The whole of ``.ci/run`` with it took 528 s on 8 cores (commit da7fc8e) and 1112 s held to 2 cores (commit 77fe992, whose change moves no figure). The last runs before the noise fit took 433 s on 8 cores (commit bb53cd1) and 863 s on 2 cores (commit eb4da1a).
+
+``make table`` adds ten ngspice runs to ``make check``, and ``make size`` a search of about 9 s on 8 cores and the candidates it simulates (8 in the committed sizing, at most 12), each in up to 7 runs. A candidate that misses a row at the hot crossing stops after its first 2 runs, which took ``make size`` on 2 cores from 190 s (commit 6604746) to 84 s. The whole of ``.ci/run`` took 588 s on 8 cores and 1653 s held to 2 cores (commit 4cb0b79, whose next change touches this file alone). The commit before the operating-point tables (3503439), run again on 2 cores on the same day, took 1444 s, against the 1112 s recorded above for it, so the tables and the sizing add about 210 s on 2 cores. That leaves about 1950 s of the 60 minutes for the ``ota_ln`` and ``opamp_ab`` configurations.
