@@ -211,6 +211,21 @@ impl Budget {
         kind: Kind,
         mut miss: impl FnMut(&'static str, f64, f64),
     ) {
+        for bound in self.bounds(figures, condition, kind) {
+            let past = if bound.most {
+                bound.value > bound.bound
+            } else {
+                bound.value < bound.bound
+            };
+            if bound.value.is_nan() || past {
+                miss(bound.row, bound.value, bound.bound);
+            }
+        }
+    }
+
+    /// Every binding row at `condition` with its figure and the bound it is held
+    /// to, margins included.
+    pub fn bounds(&self, figures: &Judged, condition: &str, kind: Kind) -> Vec<Bound> {
         let gain = self.gain
             + match kind {
                 Kind::Corner => GAIN_MARGIN,
@@ -225,30 +240,35 @@ impl Budget {
             Kind::Corner => self.supply - SUPPLY_MARGIN,
             _ => self.supply,
         };
-        let most = [
-            ("noise_1k", figures.noise_1k, self.noise_1k),
-            ("noise_1m", figures.noise_1m, noise_1m),
-            ("noise_rms", figures.rms, self.noise_rms),
-            ("supply", figures.supply, supply),
-        ];
-        for (row, value, bound) in most {
-            if value.is_nan() || value > bound {
-                miss(row, value, bound);
-            }
-        }
-        let mut least = vec![
-            ("gain", figures.gain_db, gain),
-            ("ugf", figures.ugf, self.ugf),
+        let bound = |row, value, bound, most| Bound {
+            row,
+            value,
+            bound,
+            most,
+        };
+        let mut bounds = vec![
+            bound("noise_1k", figures.noise_1k, self.noise_1k, true),
+            bound("noise_1m", figures.noise_1m, noise_1m, true),
+            bound("noise_rms", figures.rms, self.noise_rms, true),
+            bound("supply", figures.supply, supply, true),
+            bound("gain", figures.gain_db, gain, false),
+            bound("ugf", figures.ugf, self.ugf, false),
         ];
         if condition == HEADROOM_CORNER {
-            least.push(("headroom", figures.headroom, HEADROOM));
+            bounds.push(bound("headroom", figures.headroom, HEADROOM, false));
         }
-        for (row, value, bound) in least {
-            if value.is_nan() || value < bound {
-                miss(row, value, bound);
-            }
-        }
+        bounds
     }
+}
+
+/// A row's figure at one condition and the bound it is held to, which it may
+/// reach at `most` or at least.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub row: &'static str,
+    pub value: f64,
+    pub bound: f64,
+    pub most: bool,
 }
 
 #[cfg(test)]

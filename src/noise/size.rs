@@ -318,15 +318,21 @@ pub fn worst(values: impl Iterator<Item = f64>, greatest: bool) -> f64 {
 /// smaller gate area, then the smaller sizes, so that the choice never depends on
 /// the order of the search.
 pub fn better(a: &Predicted, b: &Predicted) -> bool {
-    let key = |p: &Predicted| (p.misses.len(), p.area);
-    let (ka, kb) = (key(a), key(b));
-    if ka.0 != kb.0 {
-        return ka.0 < kb.0;
+    ranks_before(
+        (a.misses.len(), a.area, &a.ota),
+        (b.misses.len(), b.area, &b.ota),
+    )
+}
+
+/// Whether a candidate of this many misses, area and sizes ranks before another.
+fn ranks_before(a: (usize, f64, &Ota), b: (usize, f64, &Ota)) -> bool {
+    if a.0 != b.0 {
+        return a.0 < b.0;
     }
-    if ka.1 != kb.1 {
-        return ka.1 < kb.1;
+    if a.1 != b.1 {
+        return a.1 < b.1;
     }
-    sizes_key(&a.ota) < sizes_key(&b.ota)
+    sizes_key(a.2) < sizes_key(b.2)
 }
 
 fn sizes_key(ota: &Ota) -> [i64; 12] {
@@ -375,10 +381,10 @@ impl Row {
             return true;
         }
         let last = self.others.last().unwrap_or(&self.best);
-        let key = (last.misses.len(), last.area);
-        misses < key.0
-            || (misses == key.0
-                && (area < key.1 || (area == key.1 && sizes_key(ota) < sizes_key(&last.ota))))
+        ranks_before(
+            (misses, area, ota),
+            (last.misses.len(), last.area, &last.ota),
+        )
     }
 
     fn offer(&mut self, candidate: Predicted) {
@@ -607,7 +613,7 @@ pub fn simulate(
     jobs: usize,
 ) -> Result<Simulation, String> {
     let ota = predicted.ota;
-    let text = netlist(&ota)?;
+    let text = netlist(&ota).map_err(|e| format!("{UNDRAWABLE}{e}"))?;
     let folder = out.join(label(&ota));
     let share = drawn_share(predicted);
     let (hot, rest): (Vec<_>, Vec<_>) = groups(conditions)
@@ -638,6 +644,20 @@ pub fn simulate(
     Err("the simulation ran no condition".to_string())
 }
 
+/// The figures a simulated condition is judged on. The unity-gain frequency is
+/// taken after the share that the drawn drain capacitance leaves of it.
+pub fn judged(simulated: &Simulated, share: f64) -> Judged {
+    Judged {
+        noise_1k: simulated.noise[0],
+        noise_1m: simulated.noise[1],
+        rms: simulated.rms,
+        gain_db: simulated.gain_db,
+        ugf: simulated.ugf * share,
+        supply: simulated.supply_current,
+        headroom: simulated.x - simulated.tail,
+    }
+}
+
 /// The figures found so far, in the order of the conditions, and the rows they miss.
 fn judge(
     ota: Ota,
@@ -653,16 +673,7 @@ fn judge(
         let Some(simulated) = figures.iter().find(|f| f.condition == condition.name) else {
             continue;
         };
-        let judged = Judged {
-            noise_1k: simulated.noise[0],
-            noise_1m: simulated.noise[1],
-            rms: simulated.rms,
-            gain_db: simulated.gain_db,
-            ugf: simulated.ugf * share,
-            supply: simulated.supply_current,
-            headroom: simulated.x - simulated.tail,
-        };
-        misses.extend(budget.misses(&judged, &condition.name, condition.kind));
+        misses.extend(budget.misses(&judged(simulated, share), &condition.name, condition.kind));
         ordered.push(simulated.clone());
     }
     Simulation {
@@ -918,7 +929,6 @@ pub fn run(options: &Options) -> Result<String, String> {
     fs::create_dir_all(&options.out).map_err(|e| format!("{}: {e}", options.out.display()))?;
     let conditions = conditions(&limits);
     let chosen = choose(&rows, |row| {
-        drawable(&row.best.ota).map_err(|e| format!("{UNDRAWABLE}{e}"))?;
         simulate(
             &row.best,
             &conditions,

@@ -5,6 +5,7 @@ use crate::noise::budget::{
 };
 use crate::noise::predict::{Prediction, Sizes};
 use crate::noise::simulate::{Kind, Simulated};
+use crate::noise::size::judged;
 use crate::noise::size::{drawn_share, worst, Predicted, Row, Simulation, Sizing, NAME};
 use crate::reference::Split;
 
@@ -467,66 +468,56 @@ fn comparison_table(list: &[Comparison]) -> String {
 
 /// The row and condition with the least margin in a simulation, as a sentence.
 fn binding(sizing: &Sizing, simulation: &Simulation) -> String {
-    let budget = &sizing.budget;
     let share = drawn_share(&sizing.written().best);
     let mut tightest: Option<(f64, String)> = None;
     for condition in &sizing.conditions {
         let Some(s) = simulation.at(&condition.name) else {
             continue;
         };
-        let hot = condition.kind == Kind::Hot;
-        let gain = budget.gain
-            + match condition.kind {
-                Kind::Corner => GAIN_MARGIN,
-                Kind::Hot => HOT_GAIN_MARGIN,
-                _ => 0.0,
+        let figures = judged(s, share);
+        for b in sizing
+            .budget
+            .bounds(&figures, &condition.name, condition.kind)
+        {
+            let (margin, text) = match b.row {
+                "noise_1k" => (
+                    1.0 - b.value / b.bound,
+                    format!("the 1 kHz density, {} nV/rtHz", nano(b.value)),
+                ),
+                "noise_1m" => (
+                    1.0 - b.value / b.bound,
+                    format!(
+                        "the 1 MHz density, {:.2} nV/rtHz against {:.2}",
+                        b.value * 1e9,
+                        b.bound * 1e9
+                    ),
+                ),
+                "noise_rms" => (
+                    1.0 - b.value / b.bound,
+                    format!("the rms noise, {} uV", micro(b.value)),
+                ),
+                "gain" => (
+                    (b.value - b.bound) / 20.0,
+                    format!(
+                        "the gain, {} dB against {} dB",
+                        decibel(b.value),
+                        decibel(b.bound)
+                    ),
+                ),
+                "ugf" => (
+                    b.value / b.bound - 1.0,
+                    format!("the unity-gain frequency, {} MHz", mega(s.ugf)),
+                ),
+                "supply" => (
+                    1.0 - b.value / b.bound,
+                    format!(
+                        "the supply current, {} uA against {}",
+                        micro(b.value),
+                        micro(b.bound)
+                    ),
+                ),
+                _ => continue,
             };
-        let noise_1m = budget.noise_1m * if hot { 1.0 - HOT_NOISE_MARGIN } else { 1.0 };
-        let supply = budget.supply
-            - if condition.kind == Kind::Corner {
-                SUPPLY_MARGIN
-            } else {
-                0.0
-            };
-        let candidates = [
-            (
-                1.0 - s.noise[0] / budget.noise_1k,
-                format!("the 1 kHz density, {} nV/rtHz", nano(s.noise[0])),
-            ),
-            (
-                1.0 - s.noise[1] / noise_1m,
-                format!(
-                    "the 1 MHz density, {:.2} nV/rtHz against {:.2}",
-                    s.noise[1] * 1e9,
-                    noise_1m * 1e9
-                ),
-            ),
-            (
-                1.0 - s.rms / budget.noise_rms,
-                format!("the rms noise, {} uV", micro(s.rms)),
-            ),
-            (
-                (s.gain_db - gain) / 20.0,
-                format!(
-                    "the gain, {} dB against {} dB",
-                    decibel(s.gain_db),
-                    decibel(gain)
-                ),
-            ),
-            (
-                s.ugf * share / budget.ugf - 1.0,
-                format!("the unity-gain frequency, {} MHz", mega(s.ugf)),
-            ),
-            (
-                1.0 - s.supply_current / supply,
-                format!(
-                    "the supply current, {} uA against {}",
-                    micro(s.supply_current),
-                    micro(supply)
-                ),
-            ),
-        ];
-        for (margin, text) in candidates {
             if tightest.as_ref().is_none_or(|(m, _)| margin < *m) {
                 tightest = Some((margin, format!("{text} at {}", condition.name)));
             }
