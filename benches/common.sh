@@ -66,3 +66,26 @@ start_tests() {
     fi
     echo "$row max: $max %"
 }
+
+# bench_deck DECK NETLIST VDD [SECTION [TEMP]]: DECK around the subcircuits of NETLIST at
+# supply VDD, in the folder of the deck it writes on stdout, with the kit's models of SECTION
+bench_deck() {
+    local deck=$1 netlist=$2 vdd=$3 section=${4:-} temp=${5:-27}
+    [ -f "$deck" ] || { echo "bench_deck: $deck: no such deck" >&2; return 1; }
+    [ -f "$netlist" ] || { echo "bench_deck: $netlist: no such netlist" >&2; return 1; }
+    head -n 1 "$deck"
+    if [ -n "$section" ]; then
+        [ -f "${PDK_ROOT:-}/sky130A/libs.tech/combined/sky130.lib.spice" ] ||
+            { echo "bench_deck: PDK_ROOT does not hold the sky130A combined models" >&2; return 1; }
+        echo ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" $section"
+    fi
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+    echo ".include \"$(realpath "$netlist")\""
+    tail -n +2 "$deck"
+}
+
+# spiceinit FOLDER: the compatibility mode that the kit's models need, read by run_deck
+spiceinit() {
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' >"$1/.spiceinit"
+}
