@@ -1,3 +1,4 @@
+pub mod area;
 pub mod balance;
 pub mod block;
 pub mod build;

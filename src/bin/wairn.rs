@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use wairn::area::read_area;
 use wairn::balance::{self, Options};
 use wairn::build::build_file;
 use wairn::check::check_cell;
@@ -33,6 +34,8 @@ const USAGE: &str = "usage:
                                     fit and the tables, simulate the point and its neighbours at
                                     every corner and crossing, and write cells/ota_ln.toml
                                     and doc/sizing.md
+  wairn area CELL [--netlist FILE]  print the gate area of CELL's transistors in FILE, or in
+                                    $SIGNOFF_NETLIST, with its shorted dummies apart
   a folder given to check or balance stands for every cell file in it
   wairn help                        this text";
 
@@ -46,6 +49,7 @@ fn main() -> ExitCode {
         Some("fit") => fit(&args[1..]),
         Some("table") => op_table(&args[1..]),
         Some("size") => sizing(&args[1..]),
+        Some("area") => area(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -425,6 +429,45 @@ fn sizing(args: &[String]) -> ExitCode {
             for line in e.lines() {
                 eprintln!("{name}: {line}");
             }
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn area(args: &[String]) -> ExitCode {
+    let name = "wairn area";
+    let (given, rest) = match split_options(name, args, &["--netlist"]) {
+        Ok(split) => split,
+        Err(code) => return code,
+    };
+    let cell = match rest.as_slice() {
+        [cell] => *cell,
+        [] => {
+            eprintln!("{name}: no cell given");
+            return ExitCode::from(2);
+        }
+        other => {
+            eprintln!("{name}: reads one cell, not `{}`", other.join(" "));
+            return ExitCode::from(2);
+        }
+    };
+    let netlist = match given.last() {
+        Some(&(_, file)) => PathBuf::from(file),
+        None => match std::env::var_os("SIGNOFF_NETLIST") {
+            Some(file) if !file.is_empty() => PathBuf::from(file),
+            _ => {
+                eprintln!("{name}: no netlist given; pass --netlist FILE or set SIGNOFF_NETLIST");
+                return ExitCode::from(2);
+            }
+        },
+    };
+    match read_area(&netlist, cell) {
+        Ok(found) => {
+            print!("{}", found.report());
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("{name}: {e}");
             ExitCode::FAILURE
         }
     }
