@@ -43,8 +43,12 @@ picture: build/gds/ota_ref.gds
 
 check: unit check-geometry balance test-benches reference fit table size signoff
 
-unit:
+# The area tests read the extracted netlist of ota_ln.
+unit: build/extracted/ota_ln.spice
 	$(CARGO) test --release --locked
+
+build/extracted/ota_ln.spice: build/gds/ota_ln.gds build/spice/ota_ln.spice
+	signoff extract signoff/ota_ln.toml ota_ln
 
 check-geometry: all
 	$(WAIRN) check --gds build/gds $(CELL_FILES)
@@ -61,10 +65,13 @@ else
 	$(WAIRN) balance --jobs $(BALANCE_JOBS) $(BALANCE_FILES)
 endif
 
-# The mim deck is compared with what its generator writes from build/spice.
+# The mim deck is compared with what its generator writes from build/spice, and the
+# benches of ota_ln with the sizing's figures of the block built from cells/ota_ln.toml.
 test-benches: $(WAIRN) all
 	WAIRN=$(WAIRN) benches/test_mirror.sh
 	WAIRN=$(WAIRN) benches/test_mim.sh
+	benches/test_noise.sh
+	benches/test_ota_benches.sh
 
 # OTA-A and the lesson's variants B and C beside the published figures. A failed
 # run fails, and the figures gate nothing.
