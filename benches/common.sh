@@ -21,15 +21,34 @@ expect_fail() {
     fi
 }
 
-# limit_max FILE ROW: the max of a [[spec]] row
-limit_max() {
-    awk -v row="$2" '
+# limit_bound FILE ROW KEY: the max or min of a [[spec]] row
+limit_bound() {
+    awk -v row="$2" -v key="$3" '
         /^\[\[/ { inside = 0 }
         /^name[ \t]*=/ { inside = ($0 ~ "\"" row "\"") }
-        inside && /^max[ \t]*=/ { value = $0; sub(/^max[ \t]*=[ \t]*/, "", value); sub(/[ \t]*(#.*)?$/, "", value) }
+        inside && $0 ~ "^" key "[ \t]*=" { value = $0; sub("^" key "[ \t]*=[ \t]*", "", value); sub(/[ \t]*(#.*)?$/, "", value) }
         END {
             if (value !~ /^[0-9]+(\.[0-9]+)?$/) {
-                printf "%s: %s: no numeric max\n", FILENAME, row > "/dev/stderr"
+                printf "%s: %s: no numeric %s\n", FILENAME, row, key > "/dev/stderr"
+                exit 1
+            }
+            print value
+        }' "$1"
+}
+
+# limit_max FILE ROW and limit_min FILE ROW: the bounds of a [[spec]] row
+limit_max() { limit_bound "$1" "$2" max; }
+limit_min() { limit_bound "$1" "$2" min; }
+
+# printed LOG NAME: the one value that LOG prints as `NAME = number`
+printed() {
+    [ -f "$1" ] || { echo "printed: $1: no such log" >&2; return 1; }
+    awk -v name="$2" '
+        $1 == name { count++; value = (NF == 3 && $2 == "=") ? $3 : $0 }
+        END {
+            if (count != 1) { printf "%s: %d values of %s, expected one\n", FILENAME, count, name > "/dev/stderr"; exit 1 }
+            if (value !~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/) {
+                printf "%s: %s is not a number: %s\n", FILENAME, name, value > "/dev/stderr"
                 exit 1
             }
             print value

@@ -17,24 +17,10 @@ mkdir -p "$root"
 # shared by the bench tests
 source benches/common.sh
 
-# figure LOG NAME: the one value printed as `NAME = number` in LOG
-figure() {
-    awk -v name="$2" '
-        $1 == name { count++; value = (NF == 3 && $2 == "=") ? $3 : $0 }
-        END {
-            if (count != 1) { printf "%s: %d values of %s, expected one\n", FILENAME, count, name > "/dev/stderr"; exit 1 }
-            if (value !~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/) {
-                printf "%s: %s is not a number: %s\n", FILENAME, name, value > "/dev/stderr"
-                exit 1
-            }
-            print value
-        }' "$1"
-}
-
 # figures LOG: vin_1k_nv, vin_1m_nv and vin_rms_uv of LOG on one line
 figures() {
     local k m rms
-    k=$(figure "$1" vin_1k_nv) && m=$(figure "$1" vin_1m_nv) && rms=$(figure "$1" vin_rms_uv) || return 1
+    k=$(printed "$1" vin_1k_nv) && m=$(printed "$1" vin_1m_nv) && rms=$(printed "$1" vin_rms_uv) || return 1
     echo "$k $m $rms"
 }
 

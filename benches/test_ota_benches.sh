@@ -16,36 +16,6 @@ mkdir -p "$root/standin" "$root/real"
 
 source benches/common.sh
 
-# limit_min FILE ROW: the min of a [[spec]] row
-limit_min() {
-    awk -v row="$2" '
-        /^\[\[/ { inside = 0 }
-        /^name[ \t]*=/ { inside = ($0 ~ "\"" row "\"") }
-        inside && /^min[ \t]*=/ { value = $0; sub(/^min[ \t]*=[ \t]*/, "", value); sub(/[ \t]*(#.*)?$/, "", value) }
-        END {
-            if (value !~ /^[0-9]+(\.[0-9]+)?$/) {
-                printf "%s: %s: no numeric min\n", FILENAME, row > "/dev/stderr"
-                exit 1
-            }
-            print value
-        }' "$1"
-}
-
-# figure LOG NAME: the number printed as NAME = value
-figure() {
-    [ -f "$1" ] || { echo "figure: $1: no such log" >&2; return 1; }
-    awk -v name="$2" '
-        $1 == name && $2 == "=" { value = $3; found = 1; exit }
-        END {
-            if (!found) { printf "figure: no %s in %s\n", name, FILENAME > "/dev/stderr"; exit 1 }
-            if (value !~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/) {
-                printf "figure: %s = %s in %s is not a number\n", name, value, FILENAME > "/dev/stderr"
-                exit 1
-            }
-            printf "%.6g\n", value
-        }' "$1"
-}
-
 # part CASE ELEMENT [FIELD]: the value of an element of a stand-in, or another of its fields
 part() {
     awk -v name="$2" -v field="${3:-0}" '
@@ -107,7 +77,7 @@ known() {
         return
     fi
     while read -r name hand; do
-        if ! value=$(figure "$root/standin/$case.log" "$name" 2>&1); then
+        if ! value=$(printed "$root/standin/$case.log" "$name" 2>&1); then
             miss "$case $name" "$value"
             continue
         elif [ "$(compare "$value" "$hand" 0.01)" = near ]; then
@@ -138,7 +108,7 @@ off() {
     if [ -z "$hand" ]; then
         miss "$name" "no hand value of $figure_name from $standins/$5.spice"
     elif ! run "$name" "$case" "$bench" 2>"$root/standin/$name.err" ||
-        ! value=$(figure "$root/standin/$name.log" "$figure_name" 2>&1); then
+        ! value=$(printed "$root/standin/$name.log" "$figure_name" 2>&1); then
         miss "$name" "no reading, see $root/standin/$name.err"
     elif [ "$(compare "$value" "$hand" 0.01)" = far ]; then
         pass "$name $figure_name reads $value, away from the $hand by hand of $5"
@@ -184,7 +154,7 @@ known ac_gain_inside gain_db min "$gain_min" inside
 known ac_ugf_past ugf_mhz min "$ugf_min" past
 known ac_ugf_inside ugf_mhz min "$ugf_min" inside
 known ac_inverting
-if value=$(figure "$root/standin/ac_inverting.log" gain_db) && [ "${value#-}" != "$value" ]; then
+if value=$(printed "$root/standin/ac_inverting.log" gain_db) && [ "${value#-}" != "$value" ]; then
     pass "ac_inverting reads a negative gain"
 else
     miss ac_inverting "reads a gain of ${value:-nothing}, which should be negative"
@@ -202,11 +172,11 @@ expect_fail no_ngspice "ngspice is not on PATH" without_ngspice run_deck "$root/
 expect_fail no_subcircuit "the simulation of" run no_subckt op_no_subckt benches/op.sp
 expect_fail no_tail_net "the simulation of" run no_tail op_no_tail benches/op.sp
 sed '/^tail_v /d' "$root/standin/op_known.log" >"$root/missing.log"
-expect_fail figure_missing "no tail_v in" figure "$root/missing.log" tail_v
+expect_fail figure_missing "0 values of tail_v" printed "$root/missing.log" tail_v
 sed 's/^ugf_mhz = .*/ugf_mhz = 1.98g4e+01/' "$root/standin/ac_known.log" >"$root/garbled.log"
-expect_fail figure_garbled "is not a number" figure "$root/garbled.log" ugf_mhz
+expect_fail figure_garbled "is not a number" printed "$root/garbled.log" ugf_mhz
 sed 's/^ugf_mhz = .*/ugf_mhz = nan/' "$root/standin/ac_known.log" >"$root/nan.log"
-expect_fail figure_nan "is not a number" figure "$root/nan.log" ugf_mhz
+expect_fail figure_nan "is not a number" printed "$root/nan.log" ugf_mhz
 sed '/^name = "gain"/,/^min/s/^min = .*/min = 4O/' "$limits" >"$root/garbled_limits.toml"
 expect_fail limit_min_garbled "no numeric min" limit_min "$root/garbled_limits.toml" gain
 sed '/^name = "supply"/,/^max/s/^max = .*/max = "40"/' "$limits" >"$root/garbled_limits.toml"
@@ -274,7 +244,7 @@ for corner in tt_1v20:tt:1.20 fs_1v14:fs:1.14; do
     [ "$ran" -eq 1 ] || continue
     figures=()
     for entry in op:idd_ua op:idd_ua op:tail_v op:x_v ac:gain_db ac:ugf_mhz noise:vin_1k_nv noise:vin_1m_nv noise:vin_rms_uv; do
-        value=$(figure "$root/real/${entry%%:*}_$name.log" "${entry#*:}") || value=nan
+        value=$(printed "$root/real/${entry%%:*}_$name.log" "${entry#*:}") || value=nan
         figures+=("$value")
     done
     [ "${figures[1]}" = nan ] || figures[1]=$(awk -v supply="${figures[1]}" -v ref=$reference 'BEGIN { printf "%.6g", supply - ref * 1e6 }')

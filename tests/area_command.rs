@@ -108,12 +108,30 @@ fn the_signoff_netlist_is_read_when_no_file_is_given() {
     exactly(found["gate_um2"], 64.0);
 }
 
+/// The max of the gate_area row of the locked limits.
+fn gate_area_limit() -> f64 {
+    let text = std::fs::read_to_string("signoff/ota_ln.limits.toml").unwrap();
+    let limits: toml::Value = toml::from_str(&text).unwrap();
+    let rows = limits["spec"].as_array().unwrap();
+    let row = rows
+        .iter()
+        .find(|row| row["name"].as_str() == Some("gate_area"))
+        .expect("no gate_area row in signoff/ota_ln.limits.toml");
+    row["max"]
+        .as_float()
+        .or_else(|| row["max"].as_integer().map(|n| n as f64))
+        .expect("the gate_area row has no numeric max")
+}
+
 #[test]
 fn areas_either_side_of_500_um2_are_read_exactly() {
+    let limit = gate_area_limit();
+    assert_eq!(limit, 500.0, "the cases below sit either side of 500 um2");
+
     // 12 x 10/4 and one 5/4.0002 or 5/3.9998, and a 10/4 dummy that stays out
     let over = figures(&area(&["block_c", "--netlist", &case("over.spice")], None));
     exactly(over["gate_um2"], 500.001);
-    assert!(over["gate_um2"] > 500.0);
+    assert!(over["gate_um2"] > limit);
     exactly(over["dummy_um2"], 40.0);
 
     let inside = figures(&area(
@@ -121,7 +139,7 @@ fn areas_either_side_of_500_um2_are_read_exactly() {
         None,
     ));
     exactly(inside["gate_um2"], 499.999);
-    assert!(inside["gate_um2"] < 500.0);
+    assert!(inside["gate_um2"] < limit);
 }
 
 #[test]
