@@ -126,7 +126,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
 ota_ln
 ------
 
-The low-noise OTA is the same five-transistor block on ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at 1.2 V, drawn from ``cells/ota_ln.toml``, which ``wairn size ota_ln`` writes. Its floorplan, rings and routes are those of ``ota_ref``. The sizes, the trade table they were chosen from and their figures at every corner and crossing are in ``doc/sizing.md``. Its DRC, LVS and extraction are not judged yet, and ``signoff/pending`` says so.
+The low-noise OTA is the same five-transistor block on ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at 1.2 V, drawn from ``cells/ota_ln.toml``, which ``wairn size ota_ln`` writes. Its floorplan, rings and routes are those of ``ota_ref``. The sizes, the trade table they were chosen from and their figures at every corner and crossing are in ``doc/sizing.md``. ``signoff/ota_ln.toml`` holds it to DRC, LVS, extraction with wire resistance and LEF, and to the rows of its specification on the extracted netlist at the eleven corners. In the clean-clone ``.ci/run`` of commit 69b1724 every check passed, the block measured 2501.6 um2 and every binding row was met after extraction. The README gives its benches, faults and figures under Sign-off of the low-noise OTA.
 
 opamp_ab
 --------

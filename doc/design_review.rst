@@ -41,21 +41,21 @@ This table follows each finding of the design review of the wairn plan, the case
      - The mirror pole of the low-noise OTA sits below three times its unity-gain frequency, so a sizing code that demands that spacing finds no load that also meets gain and offset.
      - medium
      - The OTA's own unity-gain frequency is judged by simulation. The sizing code predicts it with the mirror's pole and zero rather than demanding the spacing. The three-times rule will apply to the loop that the OTA works in.
-     - The sizing code's predicted unity-gain frequency against the simulated one at tt_1v20 and fs_1v14 (-6.4% and -4.4% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``. The ac bench of ``ota_ln`` at every corner is not built.
+     - The sizing code's predicted unity-gain frequency against the simulated one at tt_1v20 and fs_1v14 (-6.4% and -4.4% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``. The ac bench of ``signoff run signoff/ota_ln.toml`` at the eleven corners on the extracted netlist, where the least unity-gain frequency is 20.44 MHz at fs_1v14, and the same bench on the generated netlist within 3% of the sizing's simulation at tt_1v20 and fs_1v14 in ``benches/test_ota_benches.sh``.
    * - R7
      - The tail headroom was budgeted at ss, but the tail node is lowest at fs, where the tail current and gm1 fall.
      - medium
      - The sizing code predicts the tail current, gm1 and the 1 MHz density at every condition of the operating-point tables, fs_1v14 among them, and prints the tail node at fs_1v14 and at the cold crossing.
-     - The predicted gm1 and tail current against the simulated ones at fs_1v14 (-1.9% and -1.0% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point``. The op bench's tail node and tail current at every corner are not built.
+     - The predicted gm1 and tail current against the simulated ones at fs_1v14 (-1.9% and -1.0% in ``doc/sizing.md``), held within 10% by the test ``predictions_hold_against_a_simulation_of_the_written_point``. The op bench prints the tail node at the eleven corners of ``signoff run signoff/ota_ln.toml``, and ``benches/test_ota_benches.sh`` holds its tail node and tail current within 3% of the sizing's simulation at tt_1v20 and fs_1v14 (0.0811 V and 14.09 uA at fs_1v14).
    * - R8
      - The CI time table left out the class-AB amplifier, the primitives' benches and the mismatch runs.
      - medium
      - ``.ci/run`` prints each sign-off run's duration, and the configurations run as concurrent make jobs. The first landing of each configuration records its time in the CI report.
-     - ``.ci/verdicts`` and ``doc/ci.rst`` (the primitives configuration is recorded there).
+     - ``.ci/verdicts`` and ``doc/ci.rst``, which records the primitives and ``ota_ln`` configurations on 8 and on 2 cores.
    * - R9
      - The ring-edge and ABAB fault patches change Rust source, but signoff's copy keeps the clean GDS and the binary on PATH, so the faults are never caught.
      - medium
-     - Each generator fault has ``build = "make"``, runs the copy's own ``target/release/wairn check`` by a relative path and names the rule that must fire in ``says``.
+     - Each generator fault rebuilds, by a relative make target, the binary and the views that its command reads (``make sweep-ring``, ``make sweep-pair``, ``make build/gds/ota_ref.gds``), runs the copy's own ``target/release/wairn check`` by a relative path and names the rule that must fire in ``says``. The faults of ``ota_ln`` patch its cell file and rebuild the binary and the block's views.
      - The ``ring_edge_deleted`` fault of ``signoff/primitives.toml`` (the patch ``tests/faults/ring_edge_deleted.patch``, which drops the right side of every ring), caught in the faults check of ``signoff run signoff/primitives.toml`` by ``says = "fail ring_ptap_x2p00_y2p00_w0p50: ring tie: closed"``, and the ``pair_rows_abab`` fault (``tests/faults/pair_rows_abab.patch``, which orders both rows ABAB), caught by ``says = "fail pair_nlvt_w0p42_f1: pair ga gb: centroid"``.
    * - R10
      - The centroid trace stopped at met1, so gates labelled on met2 were reported untraced.
@@ -66,7 +66,7 @@ This table follows each finding of the design review of the wairn plan, the case
      - Three figures of the plan were wrong, and the 14.49 nV/rtHz check fails when Boltzmann's constant is rounded.
      - low
      - The figures are corrected in the plan. ``src/noise/hand.rs`` writes k = 1.380649e-23 J/K in full and names T = 300 K. The eighth-area fault will divide W and L each by the square root of 8.
-     - The hand-formula unit tests in ``src/noise/hand.rs``, among them ``ota_a_floor_with_gamma_two_thirds`` (14.4863 nV/rtHz) and ``rounded_boltzmann_constant_misses_the_floor`` (14.4829 nV/rtHz with k rounded). The eighth-area fault run is not built. The fault is expected to survive the 1 kHz row and will stay in ``signoff/pending`` with its figure.
+     - The hand-formula unit tests in ``src/noise/hand.rs``, among them ``ota_a_floor_with_gamma_two_thirds`` (14.4863 nV/rtHz) and ``rounded_boltzmann_constant_misses_the_floor`` (14.4829 nV/rtHz with k rounded). The fault ``ota_ln_pair_eighth`` of ``signoff/ota_ln.toml`` (``tests/faults/ota_ln_pair_eighth.patch``, fingers of 3.535/1.415 um for 10/4 um) survives the 1 kHz row at 68.88 nV/rtHz at worst (sf_1v14, extracted) and stays in ``signoff/pending`` with that figure. ``ota_ln_pair_eighth_gain`` catches the same patch on the gain row at 36.97 dB.
    * - S1
      - The reference OTA of release 0.1 is drawn by ``make`` but held by no sign-off configuration, and ``wairn reference`` simulates only the generated netlist. A layout that shorts node x to out, or leaves the PMOS well tie open, would ship with every run passing.
      - high, release 0.1
@@ -90,8 +90,8 @@ This table follows each finding of the design review of the wairn plan, the case
    * - V2
      - A lone resistor as the noise bench's known answer is flat with unit gain, so a bench that reads 1 kHz from its 1 MHz point, or drives both inputs in antiphase at full amplitude, passes it.
      - high
-     - The known answer will have gain and spectral shape (a noisy resistor, an ideal gain of 100, an output resistor and an RC pole between 1 kHz and 1 MHz) with hand values that differ by more than two, driven through the OTA's input wiring, and the bench will also reproduce OTA-A's published figures.
-     - The noise bench's known-answer and OTA-A runs (not built), under the ``ota_ln`` row of ``signoff/pending``.
+     - The known answer has gain and spectral shape (10 Ohm of noisy input resistance, an ideal gain of 100, a quiet RC pole at 3.0 kHz and 100 kOhm of noisy output resistance) in place of the cell, driven by the bench's own source and loop. Its hand values, 0.5915 nV/rtHz at 1 kHz, 135.58 nV/rtHz at 1 MHz and 2.482 uV over the band, differ by more than two. The noise bench also runs the lesson's OTA-A.
+     - ``benches/test_noise.sh`` in ``make test-benches``: the known answer within 0.12% at each figure, the same stand-in with its gain doubled and a bench that reads 1 MHz at 1 kHz both outside 1%, a case 1% past and 1% inside each noise row, and OTA-A at 412.60 nV/rtHz, 31.566 nV/rtHz and 41.804 uV against 412.6, 31.57 and 41.92 published.
    * - V3
      - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
      - medium
@@ -106,7 +106,7 @@ This table follows each finding of the design review of the wairn plan, the case
      - A pair of 50/4 with an odd finger count per row ties one end dummy to each drain in each row, about 0.17 pF of gate each at L 4 um, and the unity-gain frequency fell from 20.1 to 13.1 MHz at fs_1v14.
      - high
      - The sizing code offers only pairs with an even finger count of each device in each row, so every end dummy of the pair sits on the tail strip. Its prediction of the unity-gain frequency adds the drain diffusion and the dummy gates that the drawn pair and load put on x and on out, and the simulated frequency is judged after the same share.
-     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench on the extracted netlist and ``wairn balance`` on the block's pair are not built.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench of ``signoff run signoff/ota_ln.toml`` on the extracted netlist at the eleven corners (20.44 MHz at worst, fs_1v14). ``wairn balance`` on the block's pair is not built.
    * - W2
      - A pair of 50/4 needs more VGS than 160/4, so the tail node falls to 0.062 V at fs_1v14 and 0.038 V at the cold crossing, and at fs, 1.14 V and 100 C the 1 MHz density reaches 25.4 nV/rtHz, over its row.
      - high
@@ -116,14 +116,14 @@ This table follows each finding of the design review of the wairn plan, the case
      - The 1 kHz budget treated the pair's flicker as dominant, but at 50/4 with a 10/2 load the load's flicker is about 39 of 52 nV/rtHz by hand, so the eighth-pair fault raises the total to about 90 nV/rtHz.
      - medium
      - The trade table prints the 1 kHz density with the pair's flicker, the load's flicker and the thermal share, and the shares of the point written are held against the per-device split of the noise run at tt_1v20.
-     - The test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``, which runs ``noise ... 1`` on the written netlist (pair flicker +5.1%, load flicker -2.6% and thermal +1.6% in ``doc/sizing.md``). The eighth-pair fault is not built.
+     - The test ``predictions_hold_against_a_simulation_of_the_written_point`` in ``tests/size_command.rs``, which runs ``noise ... 1`` on the written netlist (pair flicker +5.1%, load flicker -2.6% and thermal +1.6% in ``doc/sizing.md``). The eighth-pair fault of ``signoff/ota_ln.toml`` reads at most 68.88 nV/rtHz at 1 kHz after extraction, a listed miss in ``signoff/pending``.
    * - W4
      - On a 2-core machine the configurations share the cores, and a fault with ``build = "make"`` recompiles the crate and redraws every cell in signoff's copy, so ``ota_ln`` and later ``opamp_ab`` can push CI past 60 minutes.
      - medium
-     - Each fault will rebuild only the binary and the views that its patch can change. Every configuration's time on 2 cores is recorded at its first landing, beside the limit.
-     - ``.ci/run``'s printed durations and ``doc/ci.rst``, which records the 2-core times of ``make table`` and ``make size``. The ``ota_ln`` configuration and its faults are not built.
+     - Each fault rebuilds only the binary and the views that its command or row reads: the ring sweep, the pair sweep, ``ota_ref`` or ``ota_ln`` (``make target/release/wairn build/gds/ota_ln.gds``). Every configuration's time on 2 cores is recorded at its first landing, beside the limit.
+     - ``.ci/run``'s printed durations and ``doc/ci.rst``, which records each configuration's time on 8 cores and on 2 cores and their sum.
    * - W5
      - The budgets did not match drawable points: a tail ratio of 0.85 needs 6:5 or 7:6, past the mirror's 4 input units, a 1:1 tail drew 18.1 to 18.4 uA at sf_1v26 against an 18 uA line, and the offset row had no estimate.
      - low
      - The sizing code offers the tail ratios 1:1 and 4:3 only, holds the supply current to 38.5 uA at the corners, and predicts the offset sigma from the kit's threshold mismatch of the pair and the load.
-     - The unit tests ``only_drawable_parts_are_offered`` and ``margins_hold_at_the_corners_and_the_hot_crossing``, the supply current of every simulated condition and the offset column in ``doc/sizing.md``. The offset bench's 40 samples are not built.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``margins_hold_at_the_corners_and_the_hot_crossing``, the supply current of every simulated condition and the offset column in ``doc/sizing.md``. The offset bench's 40 samples in ``signoff run signoff/ota_ln.toml`` read a sigma of 1.09 mV after extraction, against 1.56 mV predicted.

@@ -428,7 +428,7 @@ All inputs are read before any run. A missing ngspice, a missing, garbled or inc
 
 ## Benches
 
-The benches of `signoff/primitives.toml` are plain ngspice decks in `benches/`. Each is fed from `{vdd}`, runs on one thread and prints `name = value` lines, which signoff judges against the locked limits at every corner.
+The benches of `signoff/primitives.toml` and `signoff/ota_ln.toml` are plain ngspice decks in `benches/`. Each is fed from `{vdd}`, runs on one thread and prints `name = value` lines, which signoff judges against the locked limits at every corner.
 
 The mirror bench (`benches/mirror.sp`) holds every cell of `tests/cases/mirror/`. It is written by `benches/mirror_deck.sh` from the cell files, and must be written again after they change (`benches/mirror_deck.sh -o benches/mirror.sp`). A reference current is driven into `in`, from `vdd` for an NMOS mirror and to ground for a PMOS mirror, with `s` and `b` on the rail. A voltage-controlled source holds `out` at the voltage of `in` through a 0 V meter. At the DC operating point the bench prints `iin_CELL` and `iout_CELL` and then `ratio_error_pct`, which is 100 |Iout / (ratio Iin) - 1| with the ratio taken as output units over input units, never as a finger count.
 
@@ -482,6 +482,91 @@ The MIM bench (`benches/mim.sp`) holds every cell of `tests/cases/mim/`. It is w
 | `standin_mim_rc` | 1 pF behind 159.155 kOhm, a corner at 1 MHz | 0.5 pF within 0.1% | 50 % | fails |
 
 The RC stand-in reads half its capacitance only at 1 MHz, so a bench run at another frequency fails it. The test then builds every swept array and runs the deck on its schematic at tt and 27 C on the kit's models, where each C must lie within 0.05% of the combined library's hand value and `cap_error_pct` must read 0. The 10 x 10 um unit and its 2 x 2 array must also lie within 0.5% of the model file's 206.6 fF and 826.3 fF, and read 206.0 fF and 824.2 fF. `benches/mim_read.sh LOG CELL_FILE...` recomputes each figure from the printed capacitances, and the test fails on a missing ngspice, an erroring simulation, a missing, garbled or misplaced figure, a garbled cell file, a missing or wrong schematic, a cell given twice and a committed deck that the generator would not write.
+
+## Sign-off of the low-noise OTA
+
+`signoff/ota_ln.toml` includes the locked `signoff/ota_ln.limits.toml`, which gives the eleven corners and the rows, and adds the cell `ota_ln` (the GDS, SPICE and LEF that `make` builds from `cells/ota_ln.toml`), extracted with wire resistance, its five benches and three faults. `make check` runs it beside the primitives run, as every `signoff/NAME.toml` is run, and `.ci/run` fails unless its last line is SIGNOFF PASS or SIGNOFF OPEN.
+
+Each deck feeds the cell from `{vdd}`, drives 20 uA into `nb`, holds `inp` at vdd/2 through the source `vip`, loads `out` with 1 pF and closes the loop for DC through 1 TOhm from `out` to `inn`, with 1 F from `inn` to ground.
+
+| bench | source | prints | row |
+|---|---|---|---|
+| `op` | `benches/op.sp` | `idd_ua`, the current out of the supply with the reference, and `tail_v`, `x_v` and `out_v` | `supply` |
+| `ac` | `benches/ac.sp` | `gain_db` at 10 Hz and `ugf_mhz` at the 0 dB crossing, 100 points a decade from 1 Hz to 1 GHz | `gain`, `ugf` |
+| `noise` | `benches/noise.sp` | `vin_1k_nv` and `vin_1m_nv` from single-point noise runs, and `vin_rms_uv` from `inoise_total` over 10 Hz to 100 kHz | `noise_1k`, `noise_1m`, `noise_rms` |
+| `offset` | `benches/offset.sp` | `vos_mv`, v(inp) less v(inn) at the operating point, in each of 40 mismatch samples | `offset` (stretch, a sigma) |
+| `area` | `wairn area ota_ln` | `gate_um2` of the netlist under test, shorted dummies left out, and `dummy_um2` | `gate_area` (stretch) |
+
+The gain is signed by the real part of v(out) at 10 Hz, so a stage that inverts from `inp` reads a negative gain and fails its row. ngspice's `inoise_total` divides each step's output noise by the gain at the step's upper end, so where the gain falls as 1/f it reads about 1.1% high at 100 points a decade, and the noise bench integrates at 1000 points a decade, where it reads 0.1% high.
+
+`wairn area CELL [--netlist FILE]` reads the subcircuit `CELL` of `FILE`, or of the file that `$SIGNOFF_NETLIST` names when signoff runs the bench, expanding the subcircuits it calls. It sums W L in um2 over the kit's transistors. A transistor whose drain, gate and source are one net is a shorted dummy and is summed apart. A multiplier (`m`, `mult` or `nf`) other than 1, a W or L that is not a plain number of um (a suffix, an exponent, or a value under 0.01 um, which would be metres) and any element other than a call, a resistor or a capacitor fail the command, naming the file and the line. The extracted `ota_ln` holds 683 um2 of active gate and 203 um2 of dummies (four pair dummies of 10/4, two load dummies of 9/2 and two tail dummies of 7/0.5).
+
+### Known answers
+
+`make test-benches` runs `benches/test_noise.sh` and `benches/test_ota_benches.sh`, which put ideal stand-ins from `tests/cases/benches/` in place of the cell and run the decks with ngspice directly, at 1.2 V with no models (the noise stand-ins at 1.8 V). The hand value of each is worked out in the script from the stand-in's element values, and every reading must lie within 1% of it. The limits are read from `signoff/ota_ln.limits.toml`.
+
+| bench | stand-in | hand value | reads |
+|---|---|---|---|
+| noise | 10 Ohm of noisy input resistance, a gain of 100, a quiet pole at 3.0 kHz (10 kOhm and 5.3 nF) and 100 kOhm of noisy output resistance | 0.5915 nV/rtHz at 1 kHz, 135.58 nV/rtHz at 1 MHz, 2.482 uV | 0.5915, 135.58, 2.485 |
+| noise | OTA-A of the lesson at 1.8 V on the tt models | 412.60 nV/rtHz, 31.566 nV/rtHz, 41.922 uV (the lesson's ngspice 42 figures) | 412.60, 31.566, 41.804 |
+| op | a resistor chain from `vdd` through `x`, `out` and `tail` carrying 15 uA, and 10 kOhm from `nb` to ground | 35 uA, 0.15 V, 0.9 V, 0.6 V | the same |
+| ac | 200 uS into 1 MOhm and 1.6 pF, buffered to `out` | 46.02 dB, 19.894 MHz | 46.02, 19.895 |
+| ac | the same, driven from `inn` | -46.02 dB | -46.02 |
+| offset | a gain of 1e4 behind a source of 0.9401 mV, and of the other sign | 1.000 mV and -1.000 mV | the same |
+
+The input-referred density of the noise stand-in is 4kT (Rin + Rout (1 + (f/fp)^2) / 100^2). The bench's 1 pF forms the same pole with the output resistance for the signal and for that resistance's noise, so it cancels. The 1 MHz figure is 230 times the 1 kHz figure, so a bench that read the 1 kHz point at 1 MHz, or doubled the gain, would fall outside 1%, and the scripts check both. OTA-A's band figure reads 0.28% under the lesson's, which was integrated at 10 points a decade.
+
+Each row also has a stand-in about 1% past its limit, which must read past it, and one about 1% inside, which must read inside: 151.5 and 148.5 nV/rtHz at 1 kHz, 25.25 and 24.75 nV/rtHz at 1 MHz, 25.25 and 24.75 uV, 40.41 and 39.61 uA, 39.60 and 40.40 dB, 14.85 and 15.15 MHz, and 2.02 and 1.98 mV. A missing ngspice, a stand-in without the subcircuit or without an inner net that the bench reads, a missing or repeated figure, a figure that is not a number and a garbled limits file make the scripts fail.
+
+`benches/test_ota_benches.sh` also runs the op, ac and noise decks on the block's generated netlist at tt_1v20 and fs_1v14 on the kit's models, and holds each figure within 3% of what `wairn size` simulated for the same netlist (the table of the point written in `doc/sizing.md`). The tail current is the supply current less the reference. The sizing integrates the band at 10 points a decade, so its rms reads about 1% higher.
+
+| figure | tt_1v20, bench | tt_1v20, sizing | fs_1v14, bench | fs_1v14, sizing |
+|---|---|---|---|---|
+| supply current (uA) | 36.31 | 36.3 | 34.09 | 34.1 |
+| tail node (V) | 0.1224 | 0.122 | 0.0811 | 0.081 |
+| x (V) | 0.4628 | 0.463 | 0.5492 | 0.549 |
+| gain (dB) | 41.70 | 41.70 | 41.47 | 41.47 |
+| unity-gain frequency (MHz) | 25.78 | 25.8 | 22.17 | 22.2 |
+| 1 kHz (nV/rtHz) | 46.39 | 46.4 | 44.08 | 44.1 |
+| 1 MHz (nV/rtHz) | 19.05 | 19.0 | 20.06 | 20.1 |
+| rms (uV) | 7.33 | 7.4 | 7.43 | 7.5 |
+
+`tests/area_command.rs` sums W L from `cells/ota_ln.toml` by hand (two rows of `fingers` fingers for each pair device, and `fingers` fingers for every unit of each mirror's ratio, 683 um2) and holds `wairn area` on the generated and the extracted netlist within 0.1% of it. It also runs the command on netlists of known sizes in `tests/cases/area/`, among them one 0.001 um2 past 500 um2 and one 0.001 um2 inside, and on missing and garbled ones.
+
+### Faults
+
+Each fault patches `cells/ota_ln.toml` and rebuilds only the binary and the block's views (`make target/release/wairn build/gds/ota_ln.gds`), and signoff simulates the named row on the extracted netlist of the rebuilt block.
+
+| fault | patch | must fail |
+|---|---|---|
+| `ota_ln_pair_eighth` | `tests/faults/ota_ln_pair_eighth.patch`: each pair finger 3.535/1.415 um in place of 10/4 um, an eighth of the W L with the same W/L | `spec:noise_1k` |
+| `ota_ln_pair_eighth_gain` | the same patch | `spec:gain` |
+| `ota_ln_tail_doubled` | `tests/faults/ota_ln_tail_doubled.patch`: the tail mirror's ratio 1:2 in place of 1:1 | `spec:supply` |
+
+The eighth pair is expected to survive the 1 kHz row, because the load carries most of the 1 kHz noise. It stays in the configuration, and while it survives it is listed in `signoff/pending` with its figure. The gain row catches the same patch.
+
+### Results
+
+In the clean-clone `.ci/run` of commit 69b1724, `signoff run signoff/ota_ln.toml` passed DRC, LVS, extraction and LEF on the block (2501.6 um2 by LVS), met every binding row on the extracted netlist at the eleven corners and ended SIGNOFF OPEN, with the surviving eighth-pair fault as its one open item. The generated netlist's column comes from `signoff sim signoff/ota_ln.toml BENCH --schematic` on the same tree. Each figure is the worst over the eleven corners, at the corner named.
+
+| row | limit | generated netlist | extracted |
+|---|---|---|---|
+| `noise_1k` | at most 150 nV/rtHz | 49.54 (sf_1v14) | 49.60 (sf_1v14) |
+| `noise_1m` | at most 25 nV/rtHz | 20.06 (fs_1v14) | 20.23 (fs_1v14) |
+| `noise_rms` | at most 25 uV | 7.72 (ss_1v14) | 7.76 (ss_1v14) |
+| `gain` | at least 40 dB | 41.30 (sf_1v14) | 41.28 (sf_1v14) |
+| `ugf` | at least 15 MHz | 22.17 (fs_1v14) | 20.44 (fs_1v14) |
+| `supply` | at most 40 uA | 37.38 (sf_1v26) | 37.34 (sf_1v26) |
+| `offset` (stretch) | a sigma of at most 2 mV | 1.39 mV | 1.09 mV |
+| `gate_area` (stretch) | at most 500 um2 | 683 um2 | 683 um2, missed |
+
+The wiring and the drain junctions of the drawn block take 7.8% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%.
+
+| fault | result |
+|---|---|
+| `ota_ln_pair_eighth` | survives, at most 68.88 nV/rtHz at 1 kHz (sf_1v14) |
+| `ota_ln_pair_eighth_gain` | caught, 36.97 dB at sf_1v14 |
+| `ota_ln_tail_doubled` | caught, 53.60 uA at sf_1v26 |
 
 ## Benchmark
 
