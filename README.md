@@ -514,7 +514,7 @@ The gain is signed by the real part of v(out) at 10 Hz, so a stage that inverts 
 | ac | the same, driven from `inn` | -46.02 dB | -46.02 |
 | offset | a gain of 1e4 behind a source of 0.9401 mV, and of the other sign | 1.000 mV and -1.000 mV | the same |
 
-The input-referred density of the noise stand-in is 4kT (Rin + Rout (1 + (f/fp)^2) / 100^2). The bench's 1 pF forms the same pole with the output resistance for the signal and for that resistance's noise, so it cancels. The 1 MHz figure is 230 times the 1 kHz figure, so a bench that read the 1 kHz point at 1 MHz, or doubled the gain, would fall outside 1%, and the scripts check both. OTA-A's band figure reads 0.28% under the lesson's, which was integrated at 10 points a decade.
+The input-referred noise power of the noise stand-in, per hertz, is 4kT (Rin + Rout (1 + (f/fp)^2) / 100^2). The bench's 1 pF forms the same pole with the output resistance for the signal and for that resistance's noise, so it cancels. The 1 MHz figure is about 230 times the 1 kHz figure, so a bench that ran its 1 MHz point at 1 kHz, or doubled the gain, would fall outside 1%, and the scripts check both. OTA-A's band figure reads 0.28% under the lesson's, which the lesson measured at 10 points a decade.
 
 Each row also has a stand-in about 1% past its limit, which must read past it, and one about 1% inside, which must read inside: 151.5 and 148.5 nV/rtHz at 1 kHz, 25.25 and 24.75 nV/rtHz at 1 MHz, 25.25 and 24.75 uV, 40.41 and 39.61 uA, 39.60 and 40.40 dB, 14.85 and 15.15 MHz, and 2.02 and 1.98 mV. A missing ngspice, a stand-in without the subcircuit or without an inner net that the bench reads, a missing or repeated figure, a figure that is not a number and a garbled limits file make the scripts fail.
 
