@@ -55,6 +55,14 @@ printed() {
         }' "$1"
 }
 
+# near VALUE HAND TOLERANCE: "near" when VALUE lies within TOLERANCE of HAND, relative to HAND, else "far"
+near() {
+    awk -v value="$1" -v hand="$2" -v tolerance="$3" 'BEGIN {
+        difference = value - hand
+        print (difference < 0 ? -difference : difference) <= tolerance * (hand < 0 ? -hand : hand) ? "near" : "far"
+    }'
+}
+
 # run_deck DECK LOG: ngspice in batch, failing on any error it reports
 run_deck() {
     command -v ngspice >/dev/null || { echo "run_deck: ngspice is not on PATH" >&2; return 1; }

@@ -73,7 +73,7 @@ compare() {
     for i in 0 1 2; do
         want=${wants[i]}
         [ "$want" = - ] && continue
-        verdict=$(awk -v r="${readings[i]}" -v h="${hands[i]}" 'BEGIN { e = r / h - 1; print (e <= 0.01 && e >= -0.01) ? "in" : "off" }')
+        verdict=$([ "$(near "${readings[i]}" "${hands[i]}" 0.01)" = near ] && echo in || echo off)
         if [ "$verdict" = "$want" ]; then
             pass "$name ${labels[i]} reads ${readings[i]} against ${hands[i]}, $want 1 %"
         else

@@ -55,14 +55,6 @@ run() {
         run_deck "$root/standin/$1.sp" "$root/standin/$1.log"
 }
 
-# compare VALUE HAND TOLERANCE: "near" when VALUE lies within TOLERANCE of HAND
-compare() {
-    awk -v value="$1" -v hand="$2" -v tolerance="$3" 'BEGIN {
-        difference = value - hand
-        print (difference < 0 ? -difference : difference) <= tolerance * (hand < 0 ? -hand : hand) ? "near" : "far"
-    }'
-}
-
 # known CASE [FIGURE min|max BOUND past|inside]: every figure of CASE within 1% of its hand value,
 # and FIGURE just past or inside BOUND
 known() {
@@ -80,7 +72,7 @@ known() {
         if ! value=$(printed "$root/standin/$case.log" "$name" 2>&1); then
             miss "$case $name" "$value"
             continue
-        elif [ "$(compare "$value" "$hand" 0.01)" = near ]; then
+        elif [ "$(near "$value" "$hand" 0.01)" = near ]; then
             pass "$case $name reads $value, $hand by hand"
         else
             miss "$case $name" "reads $value, $hand by hand"
@@ -110,7 +102,7 @@ off() {
     elif ! run "$name" "$case" "$bench" 2>"$root/standin/$name.err" ||
         ! value=$(printed "$root/standin/$name.log" "$figure_name" 2>&1); then
         miss "$name" "no reading, see $root/standin/$name.err"
-    elif [ "$(compare "$value" "$hand" 0.01)" = far ]; then
+    elif [ "$(near "$value" "$hand" 0.01)" = far ]; then
         pass "$name $figure_name reads $value, away from the $hand by hand of $5"
     else
         miss "$name" "$figure_name reads $value, within 1% of the $hand by hand of $5"
@@ -249,7 +241,7 @@ for corner in tt_1v20:tt:1.20 fs_1v14:fs:1.14; do
     done
     [ "${figures[1]}" = nan ] || figures[1]=$(awk -v supply="${figures[1]}" -v ref=$reference 'BEGIN { printf "%.6g", supply - ref * 1e6 }')
     for i in "${!columns[@]}"; do
-        if [ "$(compare "${figures[i]}" "${sizing[i]}" 0.03)" = near ]; then
+        if [ "$(near "${figures[i]}" "${sizing[i]}" 0.03)" = near ]; then
             pass "$name ${columns[i]}: bench ${figures[i]}, sizing ${sizing[i]}"
         else
             miss "$name ${columns[i]}" "bench ${figures[i]}, sizing ${sizing[i]}"
