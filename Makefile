@@ -10,17 +10,17 @@ VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-# pairs and mirrors among the cells of the primitives run
+# pairs, mirrors and blocks among the cells of the primitives run
 BALANCE_CONFIG ?= signoff/primitives.toml
 BALANCE_JOBS ?= $(shell nproc)
 LISTED_CELLS := $(shell sed -n '/^cells *= *\[/{:a;/\]/!{N;ba;};p;}' $(BALANCE_CONFIG) | grep -o '"[^"]*"' | tr -d '"') \
   $(shell awk '/^\[/ { inside = /^\[\[cell\]\]/ } inside && /^name *=/ { split($$0, part, "\""); print part[2] }' $(BALANCE_CONFIG))
 LISTED_FILES := $(filter $(addprefix %/,$(addsuffix .toml,$(LISTED_CELLS))),$(CELL_FILES))
 UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CELLS))
-BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror)\]' $(LISTED_FILES)))
+BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror|ota\.pair)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-dummy-cost test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-benches reference fit table size signoff
+check: unit check-geometry balance test-dummy-cost test-benches reference fit table size signoff
 
 # The area tests read the extracted netlist of ota_ln.
 unit: build/extracted/ota_ln.spice
@@ -59,11 +59,19 @@ ifneq ($(strip $(UNFILED_CELLS)),)
 	@echo "make balance: no cell file in CELL_FILES for $(UNFILED_CELLS), listed in $(BALANCE_CONFIG)" >&2
 	@exit 1
 else ifeq ($(strip $(BALANCE_CELLS)),)
-	@echo "make balance: $(BALANCE_CONFIG) lists no pair or mirror cell, so nothing was measured"
+	@echo "make balance: $(BALANCE_CONFIG) lists no pair, mirror or block cell, so nothing was measured"
 else
 	signoff extract $(BALANCE_CONFIG) $(BALANCE_CELLS)
 	$(WAIRN) balance --jobs $(BALANCE_JOBS) $(BALANCE_FILES)
 endif
+
+# The drain capacitance that the own-diffusion dummies save on odd pairs, against a
+# hand estimate.
+DUMMY_COST_CELLS := pair_nlvt_w2p00_f3 pair_nlvt_w2p00_f3_own pair_nlvt_w0p42_f1 pair_nlvt_w0p42_f1_own
+
+test-dummy-cost: $(WAIRN) $(foreach cell,$(DUMMY_COST_CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
+	signoff extract signoff/primitives.toml $(DUMMY_COST_CELLS)
+	WAIRN=$(WAIRN) tests/dummy_cost.sh
 
 # The mim deck is compared with what its generator writes from build/spice, and the
 # benches of ota_ln with the sizing's figures of the block built from cells/ota_ln.toml.

@@ -17,10 +17,15 @@ pub struct Area {
 
 impl Area {
     /// The `name = value` lines that the sign-off bench reads.
+    /// Sums are rounded to 1e-6 um2, below which they carry only the float error.
     pub fn report(&self) -> String {
+        let tidy = |value: f64| (value * 1e6).round() / 1e6;
         format!(
             "gate_um2 = {}\ndummy_um2 = {}\ntransistors = {}\ndummies = {}\n",
-            self.gate, self.dummy, self.transistors, self.dummies
+            tidy(self.gate),
+            tidy(self.dummy),
+            self.transistors,
+            self.dummies
         )
     }
 }

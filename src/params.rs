@@ -11,7 +11,7 @@ use crate::geom::um_to_nm;
 use crate::prim::mim::MimArray;
 use crate::prim::mirror::Mirror;
 use crate::prim::mos::{MosArray, ParameterError};
-use crate::prim::pair::PairArray;
+use crate::prim::pair::{DummyDiffusion, PairArray};
 use crate::prim::ring::{draw_ringed, GuardRing, RingKind};
 use crate::sky130::Device;
 
@@ -31,8 +31,7 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-/// The MOS finger array, or the common-centroid pair, as written in a parameter file,
-/// lengths in micrometres. A pair's `fingers` counts each device in each row.
+/// The MOS finger array as written in a parameter file, lengths in micrometres.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct MosFile {
@@ -41,6 +40,21 @@ pub struct MosFile {
     pub l: f64,
     pub fingers: i64,
     pub dummies: i64,
+}
+
+/// The common-centroid pair as written in a parameter file, lengths in micrometres.
+/// `fingers` counts each device in each row, and `dummy_diffusion` is `shared` where
+/// the key is left out.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairFile {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub fingers: i64,
+    pub dummies: i64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub dummy_diffusion: Option<String>,
 }
 
 /// The guard ring as written in a parameter file, lengths in micrometres.
@@ -83,7 +97,7 @@ pub struct MimFile {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct OtaFile {
-    pub pair: Option<MosFile>,
+    pub pair: Option<PairFile>,
     pub load: Option<MirrorFile>,
     pub tail: Option<MirrorFile>,
 }
@@ -93,7 +107,7 @@ pub struct OtaFile {
 pub struct CellFile {
     pub mos: Option<MosFile>,
     pub ring: Option<RingFile>,
-    pub pair: Option<MosFile>,
+    pub pair: Option<PairFile>,
     pub mirror: Option<MirrorFile>,
     pub mim: Option<MimFile>,
     pub ota: Option<OtaFile>,
@@ -285,14 +299,28 @@ pub fn parse_cell(name: &str, file: &str, text: &str) -> Result<CellSpec, Error>
         primitive,
     };
 
-    let pair_of = |table: &str, file: &MosFile| -> Result<PairArray, Error> {
+    let pair_of = |table: &str, file: &PairFile| -> Result<PairArray, Error> {
         let field = |key: &str| format!("{table}.{key}");
+        let choice = |name: &Option<String>| match name {
+            None => Ok(DummyDiffusion::Shared),
+            Some(name) => DummyDiffusion::from_name(name).ok_or_else(|| {
+                let known: Vec<&str> = DummyDiffusion::ALL.iter().map(|d| d.name()).collect();
+                error(
+                    &field("dummy_diffusion"),
+                    format!(
+                        "unknown choice `{name}`; expected one of {}",
+                        known.join(", ")
+                    ),
+                )
+            }),
+        };
         Ok(PairArray {
             device: device(&field("device"), &file.device, &THIN)?,
             w: length(&field("w"), file.w)?,
             l: length(&field("l"), file.l)?,
             fingers: count(&field("fingers"), file.fingers)?,
             dummies: count(&field("dummies"), file.dummies)?,
+            dummy_diffusion: choice(&file.dummy_diffusion)?,
         })
     };
     let mirror_of = |table: &str, file: &MirrorFile| -> Result<Mirror, Error> {

@@ -95,10 +95,12 @@ impl Variant {
         }
     }
 
-    /// The published figures in the order of `Figures::values`, where given.
-    pub fn values(&self) -> [Option<f64>; 5] {
+    /// The published figures in the order of `Figures::values`, where given. The
+    /// lesson publishes no unity-gain frequency.
+    pub fn values(&self) -> [Option<f64>; 6] {
         [
             self.gain_1k,
+            None,
             self.noise_1k,
             self.noise_1meg,
             self.noise_10meg,
@@ -571,6 +573,103 @@ pub fn band_noise(
     Ok(power.sqrt())
 }
 
+/// The column of the ac analysis's `wrdata` file that holds |v(out)|.
+pub const MAGNITUDE: &str = "vm(out)";
+
+/// The frequency where |v(out)| falls through 1, from what `wrdata` wrote of the ac
+/// analysis with `wr_singlescale` and `wr_vecnames`. Between the two points around
+/// the crossing the magnitude is taken as a power law of frequency. A sweep that
+/// starts at or below 1, never falls through it or crosses it more than once has
+/// no unity-gain frequency, and neither has a garbled file.
+pub fn unity_gain(text: &str) -> Result<f64, String> {
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .filter(|(_, line)| !line.trim().is_empty());
+    let (_, header) = lines.next().ok_or("the response is empty")?;
+    let names: Vec<&str> = header.split_whitespace().collect();
+    if names.first() != Some(&"frequency") {
+        return Err(format!(
+            "line 1 of the response starts `{}`, not frequency",
+            names.first().unwrap_or(&"")
+        ));
+    }
+    let column = names
+        .iter()
+        .position(|name| *name == MAGNITUDE)
+        .ok_or_else(|| format!("the response has no column {MAGNITUDE}"))?;
+
+    let mut points = Vec::new();
+    for (index, line) in lines {
+        let values: Vec<&str> = line.split_whitespace().collect();
+        if values.len() != names.len() {
+            return Err(format!(
+                "line {} of the response has {} values, and its header names {}",
+                index + 1,
+                values.len(),
+                names.len()
+            ));
+        }
+        let positive = |token: &str| {
+            token
+                .parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite() && *value > 0.0)
+        };
+        match (positive(values[0]), positive(values[column])) {
+            (Some(frequency), Some(magnitude)) => points.push((frequency, magnitude)),
+            _ => {
+                return Err(format!(
+                    "line {} of the response, `{}`, holds no positive frequency and {MAGNITUDE}",
+                    index + 1,
+                    line.trim()
+                ))
+            }
+        }
+    }
+    if points.len() < 2 {
+        return Err(format!(
+            "the response has {} points, and a crossing needs two",
+            points.len()
+        ));
+    }
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if let Some(pair) = points.windows(2).find(|pair| pair[0].0 == pair[1].0) {
+        return Err(format!("the response has two points at {:e} Hz", pair[0].0));
+    }
+
+    let (first, last) = (points[0], points[points.len() - 1]);
+    if first.1 <= 1.0 {
+        return Err(format!(
+            "{MAGNITUDE} is {:e} at the sweep's first point, {:e} Hz, and must start above 1",
+            first.1, first.0
+        ));
+    }
+    let crossings: Vec<usize> = (1..points.len())
+        .filter(|&k| (points[k - 1].1 > 1.0) != (points[k].1 > 1.0))
+        .collect();
+    match crossings[..] {
+        [] => Err(format!(
+            "{MAGNITUDE} stays above 1 up to the sweep's last point, {:e} Hz",
+            last.0
+        )),
+        [k] => {
+            let ((f1, m1), (f2, m2)) = (points[k - 1], points[k]);
+            let fraction = m1.ln() / (m1.ln() - m2.ln());
+            Ok(f1 * (f2 / f1).powf(fraction))
+        }
+        _ => Err(format!(
+            "{MAGNITUDE} crosses 1 {} times, near {}",
+            crossings.len(),
+            crossings
+                .iter()
+                .map(|&k| format!("{:e} Hz", points[k].0))
+                .collect::<Vec<_>>()
+                .join(", ")
+        )),
+    }
+}
+
 /// Input-referred rows: pair flicker, pair thermal, load flicker, load thermal,
 /// tail and bias, other sources, and the total.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -707,40 +806,50 @@ pub fn split(
     Ok(Split { rows })
 }
 
-/// What one column reports.
+/// What the noise analysis gives.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Figures {
+pub struct Noise {
     pub gain_1k: f64,
     /// Input noise at 1 kHz, 1 MHz and 10 MHz, in V/rtHz.
-    pub noise: [f64; 3],
+    pub density: [f64; 3],
     /// Input noise from 10 Hz to 100 kHz, in V rms.
     pub band: f64,
     pub split_1k: Split,
     pub split_10meg: Split,
 }
 
+/// What one column reports.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub noise: Noise,
+    /// Where |v(out)| of the ac analysis falls through 1, in Hz.
+    pub unity_gain: f64,
+}
+
 impl Figures {
-    pub fn values(&self) -> [f64; 5] {
+    pub fn values(&self) -> [f64; 6] {
         [
-            self.gain_1k,
-            self.noise[0],
-            self.noise[1],
-            self.noise[2],
-            self.band,
+            self.noise.gain_1k,
+            self.unity_gain,
+            self.noise.density[0],
+            self.noise.density[1],
+            self.noise.density[2],
+            self.noise.band,
         ]
     }
 }
 
-pub const FIGURE_ROWS: [&str; 5] = [
+pub const FIGURE_ROWS: [&str; 6] = [
     "gain at 1 kHz",
+    "unity-gain frequency (MHz)",
     "input noise at 1 kHz (nV/rtHz)",
     "input noise at 1 MHz (nV/rtHz)",
     "input noise at 10 MHz (nV/rtHz)",
     "input noise from 10 Hz to 100 kHz (uV rms)",
 ];
 
-/// The figures of one noise run, from its spectrum and the roles of its devices.
-pub fn figures(spectrum: &Spectrum, roles: &BTreeMap<String, Role>) -> Result<Figures, String> {
+/// The figures of one noise analysis, from its spectrum and the roles of its devices.
+pub fn figures(spectrum: &Spectrum, roles: &BTreeMap<String, Role>) -> Result<Noise, String> {
     let frequency = spectrum.column("frequency")?;
     let output = spectrum.column("onoise_spectrum")?;
     let input = spectrum.column("inoise_spectrum")?;
@@ -762,9 +871,9 @@ pub fn figures(spectrum: &Spectrum, roles: &BTreeMap<String, Role>) -> Result<Fi
         split(&sources, roles, output[row], input[row])
     };
     let kilohertz = at(SPOTS[0])?;
-    Ok(Figures {
+    Ok(Noise {
         gain_1k: output[kilohertz] / input[kilohertz],
-        noise: [input[kilohertz], input[at(SPOTS[1])?], input[at(SPOTS[2])?]],
+        density: [input[kilohertz], input[at(SPOTS[1])?], input[at(SPOTS[2])?]],
         band: band_noise(&frequency, &output, &input, BAND)?,
         split_1k: split_at(SPOTS[0])?,
         split_10meg: split_at(SPOTS[2])?,
@@ -803,8 +912,15 @@ pub fn lesson_netlist(name: &str, sizes: &Sizes) -> String {
 }
 
 /// The lesson's bench around subcircuit `name` of `netlist.spice`, whose ports
-/// come in the order `ports`.
-pub fn bench(models: &Path, name: &str, ports: &[String]) -> Result<String, String> {
+/// come in the order `ports`. Each of `probes` (such as
+/// `@m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]`) is printed after the ac analysis,
+/// at its operating point.
+pub fn bench(
+    models: &Path,
+    name: &str,
+    ports: &[String],
+    probes: &[&str],
+) -> Result<String, String> {
     let mut pins = Vec::new();
     for port in ports {
         let (_, net) = BENCH_NETS.iter().find(|(p, _)| p == port).ok_or_else(|| {
@@ -817,6 +933,10 @@ pub fn bench(models: &Path, name: &str, ports: &[String]) -> Result<String, Stri
             return Err(format!("subcircuit {name} has no port {port}"));
         }
     }
+    let prints: String = probes
+        .iter()
+        .map(|probe| format!("print {probe}\n"))
+        .collect();
     Ok(format!(
         "* OTA-A bench of the lesson on input-referred noise, written by wairn reference\n\
          .lib \"{}\" tt\n\
@@ -835,6 +955,9 @@ pub fn bench(models: &Path, name: &str, ports: &[String]) -> Result<String, Stri
          noise v(out) VIP dec 10 10 10meg 1\n\
          setplot noise1\n\
          wrdata spectrum.txt all\n\
+         ac dec 100 1 1g\n\
+         wrdata response.txt {MAGNITUDE}\n\
+         {prints}\
          .endc\n\
          .end\n",
         models.display(),
@@ -900,6 +1023,17 @@ impl Job {
     /// Writes the netlist and its bench into `out/COLUMN_VARIANT/`, runs ngspice and reads
     /// the figures.
     pub fn run(&self, models: &Path, out: &Path) -> Result<Figures, String> {
+        self.run_probed(models, out, &[])
+            .map(|(figures, _)| figures)
+    }
+
+    /// As `run`, and returns the value of each of `probes` as `bench` prints it.
+    pub fn run_probed(
+        &self,
+        models: &Path,
+        out: &Path,
+        probes: &[&str],
+    ) -> Result<(Figures, Vec<f64>), String> {
         let folder = out.join(format!("{}_{}", self.column.folder(), self.variant));
         let at = |e: std::io::Error| format!("{}: {e}", folder.display());
         if folder.exists() {
@@ -907,13 +1041,33 @@ impl Job {
         }
         fs::create_dir_all(&folder).map_err(at)?;
         let ports = read_subcircuit(&self.netlist, &self.subcircuit)?.ports;
-        let deck = bench(models, &self.subcircuit, &ports)?;
+        let deck = bench(models, &self.subcircuit, &ports, probes)?;
         fs::write(folder.join("netlist.spice"), &self.netlist).map_err(at)?;
-        spice::run(&folder, &deck)?;
-        let path = folder.join("spectrum.txt");
-        let text = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let log = spice::run(&folder, &deck)?;
+        let read = |name: &str| {
+            let path = folder.join(name);
+            let text = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            Ok::<_, String>((path, text))
+        };
+
+        let (path, text) = read("spectrum.txt")?;
         let spectrum = parse_spectrum(&text).map_err(|e| format!("{}: {e}", path.display()))?;
-        figures(&spectrum, &self.roles).map_err(|e| format!("{}: {e}", path.display()))
+        let (response, text) = read("response.txt")?;
+        let crossing = unity_gain(&text).map_err(|e| format!("{}: {e}", response.display()))?;
+        let noise =
+            figures(&spectrum, &self.roles).map_err(|e| format!("{}: {e}", path.display()))?;
+        let values = probes
+            .iter()
+            .map(|probe| spice::value(&log, probe))
+            .collect::<Result<Vec<f64>, String>>()
+            .map_err(|e| format!("{}: {e}", folder.join("run.log").display()))?;
+        Ok((
+            Figures {
+                noise,
+                unity_gain: crossing,
+            },
+            values,
+        ))
     }
 }
 
@@ -1030,7 +1184,8 @@ pub(crate) fn significant_digits(value: f64, digits: i32) -> String {
 fn show(value: f64, row: usize) -> String {
     match row {
         0 => significant(value),
-        4 => significant(value * 1e6),
+        1 => significant(value * 1e-6),
+        5 => significant(value * 1e6),
         _ => significant(value * 1e9),
     }
 }
@@ -1083,9 +1238,11 @@ pub fn table(published: &Published, results: &Results) -> String {
             (
                 "1 kHz",
                 &sizing.split_1k,
-                (|f: &Figures| f.split_1k) as fn(&Figures) -> Split,
+                (|f: &Figures| f.noise.split_1k) as fn(&Figures) -> Split,
             ),
-            ("10 MHz", &sizing.split_10meg, |f: &Figures| f.split_10meg),
+            ("10 MHz", &sizing.split_10meg, |f: &Figures| {
+                f.noise.split_10meg
+            }),
         ] {
             text.push_str(&format!(
                 "\n### {}: input noise by device at {title} (nV/rtHz)\n\n| row | published | {} | lesson deck against published (%) |\n|---|---:|{}---:|\n",
@@ -1168,8 +1325,9 @@ pub fn findings(fingering: &str, results: &Results) -> Result<String, String> {
         get(Column::Extracted)?,
     );
     let percent = |a: f64, b: f64| 100.0 * (a / b - 1.0);
-    let gain = percent(extracted.gain_1k, generated.gain_1k);
-    let noise = percent(extracted.noise[0], generated.noise[0]);
+    let gain = percent(extracted.noise.gain_1k, generated.noise.gain_1k);
+    let noise = percent(extracted.noise.density[0], generated.noise.density[0]);
+    let unity_gain = percent(extracted.unity_gain, generated.unity_gain);
     let verdict = if gain.abs() <= 5.0 && noise.abs() <= 5.0 {
         "both within 5%"
     } else {
@@ -1187,11 +1345,14 @@ pub fn findings(fingering: &str, results: &Results) -> Result<String, String> {
          another bin than the whole device.\n\n\
          The extracted netlist adds the dummies, the junctions and the wiring's resistance and \
          capacitance. Its gain at 1 kHz is {gain:+.2}% and its input noise at 1 kHz {noise:+.2}% from \
-         the generated netlist's, {verdict}.\n",
-        significant(generated.gain_1k),
-        significant(lesson.gain_1k),
-        significant(generated.noise[0] * 1e9),
-        significant(lesson.noise[0] * 1e9),
+         the generated netlist's, {verdict}. Its unity-gain frequency is {} MHz, {unity_gain:+.2}% from \
+         the generated netlist's {} MHz.\n",
+        significant(generated.noise.gain_1k),
+        significant(lesson.noise.gain_1k),
+        significant(generated.noise.density[0] * 1e9),
+        significant(lesson.noise.density[0] * 1e9),
+        significant(extracted.unity_gain * 1e-6),
+        significant(generated.unity_gain * 1e-6),
     ))
 }
 
@@ -1238,8 +1399,8 @@ pub fn run(files: &[PathBuf], options: &Options, command: &str) -> Result<String
 
 const INTRODUCTION: &str = "The bench is the lesson's on input-referred noise. The supply is 1.8 V, 20 uA \
 flows into nb, both inputs sit at 0.9 V, 1 pF loads out, and the loop is closed for DC from out to inn \
-through 1 TOhm with 1 F from inn to ground. ngspice 45 runs `noise v(out) VIP dec 10 10 10meg 1` on the \
-typical models, one run a column, each with one thread in its own folder under `OUT`. The \
+through 1 TOhm with 1 F from inn to ground. ngspice 45 runs `noise v(out) VIP dec 10 10 10meg 1` and \
+`ac dec 100 1 1g` on the typical models, one run a column, each with one thread in its own folder under `OUT`. The \
 published figures are the lesson's, made with ngspice 42, and the comparison gates nothing.\n\n\
 The gain is onoise over inoise at 1 kHz. The rms input noise integrates the output noise power over each \
 interval of the sweep as a power law of frequency and divides it by the squared gain at the interval's \
@@ -1248,7 +1409,11 @@ so the two can part where the sources' slopes differ. Each row of the split is t
 the gain. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and \
 load device, and the tail and bias row takes every source of the tail and its bias diode. The row of \
 other sources holds the remaining sources of the pair and load devices, the dummies, the wiring and \
-the bench's 1 TOhm resistor. The lesson publishes no such row.\n";
+the bench's 1 TOhm resistor. The lesson publishes no such row.\n\n\
+The DC loop's corner lies far below the sweep's first point at 1 Hz, so the ac analysis sees the open \
+loop with inn at AC ground. \
+The unity-gain frequency is where |v(out)| falls through 1, interpolated in log frequency and log \
+magnitude between the two points around the crossing. The lesson publishes none.\n";
 
 #[cfg(test)]
 mod tests {
@@ -1536,6 +1701,106 @@ mod tests {
         assert!(parse_spectrum(&cut).is_err());
     }
 
+    fn response(points: &[(f64, f64)]) -> String {
+        let mut text = " frequency       vm(out)        \n".to_string();
+        for (frequency, magnitude) in points {
+            text.push_str(&format!(" {frequency:.8e}  {magnitude:.8e} \n"));
+        }
+        text
+    }
+
+    #[test]
+    fn the_crossing_is_a_power_law_between_its_two_points() {
+        // 8 to 0.5 over a decade: ln 8 is three quarters of ln 16, so 10^0.75 MHz
+        let points = [(1e5, 20.0), (1e6, 8.0), (1e7, 0.5), (1e8, 0.05)];
+        let found = unity_gain(&response(&points)).unwrap();
+        assert!(close(found, 1e6 * 10f64.powf(0.75), 1e-9), "{found}");
+        assert!(close(found, 5.623413e6, 1e-6), "{found}");
+
+        // a point exactly at 1 is the crossing
+        let points = [(1e6, 2.0), (1e7, 1.0), (1e8, 0.5)];
+        assert!(close(unity_gain(&response(&points)).unwrap(), 1e7, 1e-12));
+
+        // one pole: 100 / sqrt(1 + (f / 100 kHz)^2) is 1 at 100 kHz times sqrt(9999)
+        let sweep: Vec<(f64, f64)> = (0..=900)
+            .map(|k| {
+                let f = 10f64.powf(k as f64 / 100.0);
+                (f, 100.0 / (1.0 + (f / 1e5).powi(2)).sqrt())
+            })
+            .collect();
+        let found = unity_gain(&response(&sweep)).unwrap();
+        assert!(close(found, 9.99950e6, 1e-5), "{found}");
+    }
+
+    #[test]
+    fn the_crossing_is_the_same_in_any_order_of_points() {
+        let points = [(1e5, 20.0), (1e6, 8.0), (1e7, 0.5), (1e8, 0.05)];
+        let expected = unity_gain(&response(&points)).unwrap();
+        let mut reversed = points;
+        reversed.reverse();
+        let shuffled = [points[2], points[0], points[3], points[1]];
+        for order in [reversed, shuffled] {
+            let found = unity_gain(&response(&order)).unwrap();
+            assert_eq!(found, expected, "{order:?}");
+        }
+    }
+
+    #[test]
+    fn a_sweep_that_never_falls_through_1_fails() {
+        let above = [(1e6, 40.0), (1e7, 4.0), (1e8, 1.0001)];
+        assert!(unity_gain(&response(&above))
+            .unwrap_err()
+            .contains("stays above 1"));
+        let just_below = [(1e6, 40.0), (1e7, 4.0), (1e8, 0.9999)];
+        assert!(unity_gain(&response(&just_below)).is_ok());
+    }
+
+    #[test]
+    fn a_sweep_that_starts_at_or_below_1_fails() {
+        for first in [0.9999, 1.0] {
+            let points = [(1e6, first), (1e7, 0.5), (1e8, 0.05)];
+            assert!(unity_gain(&response(&points))
+                .unwrap_err()
+                .contains("must start above 1"));
+        }
+        let rising = [(1e6, 0.5), (1e7, 2.0), (1e8, 0.5)];
+        assert!(unity_gain(&response(&rising)).is_err());
+        let just_above = [(1e6, 1.0001), (1e7, 0.5), (1e8, 0.05)];
+        assert!(unity_gain(&response(&just_above)).is_ok());
+    }
+
+    #[test]
+    fn a_sweep_that_crosses_1_again_fails() {
+        let points = [(1e5, 2.0), (1e6, 0.5), (1e7, 2.0), (1e8, 0.5)];
+        assert!(unity_gain(&response(&points))
+            .unwrap_err()
+            .contains("crosses 1 3 times"));
+    }
+
+    #[test]
+    fn a_garbled_response_fails_naming_its_line() {
+        let points = [(1e6, 8.0), (1e7, 0.5), (1e8, 0.05)];
+        let text = response(&points);
+        let garbled = text.replace("5.00000000e-1", "5.0000000xe-1");
+        assert!(unity_gain(&garbled).unwrap_err().contains("line 3"));
+        let short = text.replace(" 5.00000000e-1 ", " ");
+        assert!(unity_gain(&short).unwrap_err().contains("line 3"));
+        for bad in ["nan", "0.0", "-5.0e-1", "inf"] {
+            let error = unity_gain(&text.replace("5.00000000e-1", bad)).unwrap_err();
+            assert!(error.contains("line 3"), "{bad}: {error}");
+        }
+        let error = unity_gain(&text.replace("vm(out)", "vm(x)")).unwrap_err();
+        assert!(error.contains("no column vm(out)"), "{error}");
+        let error = unity_gain(&text.replace("frequency", "time")).unwrap_err();
+        assert!(error.contains("not frequency"), "{error}");
+        assert!(unity_gain("").is_err());
+        assert!(unity_gain(&response(&points[..1])).is_err());
+        let twice = [(1e6, 8.0), (1e7, 0.5), (1e7, 0.4)];
+        assert!(unity_gain(&response(&twice))
+            .unwrap_err()
+            .contains("two points"));
+    }
+
     const GENERATED: &str = "\
 .subckt ota_load in out s b
 X0 in in s b sky130_fd_pr__pfet_01v8 w=4 l=1
@@ -1640,24 +1905,30 @@ C0 out 0 1f
         let ports: Vec<String> = ["nb", "vss", "vdd", "out", "inn", "inp"]
             .map(String::from)
             .to_vec();
-        let deck = bench(Path::new("models.lib"), "ota", &ports).unwrap();
+        let probe = "@m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]";
+        let deck = bench(Path::new("models.lib"), "ota", &ports, &[probe]).unwrap();
         assert!(deck.contains("\nxota nb 0 vdd out inn inp ota\n"));
         assert!(deck.contains("noise v(out) VIP dec 10 10 10meg 1"));
+        assert!(deck.contains("\nac dec 100 1 1g\nwrdata response.txt vm(out)\n"));
+        assert!(deck.contains(&format!("\nprint {probe}\n.endc\n")));
         let short: Vec<String> = ports[..5].to_vec();
-        assert!(bench(Path::new("models.lib"), "ota", &short).is_err());
+        assert!(bench(Path::new("models.lib"), "ota", &short, &[]).is_err());
         let mut odd = ports.clone();
         odd.push("vbias".to_string());
-        assert!(bench(Path::new("models.lib"), "ota", &odd).is_err());
+        assert!(bench(Path::new("models.lib"), "ota", &odd, &[]).is_err());
     }
 
     fn column(gain: f64, noise: f64) -> Figures {
         let split = Split { rows: [noise; 7] };
         Figures {
-            gain_1k: gain,
-            noise: [noise; 3],
-            band: noise,
-            split_1k: split,
-            split_10meg: split,
+            noise: Noise {
+                gain_1k: gain,
+                density: [noise; 3],
+                band: noise,
+                split_1k: split,
+                split_10meg: split,
+            },
+            unity_gain: 25e6,
         }
     }
 

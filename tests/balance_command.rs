@@ -227,7 +227,7 @@ fn checks_that_cannot_run_fail() {
     }
     assert!(
         text.contains(
-            "7 cells, 7 pairs and mirrors, 0 skipped, 0 within 2%, 0 listed misses, 7 failed"
+            "7 cells, 7 pairs and mirrors, 0 blocks, 0 skipped, 0 within 2%, 0 listed misses, 7 failed"
         ),
         "{text}"
     );
@@ -258,7 +258,7 @@ fn other_primitives_are_skipped() {
     );
     assert_eq!(code, 0, "{text}");
     assert!(
-        text.contains("skip mos_nlvt_w0p42_f2: a finger array, not a pair or a mirror"),
+        text.contains("skip mos_nlvt_w0p42_f2: a finger array, not a pair, a mirror or a block"),
         "{text}"
     );
     assert!(
@@ -266,7 +266,7 @@ fn other_primitives_are_skipped() {
         "{text}"
     );
     assert!(
-        text.contains("2 cells, 0 pairs and mirrors, 2 skipped"),
+        text.contains("2 cells, 0 pairs and mirrors, 0 blocks, 2 skipped"),
         "{text}"
     );
     assert!(
@@ -281,6 +281,178 @@ fn bad_cell_file_fails_with_its_field() {
     assert_eq!(code, 1, "{text}");
     assert!(
         text.contains("fail tests/cases/bad/narrow.toml: mos.w: "),
+        "{text}"
+    );
+}
+
+/// The figures of a block line: x, out, inp to x and inn to out in fF, and the
+/// coupling difference in percent.
+fn block_figures(line: &str) -> [f64; 5] {
+    let number = |after: &str, unit: &str| -> f64 {
+        let (_, rest) = line
+            .split_once(after)
+            .unwrap_or_else(|| panic!("no `{after}` in {line}"));
+        let (value, _) = rest
+            .split_once(unit)
+            .unwrap_or_else(|| panic!("no {unit} after `{after}` in {line}"));
+        value.parse().unwrap()
+    };
+    [
+        number(": x ", " fF"),
+        number(", out ", " fF"),
+        number(", inp to x ", " fF"),
+        number(", inn to out ", " fF"),
+        number(", coupling difference ", "%"),
+    ]
+}
+
+fn near(read: f64, hand: f64, what: &str) {
+    assert!(
+        (read / hand - 1.0).abs() < 1e-3,
+        "{what}: {read} against {hand} by hand"
+    );
+}
+
+#[test]
+fn block_drains_and_couplings_against_hand_values() {
+    let (code, text) = balance("block", "none", &["block_known"]);
+    assert_eq!(code, 0, "{text}");
+    let reading = line(&text, "balance block_known: ");
+    assert_eq!(
+        reading,
+        "balance block_known: x 11.150 fF, out 8.640 fF, inp to x 2.750 fF, inn to out 0.840 fF, coupling difference 227.38%"
+    );
+
+    // block_known.spice by hand: Cw10 lies within x, and Cw11 joins inp to inn
+    let x = 2.0 + 0.5 + 0.3 + 1.1 + 4.0 + 3.0 + 0.25;
+    let out = 0.6 + 0.24 + 0.7 + 1.1 + 5.0 + 1.0;
+    let inp_x = 2.0 + 0.5 + 0.25;
+    let inn_out = 0.6 + 0.24;
+    let difference = 100.0 * (inp_x / inn_out - 1.0);
+    let [read_x, read_out, read_inp_x, read_inn_out, read_difference] = block_figures(reading);
+    near(read_x, x, "x");
+    near(read_out, out, "out");
+    near(read_inp_x, inp_x, "inp to x");
+    near(read_inn_out, inn_out, "inn to out");
+    assert!((read_difference - difference).abs() < 0.005, "{reading}");
+    assert!(
+        text.contains("1 cells, 0 pairs and mirrors, 1 blocks, 0 skipped, 0 within 2%, 0 listed misses, 0 failed"),
+        "{text}"
+    );
+}
+
+#[test]
+fn block_coupling_difference_in_both_orders() {
+    let (code, text) = balance(
+        "block-orders",
+        "none",
+        &["block_known", "block_out_coupled"],
+    );
+    assert_eq!(code, 0, "{text}");
+    let known = block_figures(line(&text, "balance block_known: "));
+    let swapped = block_figures(line(&text, "balance block_out_coupled: "));
+    assert_eq!(known[2], swapped[3], "{text}");
+    assert_eq!(known[3], swapped[2], "{text}");
+    assert_eq!(known[4], swapped[4], "{text}");
+
+    // block_out_coupled.spice: x has 0.84 fF to inp and 3 fF to vss, out 2.75 fF to inn and 1 fF to vdd
+    near(swapped[0], 0.84 + 3.0, "x");
+    near(swapped[1], 2.75 + 1.0, "out");
+}
+
+#[test]
+fn block_takes_the_exit_status_of_the_pairs() {
+    let (code, text) = balance("block-met", "none", &["block_known", "pair_inside_limit"]);
+    assert_eq!(code, 0, "{text}");
+    assert!(
+        text.contains("2 cells, 1 pairs and mirrors, 1 blocks, 0 skipped, 1 within 2%"),
+        "{text}"
+    );
+    let (code, text) = balance("block-miss", "none", &["block_known", "pair_past_limit"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(
+        line(&text, "balance block_known: ").ends_with("coupling difference 227.38%"),
+        "{text}"
+    );
+    assert!(
+        text.contains("0 within 2%, 0 listed misses, 1 failed"),
+        "{text}"
+    );
+}
+
+#[test]
+fn pending_row_for_a_block_fails() {
+    let (code, text) = balance("block-listed", "block_listed", &["block_known"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(
+        line(&text, "balance block_known: ").ends_with(
+            "but tests/cases/balance/pending/block_listed lists primitives-balance:block_known, and a block gets no verdict; remove the row"
+        ),
+        "{text}"
+    );
+}
+
+#[test]
+fn block_checks_that_cannot_run_fail() {
+    let (code, text) = balance(
+        "broken-block",
+        "none",
+        &["tests/cases/balance/broken_block"],
+    );
+    assert_eq!(code, 1, "{text}");
+    let netlist = "tests/cases/balance/extracted";
+    let expected = [
+        ("block_missing", format!("{netlist}/block_missing.spice: cannot read: ")),
+        (
+            "block_garbled",
+            format!("{netlist}/block_garbled.spice: line 4: capacitor Cw1 has the value `2.7.5f`, which is not a capacitance"),
+        ),
+        (
+            "block_short_capacitor",
+            format!("{netlist}/block_short_capacitor.spice: line 5: `Cw2 x 3f` cannot be read as an element"),
+        ),
+        (
+            "block_no_x",
+            format!("{netlist}/block_no_x.spice: subcircuit block_no_x has no node named x, the pair's A drain"),
+        ),
+        (
+            "block_no_out",
+            format!("{netlist}/block_no_out.spice: subcircuit block_no_out has no node named out, the pair's B drain"),
+        ),
+        (
+            "block_unwired",
+            format!("{netlist}/block_unwired.spice: node x__a_1_2n1 reaches x through no resistor of net x"),
+        ),
+        (
+            "block_no_coupling",
+            format!("{netlist}/block_no_coupling.spice: no capacitor joins net inn to net out"),
+        ),
+        ("block_ngspice_error", "ngspice: ".to_string()),
+    ];
+    for (cell, message) in &expected {
+        let failed = line(&text, &format!("fail {cell}: "));
+        assert!(failed.contains(message.as_str()), "{failed}");
+        assert!(!text.contains(&format!("balance {cell}: ")), "{text}");
+    }
+    assert!(
+        line(&text, "fail block_ngspice_error: ").contains("no_such_model"),
+        "{text}"
+    );
+    assert!(
+        text.contains("8 cells, 0 pairs and mirrors, 8 blocks, 0 skipped, 0 within 2%, 0 listed misses, 8 failed"),
+        "{text}"
+    );
+}
+
+#[test]
+fn block_without_ngspice_fails() {
+    let empty = scratch("no-ngspice-path-block");
+    let mut command = Command::new(env!("CARGO_BIN_EXE_wairn"));
+    command.env("PATH", &empty);
+    let (code, text) = balance_with(&mut command, "no-ngspice-block", "none", &["block_known"]);
+    assert_eq!(code, 1, "{text}");
+    assert!(
+        line(&text, "fail block_known: ").contains("ngspice: cannot run"),
         "{text}"
     );
 }

@@ -119,8 +119,8 @@ fn the_lesson_deck_gives_every_published_figure() {
             pairs.push((format!("{variant} figure {index}"), own, given));
         }
         for (title, own, given) in [
-            ("1 kHz", &figures.split_1k, &sizing.split_1k),
-            ("10 MHz", &figures.split_10meg, &sizing.split_10meg),
+            ("1 kHz", &figures.noise.split_1k, &sizing.split_1k),
+            ("10 MHz", &figures.noise.split_10meg, &sizing.split_10meg),
         ] {
             if let Some(given) = given.as_ref().map(PublishedSplit::values) {
                 for (row, (own, given)) in split_values(own).into_iter().zip(given).enumerate() {
@@ -147,6 +147,53 @@ fn the_lesson_deck_gives_every_published_figure() {
 }
 
 #[test]
+fn the_unity_gain_frequency_of_a_is_gm_over_the_load() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let published = read_published(&root.join(PUBLISHED)).unwrap();
+    let models = wairn::spice::model_library().unwrap();
+    let out = scratch("unity-gain");
+    let job = Job::new(
+        Column::Lesson,
+        'a',
+        lesson_netlist("lesson_a", &published.a.sizes()),
+        "lesson_a",
+    )
+    .unwrap();
+
+    // the input device and the two drains on out, as ngspice names them in the bench
+    let device = |leaf: &str, model: &str| format!("@m.xota.{leaf}.msky130_fd_pr__{model}_01v8");
+    let input = device("xm1", "nfet");
+    let drains = [device("xm2", "nfet"), device("xm4", "pfet")];
+    let mut probes = vec![format!("{input}[gm]")];
+    for drain in &drains {
+        for part in ["cdd", "cgdo", "capbd"] {
+            probes.push(format!("{drain}[{part}]"));
+        }
+    }
+    let borrowed: Vec<&str> = probes.iter().map(String::as_str).collect();
+    let (figures, values) = job.run_probed(&models, &out, &borrowed).unwrap();
+
+    let gm = values[0];
+    let devices: f64 = values[1..].iter().sum();
+    let load = 1e-12 + devices;
+    let hand = gm / (2.0 * std::f64::consts::PI * load);
+    let ratio = figures.unity_gain / hand;
+    println!(
+        "gm1 {gm:.4e} S, devices at out {devices:.3e} F, hand {:.4} MHz, ac {:.4} MHz, ratio {ratio:.4}",
+        hand * 1e-6,
+        figures.unity_gain * 1e-6
+    );
+    assert!(
+        devices > 0.0 && devices < 0.1e-12,
+        "the devices add {devices:e} F at out"
+    );
+    // the hand figure leaves out the mirror's pole and zero at x and the capacitance at the
+    // tail, and came out 2.3% above the ac figure on ngspice 45 (this test, --nocapture).
+    // A factor of 2 in gm or in the load is 50% or more away.
+    assert!((ratio - 1.0).abs() <= 0.10, "ratio {ratio}");
+}
+
+#[test]
 fn a_missing_extracted_netlist_fails_before_any_run() {
     let folder = scratch("no-extracted");
     let empty = folder.join("extracted");
@@ -166,23 +213,75 @@ fn a_missing_ngspice_fails() {
     fails_saying(&output, "ngspice: cannot run");
 }
 
-#[test]
-fn a_cut_off_spectrum_fails() {
+/// A folder holding an ngspice that ends cleanly after writing each of `files`,
+/// name and text, into its working folder.
+fn fake_ngspice(folder: &Path, files: &[(&str, String)]) -> PathBuf {
     use std::os::unix::fs::PermissionsExt;
-    let folder = scratch("cut-off");
-    let extracted = extracted_standin(&folder);
     let bin = folder.join("bin");
     std::fs::create_dir_all(&bin).unwrap();
     let fake = bin.join("ngspice");
-    // a stand-in that ends cleanly after writing three rows of the spectrum
-    std::fs::write(
-        &fake,
-        "#!/bin/sh\nprintf 'frequency frequency inoise_spectrum onoise_spectrum\\n 1e1 1e1 1e-6 1e-4\\n 1.2589e1 1.2589e1 1e-6 1e-4\\n 1.5849e1 1.5849e1 1e-6 1e-4\\n' > spectrum.txt\n",
-    )
-    .unwrap();
+    // printf is a builtin, and PATH holds nothing but the stand-in
+    let mut script = "#!/bin/sh\n".to_string();
+    for (name, text) in files {
+        script.push_str(&format!("printf '%s' '{text}' > {name}\n"));
+    }
+    std::fs::write(&fake, script).unwrap();
     std::fs::set_permissions(&fake, std::fs::Permissions::from_mode(0o755)).unwrap();
+    bin
+}
+
+/// A spectrum of the noise run's 61 points, flat at 1 uV/rtHz out and gain 100.
+fn flat_spectrum() -> String {
+    let mut text = "frequency frequency inoise_spectrum onoise_spectrum\n".to_string();
+    for k in 0..61 {
+        let f = 10.0 * 10f64.powf(k as f64 / 10.0);
+        text.push_str(&format!(" {f:.8e} {f:.8e} 1e-8 1e-6\n"));
+    }
+    text
+}
+
+#[test]
+fn a_cut_off_spectrum_fails() {
+    let folder = scratch("cut-off");
+    let extracted = extracted_standin(&folder);
+    let spectrum = "frequency frequency inoise_spectrum onoise_spectrum\n 1e1 1e1 1e-6 1e-4\n 1.2589e1 1.2589e1 1e-6 1e-4\n 1.5849e1 1.5849e1 1e-6 1e-4\n";
+    let bin = fake_ngspice(&folder, &[("spectrum.txt", spectrum.to_string())]);
     let output = reference(&folder, &extracted, Some(&bin), &CELLS);
     fails_saying(&output, "the spectrum has 3 rows");
+}
+
+#[test]
+fn a_missing_or_garbled_response_fails_naming_the_file() {
+    let folder = scratch("response");
+    let extracted = extracted_standin(&folder);
+    let bin = fake_ngspice(&folder, &[("spectrum.txt", flat_spectrum())]);
+    let output = reference(&folder, &extracted, Some(&bin), &CELLS);
+    fails_saying(&output, "lesson_a/response.txt: No such file");
+
+    let garbled = "frequency vm(out)\n 1e6 8.0\n 1e7 0.5x\n 1e8 0.05\n";
+    let bin = fake_ngspice(
+        &folder,
+        &[
+            ("spectrum.txt", flat_spectrum()),
+            ("response.txt", garbled.to_string()),
+        ],
+    );
+    let output = reference(&folder, &extracted, Some(&bin), &CELLS);
+    fails_saying(
+        &output,
+        "extracted_a/response.txt: line 3 of the response, `1e7 0.5x`",
+    );
+
+    let flat = "frequency vm(out)\n 1e6 80.0\n 1e7 8.0\n 1e8 2.0\n";
+    let bin = fake_ngspice(
+        &folder,
+        &[
+            ("spectrum.txt", flat_spectrum()),
+            ("response.txt", flat.to_string()),
+        ],
+    );
+    let output = reference(&folder, &extracted, Some(&bin), &CELLS);
+    fails_saying(&output, "generated_c/response.txt: vm(out) stays above 1");
 }
 
 #[test]

@@ -17,7 +17,8 @@ const USAGE: &str = "usage:
                                     and each common-centroid pair traced and centred
   wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...
                                     compare the two drains of each pair and mirror on its
-                                    extracted netlist (build/extracted/NAME.spice)
+                                    extracted netlist (build/extracted/NAME.spice), and print
+                                    each block's pair drains and input couplings
   wairn reference [--published FILE] [--extracted DIR] [--out DIR] [--doc FILE] [--jobs N] FILE...
                                     simulate OTA-A from the lesson's deck, from the netlists of the
                                     given reference OTA cells and from the first one's extracted

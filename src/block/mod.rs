@@ -255,13 +255,30 @@ struct Pin<'p> {
     prefer: Prefer,
 }
 
-/// A via stack from a pin up to met3, with the met3 wire to its end.
+/// A via stack from a pin up to met3, with the met3 wire to its end. The wire
+/// leaves the stack straight, or jogs across to `drop` at the height `bend` first.
 #[derive(Clone, Debug)]
 struct Access {
     shapes: Vec<(Layer, Rect)>,
     x: i64,
     y: i64,
+    drop: i64,
+    bend: i64,
 }
+
+/// Where the mirror of a routed pin's access lies: its stack and its drop.
+#[derive(Clone, Copy, Debug)]
+struct Target {
+    point: (i64, i64),
+    drop: i64,
+}
+
+/// Step between the drops that a jog tries.
+const JOG_STEP: i64 = 250;
+/// Step between the heights at which a bent jog runs.
+const BEND_STEP: i64 = 500;
+/// Stacks on one pin from which jogs are tried, best first.
+const JOG_STARTS: usize = 80;
 
 struct Board<'a> {
     block: &'a Block,
@@ -468,7 +485,7 @@ impl<'a> Board<'a> {
 
     fn route(&mut self) -> Result<(), String> {
         let block = self.block;
-        let mut done: BTreeMap<&str, Vec<(i64, i64)>> = BTreeMap::new();
+        let mut done: BTreeMap<&str, Vec<(i64, i64, i64)>> = BTreeMap::new();
         for net in &block.nets {
             let partner = match &net.mirrors {
                 Some(other) => {
@@ -520,9 +537,13 @@ impl<'a> Board<'a> {
                         net.name, member.nets[slot]
                     ));
                 }
-                let exact = partner
-                    .as_ref()
-                    .map(|points| (2 * AXIS - points[index].0, points[index].1));
+                let target = partner.as_ref().map(|points| {
+                    let (x, y, drop) = points[index];
+                    Target {
+                        point: (2 * AXIS - x, y),
+                        drop: 2 * AXIS - drop,
+                    }
+                });
                 let mirror = block
                     .nets
                     .iter()
@@ -549,7 +570,7 @@ impl<'a> Board<'a> {
                         end: *end,
                         prefer: *prefer,
                     });
-                    found = self.access(&pin, exact, twin.as_ref());
+                    found = self.access(&pin, target, twin.as_ref());
                     if found.is_some() {
                         break;
                     }
@@ -562,7 +583,7 @@ impl<'a> Board<'a> {
                     };
                     let mut text = format!(
                         "net {}: no place on port {port} of {instance} where a via stack and \
-                         a met3 wire to {target} clear every other net",
+                         a met3 wire to {target}, straight or with a jog, clear every other net",
                         net.name
                     );
                     if let Some((other, (position, twin_port, _))) = &twin {
@@ -598,7 +619,7 @@ impl<'a> Board<'a> {
                     self.pins.push((net.name.clone(), Layer::Met2, landing));
                 }
                 Route::Bottom if block.ports.contains(&net.name) => {
-                    let x = accesses[0].x;
+                    let x = accesses[0].drop;
                     self.pins.push((
                         net.name.clone(),
                         Layer::Met3,
@@ -607,7 +628,10 @@ impl<'a> Board<'a> {
                 }
                 _ => {}
             }
-            done.insert(&net.name, accesses.iter().map(|a| (a.x, a.y)).collect());
+            done.insert(
+                &net.name,
+                accesses.iter().map(|a| (a.x, a.y, a.drop)).collect(),
+            );
         }
         Ok(())
     }
@@ -724,32 +748,152 @@ impl<'a> Board<'a> {
     }
 
     /// The best via stack on a pin whose met3 wire reaches its end without coming
-    /// near another net. With `exact`, only the stack at that point (the mirror of
-    /// another) is tried. With `twin`, the mirror of the stack on the twin's pin
-    /// must fit as well, beside it.
-    fn access(&self, pin: &Pin, exact: Option<(i64, i64)>, twin: Option<&Pin>) -> Option<Access> {
-        self.candidates(pin, exact)
+    /// near another net. A straight wire is tried first, and a jog along the stack's
+    /// row where none fits. With `target`, the pin mirrors one routed before it: its
+    /// stack lies at the target's point, or else its drop at the target's drop. With
+    /// `twin`, a mirror image on the twin's pin must fit as well, beside it, at the
+    /// mirrored point, else from the same height, else from anywhere on the pin.
+    fn access(&self, pin: &Pin, target: Option<Target>, twin: Option<&Pin>) -> Option<Access> {
+        let mut cache = BTreeMap::new();
+        let straight = self
+            .candidates(pin, target.map(|t| t.point))
             .into_iter()
-            .find_map(|(layer, upright, x, y)| {
-                let access = stack(layer, upright, x, y, pin.end, pin.route)?;
-                if !self.fits(&access, pin.net, None) {
-                    return None;
-                }
-                if let Some(twin) = twin {
-                    let mirrored = (2 * AXIS - x, y);
-                    let fits = self
-                        .candidates(twin, Some(mirrored))
+            .filter_map(|(layer, upright, x, y)| {
+                stack(layer, upright, (x, y), (x, y), pin.end, pin.route)
+            })
+            .filter(|access| self.fits(access, pin.net, None))
+            .find(|access| {
+                twin.is_none_or(|twin| {
+                    let mirrored = (2 * AXIS - access.x, access.y);
+                    self.candidates(twin, Some(mirrored))
                         .into_iter()
                         .filter_map(|(layer, upright, x, y)| {
-                            stack(layer, upright, x, y, twin.end, twin.route)
+                            stack(layer, upright, (x, y), (x, y), twin.end, twin.route)
                         })
-                        .any(|other| self.fits(&other, twin.net, Some((&access, pin.net))));
-                    if !fits {
-                        return None;
-                    }
+                        .any(|other| self.fits(&other, twin.net, Some((access, pin.net))))
+                })
+            });
+        if straight.is_some() {
+            return straight;
+        }
+        let twin_starts = twin.map(|twin| self.starts(twin, None)).unwrap_or_default();
+        let phases: &[(bool, bool)] = if target.is_none() && twin.is_none() {
+            &[(false, false), (false, true)]
+        } else {
+            &[(true, false), (false, false), (true, true), (false, true)]
+        };
+        for &(level, bent) in phases {
+            let heights: Option<Vec<i64>> = match (level, target, twin) {
+                (true, Some(t), _) => Some(vec![t.point.1]),
+                (true, None, Some(_)) => Some(twin_starts.iter().map(|s| s.3).collect()),
+                _ => None,
+            };
+            let starts = self.starts(pin, heights.as_deref());
+            let found = self
+                .jogs(pin, &starts, target.map(|t| t.drop), bent)
+                .find(|access| {
+                    twin.is_none_or(|twin| {
+                        let drop = 2 * AXIS - access.drop;
+                        let options = cache.entry((drop, bent)).or_insert_with(|| {
+                            self.jogs(twin, &twin_starts, Some(drop), bent)
+                                .collect::<Vec<_>>()
+                        });
+                        options.iter().any(|other| {
+                            (!level || (other.y, other.bend) == (access.y, access.bend))
+                                && self.beside(other, twin.net, access, pin.net)
+                        })
+                    })
+                });
+            if found.is_some() {
+                return found;
+            }
+        }
+        None
+    }
+
+    /// The stacks on a pin from which jogs are tried, at `heights` where given: the
+    /// best of each square of a jog step whose cuts and pads clear every drawn net.
+    fn starts(&self, pin: &Pin, heights: Option<&[i64]>) -> Vec<(Layer, bool, i64, i64)> {
+        let mut seen = Vec::new();
+        self.candidates(pin, None)
+            .into_iter()
+            .filter(|&(_, _, _, y)| heights.is_none_or(|heights| heights.contains(&y)))
+            .filter(|&(layer, _, x, y)| {
+                let key = (layer, x.div_euclid(JOG_STEP), y.div_euclid(JOG_STEP));
+                !seen.contains(&key) && {
+                    seen.push(key);
+                    true
                 }
-                Some(access)
             })
+            .filter(|&(layer, upright, x, y)| {
+                stack(layer, upright, (x, y), (x, y), y, Route::Bottom).is_some_and(|access| {
+                    access
+                        .shapes
+                        .iter()
+                        .filter(|(layer, _)| *layer != Layer::Met3)
+                        .all(|(layer, rect)| self.clear(*layer, rect, pin.net))
+                })
+            })
+            .take(JOG_STARTS)
+            .collect()
+    }
+
+    /// Accesses from `starts` on a pin that clear every drawn net, with their drop
+    /// at `drop` or, without one, at steps across, nearest first. The jog runs at the
+    /// stack's height or, when `bent`, at steps from there towards the wire's end.
+    fn jogs<'s>(
+        &'s self,
+        pin: &'s Pin,
+        starts: &'s [(Layer, bool, i64, i64)],
+        drop: Option<i64>,
+        bent: bool,
+    ) -> impl Iterator<Item = Access> + 's {
+        let reach = self.reach();
+        starts.iter().flat_map(move |&(layer, upright, x, y)| {
+            let bends: Vec<i64> = if bent {
+                let toward = (pin.end - y).signum();
+                (1..)
+                    .map(|k| y + toward * k * BEND_STEP)
+                    .take_while(|bend| (bend - y).abs() < (pin.end - y).abs())
+                    .collect()
+            } else {
+                vec![y]
+            };
+            let drops: Vec<i64> = match drop {
+                Some(drop) => vec![drop],
+                None => (0..=reach / JOG_STEP)
+                    .flat_map(|k| [x - k * JOG_STEP, x + k * JOG_STEP])
+                    .skip(1)
+                    .collect(),
+            };
+            bends.into_iter().flat_map(move |bend| {
+                drops.clone().into_iter().filter_map(move |drop| {
+                    let access = stack(layer, upright, (x, y), (drop, bend), pin.end, pin.route)?;
+                    self.fits(&access, pin.net, None).then_some(access)
+                })
+            })
+        })
+    }
+
+    /// How far a jog may run: the width of the widest row.
+    fn reach(&self) -> i64 {
+        self.instances
+            .iter()
+            .filter_map(|i| i.bbox())
+            .fold(None, |all: Option<Rect>, b| {
+                Some(all.map_or(b, |a| a.union(&b)))
+            })
+            .map_or(0, |all| all.width())
+    }
+
+    /// Whether an access keeps the spacing of every layer to another net's access.
+    fn beside(&self, access: &Access, net: &str, other: &Access, other_net: &str) -> bool {
+        access.shapes.iter().all(|(layer, rect)| {
+            other
+                .shapes
+                .iter()
+                .all(|(l, r)| *l != *layer || spaced(*layer, rect, net, r, Some(other_net)))
+        })
     }
 
     fn fits(&self, access: &Access, net: &str, beside: Option<(&Access, &str)>) -> bool {
@@ -781,8 +925,8 @@ impl<'a> Board<'a> {
     fn track(&mut self, net: &Net, accesses: &[Access]) {
         let (channel, track) = self.tracks[&net.name];
         let y = self.track_y(channel, track);
-        let left = accesses.iter().map(|a| a.x).min().unwrap_or(0);
-        let right = accesses.iter().map(|a| a.x).max().unwrap_or(0);
+        let left = accesses.iter().map(|a| a.drop).min().unwrap_or(0);
+        let right = accesses.iter().map(|a| a.drop).max().unwrap_or(0);
         let segment = Rect::new(
             left - LANDING / 2,
             y - TRACK / 2,
@@ -870,10 +1014,20 @@ fn square(x: i64, y: i64, side: i64) -> Rect {
     Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 }
 
-/// The cuts and pads from a pin's layer to met3 at (x, y), the met3 wire from
-/// there to `end`, and the via2 at its end, with a stack down to met1 on a ring.
-/// None where the two ends are too close for two via2 and too far apart for one.
-fn stack(layer: Layer, upright: bool, x: i64, y: i64, end: i64, route: Route) -> Option<Access> {
+/// The cuts and pads from a pin's layer to met3 at `at`, the met3 wire from there
+/// to `end`, running across to x = `drop` at the height `bend` where `drop` is not
+/// the stack's x, and the via2 at its end, with a stack down to met1 on a ring. None
+/// where the two ends are too close for two via2 and too far apart for one.
+fn stack(
+    layer: Layer,
+    upright: bool,
+    at: (i64, i64),
+    (drop, bend): (i64, i64),
+    end: i64,
+    route: Route,
+) -> Option<Access> {
+    let (x, y) = at;
+    let bend = if drop == x { y } else { bend };
     let pad = |(across, along): (i64, i64)| {
         let (width, height) = if upright {
             (across, along)
@@ -890,17 +1044,47 @@ fn stack(layer: Layer, upright: bool, x: i64, y: i64, end: i64, route: Route) ->
     shapes.push((Layer::Met2, pad(MET2_PAD)));
     shapes.push((Layer::Via2, square(x, y, VIA2)));
     if route != Route::Bottom {
-        let apart = (y - end).abs();
+        let apart = (y - end).abs().max((x - drop).abs());
         if apart > 0 && apart < VIA2 + VIA2_SPACE.max(LANDING - VIA2 + MET2_SPACE) {
             return None;
         }
         if apart > 0 {
-            shapes.push((Layer::Via2, square(x, end, VIA2)));
+            shapes.push((Layer::Via2, square(drop, end, VIA2)));
         }
         if route == Route::Ring {
-            shapes.push((Layer::Met2, square(x, end, LANDING)));
-            shapes.push((Layer::Via, square(x, end, VIA)));
+            shapes.push((Layer::Met2, square(drop, end, LANDING)));
+            shapes.push((Layer::Via, square(drop, end, VIA)));
         }
+    }
+    let upright_wire = |x: i64, from: i64, to: i64| {
+        Rect::new(
+            x - WIRE / 2,
+            from.min(to) - WIRE / 2,
+            x + WIRE / 2,
+            from.max(to) + WIRE / 2,
+        )
+    };
+    if drop != x {
+        if bend != y {
+            shapes.push((Layer::Met3, upright_wire(x, y, bend)));
+        }
+        shapes.push((
+            Layer::Met3,
+            Rect::new(
+                x.min(drop) - WIRE / 2,
+                bend - WIRE / 2,
+                x.max(drop) + WIRE / 2,
+                bend + WIRE / 2,
+            ),
+        ));
+        shapes.push((Layer::Met3, upright_wire(drop, bend, end)));
+        return Some(Access {
+            shapes,
+            x,
+            y,
+            drop,
+            bend,
+        });
     }
     let (low, high) = (y.min(end) - WIRE / 2, y.max(end) + WIRE / 2);
     let short = (MET3_AREA / WIRE - (high - low)).max(0);
@@ -914,7 +1098,13 @@ fn stack(layer: Layer, upright: bool, x: i64, y: i64, end: i64, route: Route) ->
         Layer::Met3,
         Rect::new(x - WIRE / 2, low, x + WIRE / 2, high),
     ));
-    Some(Access { shapes, x, y })
+    Some(Access {
+        shapes,
+        x,
+        y,
+        drop,
+        bend,
+    })
 }
 
 /// Whether two shapes on one layer keep its spacing. Metal of one net may touch
@@ -951,191 +1141,4 @@ pub(crate) const WIRING_CUTS: [(Layer, Layer, Layer); 2] = [
 ];
 
 #[cfg(test)]
-mod tests {
-    use std::collections::BTreeSet;
-
-    use super::*;
-    use crate::block::ota::reference;
-
-    fn pins(list: &[(&str, &str)]) -> BTreeSet<(String, String)> {
-        list.iter()
-            .map(|(i, p)| (i.to_string(), p.to_string()))
-            .collect()
-    }
-
-    #[test]
-    fn every_port_reaches_the_pins_of_its_own_net() {
-        let block = reference().block("t");
-        let cell = block.assemble().unwrap().cell;
-        let found = reached(&cell).unwrap();
-        let want = [
-            ("inp", pins(&[("pair", "ga")])),
-            ("inn", pins(&[("pair", "gb")])),
-            ("out", pins(&[("load", "out"), ("pair", "db")])),
-            ("nb", pins(&[("tail", "in")])),
-            ("vdd", pins(&[("load", "s"), ("load", "b")])),
-            ("vss", pins(&[("pair", "b"), ("tail", "s"), ("tail", "b")])),
-        ];
-        assert_eq!(found.len(), want.len());
-        for (port, expected) in want {
-            assert_eq!(found[port], expected, "{port}");
-        }
-        assert!(cell.problems().is_empty(), "{:?}", cell.problems());
-    }
-
-    #[test]
-    fn two_nets_on_one_track_fail() {
-        let mut block = reference().block("t");
-        for net in block
-            .nets
-            .iter_mut()
-            .filter(|n| n.name == "x" || n.name == "out")
-        {
-            net.track = Some(0);
-        }
-        let error = block.assemble().unwrap_err();
-        assert!(
-            error.contains("nets x and out are both on track 0"),
-            "{error}"
-        );
-
-        // the same nets on tracks of their own assemble
-        block
-            .nets
-            .iter_mut()
-            .find(|n| n.name == "out")
-            .unwrap()
-            .track = Some(1);
-        assert!(block.assemble().is_ok());
-    }
-
-    #[test]
-    fn a_short_or_an_open_fails() {
-        let block = reference().block("t");
-        let cell = block.assemble().unwrap().cell;
-        let track = |net: &str| {
-            cell.shapes
-                .iter()
-                .find(|s| {
-                    s.layer == Layer::Met2
-                        && s.net.as_deref() == Some(net)
-                        && s.rect.height() == TRACK
-                })
-                .map(|s| s.rect)
-                .unwrap()
-        };
-
-        // a met2 bar from the x track to the out track
-        let (x, out) = (track("x"), track("out"));
-        let mut shorted = cell.clone();
-        shorted.shapes.push(Shape {
-            layer: Layer::Met2,
-            rect: Rect::new(x.x0, out.y0, out.x1, x.y1),
-            net: None,
-        });
-        let error = verify(&block, &shorted).unwrap_err();
-        assert!(error.contains("meet"), "{error}");
-
-        // the wire from the load to the out track taken away
-        let mut open = cell.clone();
-        let wire = open
-            .shapes
-            .iter()
-            .position(|s| {
-                s.layer == Layer::Met3 && s.net.as_deref() == Some("out") && s.rect.y1 > out.y1
-            })
-            .unwrap();
-        open.shapes.remove(wire);
-        let error = verify(&block, &open).unwrap_err();
-        assert!(
-            error.contains("port out does not reach load.out"),
-            "{error}"
-        );
-
-        // the out label moved onto the x track
-        let mut moved = cell.clone();
-        moved
-            .pins
-            .iter_mut()
-            .find(|p| p.name == "out")
-            .unwrap()
-            .rect = x;
-        let error = verify(&block, &moved).unwrap_err();
-        assert!(error.contains("port out"), "{error}");
-    }
-
-    #[test]
-    fn an_instance_off_the_grid_fails() {
-        let mut cell = reference().block("t").assemble().unwrap().cell;
-        assert!(cell.problems().is_empty());
-        cell.instances[1].place.offset.x += 2;
-        let problems = cell.problems();
-        assert_eq!(problems.len(), 1, "{problems:?}");
-        assert!(
-            problems[0].contains("instance pair is placed at"),
-            "{problems:?}"
-        );
-        assert!(problems[0].contains("off the grid"), "{problems:?}");
-    }
-
-    #[test]
-    fn the_branches_are_mirror_images() {
-        let cell = reference().block("t").assemble().unwrap().cell;
-        let axis = 2 * cell.instances[1].bbox().unwrap().centre().x;
-        let wires = |net: &str| -> Vec<(i64, i64, i64)> {
-            let mut found: Vec<(i64, i64, i64)> = cell
-                .shapes
-                .iter()
-                .filter(|s| s.layer == Layer::Met3 && s.net.as_deref() == Some(net))
-                .map(|s| (s.rect.x0, s.rect.x1, s.rect.height()))
-                .collect();
-            found.sort_unstable();
-            found
-        };
-        let x = wires("x");
-        let mut mirrored: Vec<(i64, i64, i64)> = wires("out")
-            .iter()
-            .map(|&(a, b, h)| (axis - b, axis - a, h))
-            .collect();
-        mirrored.sort_unstable();
-        assert_eq!(x.len(), 2);
-        assert_eq!(
-            x.iter().map(|w| (w.0, w.1)).collect::<Vec<_>>(),
-            mirrored.iter().map(|w| (w.0, w.1)).collect::<Vec<_>>()
-        );
-
-        // one track apart, so one wire is longer by what the other is shorter
-        let length = |wires: &[(i64, i64, i64)]| wires.iter().map(|w| w.2).sum::<i64>();
-        assert_eq!(length(&x), length(&mirrored));
-        assert_ne!(x[0].2, mirrored[0].2);
-    }
-
-    #[test]
-    fn the_checker_finds_the_blocks_rings_and_the_pair_through_its_instance() {
-        let assembled = reference().block("t").assemble().unwrap();
-        let ties: Vec<&str> = assembled.rings.iter().map(|r| r.tie.as_str()).collect();
-        assert_eq!(ties, vec!["vdd", "vss", "vss"]);
-        let gates: Vec<usize> = assembled.rings.iter().map(|r| r.gates_inside).collect();
-        assert_eq!(gates, vec![6, 14, 8]);
-        let pair = &assembled.pairs[0];
-        assert_eq!((pair.a.as_str(), pair.b.as_str()), ("inp", "inn"));
-        assert_eq!(pair.region, assembled.cell.instances[1].bbox());
-    }
-
-    #[test]
-    fn a_plan_that_cannot_be_routed_names_the_net_and_the_port() {
-        let mut ota = reference();
-        ota.load.fingers = 4;
-        let error = ota.block("t").assemble().unwrap_err();
-        assert!(
-            error.contains("net x: no place on port in of load"),
-            "{error}"
-        );
-        assert!(error.contains("mirror images"), "{error}");
-
-        let mut block = reference().block("t");
-        block.nets[2].pins[1].0 = "nothing".to_string();
-        let error = block.assemble().unwrap_err();
-        assert!(error.contains("no member named nothing"), "{error}");
-    }
-}
+mod tests;

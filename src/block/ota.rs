@@ -55,11 +55,18 @@ impl Ota {
             ));
         }
         self.block("ota").assemble().map(|_| ()).map_err(|message| {
+            let member = ["load", "pair", "tail"]
+                .into_iter()
+                .filter_map(|member| Some((message.find(&format!(" of {member} "))?, member)))
+                .min();
+            let advice = member.map_or(String::new(), |(_, member)| {
+                format!("; other fingers or w of [ota.{member}] leave the wires other room")
+            });
             (
                 "",
                 ParameterError {
                     field: "",
-                    message: format!("the block cannot be assembled: {message}"),
+                    message: format!("the block cannot be assembled: {message}{advice}"),
                 },
             )
         })
@@ -117,6 +124,8 @@ impl Ota {
             &[("load", "out", Centre), ("pair", "db", Right)],
         );
         out.mirrors = Some("x".to_string());
+        let mut inn = Net::new("inn", Route::Bottom, &[("pair", "gb", Centre)]);
+        inn.mirrors = Some("inp".to_string());
         let nets = vec![
             Net::new(
                 "x",
@@ -129,9 +138,6 @@ impl Ota {
                 Route::Channel,
                 &[("pair", "s", Right), ("tail", "out", Centre)],
             ),
-            Net::new("inp", Route::Bottom, &[("pair", "ga", Left)]),
-            Net::new("inn", Route::Bottom, &[("pair", "gb", Centre)]),
-            Net::new("nb", Route::Bottom, &[("tail", "in", Left)]),
             Net::new(
                 "vdd",
                 Route::Ring,
@@ -146,6 +152,9 @@ impl Ota {
                     ("tail", "b", Centre),
                 ],
             ),
+            Net::new("inp", Route::Bottom, &[("pair", "ga", Left)]),
+            inn,
+            Net::new("nb", Route::Bottom, &[("tail", "in", Left)]),
         ];
         Block {
             name: name.to_string(),
@@ -194,9 +203,38 @@ pub(crate) fn reference() -> Ota {
             l: 1_000,
             fingers: 1,
             dummies: 1,
+            dummy_diffusion: crate::prim::pair::DummyDiffusion::Shared,
         },
         load: mirror(Device::Pfet01v8),
         tail: mirror(Device::Nfet01v8),
+    }
+}
+
+/// A pair of one 0.5 um finger under a tail of 28 fingers, which leaves no room
+/// for the tail's wire, for the tests.
+#[cfg(test)]
+pub(crate) fn unroutable() -> Ota {
+    use crate::sky130::Device;
+    let mirror = |device, w, l, input, output, fingers, dummies| Mirror {
+        device,
+        w,
+        l,
+        input,
+        output,
+        fingers,
+        dummies,
+    };
+    Ota {
+        pair: PairArray {
+            device: Device::Nfet01v8,
+            w: 500,
+            l: 250,
+            fingers: 1,
+            dummies: 0,
+            dummy_diffusion: crate::prim::pair::DummyDiffusion::Shared,
+        },
+        load: mirror(Device::Pfet01v8, 8_000, 2_000, 1, 1, 1, 0),
+        tail: mirror(Device::Nfet01v8, 650, 2_000, 4, 3, 4, 2),
     }
 }
 
@@ -253,17 +291,34 @@ mod tests {
         }
     }
 
-    /// The load's input and output drains lie at mirror images of each other for
-    /// these finger counts at 4 um, which the mirrored wires of x and out need.
+    /// The load's input and output drains lie at mirror images of each other only
+    /// for some finger counts, and the wires of x and out jog on the others.
     #[test]
-    fn load_finger_counts_that_assemble() {
-        let assembles: Vec<u32> = (1..=8)
-            .filter(|&fingers| {
-                let mut ota = reference();
-                ota.load.fingers = fingers;
-                ota.check().is_ok()
-            })
-            .collect();
-        assert_eq!(assembles, vec![1, 2, 3, 5, 6, 7]);
+    fn every_load_finger_count_assembles() {
+        for fingers in 1..=8 {
+            let mut ota = reference();
+            ota.load.fingers = fingers;
+            assert_eq!(ota.check(), Ok(()), "{fingers} fingers");
+        }
+    }
+
+    #[test]
+    fn a_sizing_that_cannot_be_routed_names_the_sizes_to_change() {
+        let (table, error) = unroutable().check().unwrap_err();
+        assert_eq!((table, error.field), ("", ""));
+        assert!(
+            error
+                .message
+                .contains("net tail: no place on port s of pair"),
+            "{}",
+            error.message
+        );
+        assert!(
+            error
+                .message
+                .ends_with("other fingers or w of [ota.pair] leave the wires other room"),
+            "{}",
+            error.message
+        );
     }
 }

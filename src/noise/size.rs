@@ -182,6 +182,7 @@ pub fn parts(models: &str, lengths: &[f64], fit_width: f64) -> Result<Parts, Str
                     l: nm(l),
                     fingers,
                     dummies: DUMMIES,
+                    dummy_diffusion: crate::prim::pair::DummyDiffusion::Shared,
                 });
             }
         }
@@ -1050,6 +1051,7 @@ mod tests {
                 l: 4_000,
                 fingers: 4,
                 dummies: 1,
+                dummy_diffusion: crate::prim::pair::DummyDiffusion::Shared,
             },
             load: mirror(LOAD, 10_000, 2_000, (1, 1)),
             tail: mirror(TAIL, 10_000, 1_000, ratio),
@@ -1307,10 +1309,7 @@ mod tests {
 
     #[test]
     fn a_row_settles_on_its_first_drawable_candidate() {
-        // a tail of one 7 um finger at 0.35 um cannot reach the bottom edge with nb
-        let mut narrow = ota(9_000, (1, 1));
-        narrow.tail.l = 350;
-        narrow.tail.w = 7_000;
+        let narrow = crate::block::ota::unroutable();
         assert!(drawable(&narrow).is_err());
         let wide = ota(9_000, (1, 1));
         let mut row = row_of(predicted(narrow, 600.0, vec![]));
@@ -1324,7 +1323,7 @@ mod tests {
         alone.settle();
         let reason = alone.undrawable.unwrap();
         assert!(
-            reason.starts_with(UNDRAWABLE) && reason.contains("net nb"),
+            reason.starts_with(UNDRAWABLE) && reason.contains("net tail"),
             "{reason}"
         );
     }

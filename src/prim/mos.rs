@@ -1211,6 +1211,7 @@ mod tests {
                         l,
                         fingers,
                         dummies,
+                        dummy_diffusion: crate::prim::pair::DummyDiffusion::Shared,
                     };
                     assert!(enclosed(&pair.draw("t")), "{pair:?}");
                     let mirror = Mirror {

@@ -27,6 +27,34 @@ pub struct PairArray {
     pub fingers: u32,
     /// Dummy fingers at each end of each row.
     pub dummies: u32,
+    /// Where the end dummies stand.
+    pub dummy_diffusion: DummyDiffusion,
+}
+
+/// Where a pair's end dummies stand.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum DummyDiffusion {
+    /// On the row's diffusion, each sharing the end strip and taking its net.
+    #[default]
+    Shared,
+    /// On a diffusion of their own beside each row end, every terminal on the body.
+    Own,
+}
+
+impl DummyDiffusion {
+    pub const ALL: [DummyDiffusion; 2] = [DummyDiffusion::Shared, DummyDiffusion::Own];
+
+    /// The name written in a cell file.
+    pub fn name(&self) -> &'static str {
+        match self {
+            DummyDiffusion::Shared => "shared",
+            DummyDiffusion::Own => "own",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<DummyDiffusion> {
+        DummyDiffusion::ALL.into_iter().find(|d| d.name() == name)
+    }
 }
 
 impl PairArray {
@@ -69,6 +97,22 @@ impl PairArray {
         row
     }
 
+    /// Dummies at each end of a row that share its diffusion.
+    fn row_dummies(&self) -> i64 {
+        match self.dummy_diffusion {
+            DummyDiffusion::Shared => self.dummies as i64,
+            DummyDiffusion::Own => 0,
+        }
+    }
+
+    /// Dummies on each island beside a row end.
+    fn island_dummies(&self) -> i64 {
+        match self.dummy_diffusion {
+            DummyDiffusion::Shared => 0,
+            DummyDiffusion::Own => self.dummies as i64,
+        }
+    }
+
     /// The guard ring around both rows, which ties the body.
     pub fn ring(&self) -> GuardRing {
         let core = self.draw_core("size").bbox().expect("a pair draws shapes");
@@ -92,6 +136,24 @@ impl PairArray {
         let tie = ring.draw_into(&mut cell, "b", ring.kind == RingKind::Nwell);
         let (dx, dy) = (ARRAY_CLEARANCE - size.x0, ARRAY_CLEARANCE - size.y0);
         cell.place(&core, dx, dy);
+
+        // the island bars cross the clearance to the ring's sides
+        for shape in &core.shapes {
+            if shape.layer != Layer::Li1 || shape.net.as_deref() != Some("b") {
+                continue;
+            }
+            let bar = shape.rect.translate(dx, dy);
+            if shape.rect.x0 == size.x0 {
+                cell.add_net(
+                    Layer::Li1,
+                    Rect::new(-ring.width, bar.y0, bar.x1, bar.y1),
+                    "b",
+                );
+            } else if shape.rect.x1 == size.x1 {
+                let outer = ring.inner_width + ring.width;
+                cell.add_net(Layer::Li1, Rect::new(bar.x0, bar.y0, outer, bar.y1), "b");
+            }
+        }
         for pin in &core.pins {
             cell.add_pin(&pin.name, pin.layer, pin.rect.translate(dx, dy));
         }
@@ -102,6 +164,7 @@ impl PairArray {
 
     /// Both rows and their wiring, without the ring. The middle line between the
     /// rows is y = 0 and the second row is the first turned about (width / 2, 0).
+    /// The li1 bar of each dummy island runs out to the side of the core.
     fn draw_core(&self, name: &str) -> Cell {
         let mut first = Cell::new(name, &[]);
         let frame = self.draw_row(&mut first);
@@ -217,14 +280,30 @@ impl PairArray {
             cell.add_net(Layer::Met2, bus(second_bus(net)), net);
             cell.add_pin(net, Layer::Met2, bus(first_bus(net)));
         }
+
+        if let Some(size) = cell.bbox() {
+            for bar in &frame.island_bars {
+                let bar = bar.translate(0, -frame.middle);
+                for bar in [bar, turn(&bar)] {
+                    let out = if 2 * bar.centre().x < frame.width {
+                        Rect::new(size.x0, bar.y0, bar.x1, bar.y1)
+                    } else {
+                        Rect::new(bar.x0, bar.y0, size.x1, bar.y1)
+                    };
+                    cell.add_net(Layer::Li1, out, "b");
+                }
+            }
+        }
         cell
     }
 
     /// Draws the first row with the diffusion from y = 0 to w: A's gate contacts
-    /// above it, B's below, towards the second row.
+    /// above it, B's below, towards the second row. Dummy islands lie left of x = 0
+    /// and right of the diffusion.
     fn draw_row(&self, cell: &mut Cell) -> RowFrame {
         let (w, l) = (self.w, self.l);
-        let dummies = self.dummies as i64;
+        let dummies = self.row_dummies();
+        let islands = self.island_dummies();
         let row = self.first_row();
         let active = row.len() as i64;
         let gates = active + 2 * dummies;
@@ -241,7 +320,19 @@ impl PairArray {
         let diff = shared.diffusion(0, gates);
         let width = diff.width();
         cell.add(Layer::Diff, diff);
-        shared.implants(cell, diff);
+        let island_width = shared.diffusion(0, islands).width();
+        let island_x: Vec<i64> = if islands == 0 {
+            Vec::new()
+        } else {
+            vec![-DIFFTAP_SPACE - island_width, diff.x1 + DIFFTAP_SPACE]
+        };
+        let mut extent = diff;
+        for x0 in &island_x {
+            let island = shared.diffusion(*x0, islands);
+            cell.add(Layer::Diff, island);
+            extent = extent.union(&island);
+        }
+        shared.implants(cell, extent);
 
         // levels, from the diffusion outwards
         let licon_rows = &shared.licon_rows;
@@ -288,13 +379,14 @@ impl PairArray {
                 None
             }
         };
+        let islands_at: Vec<(i64, (i64, i64))> = island_x
+            .iter()
+            .copied()
+            .zip([left_tie, right_tie])
+            .collect();
 
-        // source and drain strips
-        let half = BUS / 2;
-        let mut strips = Vec::new();
-        for j in 0..=gates {
-            let x = strip_x(j);
-            let net = net_of(j);
+        // source and drain strips, and those of the islands
+        let strip = |cell: &mut Cell, x: i64, net: &str, tie: Option<(i64, i64)>| {
             for y in licon_rows {
                 cell.add_net(
                     Layer::Licon,
@@ -302,7 +394,7 @@ impl PairArray {
                     net,
                 );
             }
-            let (bottom, top) = match tie_of(j) {
+            let (bottom, top) = match tie {
                 Some(cut) => (li_bottom.min(cut.0), li_top.max(cut.1)),
                 None => (li_bottom, li_top),
             };
@@ -311,6 +403,13 @@ impl PairArray {
                 Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, top),
                 net,
             );
+        };
+        let half = BUS / 2;
+        let mut strips = Vec::new();
+        for j in 0..=gates {
+            let x = strip_x(j);
+            let net = net_of(j);
+            strip(cell, x, net, tie_of(j));
             if j < dummies || j > dummies + active {
                 continue;
             }
@@ -322,28 +421,49 @@ impl PairArray {
             );
             strips.push((x, net));
         }
+        for (x0, cut) in &islands_at {
+            for j in 0..=islands {
+                strip(cell, shared.strip_x(*x0, j), "b", Some(*cut));
+            }
+        }
 
-        // gates, contacted above for A and below for B
-        let mut inner_cuts: Vec<Rect> = Vec::new();
-        let mut outer_cuts: Vec<Rect> = Vec::new();
-        let mut mcons = [Vec::new(), Vec::new()];
-        let mut heads: Vec<(Rect, &str)> = Vec::new();
+        // gates left to right, contacted above for A and below for B
+        let mut fingers: Vec<(i64, &str, (i64, i64), Option<Side>)> = Vec::new();
+        let island_gates = |fingers: &mut Vec<_>, (x0, cut): (i64, (i64, i64))| {
+            for i in 0..islands {
+                fingers.push((shared.gate_x(x0, i), "b", cut, None));
+            }
+        };
+        if let Some(first) = islands_at.first() {
+            island_gates(&mut fingers, *first);
+        }
         for i in 0..gates {
-            let x = gate_x(i);
-            let cut_x = x + snap_down(l / 2) - LICON / 2;
-            let (net, cut) = match side_of(i) {
+            fingers.push(match side_of(i) {
                 Some(side) => (
+                    gate_x(i),
                     side.gate(),
                     match side {
                         Side::A => outer_cut,
                         Side::B => inner_cut,
                     },
+                    Some(side),
                 ),
                 None => {
                     let j = if i < dummies { i } else { i + 1 };
-                    (net_of(j), tie_of(j).expect("a dummy has a tie"))
+                    let tie = tie_of(j).expect("a dummy has a tie");
+                    (gate_x(i), net_of(j), tie, None)
                 }
-            };
+            });
+        }
+        if let Some(last) = islands_at.last() {
+            island_gates(&mut fingers, *last);
+        }
+        let mut inner_cuts: Vec<Rect> = Vec::new();
+        let mut outer_cuts: Vec<Rect> = Vec::new();
+        let mut mcons = [Vec::new(), Vec::new()];
+        let mut heads: Vec<(Rect, &str)> = Vec::new();
+        for (x, net, cut, side) in fingers {
+            let cut_x = x + snap_down(l / 2) - LICON / 2;
             let poly = if cut == outer_cut {
                 Rect::new(x, -POLY_PAST_DIFF, x + l, cut.1 + POLY_LICON_END)
             } else {
@@ -357,7 +477,7 @@ impl PairArray {
             } else {
                 inner_cuts.push(licon);
             }
-            if let Some(side) = side_of(i) {
+            if let Some(side) = side {
                 cell.add_net(Layer::Mcon, licon, net);
                 mcons[side as usize].push(licon);
             }
@@ -379,20 +499,30 @@ impl PairArray {
             let span = cuts[0].union(&cuts[cuts.len() - 1]);
             cell.add_net(Layer::Li1, span.grow_xy(LI_LICON_END, 0), side.gate());
         }
+
+        // dummy tie bars
+        let bar = |first: i64, last: i64, cut: (i64, i64)| {
+            Rect::new(first - LI_WIDTH / 2, cut.0, last + LI_WIDTH / 2, cut.1)
+        };
         for j in [0, dummies + active] {
             if dummies == 0 {
                 break;
             }
             let cut = tie_of(j).expect("the row has dummies");
             let (first, last) = if j == 0 { (0, dummies) } else { (j, gates) };
-            let bar = Rect::new(
-                strip_x(first) - LI_WIDTH / 2,
-                cut.0,
-                strip_x(last) + LI_WIDTH / 2,
-                cut.1,
+            cell.add_net(
+                Layer::Li1,
+                bar(strip_x(first), strip_x(last), cut),
+                net_of(j),
             );
-            cell.add_net(Layer::Li1, bar, net_of(j));
         }
+        let mut island_bars = Vec::new();
+        for (x0, cut) in &islands_at {
+            let tie = bar(shared.strip_x(*x0, 0), shared.strip_x(*x0, islands), *cut);
+            cell.add_net(Layer::Li1, tie, "b");
+            island_bars.push(tie);
+        }
+
         let extent = |cuts: &[Rect]| {
             let all = cuts.iter().skip(1).fold(cuts[0], |a, c| a.union(c));
             (all.x0, all.x1)
@@ -429,15 +559,17 @@ impl PairArray {
             inner_cuts: extent(&inner_cuts),
             inner_mcons: b_mcons,
             band_met1: (strip_x(dummies) - half, strip_x(dummies + active) + half),
+            island_bars,
         }
     }
 
-    /// Nets of the first row's strips from left to right, the end dummies' strips
-    /// included. Each end dummy takes the net of the strip it shares.
+    /// Nets of the strips of the first row's diffusion from left to right, the end
+    /// dummies' strips included. Each end dummy on it takes the net of the strip it
+    /// shares. The islands are left out, as every strip of theirs is on `b`.
     fn strip_nets(&self) -> Vec<&'static str> {
         let row = self.first_row();
         let active = row.len() as i64;
-        let dummies = self.dummies as i64;
+        let dummies = self.row_dummies();
         let tail_even = self.fingers % 2 == 0;
         (0..=active + 2 * dummies)
             .map(|j| {
@@ -551,6 +683,8 @@ struct RowFrame {
     inner_mcons: (i64, i64),
     /// Left and right of the strips' met1.
     band_met1: (i64, i64),
+    /// The li1 bar of each dummy island, which must reach the ring.
+    island_bars: Vec<Rect>,
 }
 
 /// The device, width and length rules that the pair and the mirror share.
@@ -637,244 +771,5 @@ fn um(nm: i64) -> String {
 }
 
 #[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::prim::mos::drawn_diffusion;
-    use std::collections::BTreeMap;
-
-    fn pair(fingers: u32, dummies: u32) -> PairArray {
-        PairArray {
-            device: Device::Nfet01v8Lvt,
-            w: 420,
-            l: 350,
-            fingers,
-            dummies,
-        }
-    }
-
-    fn letters(row: &[Side]) -> String {
-        row.iter()
-            .map(|s| if *s == Side::A { 'A' } else { 'B' })
-            .collect()
-    }
-
-    #[test]
-    fn rows_run_in_twos_and_never_abba() {
-        let rows: Vec<String> = (1..=4).map(|f| letters(&pair(f, 1).first_row())).collect();
-        assert_eq!(rows, ["AB", "AABB", "ABBAAB", "AABBAABB"]);
-        for f in 1..=FINGERS_MAX {
-            let row = pair(f, 1).first_row();
-            assert_eq!(row.iter().filter(|s| **s == Side::A).count(), f as usize);
-            assert_ne!(row[0], row[row.len() - 1], "{}", letters(&row));
-        }
-    }
-
-    /// Gates of the drawn cell by their gate net, as (x centre * 2, y centre * 2, area).
-    fn gates_by_net(cell: &Cell) -> BTreeMap<String, Vec<(i64, i64, i64)>> {
-        let diffs: Vec<Rect> = cell
-            .shapes
-            .iter()
-            .filter(|s| s.layer == Layer::Diff)
-            .map(|s| s.rect)
-            .collect();
-        let mut found: BTreeMap<String, Vec<(i64, i64, i64)>> = BTreeMap::new();
-        for poly in cell.shapes.iter().filter(|s| s.layer == Layer::Poly) {
-            for diff in &diffs {
-                if let Some(gate) = poly.rect.intersection(diff) {
-                    let entry = found.entry(poly.net.clone().unwrap()).or_default();
-                    entry.push((gate.x0 + gate.x1, gate.y0 + gate.y1, gate.area()));
-                }
-            }
-        }
-        found
-    }
-
-    #[test]
-    fn centroids_coincide_and_dummies_balance() {
-        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
-            for f in 1..=FINGERS_MAX {
-                for dummies in [0, 1, 3] {
-                    let p = PairArray {
-                        device,
-                        w: 2000,
-                        l: 500,
-                        fingers: f,
-                        dummies,
-                    };
-                    let gates = gates_by_net(&p.draw("t"));
-                    let centroid = |net: &str| {
-                        let list = &gates[net];
-                        let area: i64 = list.iter().map(|g| g.2).sum();
-                        let x: i64 = list.iter().map(|g| g.0 * g.2).sum();
-                        let y: i64 = list.iter().map(|g| g.1 * g.2).sum();
-                        (x as f64 / area as f64, y as f64 / area as f64, list.len())
-                    };
-                    let (a, b) = (centroid("ga"), centroid("gb"));
-                    assert_eq!(a, b, "{p:?}");
-                    assert_eq!(a.2, 2 * f as usize);
-                    let on = |net: &str| gates.get(net).map_or(0, |g| g.len());
-                    assert_eq!(on("da"), on("db"), "{p:?}");
-                    let expected = if f % 2 == 1 { 2 * dummies as usize } else { 0 };
-                    assert_eq!(on("da"), expected, "{p:?}");
-                    assert_eq!(on("da") + on("db") + on("s"), 4 * dummies as usize);
-                }
-            }
-        }
-    }
-
-    #[test]
-    fn every_shape_on_grid_and_every_port_pinned() {
-        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
-            for f in 1..=FINGERS_MAX {
-                for (w, l) in [(420, 350), (425, 355), (2000, 350), (W_MAX, L_MAX)] {
-                    for dummies in [0, 1, DUMMIES_MAX] {
-                        let p = PairArray {
-                            device,
-                            w,
-                            l,
-                            fingers: f,
-                            dummies,
-                        };
-                        let cell = p.draw("t");
-                        assert_eq!(cell.problems(), Vec::<String>::new(), "{p:?}");
-                        assert_eq!(cell.transistors.len(), 4 * f as usize);
-                    }
-                }
-            }
-        }
-    }
-
-    #[test]
-    fn schematic_keeps_each_device_on_its_nets() {
-        let cell = pair(3, 1).draw("t");
-        for t in &cell.transistors {
-            let expected = if t.gate == "ga" { "da" } else { "db" };
-            assert_eq!((t.drain.as_str(), t.source.as_str()), (expected, "s"));
-        }
-        assert_eq!(
-            cell.transistors.iter().filter(|t| t.gate == "ga").count(),
-            6
-        );
-    }
-
-    fn drain(pair: &PairArray, net: &str) -> DrainDiffusion {
-        pair.drains()
-            .into_iter()
-            .find(|(drain, _)| *drain == net)
-            .unwrap()
-            .1
-    }
-
-    #[test]
-    fn even_pair_has_no_dummy_on_a_drain() {
-        let p = pair(2, 1);
-        let strip = LICON + 2 * LICON_GATE_SPACE;
-        for net in ["da", "db"] {
-            // one strip between two fingers in each row
-            let expected = DrainDiffusion {
-                area: 2 * strip * p.w,
-                perimeter: 2 * 2 * strip,
-                dummy_gate_area: 0,
-            };
-            assert_eq!(drain(&p, net), expected, "{net}");
-        }
-    }
-
-    #[test]
-    fn odd_pair_has_one_dummy_per_drain_per_row_end() {
-        let p = pair(1, 1);
-        let strip = LICON + 2 * LICON_GATE_SPACE;
-        let end = LICON_GATE_SPACE + LICON + DIFF_LICON_END;
-        for net in ["da", "db"] {
-            // in each row the end strip, the dummy and the strip beside the active finger
-            let expected = DrainDiffusion {
-                area: 2 * (end + strip) * p.w,
-                perimeter: 2 * (2 * (end + strip) + p.w),
-                dummy_gate_area: 2 * p.w * p.l,
-            };
-            assert_eq!(drain(&p, net), expected, "{net}");
-        }
-    }
-
-    #[test]
-    fn drains_match_the_drawn_rows() {
-        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet01v8] {
-            for f in 1..=FINGERS_MAX {
-                for dummies in [0, 1, DUMMIES_MAX] {
-                    for (w, l) in [(420, 350), (5000, 1000)] {
-                        let p = PairArray {
-                            device,
-                            w,
-                            l,
-                            fingers: f,
-                            dummies,
-                        };
-                        let cell = p.draw("t");
-                        for (net, found) in p.drains() {
-                            assert_eq!(found, drawn_diffusion(&cell, net), "{net} {p:?}");
-                        }
-
-                        // drains, sources and channels fill the drawn diffusion
-                        let row = Row::new(device, w, l);
-                        let sources = row.diffusion_of(&p.strip_nets(), "s");
-                        let channels = p.gates() as i64 * w * l;
-                        let drawn: i64 = cell
-                            .shapes
-                            .iter()
-                            .filter(|s| s.layer == Layer::Diff)
-                            .map(|s| s.rect.area())
-                            .sum();
-                        assert_eq!(
-                            drain(&p, "da").area
-                                + drain(&p, "db").area
-                                + 2 * sources.area
-                                + channels,
-                            drawn,
-                            "{p:?}"
-                        );
-                    }
-                }
-            }
-        }
-    }
-
-    #[test]
-    fn parameter_limits_each_side() {
-        assert!(pair(1, 0).check().is_ok());
-        assert_eq!(pair(0, 1).check().unwrap_err().field, "fingers");
-        assert!(pair(FINGERS_MAX, DUMMIES_MAX).check().is_ok());
-        assert_eq!(
-            pair(FINGERS_MAX + 1, 1).check().unwrap_err().field,
-            "fingers"
-        );
-        assert_eq!(
-            pair(2, DUMMIES_MAX + 1).check().unwrap_err().field,
-            "dummies"
-        );
-        for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt] {
-            let mut p = PairArray {
-                device,
-                ..pair(2, 1)
-            };
-            p.w = 415;
-            assert_eq!(p.check().unwrap_err().field, "w");
-            p.w = W_MAX;
-            assert!(p.check().is_ok());
-            p.w = W_MAX + 5;
-            assert_eq!(p.check().unwrap_err().field, "w");
-            p.w = 420;
-            p.l = 345;
-            assert_eq!(p.check().unwrap_err().field, "l");
-            p.l = L_MAX;
-            assert!(p.check().is_ok());
-            p.l = L_MAX + 5;
-            assert_eq!(p.check().unwrap_err().field, "l");
-        }
-        let native = PairArray {
-            device: Device::Nfet03v3Nvt,
-            l: 500,
-            ..pair(2, 1)
-        };
-        assert_eq!(native.check().unwrap_err().field, "device");
-    }
-}
+#[path = "pair_tests.rs"]
+mod tests;

@@ -11,6 +11,9 @@ l = $4
 fingers = $5
 dummies = $6
 CELL
+  if [ -n "${7:-}" ]; then
+    echo "dummy_diffusion = \"$7\"" >> "$1.toml"
+  fi
 }
 for entry in nfet_01v8_lvt:nlvt pfet_01v8_lvt:plvt; do
   device=${entry%%:*}
@@ -39,3 +42,19 @@ for entry in nfet_01v8:nsvt pfet_01v8:psvt; do
   write "pair_${short}_most" "$device" 10.0 4.0 8 4
   write "pair_${short}_w0p425_l0p155_f3" "$device" 0.425 0.155 3 1
 done
+
+# end dummies on their own diffusion
+for entry in nfet_01v8_lvt:nlvt:0.35 pfet_01v8_lvt:plvt:0.35 nfet_01v8:nsvt:1.0; do
+  device=${entry%%:*}
+  rest=${entry#*:}
+  short=${rest%%:*}
+  length=${rest##*:}
+  for size in 0.42:1 0.42:2 2.00:3 2.00:6; do
+    width=${size%%:*}
+    fingers=${size##*:}
+    tag=$(echo "$width" | tr . p)
+    write "pair_${short}_w${tag}_f${fingers}_own" "$device" "$width" "$length" "$fingers" 1 own
+  done
+  write "pair_${short}_most_own" "$device" 10.0 4.0 8 4 own
+done
+write pair_nsvt_w0p425_l0p155_f3_own nfet_01v8 0.425 0.155 3 1 own

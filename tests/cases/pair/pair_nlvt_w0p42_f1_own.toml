@@ -1,0 +1,8 @@
+# written by tests/cases/pair/sweep.sh
+[pair]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w = 0.42
+l = 0.35
+fingers = 1
+dummies = 1
+dummy_diffusion = "own"

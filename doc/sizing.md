@@ -9,31 +9,31 @@ The low-noise OTA `ota_ln` is the five-transistor OTA of the reference design on
 |---|---|---|---|
 | pair | `sky130_fd_pr__nfet_01v8_lvt` | common-centroid pair, 4 fingers of 10 um of each device in each row, one dummy at each end of each row | 80/4 |
 | load | `sky130_fd_pr__pfet_01v8_lvt` | mirror 1:1, one finger of 9 um a unit | 9/2 |
-| bias and tail | `sky130_fd_pr__nfet_01v8_lvt` | mirror 1:1, one finger of 7 um a unit | 7/0.5, 7/0.5 |
+| bias and tail | `sky130_fd_pr__nfet_01v8_lvt` | mirror 1:1, one finger of 7 um a unit | 7/0.35, 7/0.35 |
 
-Every finger lies in the model bin in which the noise fit measured its device (W from 7 um up at these lengths), and each pair device has an even finger count in each row, so every end dummy of the pair sits on the tail strip and no dummy gate loads x or out. The gate area of the active devices is 683 um2, above the 500 um2 of the stretch row. The predicted offset sigma is 1.56 mV at worst against the 2.00 mV stretch row.
+Every finger lies in the model bin in which the noise fit measured its device (W from 7 um up at these lengths), and each pair device has an even finger count in each row, so every end dummy of the pair sits on the tail strip and no dummy gate loads x or out. The gate area of the active devices is 681 um2, above the 500 um2 of the stretch row. The predicted offset sigma is 1.56 mV at worst against the 2.00 mV stretch row.
 
-The point holds every binding row at the eleven corners and the six crossings with the margins of the budget. The least margin is on the 1 MHz density, 23.66 nV/rtHz against 23.75 at fs_1v14_hot. The next smaller row simulated, a pair of 76/4 (8 x 9.5) at 1:1, misses noise_1m 23.91 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot.
+The point holds every binding row at the eleven corners and the six crossings with the margins of the budget. The least margin is on the 1 MHz density, 23.71 nV/rtHz against 23.75 at fs_1v14_hot. The next smaller row simulated, a pair of 76/4 (8 x 9.5) at 1:1, misses noise_1m 23.95 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot.
 
 | condition | kind | supply current (uA) | tail current (uA) | tail (V) | x (V) | gain (dB) | UGF (MHz) | 1 kHz (nV/rtHz) | 1 MHz (nV/rtHz) | rms (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20 | corner | 36.3 | 16.3 | 0.122 | 0.463 | 41.70 | 25.8 | 46.4 | 19.0 | 7.4 |
-| tt_1v14 | corner | 35.4 | 15.4 | 0.100 | 0.410 | 41.45 | 24.4 | 46.7 | 19.5 | 7.5 |
-| tt_1v26 | corner | 36.9 | 16.9 | 0.146 | 0.518 | 41.91 | 26.8 | 46.3 | 18.8 | 7.3 |
-| ss_1v14 | corner | 34.4 | 14.4 | 0.085 | 0.341 | 41.44 | 22.9 | 49.0 | 20.0 | 7.8 |
-| ss_1v26 | corner | 36.5 | 16.5 | 0.130 | 0.445 | 41.89 | 26.2 | 48.2 | 19.0 | 7.5 |
-| ff_1v14 | corner | 36.1 | 16.1 | 0.114 | 0.480 | 41.40 | 25.3 | 44.5 | 19.1 | 7.3 |
-| ff_1v26 | corner | 37.2 | 17.2 | 0.162 | 0.590 | 41.90 | 27.1 | 44.3 | 18.6 | 7.1 |
-| sf_1v14 | corner | 36.3 | 16.3 | 0.119 | 0.277 | 41.30 | 23.4 | 49.5 | 19.1 | 7.6 |
-| sf_1v26 | corner | 37.4 | 17.4 | 0.167 | 0.389 | 41.78 | 27.0 | 49.0 | 18.6 | 7.4 |
-| fs_1v14 | corner | 34.1 | 14.1 | 0.081 | 0.549 | 41.47 | 22.2 | 44.1 | 20.1 | 7.5 |
-| fs_1v26 | corner | 36.3 | 16.3 | 0.126 | 0.649 | 41.98 | 25.4 | 43.3 | 18.9 | 7.2 |
-| ss_1v14_cold | cold crossing | 31.9 | 11.9 | 0.052 | 0.266 | 41.21 | 22.5 | 46.6 | 17.1 | 6.9 |
-| ss_1v26_cold | cold crossing | 35.3 | 15.3 | 0.094 | 0.361 | 41.72 | 28.8 | 44.7 | 15.5 | 6.4 |
-| ff_1v14_hot | hot crossing | 37.0 | 17.0 | 0.150 | 0.574 | 40.70 | 23.2 | 48.8 | 22.9 | 8.4 |
-| fs_1v14_hot | hot crossing | 35.6 | 15.6 | 0.115 | 0.638 | 40.80 | 21.3 | 48.1 | 23.7 | 8.6 |
-| ff_1v14_high_rc | passives crossing | 36.1 | 16.1 | 0.114 | 0.480 | 41.40 | 25.3 | 44.5 | 19.1 | 7.3 |
-| ss_1v14_low_rc | passives crossing | 34.4 | 14.4 | 0.085 | 0.341 | 41.44 | 22.9 | 49.0 | 20.0 | 7.8 |
+| tt_1v20 | corner | 36.0 | 16.0 | 0.123 | 0.466 | 41.70 | 25.4 | 46.5 | 19.2 | 7.4 |
+| tt_1v14 | corner | 35.2 | 15.2 | 0.100 | 0.412 | 41.45 | 24.2 | 46.8 | 19.6 | 7.5 |
+| tt_1v26 | corner | 36.5 | 16.5 | 0.147 | 0.522 | 41.90 | 26.2 | 46.4 | 19.0 | 7.3 |
+| ss_1v14 | corner | 34.4 | 14.4 | 0.086 | 0.342 | 41.44 | 22.9 | 49.1 | 20.1 | 7.8 |
+| ss_1v26 | corner | 36.1 | 16.1 | 0.132 | 0.448 | 41.88 | 25.7 | 48.4 | 19.2 | 7.5 |
+| ff_1v14 | corner | 35.8 | 15.8 | 0.115 | 0.482 | 41.41 | 25.0 | 44.6 | 19.2 | 7.3 |
+| ff_1v26 | corner | 36.8 | 16.8 | 0.163 | 0.594 | 41.90 | 26.6 | 44.4 | 18.7 | 7.2 |
+| sf_1v14 | corner | 36.0 | 16.0 | 0.120 | 0.279 | 41.30 | 23.2 | 49.7 | 19.2 | 7.6 |
+| sf_1v26 | corner | 37.0 | 17.0 | 0.168 | 0.392 | 41.77 | 26.5 | 49.2 | 18.8 | 7.5 |
+| fs_1v14 | corner | 34.0 | 14.0 | 0.081 | 0.550 | 41.47 | 22.2 | 44.1 | 20.1 | 7.5 |
+| fs_1v26 | corner | 35.9 | 15.9 | 0.127 | 0.653 | 41.98 | 24.9 | 43.4 | 19.1 | 7.2 |
+| ss_1v14_cold | cold crossing | 31.9 | 11.9 | 0.052 | 0.267 | 41.22 | 22.6 | 46.6 | 17.1 | 6.9 |
+| ss_1v26_cold | cold crossing | 34.8 | 14.8 | 0.096 | 0.365 | 41.69 | 28.1 | 45.0 | 15.7 | 6.5 |
+| ff_1v14_hot | hot crossing | 36.8 | 16.8 | 0.150 | 0.576 | 40.72 | 23.0 | 48.9 | 23.0 | 8.5 |
+| fs_1v14_hot | hot crossing | 35.5 | 15.5 | 0.115 | 0.639 | 40.81 | 21.2 | 48.2 | 23.7 | 8.6 |
+| ff_1v14_high_rc | passives crossing | 35.8 | 15.8 | 0.115 | 0.482 | 41.41 | 25.0 | 44.6 | 19.2 | 7.3 |
+| ss_1v14_low_rc | passives crossing | 34.4 | 14.4 | 0.086 | 0.342 | 41.44 | 22.9 | 49.1 | 20.1 | 7.8 |
 
 ## Budget
 
@@ -75,9 +75,9 @@ Predicted figures, the worst over the conditions of the tables: the 1 kHz densit
 
 | pair W/L (fingers x W) | ratio | load | bias, tail | gate area (um2) | 1 kHz: total (pair, load, thermal) | 1 MHz | 1 MHz hot | rms (uV) | gain (dB) | gain hot (dB) | UGF, drawn (MHz) | supply (uA) | tail fs_1v14 (V) | tail cold (V) | offset sigma (mV) | predicted misses | simulated |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 30/0.35 (4 x 7.5) | 1:1 | 7/0.5 | 7/0.35, 7/0.35 | 33 | 143.0 (57.3, 129.7, 18.3) | 20.3 | 22.4 | 15.2 | 27.66 | 27.52 | 19.8 | 36.7 | 0.059 | 0.033 | 4.98 | gain 28.10 dB against 41.00 dB at tt_1v20 |  |
-| 30/0.5 (4 x 7.5) | 1:1 | 7/0.5 | 7/0.35, 7/0.35 | 42 | 145.4 (57.0, 132.5, 18.2) | 20.3 | 22.8 | 15.4 | 28.10 | 28.09 | 20.4 | 36.7 | 0.063 | 0.036 | 4.90 | gain 28.55 dB against 41.00 dB at tt_1v20 |  |
-| 28/1 (4 x 7) | 1:1 | 7/1 | 7/0.35, 7/0.35 | 75 | 102.9 (54.0, 85.5, 19.0) | 20.9 | 23.6 | 11.7 | 34.50 | 34.42 | 19.7 | 36.5 | 0.062 | 0.038 | 3.25 | gain 34.82 dB against 41.00 dB at tt_1v20 |  |
+| 28/0.35 (4 x 7) | 1:1 | 7/0.5 | 7/0.35, 7/0.35 | 31 | 145.0 (59.4, 130.9, 18.6) | 20.5 | 22.6 | 15.4 | 27.65 | 27.51 | 19.3 | 36.6 | 0.057 | 0.032 | 5.06 | gain 28.08 dB against 41.00 dB at tt_1v20 |  |
+| 28/0.5 (4 x 7) | 1:1 | 7/0.5 | 7/0.35, 7/0.35 | 40 | 147.4 (59.1, 133.8, 18.5) | 20.6 | 23.0 | 15.6 | 28.08 | 28.07 | 19.9 | 36.6 | 0.061 | 0.035 | 4.97 | gain 28.53 dB against 41.00 dB at tt_1v20 |  |
+| 30/1 (4 x 7.5) | 1:1 | 7/0.5 | 9/0.35, 9/0.35 | 73 | 149.7 (52.0, 139.2, 18.6) | 21.1 | 23.7 | 15.8 | 28.61 | 28.93 | 20.7 | 36.6 | 0.064 | 0.039 | 4.93 | gain 29.09 dB against 41.00 dB at tt_1v20 |  |
 | 34/2 (4 x 8.5) | 1:1 | 8/2 | 14/0.35, 14/0.35 | 178 | 63.6 (40.8, 45.0, 18.9) | 20.9 | 23.7 | 9.4 | 38.11 | 37.69 | 19.3 | 36.6 | 0.063 | 0.039 | 1.86 | gain 38.44 dB against 41.00 dB at tt_1v20 |  |
 | 56/4 (8 x 7) | 4:3 | 7/2 | 28/0.35, 21/0.35 | 493 | 57.6 (24.0, 48.2, 20.5) | 23.4 | 26.8 | 9.7 | 41.50 | 40.90 | 15.7 | 32.8 | 0.077 | 0.050 | 1.80 | noise_1m 26.79 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
 | 56/4 (8 x 7) | 1:1 | 8/2 | 14/0.5, 14/0.5 | 494 | 54.9 (24.7, 45.2, 19.1) | 21.4 | 24.3 | 8.9 | 41.48 | 40.51 | 19.1 | 37.1 | 0.068 | 0.044 | 1.70 | noise_1m 24.34 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
@@ -87,16 +87,16 @@ Predicted figures, the worst over the conditions of the tables: the 1 kHz densit
 | 64/4 (8 x 8) | 4:3 | 7/2 | 28/0.35, 21/0.35 | 557, over 500 | 55.7 (22.1, 47.1, 20.0) | 22.9 | 26.2 | 9.4 | 41.50 | 40.91 | 16.0 | 32.9 | 0.082 | 0.054 | 1.75 | noise_1m 26.22 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
 | 68/4 (8 x 8.5) | 4:3 | 7/2 | 28/0.35, 21/0.35 | 589, over 500 | 54.9 (21.2, 46.6, 19.8) | 22.6 | 26.0 | 9.3 | 41.50 | 40.91 | 16.1 | 32.9 | 0.084 | 0.056 | 1.73 | noise_1m 25.97 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
 | 68/4 (8 x 8.5) | 1:1 | 9/2 | 14/0.35, 14/0.35 | 590, over 500 | 51.5 (21.9, 42.9, 18.3) | 20.7 | 23.7 | 8.6 | 41.50 | 40.89 | 19.6 | 36.9 | 0.075 | 0.048 | 1.60 | none | misses noise_1m 24.23 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 72/4 (8 x 9) | 1:1 | 9/2 | 8/0.5, 8/0.5 | 620, over 500 | 51.0 (21.1, 42.7, 18.3) | 20.7 | 23.6 | 8.5 | 41.49 | 40.91 | 19.4 | 37.1 | 0.077 | 0.051 | 1.59 | none | misses noise_1m 24.09 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 72/4 (8 x 9) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 617, over 500 | 51.1 (21.1, 42.8, 18.3) | 20.8 | 23.7 | 8.6 | 41.49 | 40.91 | 19.3 | 36.7 | 0.078 | 0.051 | 1.59 | none | misses noise_1m 24.21 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
 | 72/4 (8 x 9) | 4:3 | 7/2 | 28/0.35, 21/0.35 | 621, over 500 | 54.1 (20.5, 46.1, 19.6) | 22.4 | 25.7 | 9.2 | 41.50 | 40.91 | 16.3 | 33.0 | 0.086 | 0.057 | 1.71 | noise_1m 25.74 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
-| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 651, over 500 | 50.4 (20.4, 42.4, 18.2) | 20.5 | 23.5 | 8.5 | 41.49 | 40.92 | 19.4 | 37.1 | 0.080 | 0.053 | 1.58 | none | misses noise_1m 23.91 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 649, over 500 | 50.4 (20.4, 42.4, 18.1) | 20.6 | 23.5 | 8.5 | 41.49 | 40.92 | 19.5 | 36.8 | 0.080 | 0.053 | 1.58 | none | misses noise_1m 23.95 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
 | 76/4 (8 x 9.5) | 4:3 | 8/2 | 28/0.35, 21/0.35 | 657, over 500 | 53.0 (19.8, 45.1, 19.5) | 22.3 | 25.7 | 9.1 | 41.44 | 41.01 | 16.3 | 33.0 | 0.088 | 0.059 | 1.67 | noise_1m 25.65 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
-| **80/4 (8 x 10)** | 1:1 | 9/2 | 7/0.5, 7/0.5 | 683, over 500 | 49.7 (19.7, 42.0, 17.9) | 20.3 | 23.3 | 8.4 | 41.49 | 40.92 | 19.6 | 37.2 | 0.081 | 0.054 | 1.56 | none | written |
+| **80/4 (8 x 10)** | 1:1 | 9/2 | 7/0.35, 7/0.35 | 681, over 500 | 49.7 (19.7, 42.0, 17.9) | 20.3 | 23.3 | 8.4 | 41.49 | 40.92 | 19.6 | 36.8 | 0.081 | 0.054 | 1.56 | none | written |
 | 80/4 (8 x 10) | 4:3 | 8/2 | 28/0.35, 21/0.35 | 689, over 500 | 52.3 (19.2, 44.7, 19.3) | 22.1 | 25.4 | 9.1 | 41.44 | 41.01 | 16.4 | 33.0 | 0.090 | 0.060 | 1.65 | noise_1m 25.45 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot | misses noise_1m 25.21 nV/rtHz against 23.75 nV/rtHz at ff_1v14_hot |
-| 84/4 (12 x 7) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 715, over 500 | 49.1 (19.1, 41.6, 17.8) | 20.1 | 23.1 | 8.3 | 41.50 | 40.92 | 19.8 | 37.2 | 0.083 | 0.055 | 1.54 | none | holds |
-| 90/4 (12 x 7.5) | 1:1 | 10/2 | 7/0.5, 7/0.5 | 767, over 500 | 47.9 (18.3, 40.6, 17.6) | 19.9 | 22.9 | 8.2 | 41.46 | 40.99 | 19.9 | 37.2 | 0.085 | 0.057 | 1.50 | none |  |
-| 96/4 (12 x 8) | 1:1 | 10/2 | 7/0.5, 7/0.5 | 815, over 500 | 47.1 (17.6, 40.1, 17.3) | 19.7 | 22.7 | 8.1 | 41.46 | 40.99 | 20.1 | 37.3 | 0.087 | 0.059 | 1.48 | none |  |
-| 102/4 (12 x 8.5) | 1:1 | 10/2 | 7/0.5, 7/0.5 | 863, over 500 | 46.4 (17.0, 39.7, 17.1) | 19.4 | 22.4 | 8.0 | 41.47 | 40.99 | 20.3 | 37.3 | 0.089 | 0.060 | 1.46 | none |  |
+| 84/4 (12 x 7) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 713, over 500 | 49.1 (19.1, 41.6, 17.8) | 20.2 | 23.1 | 8.3 | 41.50 | 40.92 | 19.8 | 36.8 | 0.083 | 0.055 | 1.54 | none | holds |
+| 90/4 (12 x 7.5) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 761, over 500 | 48.3 (18.3, 41.1, 17.5) | 19.9 | 22.8 | 8.2 | 41.50 | 40.92 | 20.0 | 36.9 | 0.085 | 0.057 | 1.52 | none |  |
+| 96/4 (12 x 8) | 1:1 | 10/2 | 7/0.35, 7/0.35 | 813, over 500 | 47.1 (17.6, 40.1, 17.3) | 19.7 | 22.7 | 8.1 | 41.46 | 40.99 | 20.1 | 36.9 | 0.087 | 0.059 | 1.48 | none |  |
+| 102/4 (12 x 8.5) | 1:1 | 10/2 | 7/0.35, 7/0.35 | 861, over 500 | 46.5 (17.0, 39.7, 17.1) | 19.5 | 22.5 | 8.0 | 41.46 | 40.99 | 20.3 | 37.0 | 0.090 | 0.061 | 1.47 | none |  |
 | 90/4 (12 x 7.5) | 4:3 | 9/2 | 80/2, 60/2 | 1036, over 500 | 48.7 (18.2, 41.5, 17.8) | 20.7 | 24.1 | 8.6 | 41.44 | 41.02 | 18.0 | 34.2 | 0.089 | 0.059 | 1.54 | noise_1m 24.05 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
 | 102/4 (12 x 8.5) | 4:3 | 9/2 | 56/2, 42/2 | 1048, over 500 | 47.5 (16.8, 40.8, 17.5) | 20.3 | 23.7 | 8.4 | 41.43 | 41.03 | 18.2 | 34.2 | 0.094 | 0.063 | 1.51 | none |  |
 | 84/4 (12 x 7) | 4:3 | 8/2 | 72/4, 54/4 | 1208, over 500 | 50.0 (19.0, 42.6, 18.0) | 20.8 | 24.2 | 8.6 | 41.50 | 40.93 | 18.0 | 34.4 | 0.086 | 0.057 | 1.58 | noise_1m 24.19 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |  |
@@ -111,11 +111,11 @@ The worst over the eleven corners, then the crossings, from the generated netlis
 | 60/4 (8 x 7.5) | 1:1 | 9/2 | 20/1, 20/1 | 556, over 500 | - | - | - | - | - | - | - | 24.3 | 40.52 | - | - | - | 0.067 | - | misses noise_1m 24.35 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
 | 64/4 (8 x 8) | 1:1 | 8/2 | 18/0.35, 18/0.35 | 557, over 500 | - | - | - | - | - | - | - | 24.4 | 40.48 | - | - | - | 0.072 | - | misses gain 40.48 dB against 40.50 dB at ff_1v14_hot; noise_1m 24.37 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
 | 68/4 (8 x 8.5) | 1:1 | 9/2 | 14/0.35, 14/0.35 | 590, over 500 | - | - | - | - | - | - | - | 24.2 | 40.67 | - | - | - | 0.074 | - | misses noise_1m 24.23 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 72/4 (8 x 9) | 1:1 | 9/2 | 8/0.5, 8/0.5 | 620, over 500 | - | - | - | - | - | - | - | 24.1 | 40.67 | - | - | - | 0.077 | - | misses noise_1m 24.09 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 651, over 500 | - | - | - | - | - | - | - | 23.9 | 40.69 | - | - | - | 0.079 | - | misses noise_1m 23.91 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
-| **80/4 (8 x 10)** | 1:1 | 9/2 | 7/0.5, 7/0.5 | 683, over 500 | 49.5 | 20.1 | 7.8 | 41.30 | 22.2 | 37.4 | 0.158 | 23.7 | 40.70 | 41.21 | 22.5 | 20.0 | 0.081 | 0.052 | holds |
+| 72/4 (8 x 9) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 617, over 500 | - | - | - | - | - | - | - | 24.2 | 40.70 | - | - | - | 0.078 | - | misses noise_1m 24.21 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| 76/4 (8 x 9.5) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 649, over 500 | - | - | - | - | - | - | - | 24.0 | 40.71 | - | - | - | 0.080 | - | misses noise_1m 23.95 nV/rtHz against 23.75 nV/rtHz at fs_1v14_hot |
+| **80/4 (8 x 10)** | 1:1 | 9/2 | 7/0.35, 7/0.35 | 681, over 500 | 49.7 | 20.1 | 7.8 | 41.30 | 22.2 | 37.0 | 0.160 | 23.7 | 40.72 | 41.22 | 22.6 | 20.1 | 0.081 | 0.052 | holds |
 | 80/4 (8 x 10) | 4:3 | 8/2 | 28/0.35, 21/0.35 | 689, over 500 | - | - | - | - | - | - | - | 25.8 | 40.88 | - | - | - | 0.090 | - | misses noise_1m 25.21 nV/rtHz against 23.75 nV/rtHz at ff_1v14_hot |
-| 84/4 (12 x 7) | 1:1 | 9/2 | 7/0.5, 7/0.5 | 715, over 500 | 49.0 | 19.9 | 7.7 | 41.30 | 22.5 | 37.4 | 0.156 | 23.4 | 40.70 | 41.21 | 23.0 | 19.9 | 0.082 | 0.053 | holds |
+| 84/4 (12 x 7) | 1:1 | 9/2 | 7/0.35, 7/0.35 | 713, over 500 | 49.1 | 19.9 | 7.7 | 41.30 | 22.5 | 37.0 | 0.158 | 23.5 | 40.72 | 41.21 | 23.0 | 19.9 | 0.083 | 0.053 | holds |
 
 ## Predictions against simulation
 
@@ -123,27 +123,27 @@ The predicted figures of the point written against its simulation. A difference 
 
 | figure | condition | predicted | simulated | difference |
 |---|---|---|---|---|
-| gm1 | tt_1v20 | 165.29 uS | 169.75 uS | -2.6% |
-| tail current | tt_1v20 | 16.09 uA | 16.31 uA | -1.4% |
-| tail node | tt_1v20 | 0.1236 V | 0.1224 V | +1.0% |
-| gain | tt_1v20 | 123.3 (41.82 dB) | 121.6 (41.70 dB) | +1.4% |
-| unity-gain frequency | tt_1v20 | 24.15 MHz | 25.81 MHz | -6.4% |
-| 1 kHz density | tt_1v20 | 46.12 nV/rtHz | 46.39 nV/rtHz | -0.6% |
-| 1 MHz density | tt_1v20 | 19.35 nV/rtHz | 19.05 nV/rtHz | +1.6% |
-| rms noise | tt_1v20 | 7.383 uV | 7.366 uV | +0.2% |
-| gm1 | fs_1v14 | 146.51 uS | 149.42 uS | -1.9% |
-| tail current | fs_1v14 | 13.94 uA | 14.09 uA | -1.0% |
-| tail node | fs_1v14 | 0.0814 V | 0.0811 V | +0.4% |
-| gain | fs_1v14 | 118.8 (41.50 dB) | 118.4 (41.47 dB) | +0.4% |
-| unity-gain frequency | fs_1v14 | 21.20 MHz | 22.18 MHz | -4.4% |
-| 1 kHz density | fs_1v14 | 45.28 nV/rtHz | 44.08 nV/rtHz | +2.7% |
-| 1 MHz density | fs_1v14 | 20.33 nV/rtHz | 20.06 nV/rtHz | +1.3% |
-| rms noise | fs_1v14 | 7.567 uV | 7.484 uV | +1.1% |
-| 1 MHz density | fs_1v14_hot | 23.32 nV/rtHz | 23.66 nV/rtHz | -1.5% |
-| 1 MHz density | ss_1v14_cold | 18.06 nV/rtHz | 17.13 nV/rtHz | +5.5% |
+| gm1 | tt_1v20 | 163.06 uS | 166.68 uS | -2.2% |
+| tail current | tt_1v20 | 15.83 uA | 15.95 uA | -0.8% |
+| tail node | tt_1v20 | 0.1242 V | 0.1233 V | +0.8% |
+| gain | tt_1v20 | 123.2 (41.81 dB) | 121.6 (41.70 dB) | +1.3% |
+| unity-gain frequency | tt_1v20 | 23.85 MHz | 25.40 MHz | -6.1% |
+| 1 kHz density | tt_1v20 | 46.28 nV/rtHz | 46.54 nV/rtHz | -0.6% |
+| 1 MHz density | tt_1v20 | 19.48 nV/rtHz | 19.21 nV/rtHz | +1.4% |
+| rms noise | tt_1v20 | 7.422 uV | 7.413 uV | +0.1% |
+| gm1 | fs_1v14 | 146.58 uS | 148.91 uS | -1.6% |
+| tail current | fs_1v14 | 13.95 uA | 14.03 uA | -0.6% |
+| tail node | fs_1v14 | 0.0814 V | 0.0812 V | +0.2% |
+| gain | fs_1v14 | 118.8 (41.50 dB) | 118.4 (41.47 dB) | +0.3% |
+| unity-gain frequency | fs_1v14 | 21.21 MHz | 22.19 MHz | -4.4% |
+| 1 kHz density | fs_1v14 | 45.27 nV/rtHz | 44.11 nV/rtHz | +2.6% |
+| 1 MHz density | fs_1v14 | 20.32 nV/rtHz | 20.09 nV/rtHz | +1.2% |
+| rms noise | fs_1v14 | 7.566 uV | 7.492 uV | +1.0% |
+| 1 MHz density | fs_1v14_hot | 23.31 nV/rtHz | 23.71 nV/rtHz | -1.7% |
+| 1 MHz density | ss_1v14_cold | 18.06 nV/rtHz | 17.13 nV/rtHz | +5.4% |
 
 | figure | condition | predicted | simulated | difference |
 |---|---|---|---|---|
-| pair flicker | tt_1v20 | 20.61 nV/rtHz | 19.61 nV/rtHz | +5.1% |
-| load flicker | tt_1v20 | 36.48 nV/rtHz | 37.44 nV/rtHz | -2.6% |
-| thermal | tt_1v20 | 19.27 nV/rtHz | 18.96 nV/rtHz | +1.6% |
+| pair flicker | tt_1v20 | 20.56 nV/rtHz | 19.54 nV/rtHz | +5.3% |
+| load flicker | tt_1v20 | 36.64 nV/rtHz | 37.58 nV/rtHz | -2.5% |
+| thermal | tt_1v20 | 19.39 nV/rtHz | 19.12 nV/rtHz | +1.4% |
