@@ -95,8 +95,8 @@ This table follows each finding of the design review of the wairn plan, the case
    * - V3
      - A pair drawn ABBA over ABBA ends every row on A's drain, so all four end dummies load one branch, about 0.4 pF more at the ``ota_ln`` sizing, enough to pull its unity-gain frequency or its mirror pole down.
      - medium
-     - Pair rows with an even count per device run in twos from tail to tail (AABB over BBAA), and rows with an odd count end on one drain of each device (AB over BA, ABBAAB over BAABBA). The second row also swaps the two drain buses, so that each drain runs once beside ``ga`` and once beside ``gb``. A mirror's drain ends carry their dummies on a diffusion of their own, tied to the source, because shared dummies loaded ``in`` and ``out`` unequally.
-     - ``make balance``, which reads the capacitance of both drains of every swept pair and mirror by an ac run of its extracted netlist and fails a difference above 2% that ``signoff/pending`` does not list. In the run that this change landed with, the 38 pairs read 0.00% to 0.82% (``pair_plvt_least``) and the 102 mirrors 0.00%. Its tests are in ``tests/balance_command.rs`` (unequal drains in both orders, each side of 2%, a hand value, missing and garbled netlists, the pending rules). The pair's unit test ``centroids_coincide_and_dummies_balance`` counts the dummies on each drain.
+     - Pair rows with an even count per device run in twos from tail to tail (AABB over BBAA), and rows with an odd count end on one drain of each device (AB over BA, ABBAAB over BAABBA). The second row also swaps the two drain buses, so that each drain runs once beside ``ga`` and once beside ``gb``. A mirror's drain ends carry their dummies on a diffusion of their own, tied to the source, because shared dummies loaded ``in`` and ``out`` unequally. A pair may put its end dummies on a diffusion of their own too (``dummy_diffusion = "own"``), with every terminal on the body. In a block, the wires of x and out, and of inp and inn, are drawn as mirror images about the block's axis, jogging where the pins do not lie at mirror images.
+     - ``make balance``, which reads the capacitance of both drains of every swept pair and mirror by an ac run of its extracted netlist and fails a difference above 2% that ``signoff/pending`` does not list. In the run that this change landed with, the 38 pairs read 0.00% to 0.82% (``pair_plvt_least``) and the 102 mirrors 0.00%. Its tests are in ``tests/balance_command.rs`` (unequal drains in both orders, each side of 2%, a hand value, missing and garbled netlists, the pending rules). The pair's unit test ``centroids_coincide_and_dummies_balance`` counts the dummies on each drain. ``make balance`` also prints, for every block of the primitives run, the absolute capacitance of x and out and the extracted coupling of each input to its own drain, without a verdict, and the block unit tests ``the_branches_are_mirror_images`` and ``wires_jog_where_no_straight_one_mirrors`` hold the mirrored columns.
    * - V4
      - The quiescent-current row cannot be measured on the extracted netlist, because the devices are renumbered, the output stage shares vdd with everything else, and a corner's run has no tt models for Iq_tt.
      - medium, release 0.3
@@ -105,8 +105,8 @@ This table follows each finding of the design review of the wairn plan, the case
    * - W1
      - A pair of 50/4 with an odd finger count per row ties one end dummy to each drain in each row, about 0.17 pF of gate each at L 4 um, and the unity-gain frequency fell from 20.1 to 13.1 MHz at fs_1v14.
      - high
-     - The sizing code offers only pairs with an even finger count of each device in each row, so every end dummy of the pair sits on the tail strip. Its prediction of the unity-gain frequency adds the drain diffusion and the dummy gates that the drawn pair and load put on x and on out, and the simulated frequency is judged after the same share.
-     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench of ``signoff run signoff/ota_ln.toml`` on the extracted netlist at the eleven corners (20.44 MHz at worst, fs_1v14). ``wairn balance`` on the block's pair is not built.
+     - The sizing code offers only pairs with an even finger count of each device in each row, so every end dummy of the pair sits on the tail strip. A pair with an odd count can instead stand its end dummies on a diffusion of their own, tied to the body, so that no dummy gate loads a drain. Its prediction of the unity-gain frequency adds the drain diffusion and the dummy gates that the drawn pair and load put on x and on out, and the simulated frequency is judged after the same share.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench of ``signoff run signoff/ota_ln.toml`` on the extracted netlist at the eleven corners. ``wairn balance`` on every block of the primitives run prints the absolute capacitance of x and out, and on the pair of 70/2 in seven fingers a row it read 57 fF less on each with own-diffusion dummies than with shared ones. ``tests/dummy_cost.sh`` holds the saving of an odd pair against a hand estimate.
    * - W2
      - A pair of 50/4 needs more VGS than 160/4, so the tail node falls to 0.062 V at fs_1v14 and 0.038 V at the cold crossing, and at fs, 1.14 V and 100 C the 1 MHz density reaches 25.4 nV/rtHz, over its row.
      - high

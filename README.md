@@ -64,7 +64,7 @@ width = 0.5
 | `inner_width`, `inner_height` | the hole of the tap annulus, um | 2 to 200, on the 5 nm grid |
 | `width` | width of the tap annulus, um | 0.5 to 5, on the 5 nm grid |
 
-The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`. It also holds the standard-threshold NMOS pair at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers of each device in each row and one dummy at each end. For both standard-threshold devices it holds the least pair (W 0.42 um, L 0.15 um, one finger, no dummy), the most (W 10 um, L 4 um, 8 fingers, 4 dummies) and an odd size (W 0.425 um, L 0.155 um, 3 fingers).
+The pair sweep (both LVT devices at an L of 0.35 um, W of 0.42 um and 2 um, 1 to 8 fingers of each device in each row, one dummy at each end, and for each device the least and the most that `wairn build` accepts and one odd size) is in `tests/cases/pair/`, written by `tests/cases/pair/sweep.sh`. It also holds the standard-threshold NMOS pair at an L of 1 um and W of 0.42 um and 5 um with 1, 2 and 4 fingers of each device in each row and one dummy at each end. For both standard-threshold devices it holds the least pair (W 0.42 um, L 0.15 um, one finger, no dummy), the most (W 10 um, L 4 um, 8 fingers, 4 dummies) and an odd size (W 0.425 um, L 0.155 um, 3 fingers). The cells whose names end in `_own` draw their end dummies on a diffusion of their own: the NMOS LVT, PMOS LVT and NMOS standard-threshold pairs at W 0.42 um with 1 and 2 fingers and at W 2 um with 3 and 6 fingers, the most of each of the three, and the standard-threshold odd size.
 
 ```
 [pair]
@@ -82,6 +82,7 @@ dummies = 1
 | `l` | gate length, um | 0.35 to 4 for the LVT devices and 0.15 to 4 for the standard-threshold devices, on the 5 nm grid |
 | `fingers` | fingers of each device in each row | 1 to 8 |
 | `dummies` | dummy fingers at each end of each row | 0 to 4 |
+| `dummy_diffusion` | where the end dummies stand | `shared` (the default) or `own` |
 
 The mirror sweep (both LVT devices at an L of 0.35 um and W of 0.42 um and 2 um, ratios of 1:1, 1:2 and 1:4 with 1 to 8 fingers a unit and one dummy at each end, and for each device the smallest and the largest mirror accepted and one odd size) is in `tests/cases/mirror/`, written by `tests/cases/mirror/sweep.sh`. It also holds both standard-threshold devices at an L of 1 um and W of 0.42 um and 5 um, at 1:1 with 1, 2 and 4 fingers a unit and one dummy at each end, and the unit of the reference OTA (W 4 um, L 1 um, 1:1, 2 fingers, one dummy). Their smallest, largest and odd mirrors are those of the LVT devices with an L of 0.15 um and 0.155 um in place of 0.35 um and 0.355 um.
 
@@ -121,7 +122,7 @@ dummy_ring = true
 | `rows`, `columns` | active units | 1 to 16 each |
 | `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
 
-The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and the low-noise OTA (`cells/ota_ln.toml`, LVT devices at 1.2 V). It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The block must assemble, so `wairn build` refuses a plan that cannot be routed and names the net and the port. The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
+The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and the low-noise OTA (`cells/ota_ln.toml`, LVT devices at 1.2 V). It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The pair's `dummy_diffusion` choice applies in `[ota.pair]` as well. The block must assemble. Wires jog where no straight one fits, and `wairn build` refuses the rare plan that still cannot be routed, naming the net, the port and the table whose finger count or width to change (`tests/cases/bad/ota_unroutable.toml`, a pair of one 0.5 um finger under a tail of 28 fingers). The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. Beside the lesson's sizings and the range ends it holds 22 sizings a designer might pick, odd and round, 13 on the LVT devices and 9 on the standard-threshold ones, each of which needs a jog somewhere, the reference with a load of four fingers a unit, and a pair of 70/2 in seven fingers a row with shared and with own-diffusion dummies. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
 
 ```
 [ota.pair]
@@ -186,6 +187,19 @@ A file with both tables draws the array centred in the ring as one cell, with th
 The pair is two diffusion rows inside one guard ring. The second row is the first turned by 180 degrees about the centre of the cell, each finger keeping its device, so the A and B gate centroids coincide for any finger count. Strips alternate between the tail `s` and a drain, so the two fingers beside a drain strip belong to one device. With an even count of fingers per device a row runs in twos from tail to tail (AABB, AABBAABB). With an odd count it runs from A's drain to B's (AB, ABBAAB), and the second row from B's drain to A's. Each end dummy takes the net of the strip it shares, so each drain carries the same number of dummies (none at an even count, and twice the dummies per end at an odd count) and LVS drops them all.
 
 A's gates are contacted on the outer side of each row and B's on the side facing the other row. On a gate shorter than 0.33 um each contact gets a poly head that encloses it by 0.05 um in x and 0.08 um in y, and the heads of neighbouring gates on one net are joined, because the gap between them would be under the poly space. The drains and the tail are joined on three met2 buses over each row, which run the full width of the cell, and met1 straps at both ends join the buses of the two rows and the two `ga` bars. The ring is a `ptap` ring around the NMOS pair and an `nwell` ring filled with n-well around the PMOS pair, 0.5 um wide and 0.505 um clear of everything inside.
+
+With `dummy_diffusion = "own"` each row's diffusion ends on its end strips, and its end dummies stand on a diffusion island of their own 0.27 um beyond each end. Every gate and strip of an island is on `b`, joined by an li1 bar under the end straps to the ring. No dummy gate then loads a drain or the tail, which matters at an odd finger count, where shared dummies sit on `da` and `db`. The table gives the drain capacitance that `wairn balance` read on the extracted netlists of the change that added the choice. One dummy at L 0.35 um fits under the end straps, so the cell keeps its size, while at L 1 um (standard threshold, W 0.42 um, one finger) the cell grows from 8.32 to 9.04 um wide and the most pair (4 dummies at L 4 um) from 105.63 to 106.75 um. Every `_own` cell meets the 2% balance.
+
+| pair | `da` shared (fF) | `da` own (fF) |
+|---|---|---|
+| NMOS LVT, W 0.42 um, 1 finger | 5.655 | 3.711 |
+| NMOS LVT, W 0.42 um, 2 fingers | 4.557 | 4.610 |
+| NMOS LVT, W 2 um, 3 fingers | 20.580 | 13.127 |
+| NMOS LVT, W 2 um, 6 fingers | 21.439 | 21.546 |
+| PMOS LVT, W 2 um, 3 fingers | 19.199 | 10.725 |
+| NMOS standard threshold, W 0.42 um, 1 finger | 7.836 | 4.268 |
+
+Of the 7.45 fF that the islands save on `da` of the W 2 um pair with 3 fingers, about 3.1 fF is an artefact of extraction. Magic gives a shorted dummy the whole diffusion of its node as source area (`as=3.38` on one dummy of `da`, where the drawn share is about 0.57 um2), so the extracted drains of an odd shared pair read high. `tests/dummy_cost.sh` (`make test-dummy-cost`) holds the saving of the W 2 um pair against a hand estimate of the dummies' gate, gate-edge and strip capacitance from the kit's model parameters plus that repeated area, within 30%. The same estimate for the W 0.42 um pair is a listed miss, because it leaves out the wiring, which puts 0.73 fF more on `da` of the shared cell.
 
 | port | layer | net |
 |---|---|---|
@@ -275,7 +289,7 @@ In a block the checker reads the flattened layout. It judges the rings the block
 
 ## The drain balance
 
-`wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...` compares the capacitance of the two drains of each common-centroid pair and ratioed mirror on its extracted netlist. A folder argument stands for every cell file in it, and any other primitive is skipped with a `skip` line. For each cell the tool reads `build/extracted/NAME.spice`, which `signoff extract signoff/primitives.toml NAME` writes, and writes a deck into `build/balance/NAME/`, where ngspice runs in batch mode with one thread. The deck holds one instance of the cell for each node that is read. Every port is held by a voltage source, and only the node being read carries an ac source of 1 V. The capacitance of the node is Im(I) / (2 pi f V) of that source at 1 MHz, so it includes the dummies, the junctions and the extracted wiring.
+`wairn balance [--extracted DIR] [--out DIR] [--pending FILE] [--jobs N] FILE...` compares the capacitance of the two drains of each common-centroid pair and ratioed mirror on its extracted netlist, and prints the drain capacitance and input coupling of each block. A folder argument stands for every cell file in it, and any other primitive is skipped with a `skip` line. For each cell the tool reads `build/extracted/NAME.spice`, which `signoff extract signoff/primitives.toml NAME` writes, and writes a deck into `build/balance/NAME/`, where ngspice runs in batch mode with one thread. The deck holds one instance of the cell for each node that is read. Every port is held by a voltage source, and only the node being read carries an ac source of 1 V. The capacitance of the node is Im(I) / (2 pi f V) of that source at 1 MHz, so it includes the dummies, the junctions and the extracted wiring.
 
 The bias is set on the kit's tt models (`libs.tech/combined/sky130.lib.spice`) at 27 C.
 
@@ -286,6 +300,8 @@ The bias is set on the kit's tt models (`libs.tech/combined/sky130.lib.spice`) a
 | drains (`da`, `db`, `in`, `out`) | 0.6 V | 0.6 V |
 
 For a pair the figure is 100 (larger / smaller - 1) of C(da) and C(db). A mirror's `in` also carries every gate, so its raw drain capacitances cannot be compared. Each drain of a mirror is therefore read again on a copy of the netlist without its shorted dummies (the MOS lines whose drain, gate and source are one net). The difference is the drain's dummy load dC, and the figure is 100 |dC(in) - dC(out)| / min(C(in), C(out)). A mirror whose file places dummies but whose netlist holds no shorted device fails.
+
+A block cell (an `[ota]` file) is measured too, and its figures are printed without a verdict, because the drains of the OTA are unequal by design (`x` also carries the load's gates). `x` is not a port of the block's subcircuit, so the deck holds one flat copy of the extracted body for each of the pair's drains, `x` and `out`. The drain being read keeps its wire resistors, and every other net is joined into one node held by a source, `vdd` at 1.2 V, `vss` and `tail` at 0 V and every other net at 0.6 V, so the pair sees the bias of a lone NMOS pair. The coupling of each input to its own drain is the sum of the capacitors between a node of `inp` and a node of `x`, and between `inn` and `out`, read from the netlist text, where a node's net is the part of its name before `__`. The coupling difference is 100 (larger / smaller - 1) of the two.
 
 A figure above 2% is a miss. A miss must be listed in `signoff/pending` (or the file given by `--pending`) as a row `primitives-balance:NAME` whose reason gives the figure, as printed or rounded to one decimal. A row names one cell, and a wildcard is refused. A row for a cell that was not measured gets a `note` line and does not fail, so that a few cells can be measured on their own.
 
@@ -301,17 +317,18 @@ primitives-balance:pair_nlvt_w0p42_f3   2.40% more on da than on db
 | `balance NAME: ..., met, but signoff/pending still lists ...` | the row must be removed | 1 |
 | `balance NAME: ..., listed miss, but the reason ... does not give F%` | the row gives another figure, or none | 1 |
 | `fail NAME: ...` | the cell could not be measured | 1 |
-| `skip NAME: ...` | not a pair or a mirror | 0 |
+| `balance NAME: x 11.150 fF, out 8.640 fF, inp to x 2.750 fF, inn to out 0.840 fF, coupling difference 227.38%` | a block, printed without a verdict | 0 |
+| `skip NAME: ...` | not a pair, a mirror or a block | 0 |
 
-A mirror's line gives `in` and `out`, and then the dummy load on each. A cell cannot be measured when its netlist is missing or unreadable, lacks the cell's subcircuit, its `.ends` or either drain port, when ngspice is missing or reports an error, and when a value it prints is not a number or not a positive capacitance. A missing or unreadable pending file also fails. The last line counts the cells and the failures. `--jobs` sets how many ngspice runs go at once, by default one for each core.
+A mirror's line gives `in` and `out`, and then the dummy load on each. A cell cannot be measured when its netlist is missing or unreadable, lacks the cell's subcircuit, its `.ends` or either drain port, when ngspice is missing or reports an error, and when a value it prints is not a number or not a positive capacitance. A block also fails when its netlist has no node named `x` or `out`, when a node of either net is joined to the node of that name by no wire resistor, when a line of its subcircuit cannot be read as an element or a capacitor's value is not a number, and when no capacitor joins `inp` to `x` or `inn` to `out`. A pending row for a block fails, because a block gets no verdict. A missing or unreadable pending file also fails. The last line counts the cells, the pairs and mirrors, the blocks and the failures. `--jobs` sets how many ngspice runs go at once, by default one for each core.
 
-`make balance` runs `signoff extract` on every pair and mirror cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair or mirror, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
+`make balance` runs `signoff extract` on every pair, mirror and block cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair, mirror or block, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
 
 ## The reference comparison
 
 `wairn reference [--published FILE] [--extracted DIR] [--out DIR] [--doc FILE] [--jobs N] FILE...` simulates OTA-A of the lesson on input-referred noise and prints its figures beside the lesson's published ngspice 42 figures. They are compared and gate nothing. The cell files must be reference OTAs on `nfet_01v8` and `pfet_01v8` whose sizes, summed over the fingers of each side, are those of the lesson's sizings A, B and C, each given once. The published figures are read from `tests/fixtures/ota_a_published.toml`, which `tests/fixtures/ota_a_published.py` writes from the lesson's text. CI does not run that script.
 
-The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inputs sit at 0.9 V, 1 pF loads `out`, and the loop is closed for DC from `out` to `inn` through 1 TOhm with 1 F from `inn` to ground. ngspice runs `noise v(out) VIP dec 10 10 10meg 1` on the kit's tt models, and each run has one thread and its own folder under `build/reference/` (or `--out`).
+The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inputs sit at 0.9 V, 1 pF loads `out`, and the loop is closed for DC from `out` to `inn` through 1 TOhm with 1 F from `inn` to ground. ngspice runs `noise v(out) VIP dec 10 10 10meg 1` and then `ac dec 100 1 1g` on the kit's tt models, and each run has one thread and its own folder under `build/reference/` (or `--out`).
 
 | column | netlist | sizings |
 |---|---|---|
@@ -322,13 +339,14 @@ The bench is the lesson's. The supply is 1.8 V, 20 uA flows into `nb`, both inpu
 | figure | how it is read |
 |---|---|
 | gain at 1 kHz | onoise over inoise |
+| unity-gain frequency | where the ac sweep's magnitude of `v(out)` falls through 1, interpolated as a power law of frequency between the two points around it; no column is published |
 | input noise at 1 kHz, 1 MHz and 10 MHz | inoise |
 | input noise from 10 Hz to 100 kHz | the output noise power integrated as a power law over each interval and divided by the squared gain at the interval's upper end, as ngspice's `inoise_total` does for each source on its own |
 | split at 1 kHz and 10 MHz | pair flicker and thermal, load flicker and thermal, tail and bias, and other sources, each the root of its summed powers divided by the gain |
 
 The rows of the split are found by connectivity in the flattened netlist. NMOS with a gate on `inp` or `inn` form the pair, PMOS on `vdd` the load, and NMOS with a gate on `nb` the tail and the bias diode. A device whose drain, gate and source are one net is a dummy. The flicker rows take the `1overf` source and the thermal rows the `id` source of each pair and load device. The row of other sources holds their remaining sources, the dummies, the wiring resistors and the bench's 1 TOhm resistor.
 
-All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree. The test `the_lesson_deck_gives_every_published_figure` in `tests/reference_command.rs` runs the lesson's deck of A, B and C through the same code and holds each of the 24 published figures within 0.2%. The other tests there run the command without ngspice, with a stand-in that cuts the spectrum short, without the extracted netlist, with cells of no lesson sizing and with a garbled published file, and each must fail with a message.
+All inputs are read before any run, and every run must succeed, so a column is never left blank. A missing extracted netlist names the `signoff extract` command that writes it. A missing ngspice, an ngspice error, a spectrum that is cut off, garbled or short of a column, a noise source that belongs to no device, or sources that do not add up to the output noise within 0.5% fails the command with a message naming the column. The table is printed and written to `build/reference/reference.md`. `make reference` extracts `ota_ref` and runs the command on the three cells, and `make check` runs it. `make reference-doc` writes the same table to `doc/reference.md`, which holds the figures of the committed tree. The test `the_lesson_deck_gives_every_published_figure` in `tests/reference_command.rs` runs the lesson's deck of A, B and C through the same code and holds each of the 24 published figures within 0.2%. The test `the_unity_gain_frequency_of_a_is_gm_over_the_load` runs the lesson's deck of A and holds its unity-gain frequency within 10% of gm1 / (2 pi C), with gm1 from the same run's operating point and C the 1 pF load plus the devices' capacitance at `out` (25.52 MHz against 26.11 MHz by hand when it was added). The other tests there run the command without ngspice, with a stand-in that cuts the spectrum short, without the extracted netlist, with cells of no lesson sizing, with a garbled published file and with a missing, garbled or never-crossing ac response, and each must fail with a message.
 
 ## The noise study
 
@@ -499,7 +517,7 @@ Each deck feeds the cell from `{vdd}`, drives 20 uA into `nb`, holds `inp` at vd
 
 The gain is signed by the real part of v(out) at 10 Hz, so a stage that inverts from `inp` reads a negative gain and fails its row. ngspice's `inoise_total` divides each step's output noise by the gain at the step's upper end, so where the gain falls as 1/f it reads about 1.1% high at 100 points a decade, and the noise bench integrates at 1000 points a decade, where it reads 0.1% high.
 
-`wairn area CELL [--netlist FILE]` reads the subcircuit `CELL` of `FILE`, or of the file that `$SIGNOFF_NETLIST` names when signoff runs the bench, expanding the subcircuits it calls. It sums W L in um2 over the kit's transistors. A transistor whose drain, gate and source are one net is a shorted dummy and is summed apart. A multiplier (`m`, `mult` or `nf`) other than 1, a W or L that is not a plain number of um (a suffix, an exponent, or a value under 0.01 um, which would be metres) and any element other than a call, a resistor or a capacitor fail the command, naming the file and the line. The extracted `ota_ln` holds 683 um2 of active gate and 203 um2 of dummies (four pair dummies of 10/4, two load dummies of 9/2 and two tail dummies of 7/0.5).
+`wairn area CELL [--netlist FILE]` reads the subcircuit `CELL` of `FILE`, or of the file that `$SIGNOFF_NETLIST` names when signoff runs the bench, expanding the subcircuits it calls. It sums W L in um2 over the kit's transistors. A transistor whose drain, gate and source are one net is a shorted dummy and is summed apart. A multiplier (`m`, `mult` or `nf`) other than 1, a W or L that is not a plain number of um (a suffix, an exponent, or a value under 0.01 um, which would be metres) and any element other than a call, a resistor or a capacitor fail the command, naming the file and the line. The extracted `ota_ln` holds 680.9 um2 of active gate and 200.9 um2 of dummies (four pair dummies of 10/4, two load dummies of 9/2 and two tail dummies of 7/0.35). Each sum is printed rounded to 1e-6 um2.
 
 ### Known answers
 
@@ -522,16 +540,16 @@ Each row also has a stand-in about 1% past its limit, which must read past it, a
 
 | figure | tt_1v20, bench | tt_1v20, sizing | fs_1v14, bench | fs_1v14, sizing |
 |---|---|---|---|---|
-| supply current (uA) | 36.31 | 36.3 | 34.09 | 34.1 |
-| tail node (V) | 0.1224 | 0.122 | 0.0811 | 0.081 |
-| x (V) | 0.4628 | 0.463 | 0.5492 | 0.549 |
+| supply current (uA) | 35.95 | 36.0 | 34.03 | 34.0 |
+| tail node (V) | 0.1233 | 0.123 | 0.0812 | 0.081 |
+| x (V) | 0.4658 | 0.466 | 0.5498 | 0.550 |
 | gain (dB) | 41.70 | 41.70 | 41.47 | 41.47 |
-| unity-gain frequency (MHz) | 25.78 | 25.8 | 22.17 | 22.2 |
-| 1 kHz (nV/rtHz) | 46.39 | 46.4 | 44.08 | 44.1 |
-| 1 MHz (nV/rtHz) | 19.05 | 19.0 | 20.06 | 20.1 |
-| rms (uV) | 7.33 | 7.4 | 7.43 | 7.5 |
+| unity-gain frequency (MHz) | 25.38 | 25.4 | 22.18 | 22.2 |
+| 1 kHz (nV/rtHz) | 46.54 | 46.5 | 44.11 | 44.1 |
+| 1 MHz (nV/rtHz) | 19.21 | 19.2 | 20.09 | 20.1 |
+| rms (uV) | 7.37 | 7.4 | 7.44 | 7.5 |
 
-`tests/area_command.rs` sums W L from `cells/ota_ln.toml` by hand (two rows of `fingers` fingers for each pair device, and `fingers` fingers for every unit of each mirror's ratio, 683 um2) and holds `wairn area` on the generated and the extracted netlist within 0.1% of it. It also runs the command on netlists of known sizes in `tests/cases/area/`, among them one 0.001 um2 past 500 um2 and one 0.001 um2 inside, and on missing and garbled ones.
+`tests/area_command.rs` sums W L from `cells/ota_ln.toml` by hand (two rows of `fingers` fingers for each pair device, and `fingers` fingers for every unit of each mirror's ratio, 680.9 um2) and holds `wairn area` on the generated and the extracted netlist within 0.1% of it. It also runs the command on netlists of known sizes in `tests/cases/area/`, among them one 0.001 um2 past 500 um2 and one 0.001 um2 inside, and on missing and garbled ones.
 
 ### Faults
 
@@ -547,26 +565,26 @@ The eighth pair is expected to survive the 1 kHz row, because the load carries m
 
 ### Results
 
-In the clean-clone `.ci/run` of commit 69b1724, `signoff run signoff/ota_ln.toml` passed DRC, LVS, extraction and LEF on the block (2501.6 um2 by LVS), met every binding row on the extracted netlist at the eleven corners and ended SIGNOFF OPEN, with the surviving eighth-pair fault as its one open item. The generated netlist's column comes from `signoff sim signoff/ota_ln.toml BENCH --schematic` on the same tree. Each figure is the worst over the eleven corners, at the corner named.
+`signoff run signoff/ota_ln.toml` on the tree of the change that let the assembly jog, whose sizing took the tail of 7/0.35 that the assembly had refused before, passed DRC, LVS, extraction and LEF on the block (2501.6 um2 by LVS), met every binding row on the extracted netlist at the eleven corners and ended SIGNOFF OPEN, with the surviving eighth-pair fault as its one open item. The generated netlist's column comes from `signoff sim signoff/ota_ln.toml op ac noise offset --schematic` on the same tree. Each figure is the worst over the eleven corners, at the corner named.
 
 | row | limit | generated netlist | extracted |
 |---|---|---|---|
-| `noise_1k` | at most 150 nV/rtHz | 49.54 (sf_1v14) | 49.60 (sf_1v14) |
-| `noise_1m` | at most 25 nV/rtHz | 20.06 (fs_1v14) | 20.23 (fs_1v14) |
-| `noise_rms` | at most 25 uV | 7.72 (ss_1v14) | 7.76 (ss_1v14) |
+| `noise_1k` | at most 150 nV/rtHz | 49.66 (sf_1v14) | 49.71 (sf_1v14) |
+| `noise_1m` | at most 25 nV/rtHz | 20.09 (ss_1v14) | 20.24 (ss_1v14) |
+| `noise_rms` | at most 25 uV | 7.73 (ss_1v14) | 7.77 (ss_1v14) |
 | `gain` | at least 40 dB | 41.30 (sf_1v14) | 41.28 (sf_1v14) |
-| `ugf` | at least 15 MHz | 22.17 (fs_1v14) | 20.44 (fs_1v14) |
-| `supply` | at most 40 uA | 37.38 (sf_1v26) | 37.34 (sf_1v26) |
-| `offset` (stretch) | a sigma of at most 2 mV | 1.39 mV | 1.09 mV |
-| `gate_area` (stretch) | at most 500 um2 | 683 um2 | 683 um2, missed |
+| `ugf` | at least 15 MHz | 22.18 (fs_1v14) | 20.50 (fs_1v14) |
+| `supply` | at most 40 uA | 37.00 (sf_1v26) | 36.95 (sf_1v26) |
+| `offset` (stretch) | a sigma of at most 2 mV | 1.40 mV | 0.96 mV |
+| `gate_area` (stretch) | at most 500 um2 | 680.9 um2 | 680.9 um2, missed |
 
-The wiring and the drain junctions of the drawn block take 7.8% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%.
+The wiring and the drain junctions of the drawn block take 7.6% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%, so they part by more than that allows. `wairn balance cells/ota_ln.toml` reads 193.7 fF on x and 76.8 fF on out of the extracted block, with 9.46 fF of wiring between inp and x and 8.17 fF between inn and out.
 
 | fault | result |
 |---|---|
 | `ota_ln_pair_eighth` | survives, at most 68.88 nV/rtHz at 1 kHz (sf_1v14) |
 | `ota_ln_pair_eighth_gain` | caught, 36.97 dB at sf_1v14 |
-| `ota_ln_tail_doubled` | caught, 53.60 uA at sf_1v26 |
+| `ota_ln_tail_doubled` | caught, 52.91 uA at sf_1v26 |
 
 ## Benchmark
 
