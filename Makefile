@@ -70,8 +70,8 @@ endif
 DUMMY_COST_CELLS := pair_nlvt_w2p00_f3 pair_nlvt_w2p00_f3_own pair_nlvt_w0p42_f1 pair_nlvt_w0p42_f1_own
 
 test-dummy-cost: $(WAIRN) $(foreach cell,$(DUMMY_COST_CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
-	signoff extract signoff/primitives.toml $(DUMMY_COST_CELLS)
-	WAIRN=$(WAIRN) tests/dummy_cost.sh
+	signoff extract --out build/signoff/dummy_cost.extract --to build/dummy_cost_extracted signoff/primitives.toml $(DUMMY_COST_CELLS)
+	WAIRN=$(WAIRN) EXTRACTED=build/dummy_cost_extracted tests/dummy_cost.sh
 
 # The mim deck is compared with what its generator writes from build/spice, and the
 # benches of ota_ln with the sizing's figures of the block built from cells/ota_ln.toml.
@@ -85,13 +85,17 @@ test-benches: $(WAIRN) all
 # run fails, and the figures gate nothing.
 REFERENCE_FILES := cells/ota_ref.toml tests/cases/ota_ref/ota_ref_p20x2_l8x1.toml tests/cases/ota_ref/ota_ref_p20x2_l8x2.toml
 
+# `make check` runs these beside make balance, which extracts the same cells, so
+# each extracts into folders of its own.
+REFERENCE_EXTRACT := --out build/signoff/reference.extract --to build/reference/extracted
+
 reference: $(WAIRN) build/gds/ota_ref.gds
-	signoff extract signoff/primitives.toml ota_ref
-	$(WAIRN) reference $(REFERENCE_FILES)
+	signoff extract $(REFERENCE_EXTRACT) signoff/primitives.toml ota_ref
+	$(WAIRN) reference --extracted build/reference/extracted $(REFERENCE_FILES)
 
 reference-doc: $(WAIRN) build/gds/ota_ref.gds
-	signoff extract signoff/primitives.toml ota_ref
-	$(WAIRN) reference --doc doc/reference.md $(REFERENCE_FILES)
+	signoff extract $(REFERENCE_EXTRACT) signoff/primitives.toml ota_ref
+	$(WAIRN) reference --extracted build/reference/extracted --doc doc/reference.md $(REFERENCE_FILES)
 
 # A new fit of every device, which must match the committed file and document.
 fit: $(WAIRN)

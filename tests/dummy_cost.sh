@@ -4,7 +4,7 @@ cd "$(dirname "$0")/.."
 
 root=build/dummy_cost
 cases=tests/cases/pair
-extracted=build/extracted
+extracted=${EXTRACTED:-build/extracted}
 wairn=${WAIRN:-target/release/wairn}
 models=${PDK_ROOT:-}/sky130A/libs.tech/combined/continuous/models_fet.spice
 passed=0

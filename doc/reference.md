@@ -1,6 +1,6 @@
 # OTA-A against the lesson's figures
 
-Written by `wairn reference --doc doc/reference.md cells/ota_ref.toml tests/cases/ota_ref/ota_ref_p20x2_l8x1.toml tests/cases/ota_ref/ota_ref_p20x2_l8x2.toml` from 7 ngspice runs; do not edit.
+Written by `wairn reference --extracted build/reference/extracted --doc doc/reference.md cells/ota_ref.toml tests/cases/ota_ref/ota_ref_p20x2_l8x1.toml tests/cases/ota_ref/ota_ref_p20x2_l8x2.toml` from 7 ngspice runs; do not edit.
 
 The bench is the lesson's on input-referred noise. The supply is 1.8 V, 20 uA flows into nb, both inputs sit at 0.9 V, 1 pF loads out, and the loop is closed for DC from out to inn through 1 TOhm with 1 F from inn to ground. ngspice 45 runs `noise v(out) VIP dec 10 10 10meg 1` and `ac dec 100 1 1g` on the typical models, one run a column, each with one thread in its own folder under `build/reference/`. The published figures are the lesson's, made with ngspice 42, and the comparison gates nothing.
 
