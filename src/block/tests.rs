@@ -204,15 +204,17 @@ fn wires_jog_where_no_straight_one_mirrors() {
 
 #[test]
 fn a_jog_turns_at_its_bend_and_ends_at_its_drop() {
+    let met3 = |access: &Access| -> Vec<Rect> {
+        access
+            .shapes
+            .iter()
+            .filter(|(layer, _)| *layer == Layer::Met3)
+            .map(|(_, rect)| *rect)
+            .collect()
+    };
     let straight = stack(Layer::Met1, true, (0, 0), (0, 0), -5_000, Route::Channel).unwrap();
-    let met3: Vec<Rect> = straight
-        .shapes
-        .iter()
-        .filter(|(layer, _)| *layer == Layer::Met3)
-        .map(|(_, rect)| *rect)
-        .collect();
     assert_eq!(
-        met3,
+        met3(&straight),
         vec![Rect::new(-WIRE / 2, -5_000 - WIRE / 2, WIRE / 2, WIRE / 2)]
     );
 
@@ -225,15 +227,9 @@ fn a_jog_turns_at_its_bend_and_ends_at_its_drop() {
         Route::Channel,
     )
     .unwrap();
-    let met3: Vec<Rect> = bent
-        .shapes
-        .iter()
-        .filter(|(layer, _)| *layer == Layer::Met3)
-        .map(|(_, rect)| *rect)
-        .collect();
     let half = WIRE / 2;
     assert_eq!(
-        met3,
+        met3(&bent),
         vec![
             Rect::new(-half, -1_000 - half, half, half),
             Rect::new(-half, -1_000 - half, 2_000 + half, -1_000 + half),
