@@ -110,6 +110,18 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, with both configurations
      - 693 s
      - 1802 s
+   * - ``signoff run signoff/primitives.toml`` with 357 cells (the 316 above, 16 pairs with their dummies on their own diffusion and 25 more sizes of ``ota_ref``), inside ``.ci/run`` beside the ``ota_ln`` run and ``make balance`` on 31 blocks
+     - 681 s
+     - 889 s
+   * - ``signoff run signoff/ota_ln.toml`` with the tail of 7/0.35, in the same run
+     - 101 s
+     - 110 s
+   * - the sum of the sign-off configurations with 357 cells, against the 3600 s of the limit
+     - 782 s
+     - 999 s
+   * - the whole of ``.ci/run``, cargo build from source included, with 357 cells
+     - 775 s
+     - 2019 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
@@ -128,3 +140,5 @@ The 60 standard-threshold primitives and the 6 blocks took the whole of ``.ci/ru
 ``make table`` adds ten ngspice runs to ``make check``, and ``make size`` a search of about 9 s on 8 cores and the candidates it simulates (8 in the committed sizing, at most 12), each in up to 7 runs. A candidate that misses a row at the hot crossing stops after its first 2 runs, which took ``make size`` on 2 cores from 190 s (commit 6604746) to 84 s. The whole of ``.ci/run`` took 588 s on 8 cores and 1653 s held to 2 cores (commit 4cb0b79, whose next change touches this file alone). The commit before the operating-point tables (3503439), run again on 2 cores on the same day, took 1444 s, against the 1112 s recorded above for it, so the tables and the sizing add about 210 s on 2 cores. That leaves about 1950 s of the 60 minutes for the ``ota_ln`` and ``opamp_ab`` configurations.
 
 The ``ota_ln`` configuration runs beside the primitives run, so the whole of ``.ci/run`` gains less than its own time. Held to 2 cores (commit 69b1724) the ``ota_ln`` run took 125 s, of which its three faults took 64 s and the specification's runs 60 s, and the whole of ``.ci/run`` took 1802 s, 149 s more than the run before it. Its faults rebuild only the binary and the views of ``ota_ln``, and the primitives faults only the ring sweep, the pair sweep or ``ota_ref``, where two of them rebuilt every cell before. That leaves about 1800 s of the 60 minutes for ``opamp_ab``. On 8 cores (commit e698cae, whose later changes touch documents alone) the two runs took 135 s and 648 s and the whole of ``.ci/run`` 693 s. The ``ota_ln`` run takes about as long on 8 cores as on 2 because it shares them with the primitives run, ``make balance`` and the bench tests.
+
+The 41 cells that the jogs and the pair's own-diffusion dummies brought bring DRC to 642 s of the primitives run inside ``.ci/run`` on 8 cores, where Magic checks every cell in one flat layout on one thread beside the other jobs. ``make balance`` now also extracts and measures the 31 blocks, and ``make reference`` and ``make test-dummy-cost`` extract into folders of their own, because two extractions of one cell in one folder stop signoff.
