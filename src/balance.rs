@@ -464,7 +464,7 @@ fn capacitance(
     Ok(value)
 }
 
-/// The net of an extracted node, the text before `__`.
+/// The net of an extracted node, the text before `__`, in lower case.
 pub fn net_of(node: &str) -> String {
     let node = node.to_ascii_lowercase();
     match node.split_once("__") {

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::balance::read_subcircuit;
+use crate::balance::{net_of, read_subcircuit};
 use crate::params::{read_cell, read_toml, Primitive};
 use crate::sky130::{Device, Polarity};
 use crate::spice;
@@ -204,7 +204,7 @@ pub fn flatten(text: &str, top: &str) -> Result<Flat, String> {
     let nets: BTreeMap<String, String> = subcircuit
         .ports
         .iter()
-        .map(|port| (port.clone(), base(port)))
+        .map(|port| (port.clone(), net_of(port)))
         .collect();
     let mut flat = Flat::default();
     expand(text, &subcircuit.body, "", &nets, &mut flat, 0)?;
@@ -212,14 +212,6 @@ pub fn flatten(text: &str, top: &str) -> Result<Flat, String> {
         return Err(format!("subcircuit {top} holds no transistor"));
     }
     Ok(flat)
-}
-
-fn base(net: &str) -> String {
-    let net = net.to_ascii_lowercase();
-    match net.split_once("__") {
-        Some((name, _)) if !name.is_empty() => name.to_string(),
-        _ => net,
-    }
 }
 
 fn expand(
@@ -237,7 +229,7 @@ fn expand(
         let name = name.to_ascii_lowercase();
         nets.get(&name)
             .cloned()
-            .unwrap_or_else(|| format!("{prefix}{}", base(&name)))
+            .unwrap_or_else(|| format!("{prefix}{}", net_of(&name)))
     };
     for line in body {
         let tokens: Vec<&str> = line.split_whitespace().collect();

@@ -93,27 +93,37 @@ fn centroids_coincide_and_dummies_balance() {
 
 #[test]
 fn every_shape_on_grid_and_every_port_pinned() {
+    let sizes = [(420, 350), (425, 355), (2000, 350), (W_MAX, L_MAX)];
+    for p in every_pair(&sizes) {
+        let cell = p.draw("t");
+        assert_eq!(cell.problems(), Vec::<String>::new(), "{p:?}");
+        assert_eq!(cell.transistors.len(), 4 * p.fingers as usize);
+    }
+}
+
+/// Every device, finger count and dummy choice at `sizes`, with 0, 1 and the
+/// most dummies.
+fn every_pair(sizes: &[(i64, i64)]) -> Vec<PairArray> {
+    let mut pairs = Vec::new();
     for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet01v8] {
-        for f in 1..=FINGERS_MAX {
-            for (w, l) in [(420, 350), (425, 355), (2000, 350), (W_MAX, L_MAX)] {
+        for fingers in 1..=FINGERS_MAX {
+            for &(w, l) in sizes {
                 for dummies in [0, 1, DUMMIES_MAX] {
                     for dummy_diffusion in DummyDiffusion::ALL {
-                        let p = PairArray {
+                        pairs.push(PairArray {
                             device,
                             w,
                             l,
-                            fingers: f,
+                            fingers,
                             dummies,
                             dummy_diffusion,
-                        };
-                        let cell = p.draw("t");
-                        assert_eq!(cell.problems(), Vec::<String>::new(), "{p:?}");
-                        assert_eq!(cell.transistors.len(), 4 * f as usize);
+                        });
                     }
                 }
             }
         }
     }
+    pairs
 }
 
 #[test]
@@ -170,48 +180,29 @@ fn odd_pair_has_one_dummy_per_drain_per_row_end() {
 
 #[test]
 fn drains_match_the_drawn_rows() {
-    for device in [Device::Nfet01v8Lvt, Device::Pfet01v8Lvt, Device::Nfet01v8] {
-        for f in 1..=FINGERS_MAX {
-            for dummies in [0, 1, DUMMIES_MAX] {
-                for (w, l) in [(420, 350), (5000, 1000)] {
-                    for dummy_diffusion in DummyDiffusion::ALL {
-                        let p = PairArray {
-                            device,
-                            w,
-                            l,
-                            fingers: f,
-                            dummies,
-                            dummy_diffusion,
-                        };
-                        let cell = p.draw("t");
-                        for (net, found) in p.drains() {
-                            assert_eq!(found, drawn_diffusion(&cell, net), "{net} {p:?}");
-                        }
-
-                        // drains, sources, islands and channels fill the drawn diffusion
-                        let row = Row::new(device, w, l);
-                        let sources = row.diffusion_of(&p.strip_nets(), "s");
-                        let islands = drawn_diffusion(&cell, "b").area;
-                        let channels = p.gates() as i64 * w * l;
-                        let drawn: i64 = cell
-                            .shapes
-                            .iter()
-                            .filter(|s| s.layer == Layer::Diff)
-                            .map(|s| s.rect.area())
-                            .sum();
-                        assert_eq!(
-                            drain(&p, "da").area
-                                + drain(&p, "db").area
-                                + 2 * sources.area
-                                + islands
-                                + channels,
-                            drawn,
-                            "{p:?}"
-                        );
-                    }
-                }
-            }
+    for p in every_pair(&[(420, 350), (5000, 1000)]) {
+        let (device, w, l) = (p.device, p.w, p.l);
+        let cell = p.draw("t");
+        for (net, found) in p.drains() {
+            assert_eq!(found, drawn_diffusion(&cell, net), "{net} {p:?}");
         }
+
+        // drains, sources, islands and channels fill the drawn diffusion
+        let row = Row::new(device, w, l);
+        let sources = row.diffusion_of(&p.strip_nets(), "s");
+        let islands = drawn_diffusion(&cell, "b").area;
+        let channels = p.gates() as i64 * w * l;
+        let drawn: i64 = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Diff)
+            .map(|s| s.rect.area())
+            .sum();
+        assert_eq!(
+            drain(&p, "da").area + drain(&p, "db").area + 2 * sources.area + islands + channels,
+            drawn,
+            "{p:?}"
+        );
     }
 }
 
