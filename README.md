@@ -503,7 +503,7 @@ The RC stand-in reads half its capacitance only at 1 MHz, so a bench run at anot
 
 ## Sign-off of the low-noise OTA
 
-`signoff/ota_ln.toml` includes the locked `signoff/ota_ln.limits.toml`, which gives the eleven corners and the rows, and adds the cell `ota_ln` (the GDS, SPICE and LEF that `make` builds from `cells/ota_ln.toml`), extracted with wire resistance, its five benches and three faults. `make check` runs it beside the primitives run, as every `signoff/NAME.toml` is run, and `.ci/run` fails unless its last line is SIGNOFF PASS or SIGNOFF OPEN.
+`signoff/ota_ln.toml` includes the locked `signoff/ota_ln.limits.toml`, which gives the eleven corners and the rows, and adds the cell `ota_ln` (the GDS, SPICE and LEF that `make` builds from `cells/ota_ln.toml`), extracted with wire resistance, its five benches and five faults. `make check` runs it beside the primitives run, as every `signoff/NAME.toml` is run, and `.ci/run` fails unless its last line is SIGNOFF PASS or SIGNOFF OPEN.
 
 Each deck feeds the cell from `{vdd}`, drives 20 uA into `nb`, holds `inp` at vdd/2 through the source `vip`, loads `out` with 1 pF and closes the loop for DC through 1 TOhm from `out` to `inn`, with 1 F from `inn` to ground.
 
@@ -553,13 +553,15 @@ Each row also has a stand-in about 1% past its limit, which must read past it, a
 
 ### Faults
 
-Each fault patches `cells/ota_ln.toml` and rebuilds only the binary and the block's views (`make target/release/wairn build/gds/ota_ln.gds`), and signoff simulates the named row on the extracted netlist of the rebuilt block.
+Each fault rebuilds only the binary and the block's views (`make target/release/wairn build/gds/ota_ln.gds`) in signoff's copy of the project. The first three patch `cells/ota_ln.toml`, and signoff simulates the named row on the extracted netlist of the rebuilt block. The last two are the generator faults that every design carries. They patch the primitives' code, and `wairn check` of the copy must print the named failure on the rebuilt block.
 
 | fault | patch | must fail |
 |---|---|---|
 | `ota_ln_pair_eighth` | `tests/faults/ota_ln_pair_eighth.patch`: each pair finger 3.535/1.415 um in place of 10/4 um, an eighth of the W L with the same W/L | `spec:noise_1k` |
 | `ota_ln_pair_eighth_gain` | the same patch | `spec:gain` |
 | `ota_ln_tail_doubled` | `tests/faults/ota_ln_tail_doubled.patch`: the tail mirror's ratio 1:2 in place of 1:1 | `spec:supply` |
+| `ota_ln_ring_edge_deleted` | `tests/faults/ring_edge_deleted.patch`: the right side of every guard ring left out | `fail ota_ln: ring vdd: closed` |
+| `ota_ln_pair_rows_abab` | `tests/faults/pair_rows_abab.patch`: both rows of the pair ordered ABAB | `fail ota_ln: pair inp inn: centroid` |
 
 The eighth pair is expected to survive the 1 kHz row, because the load carries most of the 1 kHz noise. It stays in the configuration, and while it survives it is listed in `signoff/pending` with its figure. The gain row catches the same patch.
 
