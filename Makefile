@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror|ota\.pair)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-dummy-cost test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-dummy-cost test-benches test-corner-table corner-table reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -37,11 +37,25 @@ build/gds/%.gds build/spice/%.spice build/lef/%.lef: %.toml $(WAIRN)
 sweep-%: $(WAIRN)
 	$(MAKE) $(foreach file,$(wildcard tests/cases/$*/*.toml),build/gds/$(basename $(notdir $(file))).gds)
 
-# The picture of the reference OTA in the documents, committed with its script.
-picture: build/gds/ota_ref.gds
-	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
+# The pictures of the two OTAs in the documents, committed with their script.
+picture: build/gds/ota_ref.gds build/gds/ota_ln.gds
+	$(PYTHON_EXE) doc/render_layout.py build/gds/ota_ref.gds doc/ota_ref.png
+	$(PYTHON_EXE) doc/render_layout.py build/gds/ota_ln.gds doc/ota_ln.png
 
-check: unit check-geometry balance test-dummy-cost test-benches reference fit table size signoff
+# The corner tables of doc/ota_ln.md, from the last signoff run of ota_ln and a run of
+# the same benches on the generated netlist.
+OTA_LN_SCHEMATIC := build/signoff/ota_ln.sim.op+ac+noise+offset+area/spec/values.csv
+
+corner-table: all
+	@[ -f build/signoff/ota_ln/spec/values.csv ] || { echo "make corner-table: no build/signoff/ota_ln/spec/values.csv; run signoff run signoff/ota_ln.toml first" >&2; exit 1; }
+	signoff sim signoff/ota_ln.toml op ac noise offset area --schematic
+	python3 doc/corner_table.py $(OTA_LN_SCHEMATIC) build/signoff/ota_ln/spec/values.csv signoff/ota_ln.limits.toml > build/ota_ln_corners.md
+	@echo "wrote build/ota_ln_corners.md"
+
+test-corner-table:
+	tests/corner_table.sh
+
+check: unit check-geometry balance test-dummy-cost test-benches test-corner-table reference fit table size signoff
 
 # The area tests read the extracted netlist of ota_ln.
 unit: build/extracted/ota_ln.spice
