@@ -20,7 +20,7 @@ UNFILED_CELLS := $(filter-out $(basename $(notdir $(LISTED_FILES))),$(LISTED_CEL
 BALANCE_FILES := $(if $(LISTED_FILES),$(shell grep -lE '^[[:space:]]*\[(pair|mirror|ota\.pair)\]' $(LISTED_FILES)))
 BALANCE_CELLS := $(basename $(notdir $(BALANCE_FILES)))
 
-.PHONY: all check unit check-geometry balance test-dummy-cost test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
+.PHONY: all check unit check-geometry balance test-dummy-cost test-drain-capacitance test-benches reference reference-doc fit fit-doc table table-file size size-file signoff bench clean picture
 .DELETE_ON_ERROR:
 
 all: $(VIEWS)
@@ -41,7 +41,7 @@ sweep-%: $(WAIRN)
 picture: build/gds/ota_ref.gds
 	$(PYTHON_EXE) doc/render_layout.py $< doc/ota_ref.png
 
-check: unit check-geometry balance test-dummy-cost test-benches reference fit table size signoff
+check: unit check-geometry balance test-dummy-cost test-drain-capacitance test-benches reference fit table size signoff
 
 # The area tests read the extracted netlist of ota_ln.
 unit: build/extracted/ota_ln.spice
@@ -72,6 +72,11 @@ DUMMY_COST_CELLS := pair_nlvt_w2p00_f3 pair_nlvt_w2p00_f3_own pair_nlvt_w0p42_f1
 test-dummy-cost: $(WAIRN) $(foreach cell,$(DUMMY_COST_CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
 	signoff extract --out build/signoff/dummy_cost.extract --to build/dummy_cost_extracted signoff/primitives.toml $(DUMMY_COST_CELLS)
 	WAIRN=$(WAIRN) EXTRACTED=build/dummy_cost_extracted tests/dummy_cost.sh
+
+# The absolute capacitance of x and out in ota_ln against a hand estimate from the
+# drawn layout and the kit's model parameters. Its balance run has a folder of its own.
+test-drain-capacitance: $(WAIRN) build/extracted/ota_ln.spice
+	WAIRN=$(WAIRN) tests/drain_capacitance.sh
 
 # The mim deck is compared with what its generator writes from build/spice, and the
 # benches of ota_ln with the sizing's figures of the block built from cells/ota_ln.toml.

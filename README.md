@@ -324,6 +324,23 @@ A mirror's line gives `in` and `out`, and then the dummy load on each. A cell ca
 
 `make balance` runs `signoff extract` on every pair, mirror and block cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair, mirror or block, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
 
+`make test-drain-capacitance` runs `tests/drain_capacitance.sh`, which holds the readings of `ota_ln` against a hand estimate worked from the drawn layout and the parameters of the kit's model bins (`nlowvt_model.2` for the 10/4 pair and `plowvt_model.3` for the 9/2 load). The drain junctions take the drawn strips at 0.6 V of reverse bias, each gate whose drain is on the node adds its overlap, and the load's gates on x are taken as Meyer's 2/3 Cox W L with their source overlaps. `tests/net_wiring.py` traces each net through the flattened GDS from poly to met3 with KLayout and multiplies each layer's area and edge length by the capacitance to substrate that Magic's extraction uses. The sum of the extracted Cw capacitors on each net is printed beside it and is not judged. Each total must lie within 30% of its reading, relative to the hand value, and both do in the run of `make test-drain-capacitance` on the tree of the change that added it.
+
+| term (fF) | x | out |
+|---|---|---|
+| pair drain junctions (area, sidewall and gate edge) | 19.81 | 19.81 |
+| pair gate-drain overlap | 19.14 | 19.14 |
+| load drain junction | 3.91 | 3.91 |
+| load gate-drain overlap | 0.18 | 0.18 |
+| load gates (Meyer) | 196.28 | |
+| wiring to substrate | 18.76 | 17.38 |
+| hand total | 258.08 | 60.42 |
+| extracted Cw, not judged | 31.57 | 28.73 |
+| `wairn balance` | 193.72 | 76.77 |
+| reading against the hand value | -24.9% | +27.1% |
+
+The two nets miss in opposite directions. Meyer's value holds in strong inversion, while the load at VSG = 0.6 V lies about 0.13 V above its threshold, so the gate term runs high and x lands inside the tolerance only because that outweighs what the estimate leaves out. The wiring term counts every shape over bare substrate. It leaves out the coupling to neighbours at close spacing and to the lower conductors of other nets, which Magic counts (the Cw capacitors join out to the tail by 12.5 fF and to inn by 8.2 fF), and the shielding of fringe by upper metals. The estimate also leaves out the intrinsic drain charge of the saturated pair, the bias-dependent overlap `cgdl` and the temperature terms of the junctions.
+
 ## The reference comparison
 
 `wairn reference [--published FILE] [--extracted DIR] [--out DIR] [--doc FILE] [--jobs N] FILE...` simulates OTA-A of the lesson on input-referred noise and prints its figures beside the lesson's published ngspice 42 figures. They are compared and gate nothing. The cell files must be reference OTAs on `nfet_01v8` and `pfet_01v8` whose sizes, summed over the fingers of each side, are those of the lesson's sizings A, B and C, each given once. The published figures are read from `tests/fixtures/ota_a_published.toml`, which `tests/fixtures/ota_a_published.py` writes from the lesson's text. CI does not run that script.
@@ -578,7 +595,7 @@ The eighth pair is expected to survive the 1 kHz row, because the load carries m
 | `offset` (stretch) | a sigma of at most 2 mV | 1.40 mV | 0.96 mV |
 | `gate_area` (stretch) | at most 500 um2 | 680.9 um2 | 680.9 um2, missed |
 
-The wiring and the drain junctions of the drawn block take 7.6% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%, so they part by more than that allows. `wairn balance cells/ota_ln.toml` reads 193.7 fF on x and 76.8 fF on out of the extracted block, with 9.46 fF of wiring between inp and x and 8.17 fF between inn and out.
+The wiring and the drain junctions of the drawn block take 7.6% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%, so they part by more than that allows. `wairn balance cells/ota_ln.toml` reads 193.7 fF on x and 76.8 fF on out of the extracted block, with 9.46 fF of wiring between inp and x and 8.17 fF between inn and out. `make test-drain-capacitance` holds both against a hand estimate, which the section on the drain balance gives term by term.
 
 | fault | result |
 |---|---|
