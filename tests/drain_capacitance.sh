@@ -6,6 +6,7 @@ root=build/drain_capacitance
 block=ota_ln
 cell=cells/$block.toml
 extracted=${EXTRACTED:-build/extracted}
+generated=${GENERATED:-build/spice/$block.spice}
 gds=${GDS:-build/gds/$block.gds}
 wairn=${WAIRN:-target/release/wairn}
 python=${PYTHON_EXE:-}
@@ -42,10 +43,28 @@ measure() {
     [ -f "$folder/$block.spice" ] ||
         { echo "$folder/$block.spice: no such extracted netlist; signoff extract signoff/$block.toml $block writes it" >&2; return 1; }
     : >"$root/pending"
-    if ! "$program" balance --extracted "$folder" --out "$root/balance" --pending "$root/pending" --jobs 2 "$cell" >"$log" 2>&1; then
+    if ! "$program" balance --extracted "$folder" --out "$root/balance_$(basename "$folder")" --pending "$root/pending" --jobs 2 "$cell" >"$log" 2>&1; then
         echo "$log: wairn balance failed: $(tail -n 3 "$log")" >&2
         return 1
     fi
+}
+
+# without_wiring NETLIST FOLDER: a copy of the generated netlist in FOLDER/$block.spice
+# that wairn balance can read. Its block line holds no junction and no wiring, so the
+# extracted reading less this one is what the layout adds on each drain. The balance
+# reader refuses a block without a capacitor from inp to x and from inn to out, so the
+# copy gets 1 zF on each, which moves no printed figure.
+without_wiring() {
+    [ -f "$1" ] || { echo "$1: no such generated netlist; make $1 writes it" >&2; return 1; }
+    mkdir -p "$2"
+    awk -v block="$block" '
+        $1 == ".subckt" && $2 == block { inside = 1; found = 1 }
+        inside && $1 == ".ends" { print "Cnone_x inp x 1e-21"; print "Cnone_out inn out 1e-21"; inside = 0; closed = 1 }
+        { print }
+        END {
+            if (!found) { printf "%s: no subcircuit %s\n", FILENAME, block > "/dev/stderr"; exit 1 }
+            if (!closed) { printf "%s: subcircuit %s has no .ends\n", FILENAME, block > "/dev/stderr"; exit 1 }
+        }' "$1" >"$2/$block.spice"
 }
 
 # magic_wiring NETLIST NET: the sum in fF of the extracted Cw capacitors with a node on
@@ -276,8 +295,8 @@ if [ -n "$python" ]; then
     echo "not a layout" >"$root/garbled.gds"
     expect_fail wiring_garbled_layout "$root/garbled.gds: cannot read" \
         "$python" tests/net_wiring.py "$root/garbled.gds" "$tech" out "$block:out"
-    expect_fail wiring_no_label "$gds: no label x in cell $block" \
-        "$python" tests/net_wiring.py "$gds" "$tech" x "$block:x"
+    expect_fail wiring_no_label "$gds: no label nothing in cell $block" \
+        "$python" tests/net_wiring.py "$gds" "$tech" nothing "$block:nothing"
     expect_fail wiring_two_nets "labels $block:out and ${block}_pair:da of net out are not joined" \
         "$python" tests/net_wiring.py "$gds" "$tech" out "$block:out" "${block}_pair:da"
     expect_fail wiring_no_tech "$root/none.tech: cannot read" \
@@ -292,6 +311,13 @@ if [ -n "$python" ]; then
     fi
 fi
 
+# failing inputs of the generated copy
+expect_fail generated_missing "$root/none.spice: no such generated netlist" without_wiring "$root/none.spice" "$root/none_copy"
+printf '.subckt other a b\n.ends other\n' >"$root/other.spice"
+expect_fail generated_no_block "$root/other.spice: no subcircuit $block" without_wiring "$root/other.spice" "$root/other_copy"
+printf '.subckt %s inp inn out vdd vss nb\n' "$block" >"$root/open.spice"
+expect_fail generated_no_ends "$root/open.spice: subcircuit $block has no .ends" without_wiring "$root/open.spice" "$root/open_copy"
+
 # the tolerance, just inside and just past it on each side
 tolerance_cases
 
@@ -303,6 +329,15 @@ else
 fi
 if ! read_values=$(reading "$root/balance.log" "$block" x out 2>"$root/reading.err"); then
     miss reading "$(cat "$root/reading.err")"
+fi
+if without_wiring "$generated" "$root/generated" 2>"$root/generated.err" &&
+    measure "$wairn" "$root/generated" "$root/generated.log" 2>>"$root/generated.err"; then
+    cat "$root/generated.log"
+else
+    miss generated "$(cat "$root/generated.err")"
+fi
+if ! generated_values=$(reading "$root/generated.log" "$block" x out 2>"$root/generated_reading.err"); then
+    miss generated_reading "$(cat "$root/generated_reading.err")"
 fi
 
 # the hand terms
@@ -323,28 +358,43 @@ for net in x out; do
 done
 cat "$root/wiring_x.err" "$root/wiring_out.err"
 
-if [ -n "$terms" ] && [ -n "${hand_wiring[x]:-}" ] && [ -n "${hand_wiring[out]:-}" ] && [ -n "${read_values:-}" ]; then
+if [ -n "$terms" ] && [ -n "${hand_wiring[x]:-}" ] && [ -n "${hand_wiring[out]:-}" ] &&
+    [ -n "${read_values:-}" ] && [ -n "${generated_values:-}" ]; then
     read -r read_x read_out <<<"$read_values"
+    read -r generated_x generated_out <<<"$generated_values"
     table=$(awk -v wiring_x="${hand_wiring[x]}" -v wiring_out="${hand_wiring[out]}" \
-        -v magic_x="${magic[x]:-}" -v magic_out="${magic[out]:-}" -v read_x="$read_x" -v read_out="$read_out" '
+        -v magic_x="${magic[x]:-}" -v magic_out="${magic[out]:-}" -v read_x="$read_x" -v read_out="$read_out" \
+        -v generated_x="$generated_x" -v generated_out="$generated_out" '
         { printf "%-28s %9.3f %9.3f\n", $1, $2, $3; x += $2; out += $3 }
+        $1 ~ /_junction_/ { added_x += $2; added_out += $3 }
         END {
             printf "%-28s %9.3f %9.3f\n", "wiring_to_substrate", wiring_x, wiring_out
             x += wiring_x; out += wiring_out
+            added_x += wiring_x; added_out += wiring_out
             printf "%-28s %9.3f %9.3f\n", "hand_total", x, out
             printf "%-28s %9s %9s\n", "magic_wiring_cw", magic_x, magic_out
             printf "%-28s %9.3f %9.3f\n", "wairn_balance", read_x, read_out
+            printf "%-28s %9.3f %9.3f\n", "hand_junctions_and_wiring", added_x, added_out
+            printf "%-28s %9.3f %9.3f\n", "wairn_balance_generated", generated_x, generated_out
+            printf "%-28s %9.3f %9.3f\n", "layout_added", read_x - generated_x, read_out - generated_out
         }' <<<"$terms")
     printf '%-28s %9s %9s\n' "term (fF)" x out
     echo "$table"
-    for net in x out; do
-        hand=$(awk -v net="$net" '$1 == "hand_total" { print (net == "x") ? $2 : $3 }' <<<"$table")
-        value=$read_x
-        if [ "$net" = out ]; then
-            value=$read_out
-        fi
+
+    # each drain whole, and what the layout adds to it
+    for entry in x:hand_total:wairn_balance out:hand_total:wairn_balance \
+        "x added:hand_junctions_and_wiring:layout_added" "out added:hand_junctions_and_wiring:layout_added"; do
+        IFS=: read -r name hand_line read_line <<<"$entry"
+        column=2
+        [ "${name%% *}" = out ] && column=3
+        hand=$(awk -v line="$hand_line" -v c="$column" '$1 == line { print $c }' <<<"$table")
+        value=$(awk -v line="$read_line" -v c="$column" '$1 == line { print $c }' <<<"$table")
         detail=$(awk -v h="$hand" -v r="$value" 'BEGIN { printf "reads %.3f fF, hand %.3f fF, %+.1f%% of the hand value", r, h, 100 * (r / h - 1) }')
-        judged "$net" "$(near "$value" "$hand" "$tolerance")" "$detail"
+        if awk -v r="$value" 'BEGIN { exit !(r <= 0) }'; then
+            judged "$name" far "$detail"
+        else
+            judged "$name" "$(near "$value" "$hand" "$tolerance")" "$detail"
+        fi
     done
 else
     miss judgement "no hand value or reading to compare"

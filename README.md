@@ -324,7 +324,9 @@ A mirror's line gives `in` and `out`, and then the dummy load on each. A cell ca
 
 `make balance` runs `signoff extract` on every pair, mirror and block cell that `signoff/primitives.toml` lists, and then `wairn balance` on their cell files, `BALANCE_JOBS` runs at a time (by default one for each core). While the run lists no pair, mirror or block, it prints that nothing was measured. A listed cell with no cell file among those that `make` builds stops it, because that cell could be a pair that is never measured. The written netlists and pending files of the tests are in `tests/cases/balance/`.
 
-`make test-drain-capacitance` runs `tests/drain_capacitance.sh`, which holds the readings of `ota_ln` against a hand estimate worked from the drawn layout and the parameters of the kit's model bins (`nlowvt_model.2` for the 10/4 pair and `plowvt_model.3` for the 9/2 load). The drain junctions take the drawn strips at 0.6 V of reverse bias, each gate whose drain is on the node adds its overlap, and the load's gates on x are taken as Meyer's 2/3 Cox W L with their source overlaps. `tests/net_wiring.py` traces each net through the flattened GDS from poly to met3 with KLayout and multiplies each layer's area and edge length by the capacitance to substrate that Magic's extraction uses. The sum of the extracted Cw capacitors on each net is printed beside it and is not judged. Each total must lie within 30% of its reading, relative to the hand value, and both do in the run of `make test-drain-capacitance` on the tree of the change that added it.
+`make test-drain-capacitance` runs `tests/drain_capacitance.sh`, which holds the readings of `ota_ln` against a hand estimate worked from the drawn layout and the parameters of the kit's model bins (`nlowvt_model.2` for the 10/4 pair and `plowvt_model.3` for the 9/2 load). The drain junctions take the drawn strips at 0.6 V of reverse bias, each gate whose drain is on the node adds its overlap, and the load's gates on x are taken as Meyer's 2/3 Cox W L with their source overlaps. `tests/net_wiring.py` traces each net through the flattened GDS from poly to met3 with KLayout and multiplies each layer's area and edge length by the capacitance to substrate that Magic's extraction uses. The sum of the extracted Cw capacitors on each net is printed beside it and is not judged.
+
+The script also reads the generated netlist of the block with the same command. It holds no junction and no wiring, so the extracted reading less the generated one is what the layout adds to each drain, and the overlaps and gates drop out of it. That difference is held against the hand junctions and wiring alone. The balance reader refuses a block with no capacitor from `inp` to `x` or from `inn` to `out`, so the script gives its copy of the generated netlist 1 zF on each. Each of the four readings must lie within 30% of its hand value, relative to the hand value. The figures below are from `make test-drain-capacitance` on the tree of the change that added the generated reading.
 
 | term (fF) | x | out |
 |---|---|---|
@@ -336,10 +338,14 @@ A mirror's line gives `in` and `out`, and then the dummy load on each. A cell ca
 | wiring to substrate | 18.76 | 17.38 |
 | hand total | 258.08 | 60.42 |
 | extracted Cw, not judged | 31.57 | 28.73 |
-| `wairn balance` | 193.72 | 76.77 |
-| reading against the hand value | -24.9% | +27.1% |
+| `wairn balance`, extracted | 193.72 | 76.77 |
+| reading against the hand total | -24.9% | +27.1% |
+| hand junctions and wiring | 42.47 | 41.09 |
+| `wairn balance`, generated | 146.33 | 35.00 |
+| added by the layout | 47.39 | 41.77 |
+| added against the hand junctions and wiring | +11.6% | +1.6% |
 
-The two nets miss in opposite directions. Meyer's value holds in strong inversion, while the load at VSG = 0.6 V lies about 0.13 V above its threshold, so the gate term runs high and x lands inside the tolerance only because that outweighs what the estimate leaves out. The wiring term counts every shape over bare substrate. It leaves out the coupling to neighbours at close spacing and to the lower conductors of other nets, which Magic counts (the Cw capacitors join out to the tail by 12.5 fF and to inn by 8.2 fF), and the shielding of fringe by upper metals. The estimate also leaves out the intrinsic drain charge of the saturated pair, the bias-dependent overlap `cgdl` and the temperature terms of the junctions.
+The two totals miss in opposite directions. Meyer's value holds in strong inversion, while the load at VSG = 0.6 V lies about 0.13 V above its threshold, so the gate term runs high and x's total lands inside the tolerance only because that outweighs what the estimate leaves out. The added capacitance does not depend on the gate terms, and both drains' agree with the hand value within 12%. The wiring term counts every shape over bare substrate. It leaves out the coupling to neighbours at close spacing and to the lower conductors of other nets, which Magic counts (the Cw capacitors join out to the tail by 12.5 fF and to inn by 8.2 fF), and the shielding of fringe by upper metals. The estimate also leaves out the intrinsic drain charge of the saturated pair, the bias-dependent overlap `cgdl` and the temperature terms of the junctions.
 
 ## The reference comparison
 
