@@ -29,6 +29,15 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A text naming a net that is no port, on a shape of that net. It is neither a
+/// pin of the abstract nor a port of the subcircuit.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Label {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
 /// One transistor of the cell's netlist.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Transistor {
@@ -97,6 +106,7 @@ pub struct Cell {
     pub ports: Vec<String>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub labels: Vec<Label>,
     pub transistors: Vec<Transistor>,
     pub capacitors: Vec<Capacitor>,
     pub instances: Vec<Instance>,
@@ -131,6 +141,14 @@ impl Cell {
 
     pub fn add_pin(&mut self, name: &str, layer: Layer, rect: Rect) {
         self.pins.push(Pin {
+            name: name.to_string(),
+            layer,
+            rect,
+        });
+    }
+
+    pub fn add_label(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.labels.push(Label {
             name: name.to_string(),
             layer,
             rect,
@@ -180,6 +198,9 @@ impl Cell {
             for pin in &mut self.pins {
                 pin.rect = pin.rect.translate(-b.x0, -b.y0);
             }
+            for label in &mut self.labels {
+                label.rect = label.rect.translate(-b.x0, -b.y0);
+            }
             for instance in &mut self.instances {
                 instance.place.offset.x -= b.x0;
                 instance.place.offset.y -= b.y0;
@@ -210,7 +231,8 @@ impl Cell {
         cells
     }
 
-    /// Shapes off the grid or of no area, and ports with no pin.
+    /// Shapes off the grid or of no area, ports with no pin, and labels off metal
+    /// or naming a port.
     pub fn problems(&self) -> Vec<String> {
         let mut found = Vec::new();
         for shape in &self.shapes {
@@ -227,24 +249,30 @@ impl Cell {
                 ));
             }
         }
-        for pin in &self.pins {
-            if !pin.rect.on_grid() || pin.rect.is_empty() {
-                found.push(format!(
-                    "pin {} {:?} is off the grid or empty",
-                    pin.name, pin.rect
-                ));
+        let texts = self
+            .pins
+            .iter()
+            .map(|p| ("pin", &p.name, p.layer, p.rect))
+            .chain(
+                self.labels
+                    .iter()
+                    .map(|l| ("label", &l.name, l.layer, l.rect)),
+            );
+        for (kind, name, layer, rect) in texts {
+            if !rect.on_grid() || rect.is_empty() {
+                found.push(format!("{kind} {name} {rect:?} is off the grid or empty"));
             }
-            if !pin.layer.is_metal() {
-                found.push(format!(
-                    "pin {} is on {:?}, not on metal",
-                    pin.name, pin.layer
-                ));
+            if !layer.is_metal() {
+                found.push(format!("{kind} {name} is on {layer:?}, not on metal"));
             }
         }
         for port in &self.ports {
             if !self.pins.iter().any(|p| &p.name == port) {
                 found.push(format!("port {port} has no labelled pin"));
             }
+        }
+        for label in self.labels.iter().filter(|l| self.ports.contains(&l.name)) {
+            found.push(format!("label {} names a port of the cell", label.name));
         }
         for instance in &self.instances {
             let origin = instance.place.offset;
@@ -317,20 +345,11 @@ impl Cell {
         for pin in &self.pins {
             let (layer, _) = pin.layer.gds();
             top.elems.push(boundary(layer, PIN_DATATYPE, &pin.rect));
-            let centre = pin.rect.centre();
-            top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: pin.name.clone(),
-                layer,
-                texttype: LABEL_DATATYPE,
-                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
-                presentation: None,
-                path_type: None,
-                width: None,
-                strans: None,
-                elflags: None,
-                plex: None,
-                properties: Vec::new(),
-            }));
+            top.elems.push(text(&pin.name, layer, &pin.rect));
+        }
+        for label in &self.labels {
+            top.elems
+                .push(text(&label.name, label.layer.gds().0, &label.rect));
         }
         for instance in &self.instances {
             let (reflected, angle) = match instance.place.orientation {
@@ -535,6 +554,24 @@ fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
     })
 }
 
+/// A text on the label datatype at the centre of `r`.
+fn text(name: &str, layer: i16, r: &Rect) -> GdsElement {
+    let centre = r.centre();
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: name.to_string(),
+        layer,
+        texttype: LABEL_DATATYPE,
+        xy: GdsPoint::new(centre.x as i32, centre.y as i32),
+        presentation: None,
+        path_type: None,
+        width: None,
+        strans: None,
+        elflags: None,
+        plex: None,
+        properties: Vec::new(),
+    })
+}
+
 fn lef_layer(layer: &Layer, rects: &[Rect], x0: i64, y0: i64) -> LefLayerGeometries {
     let mut geometries = LefLayerGeometries::default();
     geometries.layer_name = layer.lef_name().unwrap_or_default().to_string();
@@ -665,6 +702,68 @@ mod tests {
         );
         let obstruction: Vec<&str> = lef.obs.iter().map(|o| o.layer_name.as_str()).collect();
         assert_eq!(obstruction, vec!["li1"]);
+    }
+
+    #[test]
+    fn a_label_is_a_text_alone_and_neither_pin_nor_port() {
+        let mut cell = sample();
+        cell.add_net(Layer::Met2, Rect::new(150, 800, 650, 900), "inner");
+        cell.add_label("inner", Layer::Met2, Rect::new(150, 800, 650, 900));
+        assert!(cell.problems().is_empty(), "{:?}", cell.problems());
+        assert_eq!(cell.bbox(), Some(Rect::new(0, 0, 650, 900)));
+
+        let library = cell.to_gds();
+        let mut texts = Vec::new();
+        let mut pin_shapes = Vec::new();
+        for element in &library.structs[0].elems {
+            match element {
+                GdsElement::GdsTextElem(t) => {
+                    texts.push((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y))
+                }
+                GdsElement::GdsBoundary(b) if b.datatype == PIN_DATATYPE => {
+                    pin_shapes.push(b.layer)
+                }
+                _ => {}
+            }
+        }
+        assert_eq!(texts[2], ("inner".to_string(), 69, 5, 400, 850));
+        assert_eq!(texts.len(), 3);
+        assert_eq!(pin_shapes, vec![68, 69]);
+
+        let lef = cell.to_lef();
+        let names: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, vec!["a", "b"]);
+        let obstruction: Vec<&str> = lef.macros[0]
+            .obs
+            .iter()
+            .map(|o| o.layer_name.as_str())
+            .collect();
+        assert_eq!(obstruction, vec!["li1", "met2"]);
+        assert!(cell.to_spice().lines().any(|l| l == ".subckt sample a b"));
+
+        // the label moves with the shapes
+        let mut moved = Cell::new("moved", &[]);
+        moved.add_net(Layer::Met3, Rect::new(-500, -300, 500, 100), "inner");
+        moved.add_label("inner", Layer::Met3, Rect::new(-500, -300, 500, 100));
+        moved.move_to_origin();
+        assert_eq!(moved.labels[0].rect, Rect::new(0, 0, 1000, 400));
+    }
+
+    #[test]
+    fn problems_name_a_label_off_metal_off_the_grid_or_on_a_port() {
+        let mut cell = sample();
+        cell.add_label("a", Layer::Met1, Rect::new(50, 0, 450, 230));
+        cell.add_label("inner", Layer::Poly, Rect::new(0, 0, 200, 200));
+        cell.add_label("other", Layer::Met2, Rect::new(0, 0, 203, 200));
+        let problems = cell.problems();
+        assert_eq!(problems.len(), 3, "{problems:?}");
+        assert!(
+            problems[0].contains("label inner is on Poly, not on metal"),
+            "{problems:?}"
+        );
+        assert!(problems[1].contains("label other"), "{problems:?}");
+        assert!(problems[1].contains("off the grid"), "{problems:?}");
+        assert!(problems[2].contains("label a names a port"), "{problems:?}");
     }
 
     fn placing() -> Cell {

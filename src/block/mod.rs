@@ -293,6 +293,8 @@ struct Board<'a> {
     /// The shapes the block draws itself.
     drawn: Vec<Shape>,
     pins: Vec<(String, Layer, Rect)>,
+    /// Text labels of the nets inside the block.
+    labels: Vec<(String, Layer, Rect)>,
     /// Top and bottom of each row's members.
     row_span: Vec<(i64, i64)>,
     /// Top of each channel, below the row of the same index.
@@ -334,6 +336,7 @@ impl<'a> Board<'a> {
             metal: Vec::new(),
             drawn: Vec::new(),
             pins: Vec::new(),
+            labels: Vec::new(),
             row_span: Vec::new(),
             channel_top: Vec::new(),
             rings: Vec::new(),
@@ -940,17 +943,49 @@ impl<'a> Board<'a> {
         });
         if self.block.ports.contains(&net.name) {
             self.pins.push((net.name.clone(), Layer::Met2, segment));
+        } else {
+            self.labels.push((net.name.clone(), Layer::Met2, segment));
         }
+    }
+
+    /// A text label for every net inside the block, so that the extracted netlist
+    /// names it even where the layout no longer matches the schematic. A net off
+    /// the channels is labelled on the first met2 or met3 the block draws for it.
+    fn inner_labels(&self) -> Result<Vec<(String, Layer, Rect)>, String> {
+        let mut labels = self.labels.clone();
+        for net in &self.block.nets {
+            let name = net.name.as_str();
+            if self.block.ports.contains(&net.name) || labels.iter().any(|l| l.0 == name) {
+                continue;
+            }
+            let shape = self
+                .drawn
+                .iter()
+                .find(|s| {
+                    matches!(s.layer, Layer::Met2 | Layer::Met3) && s.net.as_deref() == Some(name)
+                })
+                .ok_or_else(|| {
+                    format!(
+                        "net {name} has no met2 or met3 in the block's own cell to carry its label"
+                    )
+                })?;
+            labels.push((net.name.clone(), shape.layer, shape.rect));
+        }
+        Ok(labels)
     }
 
     fn finish(self) -> Result<Assembled, String> {
         let block = self.block;
+        let labels = self.inner_labels()?;
         let ports: Vec<&str> = block.ports.iter().map(String::as_str).collect();
         let mut cell = Cell::new(&block.name, &ports);
         cell.shapes = self.drawn;
         cell.instances = self.instances;
         for (name, layer, rect) in self.pins {
             cell.add_pin(&name, layer, rect);
+        }
+        for (name, layer, rect) in labels {
+            cell.add_label(&name, layer, rect);
         }
         for port in &block.ports {
             if !cell.pins.iter().any(|p| &p.name == port) {

@@ -275,3 +275,136 @@ fn a_plan_that_cannot_be_routed_names_the_net_and_the_port() {
     let error = block.assemble().unwrap_err();
     assert!(error.contains("no member named nothing"), "{error}");
 }
+
+/// Fails unless the block's top cell names x and tail with a text each, on a
+/// shape of that net that the block draws, and keeps them out of its abstract and
+/// its subcircuit.
+fn assert_inner_labels(cell: &Cell) {
+    let mut names: Vec<&str> = cell.labels.iter().map(|l| l.name.as_str()).collect();
+    names.sort_unstable();
+    assert_eq!(names, vec!["tail", "x"], "{}", cell.name);
+
+    let flat = cell.flat_shapes();
+    for label in &cell.labels {
+        assert!(
+            matches!(label.layer, Layer::Met2 | Layer::Met3),
+            "{}: {label:?}",
+            cell.name
+        );
+        let at = label.rect.centre();
+        let under = |s: &Shape| {
+            s.layer == label.layer
+                && (s.rect.x0..=s.rect.x1).contains(&at.x)
+                && (s.rect.y0..=s.rect.y1).contains(&at.y)
+        };
+        assert!(
+            cell.shapes
+                .iter()
+                .any(|s| under(s) && s.net.as_deref() == Some(label.name.as_str())),
+            "{}: label {} lies on no shape of its own net",
+            cell.name,
+            label.name
+        );
+        let others: Vec<&Shape> = flat
+            .iter()
+            .filter(|s| under(s) && s.net.as_deref() != Some(label.name.as_str()))
+            .collect();
+        assert!(others.is_empty(), "{}: {others:?}", cell.name);
+        assert!(
+            cell.pins.iter().all(|p| p.name != label.name
+                && (p.layer != label.layer || !p.rect.touches(&label.rect))),
+            "{}: label {} meets a pin",
+            cell.name,
+            label.name
+        );
+    }
+
+    let lef = cell.to_lef();
+    let lef_pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(lef_pins, ota::PORTS, "{}", cell.name);
+    let spice = cell.to_spice();
+    let top = format!(".subckt {} inp inn out vdd vss nb", cell.name);
+    assert!(spice.lines().any(|l| l == top), "{spice}");
+    assert!(cell.problems().is_empty(), "{:?}", cell.problems());
+}
+
+#[test]
+fn inner_nets_are_labelled_on_their_tracks() {
+    let cell = reference().block("t").assemble().unwrap().cell;
+    assert_inner_labels(&cell);
+    for label in &cell.labels {
+        assert_eq!(label.layer, Layer::Met2);
+        assert_eq!(label.rect.height(), TRACK, "{label:?}");
+    }
+
+    // texts on the label datatype alone, with no pin shape under them
+    let library = cell.to_gds();
+    let top = library.structs.last().unwrap();
+    let mut texts = Vec::new();
+    let mut pin_shapes = 0;
+    for element in &top.elems {
+        match element {
+            gds21::GdsElement::GdsTextElem(t) => texts.push((t.string.clone(), t.texttype)),
+            gds21::GdsElement::GdsBoundary(b) if b.datatype == crate::sky130::PIN_DATATYPE => {
+                pin_shapes += 1
+            }
+            _ => {}
+        }
+    }
+    texts.sort();
+    let label = crate::sky130::LABEL_DATATYPE;
+    let want: Vec<(String, i16)> = ["inn", "inp", "nb", "out", "tail", "vdd", "vss", "x"]
+        .iter()
+        .map(|name| (name.to_string(), label))
+        .collect();
+    assert_eq!(texts, want);
+    assert_eq!(pin_shapes, ota::PORTS.len());
+}
+
+#[test]
+fn every_block_of_the_sweep_labels_its_inner_nets() {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut files: Vec<std::path::PathBuf> = std::fs::read_dir(root.join("tests/cases/ota_ref"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|e| e == "toml"))
+        .collect();
+    files.sort();
+    assert!(files.len() >= 30, "{files:?}");
+    files.push(root.join("cells/ota_ref.toml"));
+    files.push(root.join("cells/ota_ln.toml"));
+    for file in &files {
+        let spec = crate::params::read_cell(file).unwrap();
+        assert!(
+            matches!(spec.primitive, crate::params::Primitive::Ota(_)),
+            "{}",
+            file.display()
+        );
+        assert_inner_labels(&spec.draw());
+    }
+}
+
+#[test]
+fn an_inner_net_off_the_channel_is_labelled_on_its_own_wire() {
+    let mut block = reference().block("t");
+    block.ports.retain(|p| p != "nb");
+    let cell = block.assemble().unwrap().cell;
+    let nb = cell.labels.iter().find(|l| l.name == "nb").unwrap();
+    assert!(cell
+        .shapes
+        .iter()
+        .any(|s| s.layer == nb.layer && s.rect == nb.rect && s.net.as_deref() == Some("nb")));
+    assert!(cell.pins.iter().all(|p| p.name != "nb"));
+    assert!(cell.problems().is_empty(), "{:?}", cell.problems());
+}
+
+#[test]
+fn an_inner_net_with_no_metal_of_its_own_fails() {
+    let mut block = reference().block("t");
+    block.nets.push(Net::new("spare", Route::Ring, &[]));
+    let error = block.assemble().unwrap_err();
+    assert!(
+        error.contains("net spare has no met2 or met3 in the block's own cell"),
+        "{error}"
+    );
+}
