@@ -122,7 +122,7 @@ dummy_ring = true
 | `rows`, `columns` | active units | 1 to 16 each |
 | `dummy_ring` | a ring of dummy units around the active ones | `true`, `false` |
 
-The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and the low-noise OTA (`cells/ota_ln.toml`, LVT devices at 1.2 V). It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The pair's `dummy_diffusion` choice applies in `[ota.pair]` as well. The block must assemble. Wires jog where no straight one fits, and `wairn build` refuses the rare plan that still cannot be routed, naming the net, the port and the table whose finger count or width to change (`tests/cases/bad/ota_unroutable.toml`, a pair of one 0.5 um finger under a tail of 28 fingers). The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. Beside the lesson's sizings and the range ends it holds 22 sizings a designer might pick, odd and round, 13 on the LVT devices and 9 on the standard-threshold ones, each of which needs a jog somewhere, the reference with a load of four fingers a unit, and a pair of 70/2 in seven fingers a row with shared and with own-diffusion dummies. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
+The `[ota]` table describes a five-transistor OTA. It serves the reference OTA (`cells/ota_ref.toml`, standard-threshold devices at 1.8 V) and the low-noise OTA (`cells/ota_ln.toml`, LVT devices at 1.2 V). It has one sub-table for each primitive (`[ota.pair]`, `[ota.load]` and `[ota.tail]`), each with the fields and ranges of that primitive's own table. The pair and the tail must be NMOS and the load PMOS and 1:1, while the tail takes any ratio that the mirror accepts. The pair's `dummy_diffusion` choice applies in `[ota.pair]` as well. The block must assemble. Wires jog where no straight one fits, and `wairn build` refuses the rare plan that still cannot be routed, naming the net, the port and the table whose finger count or width to change (`tests/cases/bad/ota_unroutable.toml`, a pair of one 0.5 um finger under a tail of 28 fingers). The block's ports are `inp`, `inn`, `out`, `vdd`, `vss` and `nb`, each labelled in the top cell by a pin shape and a text on met2 or met3. The inner nets `x` (the drain of the pair's device A and the load's diode) and `tail` (the pair's common source) carry a text alone on their met2 channel tracks, and are neither pins of the LEF nor ports of the subcircuit. The text names them in the extracted netlist from the layout itself, because signoff lets a bench probe an inner net under a layout fault only where the top cell labels it, and the op bench of `ota_ln` reads both. The reference OTA's sweep is in `tests/cases/ota_ref/`, written by `tests/cases/ota_ref/sweep.sh`. Beside the lesson's sizings and the range ends it holds 22 sizings a designer might pick, odd and round, 13 on the LVT devices and 9 on the standard-threshold ones, each of which needs a jog somewhere, the reference with a load of four fingers a unit, and a pair of 70/2 in seven fingers a row with shared and with own-diffusion dummies. `doc/blocks.rst` describes the assembly, the floorplan, the ports and the sweep.
 
 ```
 [ota.pair]

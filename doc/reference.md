@@ -43,8 +43,8 @@ The extracted netlist adds the dummies, the junctions and the wiring's resistanc
 | pair thermal | 19.970 | 19.974 | 19.793 | 19.800 | +0.018 |
 | load flicker | 1.2040 | 1.2038 | 1.2478 | 1.2465 | -0.013 |
 | load thermal | 10.680 | 10.682 | 11.114 | 11.106 | +0.015 |
-| tail and bias | 0.85600 | 0.85619 | 0.84515 | 1.1888 | +0.022 |
-| other sources | not published | 0.25385 | 0.19275 | 2.5952 | not published |
+| tail and bias | 0.85600 | 0.85619 | 0.84515 | 1.1889 | +0.022 |
+| other sources | not published | 0.25385 | 0.19275 | 2.5951 | not published |
 | total | 24.150 | 24.146 | 24.233 | 24.387 | -0.016 |
 
 ## B: pair 20/2, load 8/1, tail 8/1
