@@ -53,7 +53,7 @@ The reference OTA is the five-transistor OTA-A of the lesson on input-referred n
      - bias diode and tail, 8/1
      - two 4 um fingers a unit, one dummy at each end
 
-The load sits at the top, turned upside down so that its gate bar faces the channel below it, in an n-well ring tied to vdd whose well fills the ring. The pair and the tail sit below in a p-tap ring tied to vss. The pair's own p-tap ring lies inside it, and vss is the only net that taps the substrate. Node x (the load's input and the pair's ``da``) and out (the load's output and the pair's ``db``) run on tracks of the channel between the rings, and the tail node on the channel between the pair and the tail. Out mirrors x, so their wires are mirror images in x. They lie on tracks one pitch apart, so the wire of each from the load is as much shorter or longer as its wire from the pair, and both have the same length. Where the load's drains do not lie at mirror images (four or eight fingers a unit at the reference sizes), the two wires jog across the load to mirrored columns. Inn mirrors inp. The pair's ``gb`` lies only between its rows, so inp takes ``ga`` at the same height on the end strap, and inn's wire jogs from ``gb`` to the mirror of inp's column. Both then run down to the bottom edge over the same length. The nets are routed in the order x, out, tail, vdd, vss, inp, inn and nb, so the short ring wires are placed before the long input wires, which can jog around them.
+The load sits at the top, turned upside down so that its gate bar faces the channel below it, in an n-well ring tied to vdd whose well fills the ring. The pair and the tail sit below in a p-tap ring tied to vss. The pair's own p-tap ring lies inside it, and vss is the only net that taps the substrate. Node x (the load's input and the pair's ``da``) and out (the load's output and the pair's ``db``) run on tracks of the channel between the rings, and the tail node on the channel between the pair and the tail. Both inner nets carry a text label on their tracks, which is neither a pin nor a port. Out mirrors x, so their wires are mirror images in x. They lie on tracks one pitch apart, so the wire of each from the load is as much shorter or longer as its wire from the pair, and both have the same length. Where the load's drains do not lie at mirror images (four or eight fingers a unit at the reference sizes), the two wires jog across the load to mirrored columns. Inn mirrors inp. The pair's ``gb`` lies only between its rows, so inp takes ``ga`` at the same height on the end strap, and inn's wire jogs from ``gb`` to the mirror of inp's column. Both then run down to the bottom edge over the same length. The nets are routed in the order x, out, tail, vdd, vss, inp, inn and nb, so the short ring wires are placed before the long input wires, which can jog around them.
 
 .. figure:: ota_ref.png
    :width: 30%
@@ -88,7 +88,7 @@ The load sits at the top, turned upside down so that its gate bar faces the chan
 
 The block measures 10.7 by 34.15 um. Because it ships in release 0.1, it is a cell of ``signoff/primitives.toml`` with ``parasitics = "rc"``, held to DRC, LVS, extraction with wire resistance and LEF like every swept primitive, and ``make check-geometry`` runs both geometry rules on it. ``wairn reference`` simulates the generated netlist and the extracted netlist on the lesson's bench at 1.8 V and prints their figures beside the published ones and the lesson's own deck. Its table, written by that command, is ``doc/reference.md``.
 
-The block's parameter check checks each primitive, refuses a PMOS pair or tail, an NMOS load and a load other than 1:1, and then assembles the block once, so a plan that cannot be routed is refused before anything is written. Its message names the net, the port and the table whose fingers or width leave the wires other room, as for ``tests/cases/bad/ota_unroutable.toml``, a pair of one 0.5 um finger under a tail of 28 fingers (the unit test ``a_sizing_that_cannot_be_routed_names_the_sizes_to_change``). Of 120 sizings drawn at random within the primitives' ranges by ``tests/cases/ota_ref/draw.py 24 120 FOLDER`` (the draw is a score and gates nothing), that one was the only one refused, and the assembly of commit 49de39d, without jogs, refused 52. At the reference sizes a load of any finger count from 1 to 8 assembles (``every_load_finger_count_assembles``). The sweep in ``tests/cases/ota_ref/``, written by ``tests/cases/ota_ref/sweep.sh``, holds the sizes below, and each is a cell of ``signoff/primitives.toml`` like the reference. The areas and the wiring capacitance (the ``area_um2`` and ``wiring_fF`` figures) below come from ``signoff run signoff/primitives.toml`` on the tree of the change that added jogs, in which every cell passed DRC, LVS, extraction and LEF, and for the two pairs of 70/2 from a run of those two cells alone on the same tree. The capacitance of x and out and the wiring between each input and its own drain come from ``make balance`` on the same tree. The wires of x and out, and of inp and inn, are mirror images, yet inp couples more to x than inn to out, by 5% to 190%. Most of that lies inside the pair's own cell, whose ``ga`` runs along the outer side of each row and up both end straps, beside both drain straps, while ``gb`` lies only between the rows. In the bare pair of ``ota_ref``'s sizes (``pair_nsvt_w5p00_f1``), the extracted netlist couples ``ga`` to ``da`` by 2.07 fF and ``gb`` to ``db`` by 0.63 fF.
+The block's parameter check checks each primitive, refuses a PMOS pair or tail, an NMOS load and a load other than 1:1, and then assembles the block once, so a plan that cannot be routed is refused before anything is written. Its message names the net, the port and the table whose fingers or width leave the wires other room, as for ``tests/cases/bad/ota_unroutable.toml``, a pair of one 0.5 um finger under a tail of 28 fingers (the unit test ``a_sizing_that_cannot_be_routed_names_the_sizes_to_change``). Of 120 sizings drawn at random within the primitives' ranges by ``tests/cases/ota_ref/draw.py 24 120 FOLDER`` (the draw is a score and gates nothing), that one was the only one refused, and the assembly of commit 49de39d, without jogs, refused 52. At the reference sizes a load of any finger count from 1 to 8 assembles (``every_load_finger_count_assembles``). The sweep in ``tests/cases/ota_ref/``, written by ``tests/cases/ota_ref/sweep.sh``, holds the sizes below, and each is a cell of ``signoff/primitives.toml`` like the reference. The areas and the wiring capacitance (the ``area_um2`` and ``wiring_fF`` figures) below come from ``signoff run signoff/primitives.toml`` on the tree of the change that added jogs, in which every cell passed DRC, LVS, extraction and LEF, and for the two pairs of 70/2 from a run of those two cells alone on the same tree. The capacitance of x and out and the wiring between each input and its own drain come from ``make balance`` on the tree of commit 675169f, whose blocks label x and the tail node in the top cell and are otherwise drawn as on the earlier tree. The label moved the node that ``wairn balance`` drives for x, and with it the reading of x, by -0.9% to +28% (README, The drain balance). The wires of x and out, and of inp and inn, are mirror images, yet inp couples more to x than inn to out, by 5% to 190%. Most of that lies inside the pair's own cell, whose ``ga`` runs along the outer side of each row and up both end straps, beside both drain straps, while ``gb`` lies only between the rows. In the bare pair of ``ota_ref``'s sizes (``pair_nsvt_w5p00_f1``), the extracted netlist couples ``ga`` to ``da`` by 2.07 fF and ``gb`` to ``db`` by 0.63 fF.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 5/1 x 1 a row, 1 dummy; load 4/1 x 2, 1 dummy; tail 4/1 x 2 at 1:1, 1 dummy
      - 365.4
      - 47.7
-     - 89.0
+     - 92.3
      - 34.8
      - 2.25
      - 0.81
@@ -146,7 +146,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 10/2 x 7 a row, 1 dummy, own dummies; load 10/2 x 1, 1 dummy; tail 7/0.5 x 1 at 1:1, 1 dummy
      - 2273.2
      - 165.0
-     - 246.5
+     - 245.8
      - 119.8
      - 12.96
      - 11.39
@@ -154,7 +154,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 10/2 x 7 a row, 1 dummy; load 10/2 x 1, 1 dummy; tail 7/0.5 x 1 at 1:1, 1 dummy
      - 2213.7
      - 165.9
-     - 303.7
+     - 303.1
      - 177.2
      - 14.39
      - 11.47
@@ -170,7 +170,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 4/0.5 x 6 a row, 2 dummies; load 0.5/1 x 6, 1 dummy; tail 0.65/1.5 x 2 at 1:1, 2 dummies
      - 529.8
      - 73.8
-     - 69.2
+     - 69.3
      - 42.1
      - 2.79
      - 2.17
@@ -178,7 +178,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 0.65/0.8 x 4 a row, 0 dummies; load 10/1 x 8, 0 dummies; tail 2/0.35 x 1 at 1:1, 0 dummies
      - 712.3
      - 105.1
-     - 544.7
+     - 551.4
      - 46.5
      - 1.35
      - 1.14
@@ -186,7 +186,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 1.5/4 x 6 a row, 1 dummy; load 3/0.8 x 4, 0 dummies; tail 4/1 x 4 at 2:1, 0 dummies
      - 1702.1
      - 141.5
-     - 111.7
+     - 114.4
      - 44.0
      - 3.98
      - 4.17
@@ -194,7 +194,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 3/3 x 6 a row, 0 dummies; load 0.65/2 x 8, 1 dummy; tail 6/4 x 4 at 1:4, 0 dummies
      - 2549.1
      - 194.9
-     - 138.8
+     - 139.0
      - 48.4
      - 4.57
      - 4.21
@@ -226,7 +226,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 2/0.8 x 5 a row, 0 dummies; load 9/0.35 x 3, 0 dummies; tail 8/0.35 x 1 at 2:1, 2 dummies
      - 699.2
      - 71.7
-     - 82.3
+     - 105.1
      - 37.5
      - 2.16
      - 1.60
@@ -234,7 +234,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 7/0.8 x 4 a row, 1 dummy; load 1/1.5 x 6, 1 dummy; tail 3.3/2 x 2 at 1:1, 1 dummy
      - 962.5
      - 90.2
-     - 126.3
+     - 125.2
      - 48.5
      - 4.11
      - 3.15
@@ -258,7 +258,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - standard; pair 10/0.5 x 5 a row, 2 dummies; load 3.3/3 x 8, 1 dummy; tail 0.65/1.5 x 3 at 4:3, 1 dummy
      - 2488.6
      - 186.4
-     - 459.8
+     - 459.9
      - 148.9
      - 6.92
      - 4.10
@@ -266,7 +266,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - standard; pair 1/0.15 x 6 a row, 0 dummies; load 0.5/0.15 x 8, 1 dummy; tail 6/3 x 1 at 1:4, 0 dummies
      - 476.9
      - 54.3
-     - 26.7
+     - 26.9
      - 19.2
      - 1.12
      - 0.82
@@ -274,7 +274,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 6/0.5 x 1 a row, 0 dummies; load 4/3 x 4, 1 dummy; tail 6/0.5 x 2 at 1:2, 0 dummies
      - 1366.5
      - 88.1
-     - 370.6
+     - 370.1
      - 25.8
      - 1.64
      - 0.56
@@ -282,7 +282,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 8/3 x 3 a row, 2 dummies; load 7/0.8 x 4, 2 dummies; tail 4/0.35 x 1 at 2:1, 2 dummies
      - 1638.4
      - 115.4
-     - 343.4
+     - 346.3
      - 199.9
      - 7.39
      - 4.68
@@ -290,7 +290,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 8/2 x 2 a row, 1 dummy; load 0.65/0.35 x 4, 2 dummies; tail 1.5/0.5 x 3 at 1:1, 2 dummies
      - 646.6
      - 62.3
-     - 38.1
+     - 40.4
      - 30.3
      - 3.88
      - 2.78
@@ -298,7 +298,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 0.42/0.5 x 2 a row, 2 dummies; load 9/0.8 x 6, 1 dummy; tail 3.3/1.5 x 4 at 1:4, 0 dummies
      - 1178.8
      - 96.8
-     - 305.8
+     - 309.3
      - 29.8
      - 0.77
      - 0.41
@@ -314,7 +314,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 1/0.35 x 2 a row, 2 dummies; load 2/0.35 x 3, 2 dummies; tail 3.3/0.35 x 3 at 1:4, 2 dummies
      - 364.5
      - 46.8
-     - 31.3
+     - 32.4
      - 11.7
      - 0.79
      - 0.43
@@ -322,7 +322,7 @@ The block's parameter check checks each primitive, refuses a PMOS pair or tail, 
      - LVT; pair 7.5/1.5 x 3 a row, 0 dummies; load 9/4 x 8, 1 dummy; tail 3.3/0.5 x 3 at 1:4, 2 dummies
      - 3478.6
      - 246.8
-     - 2014.5
+     - 2009.4
      - 77.9
      - 4.75
      - 3.47
@@ -356,7 +356,7 @@ The own-diffusion dummies of ``ota_ref_p70x2_f7_own`` take 57 fF off each of x a
 ota_ln
 ------
 
-The low-noise OTA is the same five-transistor block on ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at 1.2 V, drawn from ``cells/ota_ln.toml``, which ``wairn size ota_ln`` writes. Its floorplan, rings and routes are those of ``ota_ref``. The sizes, the trade table they were chosen from and their figures at every corner and crossing are in ``doc/sizing.md``. ``signoff/ota_ln.toml`` holds it to DRC, LVS, extraction with wire resistance and LEF, and to the rows of its specification on the extracted netlist at the eleven corners. With jogs the assembly draws the tail of 7/0.35 that it had refused before, and the sizing now takes it in place of 7/0.5. In ``signoff run signoff/ota_ln.toml`` on that tree every check passed, the block measured 2501.6 um2 and every binding row was met after extraction. The README gives its benches, faults and figures under Sign-off of the low-noise OTA.
+The low-noise OTA is the same five-transistor block on ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` devices at 1.2 V, drawn from ``cells/ota_ln.toml``, which ``wairn size ota_ln`` writes. Its floorplan, rings, routes and labels are those of ``ota_ref``. With jogs the assembly draws the tail of 7/0.35 that it had refused before, and the sizing takes it. ``doc/ota_ln.md`` describes the drawn block, its node capacitance and its sign-off, with every row at every corner on the generated and the extracted netlist, and ``doc/sizing.md`` the trade table its sizes were chosen from.
 
 opamp_ab
 --------

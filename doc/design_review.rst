@@ -71,7 +71,7 @@ This table follows each finding of the design review of the wairn plan, the case
      - The reference OTA of release 0.1 is drawn by ``make`` but held by no sign-off configuration, and ``wairn reference`` simulates only the generated netlist. A layout that shorts node x to out, or leaves the PMOS well tie open, would ship with every run passing.
      - high, release 0.1
      - ``ota_ref`` is a cell of ``signoff/primitives.toml``, held to DRC, LVS, extraction with wire resistance and LEF, with five more sizes of the block beside it. ``wairn check`` judges its two rings, the pair's own ring and the pair's centroids through the block's nets. ``wairn reference`` also simulates its extracted netlist at 1.8 V and prints those figures beside the generated netlist's.
-     - The layout: ``signoff run signoff/primitives.toml`` with ``ota_ref`` and its sweep in it, ``make check-geometry`` and the planted fault ``ota_ref_ring_edge_deleted``, and the assembly's unit tests in ``src/block/mod.rs`` (``every_port_reaches_the_pins_of_its_own_net`` and ``a_short_or_an_open_fails`` among them). The extracted column: ``make reference``, which ``make check`` runs, and its table in ``doc/reference.md``.
+     - The layout: ``signoff run signoff/primitives.toml`` with ``ota_ref`` and its sweep in it, ``make check-geometry`` and the planted fault ``ota_ref_ring_edge_deleted``, and the assembly's unit tests in ``src/block/mod.rs`` (``every_port_reaches_the_pins_of_its_own_net`` and ``a_short_or_an_open_fails`` among them). The extracted column: ``make reference``, which ``make check`` runs, and its table in ``doc/reference.md``. The low-noise OTA of release 0.2 is held the same way by ``signoff run signoff/ota_ln.toml``, with the faults ``ota_ln_ring_edge_deleted`` and ``ota_ln_pair_rows_abab``, which ``wairn check`` of the rebuilt block catches, and every binding row simulated on its extracted netlist (``doc/ota_ln.md``).
    * - S2
      - The quiescent-current row is a bare maximum of 30% on an undefined deviation. A signed figure, or the whole supply current, can pass while the output transistors' current falls by a factor of three.
      - medium, release 0.3
@@ -106,7 +106,7 @@ This table follows each finding of the design review of the wairn plan, the case
      - A pair of 50/4 with an odd finger count per row ties one end dummy to each drain in each row, about 0.17 pF of gate each at L 4 um, and the unity-gain frequency fell from 20.1 to 13.1 MHz at fs_1v14.
      - high
      - The sizing code offers only pairs with an even finger count of each device in each row, so every end dummy of the pair sits on the tail strip. A pair with an odd count can instead stand its end dummies on a diffusion of their own, tied to the body, so that no dummy gate loads a drain. Its prediction of the unity-gain frequency adds the drain diffusion and the dummy gates that the drawn pair and load put on x and on out, and the simulated frequency is judged after the same share.
-     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench of ``signoff run signoff/ota_ln.toml`` on the extracted netlist at the eleven corners. ``wairn balance`` on every block of the primitives run prints the absolute capacitance of x and out, and on the pair of 70/2 in seven fingers a row it read 57 fF less on each with own-diffusion dummies than with shared ones. ``tests/dummy_cost.sh`` holds the saving of an odd pair against a hand estimate.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``the_simulated_netlist_is_the_one_wairn_build_writes`` in ``src/noise/size.rs``, ``even_pair_has_no_dummy_on_a_drain``, ``odd_pair_has_one_dummy_per_drain_per_row_end`` and ``drains_match_the_drawn_rows`` in ``src/prim/pair.rs``, and ``make check-geometry``, where the 4 dummies of the pair of ``ota_ln`` have gate, source and drain on one net. The ac bench of ``signoff run signoff/ota_ln.toml`` on the extracted netlist at the eleven corners. ``wairn balance`` on every block of the primitives run prints the absolute capacitance of x and out, and on the pair of 70/2 in seven fingers a row it read 57 fF less on each with own-diffusion dummies than with shared ones. ``tests/dummy_cost.sh`` holds the saving of an odd pair against a hand estimate. ``tests/drain_capacitance.sh`` (``make test-drain-capacitance``) holds the capacitance of x and out of ``ota_ln``, and what its layout adds to each, against a hand estimate from the model parameters, the drawn diffusion and the traced wiring. The layout adds 43.97 fF to x and 41.77 fF to out, and together they take 7.6% of the unity-gain frequency at fs_1v14 (``doc/ota_ln.md``).
    * - W2
      - A pair of 50/4 needs more VGS than 160/4, so the tail node falls to 0.062 V at fs_1v14 and 0.038 V at the cold crossing, and at fs, 1.14 V and 100 C the 1 MHz density reaches 25.4 nV/rtHz, over its row.
      - high
@@ -126,4 +126,4 @@ This table follows each finding of the design review of the wairn plan, the case
      - The budgets did not match drawable points: a tail ratio of 0.85 needs 6:5 or 7:6, past the mirror's 4 input units, a 1:1 tail drew 18.1 to 18.4 uA at sf_1v26 against an 18 uA line, and the offset row had no estimate.
      - low
      - The sizing code offers the tail ratios 1:1 and 4:3 only, holds the supply current to 38.5 uA at the corners, and predicts the offset sigma from the kit's threshold mismatch of the pair and the load.
-     - The unit tests ``only_drawable_parts_are_offered`` and ``margins_hold_at_the_corners_and_the_hot_crossing``, the supply current of every simulated condition and the offset column in ``doc/sizing.md``. The offset bench's 40 samples in ``signoff run signoff/ota_ln.toml`` read a sigma of 1.09 mV after extraction, against 1.56 mV predicted.
+     - The unit tests ``only_drawable_parts_are_offered`` and ``margins_hold_at_the_corners_and_the_hot_crossing``, the supply current of every simulated condition and the offset column in ``doc/sizing.md``. The offset bench's 40 samples in ``signoff run signoff/ota_ln.toml`` read a sigma of 0.96 mV after extraction (``doc/ota_ln.md``), against 1.56 mV predicted.

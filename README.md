@@ -1,6 +1,6 @@
 # wairn
 
-wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures. Release 0.2 has begun with the noise study (the hand formulas, the fit of each transistor's noise and the operating-point tables) and the sizing of the low-noise OTA, whose views `make` builds from the cell file that the sizing writes.
+wairn draws analog blocks on SKY130 from typed primitives. Each primitive is a parameter struct that writes a cell's SPICE subcircuit, GDS and LEF from the same numbers, so the netlist and the layout cannot drift apart. Release 0.1 holds the primitives and the 1.8 V reference OTA. This tree has the MOS finger array, the guard ring, the common-centroid pair, the ratioed mirror, the MIM array, the block assembly with the reference OTA's layout, the geometry checker, the drain-balance measurement and the comparison of the reference OTA with its published noise figures. Release 0.2 holds the noise study (the hand formulas, the fit of each transistor's noise and the operating-point tables), the sizing of the low-noise OTA and its layout, drawn whole from the cell file that the sizing writes and signed off on its extracted netlist (`doc/ota_ln.md`). Its LEF for the digital flow, Verilog-A model and datasheet are not built yet.
 
 ## Setting up and running
 
@@ -301,7 +301,7 @@ The bias is set on the kit's tt models (`libs.tech/combined/sky130.lib.spice`) a
 
 For a pair the figure is 100 (larger / smaller - 1) of C(da) and C(db). A mirror's `in` also carries every gate, so its raw drain capacitances cannot be compared. Each drain of a mirror is therefore read again on a copy of the netlist without its shorted dummies (the MOS lines whose drain, gate and source are one net). The difference is the drain's dummy load dC, and the figure is 100 |dC(in) - dC(out)| / min(C(in), C(out)). A mirror whose file places dummies but whose netlist holds no shorted device fails.
 
-A block cell (an `[ota]` file) is measured too, and its figures are printed without a verdict, because the drains of the OTA are unequal by design (`x` also carries the load's gates). `x` is not a port of the block's subcircuit, so the deck holds one flat copy of the extracted body for each of the pair's drains, `x` and `out`. The drain being read keeps its wire resistors, and every other net is joined into one node held by a source, `vdd` at 1.2 V, `vss` and `tail` at 0 V and every other net at 0.6 V, so the pair sees the bias of a lone NMOS pair. The coupling of each input to its own drain is the sum of the capacitors between a node of `inp` and a node of `x`, and between `inn` and `out`, read from the netlist text, where a node's net is the part of its name before `__`. The coupling difference is 100 (larger / smaller - 1) of the two.
+A block cell (an `[ota]` file) is measured too, and its figures are printed without a verdict, because the drains of the OTA are unequal by design (`x` also carries the load's gates). `x` is not a port of the block's subcircuit, so the deck holds one flat copy of the extracted body for each of the pair's drains, `x` and `out`. The drain being read keeps its wire resistors, and every other net is joined into one node held by a source, `vdd` at 1.2 V, `vss` and `tail` at 0 V and every other net at 0.6 V, so the pair sees the bias of a lone NMOS pair. The coupling of each input to its own drain is the sum of the capacitors between a node of `inp` and a node of `x`, and between `inn` and `out`, read from the netlist text, where a node's net is the part of its name before `__`. The coupling difference is 100 (larger / smaller - 1) of the two. The source drives the node that the extracted netlist names `x` or `out`, which is where the top cell labels the net. The load's diode conducts at this bias, so the wire resistance between that node and the diode lowers the reading of `x`. When the block gained its label of `x`, the node named `x` moved to the channel track, and the reading of `x` moved by -1.8% on `ota_ln` and by -0.9% to +28% over the 31 blocks of the primitives run (`ota_ref_size_09_lvt` from 82.3 to 105.1 fF), while `out` and the couplings kept their values.
 
 A figure above 2% is a miss. A miss must be listed in `signoff/pending` (or the file given by `--pending`) as a row `primitives-balance:NAME` whose reason gives the figure, as printed or rounded to one decimal. A row names one cell, and a wildcard is refused. A row for a cell that was not measured gets a `note` line and does not fail, so that a few cells can be measured on their own.
 
@@ -326,7 +326,7 @@ A mirror's line gives `in` and `out`, and then the dummy load on each. A cell ca
 
 `make test-drain-capacitance` runs `tests/drain_capacitance.sh`, which holds the readings of `ota_ln` against a hand estimate worked from the drawn layout and the parameters of the kit's model bins (`nlowvt_model.2` for the 10/4 pair and `plowvt_model.3` for the 9/2 load). The drain junctions take the drawn strips at 0.6 V of reverse bias, each gate whose drain is on the node adds its overlap, and the load's gates on x are taken as Meyer's 2/3 Cox W L with their source overlaps. `tests/net_wiring.py` traces each net through the flattened GDS from poly to met3 with KLayout and multiplies each layer's area and edge length by the capacitance to substrate that Magic's extraction uses. The sum of the extracted Cw capacitors on each net is printed beside it and is not judged.
 
-The script also reads the generated netlist of the block with the same command. It holds no junction and no wiring, so the extracted reading less the generated one is what the layout adds to each drain, and the overlaps and gates drop out of it. That difference is held against the hand junctions and wiring alone. The balance reader refuses a block with no capacitor from `inp` to `x` or from `inn` to `out`, so the script gives its copy of the generated netlist 1 zF on each. Each of the four readings must lie within 30% of its hand value, relative to the hand value. The figures below are from `make test-drain-capacitance` on the tree of the change that added the generated reading.
+The script also reads the generated netlist of the block with the same command. It holds no junction and no wiring, so the extracted reading less the generated one is what the layout adds to each drain, and the overlaps and gates drop out of it. That difference is held against the hand junctions and wiring alone. The balance reader refuses a block with no capacitor from `inp` to `x` or from `inn` to `out`, so the script gives its copy of the generated netlist 1 zF on each. Each of the four readings must lie within 30% of its hand value, relative to the hand value. The figures below are from `make test-drain-capacitance` on the tree of commit 675169f, whose blocks label x in the top cell.
 
 | term (fF) | x | out |
 |---|---|---|
@@ -338,14 +338,14 @@ The script also reads the generated netlist of the block with the same command. 
 | wiring to substrate | 18.76 | 17.38 |
 | hand total | 258.08 | 60.42 |
 | extracted Cw, not judged | 31.57 | 28.73 |
-| `wairn balance`, extracted | 193.72 | 76.77 |
-| reading against the hand total | -24.9% | +27.1% |
+| `wairn balance`, extracted | 190.30 | 76.77 |
+| reading against the hand total | -26.3% | +27.1% |
 | hand junctions and wiring | 42.47 | 41.09 |
 | `wairn balance`, generated | 146.33 | 35.00 |
-| added by the layout | 47.39 | 41.77 |
-| added against the hand junctions and wiring | +11.6% | +1.6% |
+| added by the layout | 43.97 | 41.77 |
+| added against the hand junctions and wiring | +3.5% | +1.6% |
 
-The two totals miss in opposite directions. Meyer's value holds in strong inversion, while the load at VSG = 0.6 V lies about 0.13 V above its threshold, so the gate term runs high and x's total lands inside the tolerance only because that outweighs what the estimate leaves out. The added capacitance does not depend on the gate terms, and both drains' agree with the hand value within 12%. The wiring term counts every shape over bare substrate. It leaves out the coupling to neighbours at close spacing and to the lower conductors of other nets, which Magic counts (the Cw capacitors join out to the tail by 12.5 fF and to inn by 8.2 fF), and the shielding of fringe by upper metals. The estimate also leaves out the intrinsic drain charge of the saturated pair, the bias-dependent overlap `cgdl` and the temperature terms of the junctions.
+The two totals miss in opposite directions. Meyer's value holds in strong inversion, while the load at VSG = 0.6 V lies about 0.13 V above its threshold, so the gate term runs high and x's total lands inside the tolerance only because that outweighs what the estimate leaves out. The added capacitance does not depend on the gate terms, and both drains' agree with the hand value within 4%. The wiring term counts every shape over bare substrate. It leaves out the coupling to neighbours at close spacing and to the lower conductors of other nets, which Magic counts (the Cw capacitors join out to the tail by 12.5 fF and to inn by 8.2 fF), and the shielding of fringe by upper metals. The estimate also leaves out the intrinsic drain charge of the saturated pair, the bias-dependent overlap `cgdl` and the temperature terms of the junctions.
 
 ## The reference comparison
 
@@ -590,26 +590,7 @@ The eighth pair is expected to survive the 1 kHz row, because the load carries m
 
 ### Results
 
-`signoff run signoff/ota_ln.toml` on the tree of the change that let the assembly jog, whose sizing took the tail of 7/0.35 that the assembly had refused before, passed DRC, LVS, extraction and LEF on the block (2501.6 um2 by LVS), met every binding row on the extracted netlist at the eleven corners and ended SIGNOFF OPEN, with the surviving eighth-pair fault as its one open item. The generated netlist's column comes from `signoff sim signoff/ota_ln.toml op ac noise offset --schematic` on the same tree. Each figure is the worst over the eleven corners, at the corner named.
-
-| row | limit | generated netlist | extracted |
-|---|---|---|---|
-| `noise_1k` | at most 150 nV/rtHz | 49.66 (sf_1v14) | 49.71 (sf_1v14) |
-| `noise_1m` | at most 25 nV/rtHz | 20.09 (ss_1v14) | 20.24 (ss_1v14) |
-| `noise_rms` | at most 25 uV | 7.73 (ss_1v14) | 7.77 (ss_1v14) |
-| `gain` | at least 40 dB | 41.30 (sf_1v14) | 41.28 (sf_1v14) |
-| `ugf` | at least 15 MHz | 22.18 (fs_1v14) | 20.50 (fs_1v14) |
-| `supply` | at most 40 uA | 37.00 (sf_1v26) | 36.95 (sf_1v26) |
-| `offset` (stretch) | a sigma of at most 2 mV | 1.40 mV | 0.96 mV |
-| `gate_area` (stretch) | at most 500 um2 | 680.9 um2 | 680.9 um2, missed |
-
-The wiring and the drain junctions of the drawn block take 7.6% of the unity-gain frequency at fs_1v14. The two offset figures come from the same seeds on differently numbered devices, and with 40 samples a sigma is known to about 11%, so they part by more than that allows. `wairn balance cells/ota_ln.toml` reads 193.7 fF on x and 76.8 fF on out of the extracted block, with 9.46 fF of wiring between inp and x and 8.17 fF between inn and out. `make test-drain-capacitance` holds both against a hand estimate, which the section on the drain balance gives term by term.
-
-| fault | result |
-|---|---|
-| `ota_ln_pair_eighth` | survives, at most 68.88 nV/rtHz at 1 kHz (sf_1v14) |
-| `ota_ln_pair_eighth_gain` | caught, 36.97 dB at sf_1v14 |
-| `ota_ln_tail_doubled` | caught, 52.91 uA at sf_1v26 |
+`doc/ota_ln.md` describes the drawn block and gives the results of its sign-off run, each binding row at each corner on the generated and the extracted netlist with its margin, and each fault's result. Every binding row is met after extraction at the eleven corners, four of the five faults are caught, and the gate area misses its stretch row.
 
 ## Benchmark
 
