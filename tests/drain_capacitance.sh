@@ -390,11 +390,7 @@ if [ -n "$terms" ] && [ -n "${hand_wiring[x]:-}" ] && [ -n "${hand_wiring[out]:-
         hand=$(awk -v line="$hand_line" -v c="$column" '$1 == line { print $c }' <<<"$table")
         value=$(awk -v line="$read_line" -v c="$column" '$1 == line { print $c }' <<<"$table")
         detail=$(awk -v h="$hand" -v r="$value" 'BEGIN { printf "reads %.3f fF, hand %.3f fF, %+.1f%% of the hand value", r, h, 100 * (r / h - 1) }')
-        if awk -v r="$value" 'BEGIN { exit !(r <= 0) }'; then
-            judged "$name" far "$detail"
-        else
-            judged "$name" "$(near "$value" "$hand" "$tolerance")" "$detail"
-        fi
+        weighed "$name" "$value" "$hand" "$detail"
     done
 else
     miss judgement "no hand value or reading to compare"

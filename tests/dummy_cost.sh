@@ -193,11 +193,7 @@ for name in "${pairs[@]}"; do
         fi
         saved=$(awk -v a="$before" -v b="$after" 'BEGIN { printf "%.3f", a - b }')
         detail="$drain $before fF shared, $after fF own, $saved fF less, hand $hand fF"
-        if awk -v s="$saved" 'BEGIN { exit !(s <= 0) }'; then
-            judged "$name $drain" far "$detail"
-        else
-            judged "$name $drain" "$(near "$saved" "$hand" "$tolerance")" "$detail"
-        fi
+        weighed "$name $drain" "$saved" "$hand" "$detail"
     done
 done
 

@@ -44,6 +44,15 @@ judged() {
     fi
 }
 
+# weighed NAME VALUE HAND DETAIL: judged by $tolerance, a reading of zero or less being far
+weighed() {
+    if awk -v v="$2" 'BEGIN { exit !(v <= 0) }'; then
+        judged "$1" far "$4"
+    else
+        judged "$1" "$(near "$2" "$3" "$tolerance")" "$4"
+    fi
+}
+
 # field FILE TABLE KEY: the value of KEY in [TABLE] of a cell file, quotes removed
 field() {
     [ -f "$1" ] || { echo "$1: no such cell file" >&2; return 1; }
