@@ -122,6 +122,18 @@ The first landing of each configuration records its time here. The figures come 
    * - the whole of ``.ci/run``, cargo build from source included, with 357 cells
      - 775 s
      - 2019 s
+   * - ``signoff run signoff/ota_ln.toml`` with five faults, the ring-edge and ABAB generator faults among them, inside ``.ci/run`` beside the primitives run, ``make balance`` and ``make test-drain-capacitance``
+     - 206 s
+     - 203 s
+   * - ``signoff run signoff/primitives.toml`` with the same 357 cells, in the same run
+     - 617 s
+     - 680 s
+   * - the sum of the sign-off configurations with five faults on ``ota_ln``, against the 3600 s of the limit
+     - 823 s
+     - 883 s
+   * - the whole of ``.ci/run``, cargo build from source included, with five faults on ``ota_ln``
+     - 717 s
+     - 1743 s
 
 The 38 cells that the native device and the guard rings brought, with the fault, added 18 s to the sign-off run on 8 cores and 24 s on 2 cores. The checks of a run overlap. In the 70-cell run DRC took 16 s, LVS 7 s, extraction 8 s and the fault 8 s on 8 cores, and 23 s, 24 s, 27 s and 9 s on 2 cores.
 
@@ -142,3 +154,5 @@ The 60 standard-threshold primitives and the 6 blocks took the whole of ``.ci/ru
 The ``ota_ln`` configuration runs beside the primitives run, so the whole of ``.ci/run`` gains less than its own time. Held to 2 cores (commit 69b1724) the ``ota_ln`` run took 125 s, of which its three faults took 64 s and the specification's runs 60 s, and the whole of ``.ci/run`` took 1802 s, 149 s more than the run before it. Its faults rebuild only the binary and the views of ``ota_ln``, and the primitives faults only the ring sweep, the pair sweep or ``ota_ref``, where two of them rebuilt every cell before. That leaves about 1800 s of the 60 minutes for ``opamp_ab``. On 8 cores (commit e698cae, whose later changes touch documents alone) the two runs took 135 s and 648 s and the whole of ``.ci/run`` 693 s. The ``ota_ln`` run takes about as long on 8 cores as on 2 because it shares them with the primitives run, ``make balance`` and the bench tests.
 
 The 41 cells that the jogs and the pair's own-diffusion dummies brought bring DRC to 642 s of the primitives run inside ``.ci/run`` on 8 cores, where Magic checks every cell in one flat layout on one thread beside the other jobs. ``make balance`` now also extracts and measures the 31 blocks, and ``make reference`` and ``make test-dummy-cost`` extract into folders of their own, because two extractions of one cell in one folder stop signoff.
+
+The ring-edge and ABAB faults of ``ota_ln`` patch Rust source, so each recompiles the crate in signoff's copy before it redraws the block, and the faults of the ``ota_ln`` run took 164 s on 8 cores and 144 s on 2, where its three faults took 64 s on 2 cores at commit 69b1724. Both runs are of commit c7e24ff, whose later changes touch documents alone. Held to 2 cores the whole of ``.ci/run`` took 1743 s, which leaves about 1850 s of the 60 minutes for ``opamp_ab``.

@@ -25,7 +25,7 @@ The picture is drawn by `doc/render_layout.py` from `build/gds/ota_ln.gds` (`mak
 | `vss` | met2 | the p-tap rings and the tail's sources and body, labelled on the ring's bottom side |
 | `nb` | met3 | gate and drain of the bias diode, labelled at the bottom edge |
 
-The inner nets x and `tail` carry a text label on their channel tracks, which is neither a pin nor a port. The extracted netlist names them from the labels, so a bench can read them even where a layout fault breaks the match with the schematic.
+The inner nets x and `tail` carry a text label on their channel tracks, which is neither a pin nor a port. The extracted netlist names them from the labels. signoff documents that a bench can probe an inner net under a layout fault only where the top cell labels it. No fault of this configuration breaks the match with the schematic, so that case has not been run.
 
 `wairn check cells/ota_ln.toml` proves the geometry from the GDS. The n-well ring and both p-tap rings are closed loops with licon on every side, tied to their labels, around the gates placed inside them. The 8 gates of `inp` and the 8 of `inn` have their centroids at the same point, (23.985, 23.645) um, and the 4 dummies have gate, source and drain on one net.
 
@@ -38,7 +38,7 @@ The inner nets x and `tail` carry a text label on their channel tracks, which is
 | x | 190.30 | 146.33 | 43.97 | 42.47 |
 | `out` | 76.77 | 35.00 | 41.77 | 41.09 |
 
-The extracted netlist loses 7.6% of the unity-gain frequency at fs_1v14, the least over the corners (22.18 MHz generated, 20.50 MHz extracted). Added to the generated netlist as capacitors to `vss`, the 41.77 fF of `out` alone takes it to 21.33 MHz and the 43.97 fF of x alone to 21.29 MHz, and both together to 20.52 MHz, within 0.1% of the extracted figure. These four runs of the ac deck at fs_1v14 were made once for this document and are not kept as a script. The drop is therefore the drain junctions and wiring of the two nodes, about half from the capacitance added to the 1 pF on `out` and half from the mirror pole at x. Its margin on the 15 MHz row is 36.6%, and the layout was not changed for it.
+The extracted netlist loses 7.6% of the unity-gain frequency at fs_1v14, the corner where that frequency is lowest (22.18 MHz generated, 20.50 MHz extracted). Added to the generated netlist as capacitors to `vss`, the 41.77 fF of `out` alone takes it to 21.33 MHz and the 43.97 fF of x alone to 21.29 MHz, and both together to 20.52 MHz, within 0.1% of the extracted figure. These four runs of the ac deck at fs_1v14 were made once for this document and are not kept as a script. The drop is therefore the drain junctions and wiring of the two nodes, about half from the capacitance added to the 1 pF on `out` and half from the mirror pole at x. Its margin on the 15 MHz row is 36.6%, and the layout was not changed for it.
 
 ## Sign-off
 
