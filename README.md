@@ -590,7 +590,7 @@ The eighth pair is expected to survive the 1 kHz row, because the load carries m
 
 ### Results
 
-`doc/ota_ln.md` describes the drawn block and gives the results of its sign-off run, each binding row at each corner on the generated and the extracted netlist with its margin, and each fault's result. Every binding row is met after extraction at the eleven corners, four of the five faults are caught, and the gate area misses its stretch row.
+`doc/ota_ln.md` describes the drawn block and the input common mode at which its rows hold, and gives the results of its sign-off run, each binding row at each corner on the generated and the extracted netlist with its margin, and each fault's result. Every binding row is met after extraction at the eleven corners, four of the five faults are caught, and the gate area misses its stretch row.
 
 ## Benchmark
 

@@ -10,6 +10,8 @@ The low-noise OTA is a five-transistor OTA on `sky130_fd_pr__nfet_01v8_lvt` and 
 
 Each pair device has an even finger count in each row, so every end dummy of the pair shares the tail strip and no dummy gate loads x or out.
 
+Every row of the specification is measured at 27 C with both inputs at half the supply, and every binding row is met there. The input common-mode range is narrow. The pair's drains sit one VSG of the load below `vdd`, so a higher common mode pushes the pair toward triode and lowers the gain. The tail is already near the edge of saturation with the inputs at half the supply, so a lower common mode starves the tail and the pair's gm. At 1.14 V, moving both inputs together a few tens of millivolts from half the supply fails the gain row at sf_1v14 when they move up and the unity-gain-frequency row at fs_1v14 when they move down. The runs that show this moved both inputs together on the specification's bench with the extracted netlist, and they are not kept in the project. The block is therefore meant for a loop that holds its inputs at half the supply.
+
 ## Floorplan
 
 ![ota_ln as drawn](ota_ln.png)
